@@ -2,7 +2,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZING = designs/lesfa_amp/sizing.tcl
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: all netlist layout signoff check-segment test clean
+.PHONY: all netlist layout signoff check-guard check-segment test clean
 
 all: signoff
 
@@ -16,8 +16,11 @@ layout: build/layout/lesfa_pair_array.mag
 build/layout/lesfa_pair_array.mag: $(SIZING) layout/tiler.tcl $(wildcard cells/*.mag)
 	LESFA_SIZING=$(SIZING) LESFA_LAYOUT=build/layout $(MAGIC) layout/tiler.tcl </dev/null
 
-signoff: netlist layout
+signoff: netlist layout check-guard
 	signoff run signoff/lesfa_amp.toml
+
+check-guard: layout
+	LESFA_CELL=lesfa_pair_array LESFA_CELL_PATH="build/layout cells" LESFA_OUT=build/check/guard $(MAGIC) layout/check_guard.tcl </dev/null
 
 check-segment:
 	LESFA_CELL=lesfa_guard_segment LESFA_CELL_PATH=cells LESFA_OUT=build/check $(MAGIC) layout/extract_cell.tcl </dev/null

@@ -94,6 +94,55 @@ tiler reports an array of 84.0 um by 42.6 um with a pocket pitch of 19.5 um,
 and signoff gives an area of 3,610 um2 and 946 fF of wiring capacitance
 (make, on the commit that adds this file).
 
+Guard and dummy check
+---------------------
+
+signoff compares devices and nets, so a pocket whose p+ ring has a gap, a
+p-well that leaks past its n-well ring, or a unit without its end dummies
+still passes its LVS. `make check-guard` runs layout/check_guard.tcl in Magic
+on the pair array that `make layout` built and fails on each of these.
+
+The check reads the layout file itself before Magic loads it, because Magic
+makes an empty cell of a missing or garbled file without an error. It then
+flattens the array, extracts the flat copy, and judges the geometry with
+lesfa/guard.tcl.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - How it is found
+     - It fails when
+   * - nfet_01v8_lvt finger
+     - a connected piece of the nmoslvt layer, matched to the device that
+       Magic extracts in it; a finger is a dummy when its gate and both
+       diffusion terminals are one net
+     - the first or last finger along a diffusion strip is not a dummy
+   * - pocket
+     - a region free of n-well that holds fingers
+     - the region reaches past the deep n-well or the layout's edge, or one
+       region holds the fingers of two pockets
+   * - p+ ring
+     - the p+ tap around a pocket
+     - a path from a finger to the n-well crosses no p+ tap
+
+A finger is named by the unit instance that holds it, xm<device>_p<pocket>_u<unit>,
+and a pocket by the device and pocket of that name. Fingers outside such an
+instance are named by their position. Every failure is printed on a line of
+its own that begins with check_guard: error.
+
+With the starting sizing the check reads 88 instances of two cells, 144
+fingers in 24 diffusion strips (96 active and 48 dummies) and 8 pockets,
+each with a closed p+ ring (make check-guard, on the commit that adds this
+section). These are the figures that the sizing gives by hand: 24 units of
+four fingers and two dummies each, one strip per unit and two pockets for
+each of M1 to M4. tests/guard.test plants a deleted ring segment, an n-well
+ring opened to the outside, a unit without its left dummy and one without
+its right dummy, an empty layout, a garbled layout and a missing file, and
+each must fail with its own message. The guard_cut fault of
+signoff/lesfa_amp.toml shifts one ring segment in the tiler and must fail
+`make check-guard`.
+
 Known limits
 ------------
 
@@ -103,4 +152,6 @@ above the 0.2 ohm budget of an R1 path, so each pocket must take its own
 share of the R1 units when the resistor arrays are placed. signoff's analog
 LVS does not accept a schematic without devices, so the guard segment is
 compared alone by `make check-segment` and in context inside the pair array.
-Both limits stand in signoff/pending.
+The guard and dummy check does not yet count the units of R1 and R3 against
+the sizing, since no resistor array is drawn. These limits stand in
+signoff/pending.

@@ -22,3 +22,15 @@ proc magic_script {script args} {
     set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     exec env {*}$args magic -dnull -noconsole -rcfile $rc $script </dev/null 2>@1
 }
+
+# tile a sizing into a folder of its own in the test folder
+proc tile {name sizing} {
+    set folder [file join [temporaryDirectory] $name]
+    file delete -force $folder
+    set sizing_path [file join [temporaryDirectory] $name.tcl]
+    set handle [open $sizing_path w]
+    puts $handle [list set sizing $sizing]
+    close $handle
+    magic_script layout/tiler.tcl LESFA_SIZING=$sizing_path LESFA_LAYOUT=$folder
+    file join $folder lesfa_pair_array.mag
+}

@@ -1,16 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-proc tile {name sizing} {
-    set folder [file join [temporaryDirectory] $name]
-    file delete -force $folder
-    set sizing_path [file join [temporaryDirectory] $name.tcl]
-    set handle [open $sizing_path w]
-    puts $handle [list set sizing $sizing]
-    close $handle
-    magic_script layout/tiler.tcl LESFA_SIZING=$sizing_path LESFA_LAYOUT=$folder
-    file join $folder lesfa_pair_array.mag
-}
-
 proc instances {path cell} {
     set handle [open $path]
     set text [read $handle]

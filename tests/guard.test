@@ -1,0 +1,93 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+proc check_guard {folder {cell lesfa_pair_array}} {
+    magic_script layout/check_guard.tcl LESFA_CELL=$cell "LESFA_CELL_PATH=$folder cells" \
+        LESFA_OUT=[file join [temporaryDirectory] guard_out [file tail $folder]]
+}
+
+set clean [file dirname [tile guard_clean [starting_sizing]]]
+
+# a copy of the clean array in a folder of its own
+proc planted {name} {
+    set folder [file join [temporaryDirectory] guard_$name]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $::clean lesfa_pair_array.mag] $folder
+    return $folder
+}
+
+proc use_cell {folder instance cell} {
+    set path [file join $folder lesfa_pair_array.mag]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regsub -line "^use lesfa_lvt_unit +${instance}( .*)?\$" $text "use $cell $instance" text]} {
+        error "no instance $instance in $path"
+    }
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+test guard-clean {the starting pair array passes and says what it read} -body {
+    set output [check_guard $clean]
+    list [regexp {88 instances of 2 cells} $output] \
+        [regexp {144 nfet_01v8_lvt fingers in 24 diffusion strips, 96 active and 48 dummies} $output] \
+        [regexp {8 pockets \(M1 pocket 1, M1 pocket 2, M2 pocket 1, .*M4 pocket 2\), 8 closed p\+ rings} $output] \
+        [regexp {lesfa_pair_array passes} $output]
+} -result {1 1 1 1}
+
+test guard-pocket-ring {a deleted segment of a pocket's p+ ring fails} -body {
+    set folder [planted ring]
+    magic_script [case cut_pocket_ring.tcl] LESFA_OUT=$folder
+    check_guard $folder
+} -returnCodes error -match regexp -result {check_guard: error: the p\+ ring of M2 pocket 1 is open\ncheck_guard: error: 1 failures}
+
+test guard-nwell-ring {an n-well ring opened to the outside fails} -body {
+    set folder [planted nwell]
+    magic_script [case cut_nwell_ring.tcl] LESFA_OUT=$folder
+    check_guard $folder
+} -returnCodes error -match regexp -result {check_guard: error: the n-well ring around M1 pocket 1 is open: its p-well reaches past the deep n-well\ncheck_guard: error: 1 failures}
+
+test guard-dummy-left {a unit without its left dummy fails} -body {
+    set folder [planted left]
+    magic_script [case drop_dummy.tcl] LESFA_OUT=$folder LESFA_END=left
+    use_cell $folder xm3_p2_u1 lesfa_lvt_unit_no_left
+    check_guard $folder
+} -returnCodes error -match regexp -result {check_guard: error: xm3_p2_u1 \(M3 pocket 2\) has no dummy finger at the left end of its diffusion\ncheck_guard: error: 1 failures}
+
+test guard-dummy-right {a flipped unit without its right dummy fails} -body {
+    set folder [planted right]
+    magic_script [case drop_dummy.tcl] LESFA_OUT=$folder LESFA_END=right
+    use_cell $folder xm2_p1_u3 lesfa_lvt_unit_no_right
+    check_guard $folder
+} -returnCodes error -match regexp -result {check_guard: error: xm2_p1_u3 \(M2 pocket 1\) has no dummy finger at the right end of its diffusion\ncheck_guard: error: 1 failures}
+
+test guard-empty {a layout with nothing in it fails} -body {
+    check_guard [file join $root tests cases] empty_layout
+} -returnCodes error -match glob -result {*check_guard: error: the layout holds no nfet_01v8_lvt finger*}
+
+test guard-missing {a missing layout fails} -body {
+    check_guard [file join [temporaryDirectory] nowhere]
+} -returnCodes error -match glob -result {*check_guard: error: no layout lesfa_pair_array.mag in *}
+
+test guard-garbled {a layout with a line that cannot be read fails} -body {
+    check_guard [file join $root tests cases] garbled_layout
+} -returnCodes error -match glob -result {*check_guard: error: * cannot be read: line 6 is not understood: rect 0 0 x 10*}
+
+test guard-garbled-devices {a device line of the extraction that cannot be read fails} -body {
+    lesfa::guard::read_ext [case garbled_devices.ext]
+} -returnCodes error -match glob -result {* line 2 cannot be read: device msubckt*}
+
+test guard-corner {rectangles that meet at a corner are apart, and those that share an edge are one} -body {
+    list [llength [lesfa::guard::components {{0 0 10 10} {10 10 20 20}}]] \
+        [llength [lesfa::guard::components {{0 0 10 10} {10 0 20 5}}]]
+} -result {2 1}
+
+test guard-owner {a finger takes the smaller of two instances that hold it, in either order} -body {
+    list [lesfa::guard::owner {5 5} {xm9_p9_u9 {0 0 100 100} xm1_p2_u3 {0 0 10 10}} {1 2}] \
+        [lesfa::guard::owner {5 5} {xm1_p2_u3 {0 0 10 10} xm9_p9_u9 {0 0 100 100}} {1 2}]
+} -result {{xm1_p2_u3 {M1 pocket 2}} {xm1_p2_u3 {M1 pocket 2}}}
+
+file delete -force {*}[glob -nocomplain -directory [temporaryDirectory] guard_*] [file join [temporaryDirectory] guard_clean.tcl]
+cleanupTests

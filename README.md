@@ -11,7 +11,7 @@ The first cells stand now: the three leaf cells and the M1 to M4 pocket array. T
 | `make` | the main job on the default design, lesfa_amp: writes the pocket array's netlist, tiles its layout and runs `signoff run signoff/lesfa_amp.toml` |
 | `make test` | every test of the project, with a closing line of passed and failed counts |
 
-`make netlist` and `make layout` run the two build steps alone, and `make check-segment` compares the guard segment's extracted ports with its schematic. `bin/lesfa netlist pair_array` writes the same netlist as `make netlist`. Built files go to `build/`, which is never committed.
+`make netlist` and `make layout` run the two build steps alone. `make check-guard` fails when a unit of the pair array lacks a dummy finger at either end or a pocket's p+ ring or n-well ring is open, and `make` runs it before signoff. `make check-segment` compares the guard segment's extracted ports with its schematic. `bin/lesfa netlist pair_array` writes the same netlist as `make netlist`. Built files go to `build/`, which is never committed.
 
 ## Tools
 
@@ -23,13 +23,13 @@ The project needs these on the PATH: ngspice, Magic, Netgen, KLayout, xschem, Op
 
 | Path | Content |
 |---|---|
-| `lesfa/` | the Tcl package: sizing reader and netlist writer |
+| `lesfa/` | the Tcl package: sizing reader, netlist writer and the geometry of the guard and dummy check |
 | `bin/lesfa` | the command |
 | `designs/lesfa_amp/sizing.tcl` | the starting sizing, read by the netlist writer and the tiler |
 | `cells/` | the leaf cells, drawn in Magic, with their schematics |
-| `layout/tiler.tcl` | the Magic Tcl script that builds the pocket array from the sizing |
+| `layout/` | the tiler, which builds the pocket array from the sizing in Magic Tcl, and the guard and dummy check |
 | `signoff/` | the configuration, the locked limits copies and the pending list |
-| `tests/` | tcltest suites, with inputs written here in `tests/cases/` |
+| `tests/` | tcltest suites, with inputs written here in `tests/cases/` and planted faults in `tests/faults/` |
 | `benches/studies/` | short studies of the design review's cases |
 | `doc/` | the design review table and the layout reference |
 
