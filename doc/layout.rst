@@ -126,8 +126,9 @@ lesfa/guard.tcl.
      - the p+ tap around a pocket
      - a path from a finger to the n-well crosses no p+ tap
 
-A finger is named by the unit instance that holds it, xm<device>_p<pocket>_u<unit>,
-and a pocket by the device and pocket of that name. Fingers outside such an
+A finger is named by the unit instance that holds it,
+xm<device>_p<pocket>_u<unit>, and a pocket by the device and pocket of that
+name. Fingers outside such an
 instance are named by their position. Every failure is printed on a line of
 its own that begins with check_guard: error.
 
@@ -139,7 +140,8 @@ four fingers and two dummies each, one strip per unit and two pockets for
 each of M1 to M4. tests/guard.test plants a deleted ring segment, an n-well
 ring opened to the outside, a unit without its left dummy and one without
 its right dummy, an empty layout, a garbled layout and a missing file, and
-each must fail with its own message. The guard_cut fault of
+each must fail with its own message. Two cases on drawn rectangles cover one
+p-well that holds two pockets and a strip that runs vertically. The guard_cut fault of
 signoff/lesfa_amp.toml shifts one ring segment in the tiler and must fail
 `make check-guard`.
 

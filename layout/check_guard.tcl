@@ -68,7 +68,7 @@ proc main {} {
     set result [lesfa::guard::judge [dict get $flat layers] $devices $instances [dict get $flat scale]]
     if {[dict exists $result fingers]} {
         puts "check_guard: [dict get $result fingers] nfet_01v8_lvt fingers in [dict get $result strips] diffusion strips, [dict get $result active] active and [dict get $result dummies] dummies"
-        puts "check_guard: [llength [dict get $result pockets]] pockets ([join [lsort -dictionary [dict get $result pockets]] {, }]), [dict get $result closed_rings] closed p+ rings"
+        puts "check_guard: [llength [dict get $result pockets]] pockets ([join [dict get $result pockets] {, }]), [dict get $result closed_rings] closed p+ rings"
     }
     set failures [dict get $result failures]
     foreach failure $failures {

@@ -18,7 +18,6 @@ proc lesfa::guard::read_mag {path} {
         error "$path cannot be read: it does not begin with the line magic"
     }
     set layers {}
-    set uses {}
     set scale {1 2}
     set section ""
     set ended 0
@@ -64,9 +63,6 @@ proc lesfa::guard::read_mag {path} {
             }
             use {
                 set good [expr {[llength $words] in {3 4}}]
-                if {$good} {
-                    lappend uses [lrange $words 1 2]
-                }
             }
             transform {
                 set good [regexp {^transform( -?\d+){6}$} $line]
@@ -88,7 +84,7 @@ proc lesfa::guard::read_mag {path} {
     if {!$ended} {
         error "$path cannot be read: it has no << end >> line"
     }
-    dict create layers $layers uses $uses scale $scale
+    dict create layers $layers scale $scale
 }
 
 # Device lines of Magic's .ext output for the kit's nfet_01v8_lvt. A line is
@@ -330,62 +326,69 @@ proc lesfa::guard::owner {point instances scale} {
     list "the unit at $where" "the pocket at $where"
 }
 
-# Judge a flattened layout: the rectangles per layer, Magic's device list,
-# the direct instances with their boxes and the units' scale. Returns the
-# facts found and the list of failures.
-proc lesfa::guard::judge {layers devices instances scale} {
+proc lesfa::guard::layer_rects {layers names} {
+    set rects {}
+    foreach name $names {
+        if {[dict exists $layers $name]} {
+            lappend rects {*}[dict get $layers $name]
+        }
+    }
+    return $rects
+}
+
+proc lesfa::guard::widen {box margin} {
+    lassign $box x1 y1 x2 y2
+    list [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]
+}
+
+# Fingers are the connected pieces of the channel layer, and a strip is the
+# list of fingers that share one piece of diffusion.
+proc lesfa::guard::find_fingers {layers} {
     variable finger_layers
     variable diffusion_layers
-    variable tap_layers
-    set failures {}
-
-    # fingers and diffusion strips
     set tagged {}
     foreach layer $diffusion_layers {
-        if {[dict exists $layers $layer]} {
-            foreach rect [dict get $layers $layer] {
-                lappend tagged [list $layer $rect]
-            }
+        foreach rect [layer_rects $layers $layer] {
+            lappend tagged [list $layer $rect]
         }
     }
     set rects [lmap entry $tagged {lindex $entry 1}]
     set fingers {}
     set strips {}
     foreach group [components $rects] {
-        set strip_fingers {}
         set channel {}
         foreach index $group {
             if {[lindex $tagged $index 0] in $finger_layers} {
                 lappend channel [lindex $rects $index]
             }
         }
+        set strip {}
         foreach finger_group [components $channel] {
             set finger_rects [lmap index $finger_group {lindex $channel $index}]
-            lappend strip_fingers [llength $fingers]
+            lappend strip [llength $fingers]
             lappend fingers [dict create rects $finger_rects box [bounds $finger_rects] device ""]
         }
-        if {[llength $strip_fingers]} {
-            lappend strips $strip_fingers
+        if {[llength $strip]} {
+            lappend strips $strip
         }
     }
-    if {[llength $fingers] == 0} {
-        return [dict create failures [list "the layout holds no nfet_01v8_lvt finger"]]
-    }
+    dict create fingers $fingers strips $strips
+}
 
-    # each finger takes the device that Magic extracted in it
+# Each finger takes the one device that Magic extracted inside it.
+proc lesfa::guard::attach_devices {fingers devices} {
     set unplaced 0
     foreach device $devices {
         set x [dict get $device x]
         set y [dict get $device y]
         set found ""
-        for {set index 0} {$index < [llength $fingers]} {incr index} {
+        for {set index 0} {$index < [llength $fingers] && $found eq ""} {incr index} {
             foreach rect [dict get [lindex $fingers $index] rects] {
                 if {[inside $x $y $rect]} {
                     set found $index
                     break
                 }
             }
-            if {$found ne ""} break
         }
         if {$found eq "" || [dict get [lindex $fingers $found] device] ne ""} {
             incr unplaced
@@ -395,21 +398,20 @@ proc lesfa::guard::judge {layers devices instances scale} {
     }
     set missing [llength [lsearch -all -exact [lmap finger $fingers {dict get $finger device}] ""]]
     if {$unplaced || $missing} {
-        return [dict create failures [list "extraction and geometry disagree: $unplaced devices lie in no finger of their own and $missing fingers have no device"]]
+        error "extraction and geometry disagree: $unplaced devices lie in no finger of their own and $missing fingers have no device"
     }
+    return $fingers
+}
 
-    # dummies at both ends of every strip
-    set active 0
-    set dummies 0
-    foreach finger $fingers {
-        if {[dict get $finger device dummy]} { incr dummies } else { incr active }
-    }
+proc lesfa::guard::dummy_failures {fingers strips instances scale} {
+    set failures {}
     foreach strip $strips {
-        set boxes [lmap index $strip {dict get [lindex $fingers $index] box}]
         set vertical 1
-        foreach box $boxes {
-            lassign $box x1 y1 x2 y2
-            if {$x2 - $x1 >= $y2 - $y1} { set vertical 0 }
+        foreach index $strip {
+            lassign [dict get [lindex $fingers $index] box] x1 y1 x2 y2
+            if {$x2 - $x1 >= $y2 - $y1} {
+                set vertical 0
+            }
         }
         set axis [expr {$vertical ? 0 : 1}]
         set ends [expr {$vertical ? {left right} : {bottom top}}]
@@ -424,39 +426,32 @@ proc lesfa::guard::judge {layers devices instances scale} {
             }
         }
     }
+    return $failures
+}
 
-    # pockets are the p-wells that hold fingers
-    set wells [dict create nwell {} dnwell {}]
-    foreach layer {nwell dnwell} {
-        if {[dict exists $layers $layer]} {
-            dict set wells $layer [dict get $layers $layer]
-        }
-    }
+# Pockets are the regions free of n-well that hold fingers. Each carries the
+# cells of the well grid it covers and the first point of every named pocket
+# whose fingers it holds.
+proc lesfa::guard::find_pockets {layers fingers instances scale} {
     set everything {}
     dict for {layer rects} $layers {
         lappend everything {*}$rects
     }
-    lassign [bounds $everything] x1 y1 x2 y2
-    set window [list [expr {$x1 - 100}] [expr {$y1 - 100}] [expr {$x2 + 100}] [expr {$y2 + 100}]]
-    set well_grid [grid $window $wells]
+    set wells [dict create nwell [layer_rects $layers nwell] dnwell [layer_rects $layers dnwell]]
+    set well_grid [grid [widen [bounds $everything] 100] $wells]
     set pocket_of {}
     set pockets {}
-    for {set index 0} {$index < [llength $fingers]} {incr index} {
-        set cell [cell_at $well_grid {*}[centre [dict get [lindex $fingers $index] box]]]
-        if {[dict exists $pocket_of [join $cell ,]]} {
-            continue
-        }
-        set reach [flood $well_grid $cell nwell]
-        set number [llength $pockets]
-        foreach key [dict get $reach cells] {
-            dict set pocket_of $key $number
-        }
-        lappend pockets [dict create reach $reach fingers {}]
-    }
-    for {set index 0} {$index < [llength $fingers]} {incr index} {
-        set finger [lindex $fingers $index]
-        set number [dict get $pocket_of [join [cell_at $well_grid {*}[centre [dict get $finger box]]] ,]]
+    foreach finger $fingers {
         set point [centre [dict get $finger box]]
+        set key [join [cell_at $well_grid {*}$point] ,]
+        if {![dict exists $pocket_of $key]} {
+            set reach [flood $well_grid [split $key ,] nwell]
+            foreach reached [dict get $reach cells] {
+                dict set pocket_of $reached [llength $pockets]
+            }
+            lappend pockets [dict create reach $reach fingers {}]
+        }
+        set number [dict get $pocket_of $key]
         set name [lindex [owner $point $instances $scale] 1]
         set entry [lindex $pockets $number]
         if {![dict exists $entry fingers $name]} {
@@ -464,12 +459,15 @@ proc lesfa::guard::judge {layers devices instances scale} {
         }
         lset pockets $number $entry
     }
+    dict create grid $well_grid pockets $pockets
+}
 
-    # n-well ring over the deep n-well
-    set names {}
+# The n-well around a pocket must close over the deep n-well, and hold one
+# pocket only.
+proc lesfa::guard::well_failures {well_grid pockets} {
+    set failures {}
     foreach pocket $pockets {
         set held [lsort -dictionary [dict keys [dict get $pocket fingers]]]
-        lappend names {*}$held
         set reach [dict get $pocket reach]
         set outside [dict get $reach edge]
         foreach key [dict get $reach cells] {
@@ -484,26 +482,25 @@ proc lesfa::guard::judge {layers devices instances scale} {
             lappend failures "the n-well ring around [lindex $held 0] is open: its p-well reaches past the deep n-well"
         }
     }
+    return $failures
+}
 
-    # p+ ring of each pocket
-    set taps {}
-    foreach layer $tap_layers {
-        if {[dict exists $layers $layer]} {
-            lappend taps {*}[dict get $layers $layer]
-        }
-    }
+# A p+ ring is open when a path from a finger reaches the n-well without
+# crossing the tap.
+proc lesfa::guard::ring_failures {layers well_grid pockets} {
+    variable tap_layers
+    set walls [dict create tap [layer_rects $layers $tap_layers] nwell [layer_rects $layers nwell]]
+    set xs [dict get $well_grid xs]
+    set ys [dict get $well_grid ys]
+    set failures {}
     set closed 0
     foreach pocket $pockets {
-        set reach [dict get $pocket reach]
-        set cells [lmap key [dict get $reach cells] {split $key ,}]
-        set xs [dict get $well_grid xs]
-        set ys [dict get $well_grid ys]
-        set px1 [lindex $xs [tcl::mathfunc::min {*}[lmap cell $cells {lindex $cell 0}]]]
-        set py1 [lindex $ys [tcl::mathfunc::min {*}[lmap cell $cells {lindex $cell 1}]]]
-        set px2 [lindex $xs [expr {[tcl::mathfunc::max {*}[lmap cell $cells {lindex $cell 0}]] + 1}]]
-        set py2 [lindex $ys [expr {[tcl::mathfunc::max {*}[lmap cell $cells {lindex $cell 1}]] + 1}]]
-        set ring_window [list [expr {$px1 - 100}] [expr {$py1 - 100}] [expr {$px2 + 100}] [expr {$py2 + 100}]]
-        set ring_grid [grid $ring_window [dict create tap $taps nwell [dict get $wells nwell]]]
+        set cells [lmap key [dict get $pocket reach cells] {split $key ,}]
+        set columns [lmap cell $cells {lindex $cell 0}]
+        set rows [lmap cell $cells {lindex $cell 1}]
+        set box [list [lindex $xs [tcl::mathfunc::min {*}$columns]] [lindex $ys [tcl::mathfunc::min {*}$rows]] \
+            [lindex $xs [expr {[tcl::mathfunc::max {*}$columns] + 1}]] [lindex $ys [expr {[tcl::mathfunc::max {*}$rows] + 1}]]]
+        set ring_grid [grid [widen $box 100] $walls]
         dict for {name point} [dict get $pocket fingers] {
             set inner [flood $ring_grid [cell_at $ring_grid {*}$point] tap]
             set open [dict get $inner edge]
@@ -520,7 +517,34 @@ proc lesfa::guard::judge {layers devices instances scale} {
             }
         }
     }
+    dict create failures $failures closed $closed
+}
 
+# Judge a flattened layout from its rectangles per layer, Magic's device list,
+# the direct instances with their boxes and the file's scale.
+proc lesfa::guard::judge {layers devices instances scale} {
+    set found [find_fingers $layers]
+    set fingers [dict get $found fingers]
+    set strips [dict get $found strips]
+    if {[llength $fingers] == 0} {
+        return [dict create failures [list "the layout holds no nfet_01v8_lvt finger"]]
+    }
+    if {[catch {attach_devices $fingers $devices} fingers]} {
+        return [dict create failures [list $fingers]]
+    }
+    set dummies [llength [lsearch -all [lmap finger $fingers {dict get $finger device dummy}] 1]]
+
+    set failures [dummy_failures $fingers $strips $instances $scale]
+    set wells [find_pockets $layers $fingers $instances $scale]
+    lappend failures {*}[well_failures [dict get $wells grid] [dict get $wells pockets]]
+    set rings [ring_failures $layers [dict get $wells grid] [dict get $wells pockets]]
+    lappend failures {*}[dict get $rings failures]
+
+    set names {}
+    foreach pocket [dict get $wells pockets] {
+        lappend names {*}[dict keys [dict get $pocket fingers]]
+    }
     dict create failures $failures fingers [llength $fingers] strips [llength $strips] \
-        active $active dummies $dummies pockets $names closed_rings $closed
+        active [expr {[llength $fingers] - $dummies}] dummies $dummies \
+        pockets [lsort -dictionary $names] closed_rings [dict get $rings closed]
 }

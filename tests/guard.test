@@ -89,5 +89,20 @@ test guard-owner {a finger takes the smaller of two instances that hold it, in e
         [lesfa::guard::owner {5 5} {xm1_p2_u3 {0 0 10 10} xm9_p9_u9 {0 0 100 100}} {1 2}]
 } -result {{xm1_p2_u3 {M1 pocket 2}} {xm1_p2_u3 {M1 pocket 2}}}
 
+test guard-joined {one p-well that holds two pockets fails, and both rings inside it are closed} -body {
+    source [case joined_pockets.tcl]
+    set result [lesfa::guard::judge $layers $devices $instances {1 2}]
+    list [dict get $result failures] [dict get $result closed_rings] [dict get $result dummies]
+} -result {{{the n-well ring between M1 pocket 1 and M2 pocket 1 is open: one p-well holds them all}} 2 4}
+
+test guard-vertical {a strip of horizontal fingers, listed top first, is judged at its bottom and top ends} -body {
+    set fingers {
+        {box {0 0 100 6} device {dummy 0}}
+        {box {0 20 100 26} device {dummy 1}}
+        {box {0 40 100 46} device {dummy 0}}
+    }
+    lesfa::guard::dummy_failures $fingers {{2 1 0}} {} {1 2}
+} -result {{the unit at (0.250, 0.015) um (the pocket at (0.250, 0.015) um) has no dummy finger at the bottom end of its diffusion} {the unit at (0.250, 0.215) um (the pocket at (0.250, 0.215) um) has no dummy finger at the top end of its diffusion}}
+
 file delete -force {*}[glob -nocomplain -directory [temporaryDirectory] guard_*] [file join [temporaryDirectory] guard_clean.tcl]
 cleanupTests
