@@ -102,8 +102,9 @@ p-well that leaks past its n-well ring, or a unit without its end dummies
 still passes its LVS. `make check-guard` runs layout/check_guard.tcl in Magic
 on the pair array that `make layout` built and fails on each of these.
 
-The check reads the layout file itself before Magic loads it, because Magic
-makes an empty cell of a missing or garbled file without an error. It then
+The check reads every layout file of the hierarchy itself, from the folders
+that LESFA_CELL_PATH names, because Magic makes an empty cell of a missing
+or garbled file without an error. It then
 flattens the array, extracts the flat copy, and judges the geometry with
 lesfa/guard.tcl.
 
@@ -134,12 +135,12 @@ its own that begins with check_guard: error.
 
 With the starting sizing the check reads 88 instances of two cells, 144
 fingers in 24 diffusion strips (96 active and 48 dummies) and 8 pockets,
-each with a closed p+ ring (make check-guard, on the commit that adds this
-section). These are the figures that the sizing gives by hand: 24 units of
+each with a closed p+ ring (make check-guard on commit 2c35677). These are the figures that the sizing gives by hand: 24 units of
 four fingers and two dummies each, one strip per unit and two pockets for
 each of M1 to M4. tests/guard.test plants a deleted ring segment, an n-well
 ring opened to the outside, a unit without its left dummy and one without
-its right dummy, an empty layout, a garbled layout and a missing file, and
+its right dummy, an empty layout, a garbled layout, a missing file and a
+unit whose cell has no file, and
 each must fail with its own message. Two cases on drawn rectangles cover one
 p-well that holds two pockets and a strip that runs vertically. The guard_cut fault of
 signoff/lesfa_amp.toml shifts one ring segment in the tiler and must fail

@@ -1,3 +1,14 @@
+proc layout_file {cell folders} {
+    foreach folder $folders {
+        set path [file join $folder $cell.mag]
+        if {[file isfile $path]} {
+            lesfa::guard::read_mag $path
+            return $path
+        }
+    }
+    error "no layout $cell.mag in $folders"
+}
+
 proc main {} {
     foreach variable {LESFA_CELL LESFA_CELL_PATH LESFA_OUT} {
         if {![info exists ::env($variable)] || $::env($variable) eq ""} {
@@ -14,18 +25,8 @@ proc main {} {
     package require lesfa
 
     # Magic makes an empty cell of a missing or garbled file without a word,
-    # so the file is read here first.
-    set path ""
-    foreach folder $folders {
-        if {[file isfile [file join $folder $cell.mag]]} {
-            set path [file join $folder $cell.mag]
-            break
-        }
-    }
-    if {$path eq ""} {
-        error "no layout $cell.mag in $folders"
-    }
-    lesfa::guard::read_mag $path
+    # so every file is read here too, the top cell's before Magic loads it.
+    set path [layout_file $cell $folders]
     file mkdir $out
     foreach name [list ${cell}_flat.mag ${cell}_flat.ext] {
         file delete [file join $out $name]
@@ -35,17 +36,24 @@ proc main {} {
         addpath $folder
     }
     load [file rootname $path] -silent
+    set children [lsort [cellname list children $cell]]
+    set pending $children
+    set seen $children
+    while {[llength $pending]} {
+        set pending [lassign $pending child]
+        layout_file $child $folders
+        foreach grandchild [cellname list children $child] {
+            if {$grandchild ni $seen} {
+                lappend seen $grandchild
+                lappend pending $grandchild
+            }
+        }
+    }
     set instances {}
     foreach instance [cellname list childinst $cell] {
         select cell $instance
-        set box [select bbox]
-        lassign $box x1 y1 x2 y2
-        if {$x2 - $x1 <= 1 || $y2 - $y1 <= 1} {
-            error "the instance $instance is empty: Magic found no layout for its cell"
-        }
-        dict set instances $instance $box
+        dict set instances $instance [select bbox]
     }
-    set children [lsort [cellname list children $cell]]
     puts "check_guard: read $cell from $path, [dict size $instances] instances of [llength $children] cells ($children)"
 
     # flat copy and its devices
@@ -54,9 +62,9 @@ proc main {} {
     load ${cell}_flat
     save [file join $out ${cell}_flat]
     set flat [lesfa::guard::read_mag [file join $out ${cell}_flat.mag]]
-    # Magic writes the .ext file beside the working folder whatever extract path
-    # says for a cell loaded this way, so the check works from the out folder.
-    # Magic writes no extraction of a layout without devices.
+    # Magic writes the .ext file into the working folder whatever extract path
+    # says for a cell loaded this way, so the check extracts from the out
+    # folder. A layout without devices gives no extraction at all.
     set devices {}
     if {[dict exists $flat layers nmoslvt]} {
         cd $out

@@ -18,7 +18,7 @@ proc lesfa::guard::read_mag {path} {
         error "$path cannot be read: it does not begin with the line magic"
     }
     set layers {}
-    set scale {1 2}
+    set scale {1 1}
     set section ""
     set ended 0
     set number 0

@@ -63,6 +63,12 @@ test guard-dummy-right {a flipped unit without its right dummy fails} -body {
     check_guard $folder
 } -returnCodes error -match regexp -result {check_guard: error: xm2_p1_u3 \(M2 pocket 1\) has no dummy finger at the right end of its diffusion\ncheck_guard: error: 1 failures}
 
+test guard-absent-cell {an instance whose cell Magic cannot find fails} -body {
+    set folder [planted absent]
+    use_cell $folder xm1_p1_u1 lesfa_lvt_unit_absent
+    check_guard $folder
+} -returnCodes error -match glob -result {*check_guard: error: no layout lesfa_lvt_unit_absent.mag in *}
+
 test guard-empty {a layout with nothing in it fails} -body {
     check_guard [file join $root tests cases] empty_layout
 } -returnCodes error -match glob -result {*check_guard: error: the layout holds no nfet_01v8_lvt finger*}
