@@ -2,7 +2,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZING = designs/lesfa_amp/sizing.tcl
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: all netlist layout signoff check-guard check-segment test clean
+.PHONY: all netlist layout tables gm size-first signoff check-guard check-segment test clean
 
 all: signoff
 
@@ -16,6 +16,17 @@ layout: build/layout/lesfa_pair_array.mag
 build/layout/lesfa_pair_array.mag: $(SIZING) layout/tiler.tcl $(wildcard cells/*.mag)
 	LESFA_SIZING=$(SIZING) LESFA_LAYOUT=build/layout $(MAGIC) layout/tiler.tcl </dev/null
 
+tables: build/tables/res_high_po.tbl
+
+build/tables/res_high_po.tbl: signoff/lesfa_amp.limits.toml cells/lesfa_lvt_unit.spice cells/lesfa_res_unit.spice lesfa/tables.tcl lesfa/ngspice.tcl lesfa/limits.tcl
+	bin/lesfa tables
+
+gm: tables
+	bin/lesfa gm
+
+size-first: tables
+	bin/lesfa size --first
+
 signoff: netlist layout check-guard
 	signoff run signoff/lesfa_amp.toml
 
@@ -26,7 +37,7 @@ check-segment:
 	LESFA_CELL=lesfa_guard_segment LESFA_CELL_PATH=cells LESFA_OUT=build/check $(MAGIC) layout/extract_cell.tcl </dev/null
 	tclsh lesfa/extracted.tcl build/check/lesfa_guard_segment.spice cells/lesfa_guard_segment.spice lesfa_guard_segment
 
-test:
+test: tables
 	tclsh tests/all.tcl
 
 clean:

@@ -2,7 +2,7 @@ namespace eval lesfa::sizing {
     variable required {
         status length_um finger_width_um unit_fingers devices
         ics_ma icg_ma ibias_ua resistor_width_um resistor_length_um
-        r1_units r3_units
+        r1_units r3_units rcm_units input_cm_v summing_node_v
     }
     variable devices {M1 M2 M3 M4 M5 M6}
 }
@@ -43,14 +43,28 @@ proc lesfa::sizing::check {sizing path} {
             error "sizing: $path has no $key"
         }
     }
-    foreach key {length_um finger_width_um ics_ma icg_ma ibias_ua resistor_width_um resistor_length_um} {
+    foreach key {length_um finger_width_um ics_ma icg_ma ibias_ua resistor_width_um resistor_length_um input_cm_v summing_node_v} {
         set value [dict get $sizing $key]
         if {![string is double -strict $value] || $value <= 0} {
             error "sizing: $key in $path must be a positive number, not '$value'"
         }
     }
-    foreach key {unit_fingers r1_units r3_units} {
+    foreach key {unit_fingers r1_units r3_units rcm_units} {
         positive_count $path $key [dict get $sizing $key]
+    }
+    foreach key {search_ics_ma null_units} {
+        if {[dict exists $sizing $key]} {
+            foreach value [dict get $sizing $key] {
+                if {![string is double -strict $value] || $value <= 0} {
+                    error "sizing: $key in $path must hold positive numbers, not '$value'"
+                }
+            }
+        }
+    }
+    if {[dict exists $sizing search_r1_units]} {
+        foreach value [dict get $sizing search_r1_units] {
+            positive_count $path search_r1_units $value
+        }
     }
     set table [dict get $sizing devices]
     if {[catch {dict size $table}]} {

@@ -1,7 +1,8 @@
 package require tcltest 2.5
 
 set here [file dirname [file normalize [info script]]]
-tcltest::configure -testdir $here -tmpdir [file join [file dirname $here] build tests] {*}$argv
+# tcltest skips files named l*.test unless told otherwise, which hid layout.test
+tcltest::configure -testdir $here -tmpdir [file join [file dirname $here] build tests] -notfile {} {*}$argv
 file mkdir [tcltest::temporaryDirectory]
 
 # keep the totals before cleanupTests resets them

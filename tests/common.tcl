@@ -14,8 +14,14 @@ proc sizing_file {name sizing} {
     makeFile [list set sizing $sizing] $name
 }
 
-proc starting_sizing {} {
+proc design_sizing {} {
     lesfa::sizing::load [file join $::root designs lesfa_amp sizing.tcl]
+}
+
+# The plan's starting sizing, kept as a case so that the geometry tests do not
+# follow each new first cut.
+proc plan_sizing {} {
+    lesfa::sizing::load [case sizing_plan.tcl]
 }
 
 proc magic_script {script args} {

@@ -5,7 +5,7 @@ proc check_guard {folder {cell lesfa_pair_array}} {
         LESFA_OUT=[file join [temporaryDirectory] guard_out [file tail $folder]]
 }
 
-set clean [file dirname [tile guard_clean [starting_sizing]]]
+set clean [file dirname [tile guard_clean [plan_sizing]]]
 
 # a copy of the clean array in a folder of its own
 proc planted {name} {
@@ -29,7 +29,7 @@ proc use_cell {folder instance cell} {
     close $handle
 }
 
-test guard-clean {the starting pair array passes and says what it read} -body {
+test guard-clean {the pair array of the plan's sizing passes and says what it read} -body {
     set output [check_guard $clean]
     list [regexp {88 instances of 2 cells} $output] \
         [regexp {144 nfet_01v8_lvt fingers in 24 diffusion strips, 96 active and 48 dummies} $output] \

@@ -16,13 +16,22 @@ proc drawn_text {path} {
     set text
 }
 
-test layout-starting {the starting sizing gives 24 units and 8 closed rings of 8 segments} -body {
-    set path [tile starting [starting_sizing]]
+test layout-starting {the plan's sizing gives 24 units and 8 closed rings of 8 segments} -body {
+    set path [tile starting [plan_sizing]]
     list [instances $path lesfa_lvt_unit] [instances $path lesfa_guard_segment]
 } -result {24 64}
 
+test layout-first-cut {the first cut's sizing tiles every unit of M1 to M4} -body {
+    set sizing [design_sizing]
+    set units 0
+    foreach device {M1 M2 M3 M4} {
+        incr units [lesfa::sizing::units $sizing $device]
+    }
+    expr {[instances [tile first_cut $sizing] lesfa_lvt_unit] == $units}
+} -result 1
+
 test layout-one-pocket {one pocket of two units per device gives one row of 8 units} -body {
-    set sizing [starting_sizing]
+    set sizing [plan_sizing]
     foreach device {M1 M2 M3 M4} {
         dict set sizing devices $device {pockets 1 units_per_pocket 2}
     }
@@ -30,25 +39,25 @@ test layout-one-pocket {one pocket of two units per device gives one row of 8 un
 } -result 8
 
 test layout-unit-names {unit instances carry the names of the netlist writer} -body {
-    set handle [open [tile names [starting_sizing]]]
+    set handle [open [tile names [plan_sizing]]]
     set text [read $handle]
     close $handle
-    set netlist [lesfa::netlist::pair_array [starting_sizing] sizing.tcl]
+    set netlist [lesfa::netlist::pair_array [plan_sizing] sizing.tcl]
     set drawn [lsort [regexp -all -inline -line {xm\d+_p\d+_u\d+} $text]]
     set written [lsort [regexp -all -inline -line {^xm\d+_p\d+_u\d+} $netlist]]
     expr {[lsort -unique $drawn] eq $written}
 } -result 1
 
 test layout-finger-width {a finger width 5 nm off the drawn unit is refused} -body {
-    tile wide [dict replace [starting_sizing] finger_width_um 3.13]
+    tile wide [dict replace [plan_sizing] finger_width_um 3.13]
 } -returnCodes error -match glob -result {*tiler: error: the sizing does not fit the drawn unit cell: finger_width_um is 3.13 in the sizing but 3.125 in lesfa_lvt_unit*}
 
 test layout-finger-count {one finger more than the drawn unit is refused} -body {
-    tile fingers [dict replace [starting_sizing] unit_fingers 5]
+    tile fingers [dict replace [plan_sizing] unit_fingers 5]
 } -returnCodes error -match glob -result {*tiler: error: the sizing does not fit the drawn unit cell: unit_fingers is 5 in the sizing but 4 in lesfa_lvt_unit*}
 
 test layout-unequal-pockets {M1 to M4 with unequal pocket counts are refused} -body {
-    set sizing [starting_sizing]
+    set sizing [plan_sizing]
     dict set sizing devices M3 pockets 3
     tile unequal $sizing
 } -returnCodes error -match glob -result {*tiler: error: the common-centroid rows need the same number of pockets for M1 to M4 (M3 has 3, M1 has 2)*}
@@ -84,7 +93,7 @@ test layout-cells-redrawn {the committed leaf cells equal what their scripts dra
     set differing
 } -result {}
 
-foreach name {starting single names wide fingers unequal leftover garbled redrawn} {
+foreach name {starting first_cut single names wide fingers unequal leftover garbled redrawn} {
     file delete -force [file join [temporaryDirectory] $name] [file join [temporaryDirectory] $name.tcl]
 }
 cleanupTests

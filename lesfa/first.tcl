@@ -1,0 +1,445 @@
+namespace eval lesfa::first {
+    variable numbers {
+        supply_budget_ma ibias_ua mirror_unit_ua s11_margin_db headroom_mv
+        cascode_gate_v r3_ohm sink_length_um sink_width_um load_ohm source_ohm
+        common_mode_ohm gain_margin_db
+    }
+    variable counts {replica_branches pockets largest_units}
+    variable lists {zin_ohm headroom_corners objective_corners search_points}
+}
+
+proc lesfa::first::targets {path} {
+    variable numbers
+    variable counts
+    variable lists
+    if {![file isfile $path]} {
+        error "first cut: no targets file $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set reader [interp create -safe]
+    try {
+        $reader limit command -value 10000
+        if {[catch {$reader eval $text} message]} {
+            error "first cut: $path cannot be read: $message"
+        }
+        if {![$reader eval {info exists targets}]} {
+            error "first cut: $path does not set the variable targets"
+        }
+        set targets [$reader eval {set targets}]
+    } finally {
+        interp delete $reader
+    }
+    if {[catch {dict size $targets}]} {
+        error "first cut: $path is not a list of keys and values"
+    }
+    foreach key [dict keys $targets] {
+        if {$key ni [concat $numbers $counts $lists]} {
+            error "first cut: $path names an unknown target $key"
+        }
+    }
+    foreach key [concat $numbers $counts $lists] {
+        if {![dict exists $targets $key]} {
+            error "first cut: $path has no $key"
+        }
+    }
+    foreach key $numbers {
+        set value [dict get $targets $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "first cut: $key in $path must be a positive number, not '$value'"
+        }
+    }
+    foreach key $counts {
+        set value [dict get $targets $key]
+        if {![string is entier -strict $value] || $value < 1} {
+            error "first cut: $key in $path must be a whole number of at least 1, not '$value'"
+        }
+    }
+    if {[dict get $targets pockets] % 2} {
+        error "first cut: pockets in $path must be even, since the pair array mirrors two rows"
+    }
+    lassign [dict get $targets zin_ohm] low high
+    if {[llength [dict get $targets zin_ohm]] != 2 || ![string is double -strict $low] \
+            || ![string is double -strict $high] || $low <= 0 || $high <= $low} {
+        error "first cut: zin_ohm in $path must be a low and a high bound"
+    }
+    return $targets
+}
+
+proc lesfa::first::resistor_facts {path} {
+    if {![file isfile $path]} {
+        error "first cut: no resistor unit schematic $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regexp -nocase -line {^\s*x\S+\s+.*sky130_fd_pr__res_high_po\s+.*w\s*=\s*([0-9.]+)\s+l\s*=\s*([0-9.]+)} $text -> width length]} {
+        error "first cut: $path holds no res_high_po with a numeric w and l"
+    }
+    dict create width_um $width length_um $length
+}
+
+proc lesfa::first::round_up {value step} {
+    expr {$step * ceil($value / $step - 1e-9)}
+}
+
+proc lesfa::first::point {tables corner length drain current width {wanted {vgs_v gm_per_id vdsat_v}}} {
+    lesfa::tables::lookup $tables $corner $length $drain id_per_w [expr {$current / ($width * 1e-6)}] $wanted
+}
+
+# Bias voltages of a design that do not depend on the corner. The input
+# common mode, set by the common-gate sinks, is the least that keeps the
+# sinks' headroom. The summing node, set by the cascode gate, sits midway
+# between the least that keeps M1 and M4 out of triode and the most that
+# leaves room for M5 and above the cascode gate, at both headroom corners.
+proc lesfa::first::levels {tables targets design} {
+    set margin [expr {[dict get $targets headroom_mv] * 1e-3}]
+    set length [dict get $design length_um]
+    set drop [dict get $design r1_drop]
+    set input 0.3
+    set summing 0.5
+    foreach pass {1 2 3} {
+        set needed_input 0.0
+        set low 0.0
+        set high Inf
+        foreach {name vdd} [dict get $targets headroom_corners] {
+            set sink [point $tables $name [dict get $targets sink_length_um] $input \
+                [dict get $design icg] [dict get $targets sink_width_um]]
+            set needed_input [expr {max($needed_input, [dict get $sink vdsat_v] + $margin)}]
+            set cs [point $tables $name $length [expr {$summing - $drop}] \
+                [dict get $design ics] [dict get $design width_um]]
+            set cg [point $tables $name $length [expr {$summing - $input}] \
+                [dict get $design icg] [dict get $design width_um]]
+            set cascode [point $tables $name $length [expr {$vdd - $summing}] \
+                [expr {[dict get $design ics] + [dict get $design icg]}] [dict get $design cascode_width_um]]
+            set low [expr {max($low, $drop + [dict get $cs vdsat_v] + $margin, \
+                $input + [dict get $cg vdsat_v] + $margin)}]
+            set high [expr {min($high, $vdd - [dict get $cascode vdsat_v] - $margin, \
+                $vdd - [dict get $targets cascode_gate_v] - [dict get $cascode vgs_v])}]
+        }
+        set input [round_up $needed_input 0.01]
+        set summing [expr {0.01 * round(50.0 * ($low + $high))}]
+    }
+    if {$low > $high} {
+        error [format "first cut: the headroom budget is broken: the summing node needs %.3f V for M1 and M4 but M5 and the cascode gate allow %.3f V" $low $high]
+    }
+    dict create input_cm $input summing $summing summing_low $low summing_high $high
+}
+
+# The headroom of every device at one headroom corner, in volts over Vdsat,
+# and the room left above the cascode gate.
+proc lesfa::first::headroom {tables targets design name vdd} {
+    set length [dict get $design length_um]
+    set input [dict get $design input_cm]
+    set summing [dict get $design summing]
+    set sink [point $tables $name [dict get $targets sink_length_um] $input \
+        [dict get $design icg] [dict get $targets sink_width_um]]
+    set cs_drain [expr {$summing - [dict get $design r1_drop]}]
+    set cs [point $tables $name $length $cs_drain [dict get $design ics] [dict get $design width_um]]
+    set cg [point $tables $name $length [expr {$summing - $input}] [dict get $design icg] [dict get $design width_um]]
+    set cascode [point $tables $name $length [expr {$vdd - $summing}] \
+        [expr {[dict get $design ics] + [dict get $design icg]}] [dict get $design cascode_width_um]]
+    set gate [expr {$summing + [dict get $cascode vgs_v]}]
+    dict create \
+        MB [expr {$input - [dict get $sink vdsat_v]}] \
+        M1 [expr {$cs_drain - [dict get $cs vdsat_v]}] \
+        M4 [expr {$summing - $input - [dict get $cg vdsat_v]}] \
+        M5 [expr {$vdd - $summing - [dict get $cascode vdsat_v]}] \
+        VC [expr {$vdd - $gate}] \
+        cascode_gate $gate
+}
+
+# Gm of each path, gain and input impedance at one corner
+proc lesfa::first::figures {tables targets design name} {
+    set length [dict get $design length_um]
+    set unit [lesfa::tables::unit_ohm $tables $name]
+    set r1 [expr {$unit / [dict get $design r1_units]}]
+    set r3 [expr {$unit / [dict get $design r3_units]}]
+    set summing [dict get $design summing]
+    set cs [point $tables $name $length [expr {$summing - [dict get $design ics] * $r1}] \
+        [dict get $design ics] [dict get $design width_um] gm_per_id]
+    set cg [point $tables $name $length [expr {$summing - [dict get $design input_cm]}] \
+        [dict get $design icg] [dict get $design width_um] gm_per_id]
+    set gm1 [expr {[dict get $cs gm_per_id] * [dict get $design ics]}]
+    set gm4 [expr {[dict get $cg gm_per_id] * [dict get $design icg]}]
+    set gm_cs [lesfa::gm::common_source $gm1 $r1]
+    set gm_cg [lesfa::gm::common_gate $gm4 $r3]
+    set rcm [expr {[dict get $design rcm_units] * $unit}]
+    dict create gm_cs $gm_cs gm_cg $gm_cg \
+        gain_db [gain_db $gm_cs $gm_cg [dict get $targets load_ohm] $rcm] \
+        zin [expr {$r3 + 1.0 / $gm4}] rcm $rcm common_mode [expr {$rcm / 2.0}]
+}
+
+# Each output's current sees the bench's load across the outputs in
+# parallel with the two RCM in series.
+proc lesfa::first::gain_db {gm_cs gm_cg load rcm} {
+    set differential [expr {1.0 / (1.0 / $load + 1.0 / (2.0 * $rcm))}]
+    expr {20.0 * log10(($gm_cs + $gm_cg) / 2.0 * $differential)}
+}
+
+proc lesfa::first::match_band {targets s11_max} {
+    set source [dict get $targets source_ohm]
+    set reflection [expr {10.0 ** (($s11_max - [dict get $targets s11_margin_db]) / 20.0)}]
+    lassign [dict get $targets zin_ohm] low high
+    list [expr {max($low, $source * (1.0 - $reflection) / (1.0 + $reflection))}] \
+        [expr {min($high, $source * (1.0 + $reflection) / (1.0 - $reflection))}]
+}
+
+# The first cut. Returns the sizing and the figures that the report prints.
+proc lesfa::first::cut {kit targets_path limits tables cells out} {
+    set targets [targets $targets_path]
+    set cells [file normalize $cells]
+    set corners [lesfa::limits::corners $limits]
+    set names {}
+    foreach corner $corners {
+        lappend names [dict get $corner name]
+    }
+    set gain_min [lesfa::limits::bound $limits gain min]
+    set s11_max [lesfa::limits::bound $limits s11 max]
+    set unit [lesfa::netlist::unit_facts [file join $cells lesfa_lvt_unit.spice]]
+    set resistor [resistor_facts [file join $cells lesfa_res_unit.spice]]
+    foreach name [concat [dict keys [dict get $targets headroom_corners]] [dict get $targets objective_corners]] {
+        lesfa::limits::corner $corners $name
+    }
+
+    # currents
+    set step [expr {[dict get $targets mirror_unit_ua] * 1e-6}]
+    set bias [expr {[dict get $targets ibias_ua] * 1e-6 * (1 + [dict get $targets replica_branches])}]
+    set budget [expr {[dict get $targets supply_budget_ma] * 1e-3}]
+    set signal [expr {$step * floor(($budget - $bias) / 4.0 / $step + 1e-9)}]
+    if {$signal < $step} {
+        error "first cut: the current budget of [dict get $targets supply_budget_ma] mA leaves no mirror unit for the signal devices"
+    }
+
+    # degeneration and common-mode units
+    set r3_units [expr {max(1, int(round([lesfa::tables::unit_ohm $tables tt_27] / [dict get $targets r3_ohm])))}]
+    set largest 0.0
+    foreach name $names {
+        set largest [expr {max($largest, [lesfa::tables::unit_ohm $tables $name])}]
+    }
+    set rcm_units [expr {int(floor(2.0 * [dict get $targets common_mode_ohm] / $largest))}]
+    if {$rcm_units < 1} {
+        error "first cut: one resistor unit of $largest ohm already holds the common-mode impedance over [dict get $targets common_mode_ohm] ohm"
+    }
+
+    set design [dict create length_um [dict get $unit length_um] ics $signal icg $signal \
+        r3_units $r3_units rcm_units $rcm_units r1_units 16 r1_drop 0.0]
+
+    # width from the input match
+    lassign [match_band $targets $s11_max] zin_low zin_high
+    set unit_width [expr {[dict get $unit fingers] * [dict get $unit width_um]}]
+    set chosen 0
+    for {set units 1} {$units <= [dict get $targets largest_units]} {incr units} {
+        set width [expr {[dict get $targets pockets] * $units * $unit_width}]
+        dict set design units_per_pocket $units
+        dict set design width_um $width
+        dict set design cascode_width_um [expr {2 * $width}]
+        # a width too small for its current lies outside the table and does not fit
+        set fits 1
+        if {[catch {
+            set design [dict merge $design [levels $tables $targets $design]]
+            foreach name $names {
+                set zin [dict get [figures $tables $targets $design $name] zin]
+                if {$zin < $zin_low || $zin > $zin_high} {
+                    set fits 0
+                    break
+                }
+            }
+        } message]} {
+            if {![string match "*outside the table*" $message]} {
+                error $message
+            }
+            set fits 0
+        }
+        if {$fits} {
+            set chosen $units
+            break
+        }
+    }
+    if {!$chosen} {
+        error [format "first cut: the input match budget is broken: no width up to %d units a pocket keeps Zin within %.1f to %.1f ohm at every corner" \
+            [dict get $targets largest_units] $zin_low $zin_high]
+    }
+
+    # R1 count of the null
+    set sizing [sizing $design $resistor $unit $targets {} {} {}]
+    set nulls [dict create]
+    foreach name [dict get $targets objective_corners] {
+        set corner [lesfa::limits::corner $corners $name]
+        dict set nulls $name [lesfa::null::find $kit $corner $sizing \
+            [core_bias $tables $design $corner] $cells [file join $out null]]
+    }
+    set found [dict get $nulls tt_27]
+    if {[llength $found] == 0} {
+        error "first cut: the quasi-static core has no IM3 null at tt_27 between 1 and [lindex $lesfa::null::counts end] units of R1"
+    }
+    set centre [expr {int(round([lindex $found end]))}]
+    set half [expr {[dict get [dict get $targets search_points] r1] / 2}]
+    set first [expr {max(1, $centre - $half)}]
+    set r1_grid {}
+    for {set count $first} {[llength $r1_grid] < [dict get [dict get $targets search_points] r1]} {incr count} {
+        lappend r1_grid $count
+    }
+    set half [expr {[dict get [dict get $targets search_points] ics] / 2}]
+    set ics_grid {}
+    for {set index -$half} {[llength $ics_grid] < [dict get [dict get $targets search_points] ics]} {incr index} {
+        set value [expr {$signal + $index * $step}]
+        if {$value >= $step - 1e-12} {
+            lappend ics_grid [format %.3f [expr {1e3 * $value}]]
+        }
+    }
+    # The summing node was placed without the R1 drop, which is checked here
+    # at its largest over the search grid.
+    dict set design r1_drop [expr {[tcl::mathfunc::max {*}$ics_grid] * 1e-3 * $largest / [lindex $r1_grid 0]}]
+    dict set design r1_units $centre
+
+    # headroom
+    set room [dict create]
+    set margin [expr {[dict get $targets headroom_mv] * 1e-3}]
+    foreach {name vdd} [dict get $targets headroom_corners] {
+        set here [headroom $tables $targets $design $name $vdd]
+        dict set room $name $here
+        foreach device {MB M1 M4 M5} {
+            if {[dict get $here $device] < $margin - 1e-9} {
+                error [format "first cut: the headroom budget is broken: %s at %s and %.2f V keeps %.0f mV over Vdsat, under %s mV" \
+                    $device $name $vdd [expr {1e3 * [dict get $here $device]}] [dict get $targets headroom_mv]]
+            }
+        }
+        if {[dict get $here VC] < [dict get $targets cascode_gate_v] - 1e-9} {
+            error [format "first cut: the headroom budget is broken: the cascode gate at %s and %.2f V stands %.0f mV under VDD, under %.0f mV" \
+                $name $vdd [expr {1e3 * [dict get $here VC]}] [expr {1e3 * [dict get $targets cascode_gate_v]}]]
+        }
+    }
+
+
+    # gain and current
+    set rows [dict create]
+    foreach name $names {
+        set row [figures $tables $targets $design $name]
+        dict set rows $name $row
+        if {[dict get $row gain_db] < $gain_min + [dict get $targets gain_margin_db]} {
+            error [format "first cut: the gain budget is broken: %.1f dB at %s, under %.1f dB" \
+                [dict get $row gain_db] $name [expr {$gain_min + [dict get $targets gain_margin_db]}]]
+        }
+        if {[dict get $row common_mode] > [dict get $targets common_mode_ohm] + 1e-9} {
+            error [format "first cut: the output common-mode impedance is %.0f ohm at %s, over %s ohm" \
+                [dict get $row common_mode] $name [dict get $targets common_mode_ohm]]
+        }
+    }
+    set supply [expr {2 * [dict get $design ics] + 2 * [dict get $design icg] + $bias}]
+    if {$supply > $budget + 1e-12} {
+        error [format "first cut: the current budget is broken: %.2f mA over %.2f mA" [expr {1e3 * $supply}] [expr {1e3 * $budget}]]
+    }
+    set over 0
+    foreach value $ics_grid {
+        if {2e-3 * $value + 2 * [dict get $design icg] + $bias > $budget + 1e-12} {
+            incr over
+        }
+    }
+    dict create sizing [sizing $design $resistor $unit $targets $ics_grid $r1_grid [lindex $found end]] \
+        rows $rows room $room nulls $nulls supply $supply over_budget $over \
+        summing [list [dict get $design summing_low] [dict get $design summing_high]] \
+        match [list $zin_low $zin_high]
+}
+
+proc lesfa::first::core_bias {tables design corner} {
+    set name [dict get $corner name]
+    set length [dict get $design length_um]
+    set unit [lesfa::tables::unit_ohm $tables $name]
+    set summing [dict get $design summing]
+    set cs [point $tables $name $length $summing [dict get $design ics] [dict get $design width_um] vgs_v]
+    set cg [point $tables $name $length [expr {$summing - [dict get $design input_cm]}] \
+        [dict get $design icg] [dict get $design width_um] vgs_v]
+    set cascode [point $tables $name $length [expr {[dict get $corner vdd] - $summing}] \
+        [expr {[dict get $design ics] + [dict get $design icg]}] [dict get $design cascode_width_um] vgs_v]
+    dict create input_cm [dict get $design input_cm] \
+        vgs_cs [dict get $cs vgs_v] ics [dict get $design ics] unit_ohm $unit \
+        gate_cg [expr {[dict get $design input_cm] + [dict get $cg vgs_v]}] \
+        gate_cascode [expr {$summing + [dict get $cascode vgs_v]}]
+}
+
+proc lesfa::first::sizing {design resistor unit targets ics_grid r1_grid null} {
+    set pockets [dict get $targets pockets]
+    set units [dict get $design units_per_pocket]
+    set devices [dict create]
+    foreach device {M1 M2 M3 M4} {
+        dict set devices $device [list pockets $pockets units_per_pocket $units]
+    }
+    foreach device {M5 M6} {
+        dict set devices $device [list pockets [expr {2 * $pockets}] units_per_pocket $units]
+    }
+    set sizing [dict create status first_cut length_um [dict get $unit length_um] \
+        finger_width_um [dict get $unit width_um] unit_fingers [dict get $unit fingers] \
+        devices $devices \
+        ics_ma [format %.3f [expr {1e3 * [dict get $design ics]}]] \
+        icg_ma [format %.3f [expr {1e3 * [dict get $design icg]}]] \
+        ibias_ua [dict get $targets ibias_ua] \
+        resistor_width_um [dict get $resistor width_um] resistor_length_um [dict get $resistor length_um] \
+        r1_units [dict get $design r1_units] r3_units [dict get $design r3_units] \
+        rcm_units [dict get $design rcm_units] \
+        input_cm_v [format %.2f [dict get $design input_cm]] \
+        summing_node_v [format %.2f [dict get $design summing]]]
+    if {[llength $r1_grid]} {
+        dict set sizing null_units [format %.1f $null]
+        dict set sizing search_ics_ma $ics_grid
+        dict set sizing search_r1_units $r1_grid
+    }
+    return $sizing
+}
+
+proc lesfa::first::write {sizing path sources} {
+    set text "# Generated by bin/lesfa size --first from [join $sources {, }].\n"
+    append text "# Run the generator again rather than edit this file.\n"
+    append text "set sizing \{\n"
+    foreach {key value} $sizing {
+        if {$key eq "devices"} {
+            append text "    devices \{\n"
+            foreach {device entry} $value {
+                append text "        $device \{$entry\}\n"
+            }
+            append text "    \}\n"
+        } else {
+            append text [format "    %-18s %s\n" $key [list $value]]
+        }
+    }
+    append text "\}\n"
+    file mkdir [file dirname $path]
+    set handle [open $path.part w]
+    puts -nonewline $handle $text
+    close $handle
+    file rename -force $path.part $path
+}
+
+proc lesfa::first::report {result} {
+    set sizing [dict get $result sizing]
+    set text "first cut: M1 to M4 [lesfa::sizing::width $sizing M1] um, M5 and M6 [lesfa::sizing::width $sizing M5] um at L [dict get $sizing length_um] um\n"
+    append text "first cut: ICS [dict get $sizing ics_ma] mA, ICG [dict get $sizing icg_ma] mA, supply [format %.2f [expr {1e3 * [dict get $result supply]}]] mA\n"
+    append text "first cut: R3 [dict get $sizing r3_units] units, RCM [dict get $sizing rcm_units] units in series, input common mode [dict get $sizing input_cm_v] V\n"
+    append text [format "first cut: summing node %s V, midway between %.3f and %.3f V\n" [dict get $sizing summing_node_v] {*}[dict get $result summing]]
+    append text [format "first cut: Zin kept within %.1f to %.1f ohm\n" {*}[dict get $result match]]
+    append text [format "%-8s %10s %10s %9s %9s %9s\n" corner "Gm cs mS" "Gm cg mS" "gain dB" "Zin ohm" "RCM ohm"]
+    dict for {name row} [dict get $result rows] {
+        append text [format "%-8s %10.2f %10.2f %9.2f %9.1f %9.0f\n" $name [expr {1e3 * [dict get $row gm_cs]}] \
+            [expr {1e3 * [dict get $row gm_cg]}] [dict get $row gain_db] [dict get $row zin] [dict get $row rcm]]
+    }
+    append text [format "%-8s %6s %6s %6s %6s %6s %9s\n" headroom "MB mV" "M1 mV" "M4 mV" "M5 mV" "VC mV" "VC V"]
+    dict for {name row} [dict get $result room] {
+        append text [format "%-8s %6.0f %6.0f %6.0f %6.0f %6.0f %9.3f\n" $name \
+            [expr {1e3 * [dict get $row MB]}] [expr {1e3 * [dict get $row M1]}] [expr {1e3 * [dict get $row M4]}] \
+            [expr {1e3 * [dict get $row M5]}] [expr {1e3 * [dict get $row VC]}] [dict get $row cascode_gate]]
+    }
+    dict for {name found} [dict get $result nulls] {
+        set shown {}
+        foreach null $found {
+            lappend shown [format %.1f $null]
+        }
+        if {[llength $shown]} {
+            append text "first cut: quasi-static IM3 null at $name: [join $shown {, }] units of R1\n"
+        } else {
+            append text "first cut: quasi-static IM3 null at $name: none between [lindex $lesfa::null::counts 0] and [lindex $lesfa::null::counts end] units of R1\n"
+        }
+    }
+    append text "first cut: search grid ICS [join [dict get $sizing search_ics_ma] { }] mA ([dict get $result over_budget] over the current budget)\n"
+    append text "first cut: search grid R1 [join [dict get $sizing search_r1_units] { }] units\n"
+}

@@ -1,0 +1,112 @@
+namespace eval lesfa::limits {
+    variable processes {tt ss ff sf fs}
+    variable passives {typ low high}
+}
+
+# The tables of a limits file as a list of kind and dict pairs. Strings,
+# numbers and booleans are read; arrays and inline tables are kept as their
+# text, since only the corners and the scalar keys of a row are used here.
+proc lesfa::limits::blocks {path} {
+    if {![file isfile $path]} {
+        error "limits: no limits file $path"
+    }
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+    set blocks {}
+    set kind top
+    set current [dict create line 0]
+    set number 0
+    foreach line $lines {
+        incr number
+        set text [string trim $line]
+        if {$text eq "" || [string index $text 0] eq "#"} {
+            continue
+        }
+        if {[regexp {^\[\[?([a-z_]+)\]\]?$} $text -> name]} {
+            lappend blocks $kind $current
+            set kind $name
+            set current [dict create line $number]
+            continue
+        }
+        if {![regexp {^([a-z_]+)\s*=\s*(.*)$} $text -> key value]} {
+            error "limits: $path line $number is not understood: $text"
+        }
+        if {[regexp {^"([^"]*)"\s*(#.*)?$} $value -> string]} {
+            set value $string
+        } elseif {[regexp {^(\[.*\]|\{.*\})\s*(#.*)?$} $value -> text_value]} {
+            set value $text_value
+        } elseif {[regexp {^([-+0-9.eE]+|true|false)\s*(#.*)?$} $value -> scalar] \
+                && ([string is double -strict $scalar] || $scalar in {true false})} {
+            set value $scalar
+        } else {
+            error "limits: $path line $number is not understood: $text"
+        }
+        dict set current $key $value
+    }
+    lappend blocks $kind $current
+}
+
+# corners of a limits file
+proc lesfa::limits::corners {path} {
+    set corners {}
+    foreach {kind block} [blocks $path] {
+        if {$kind eq "corner"} {
+            lappend corners [finish_corner $path $block]
+        }
+    }
+    if {[llength $corners] == 0} {
+        error "limits: $path holds no corner"
+    }
+    return $corners
+}
+
+proc lesfa::limits::finish_corner {path corner} {
+    variable processes
+    variable passives
+    set line [dict get $corner line]
+    foreach key {name process vdd temp} {
+        if {![dict exists $corner $key]} {
+            error "limits: the corner at $path line $line has no $key"
+        }
+    }
+    foreach key {vdd temp} {
+        if {![string is double -strict [dict get $corner $key]]} {
+            error "limits: the corner at $path line $line has a $key that is not a number"
+        }
+    }
+    foreach key {res cap} {
+        if {![dict exists $corner $key]} {
+            dict set corner $key typ
+        }
+        if {[dict get $corner $key] ni $passives} {
+            error "limits: corner [dict get $corner name] has $key '[dict get $corner $key]', not one of $passives"
+        }
+    }
+    if {[dict get $corner process] ni $processes} {
+        error "limits: corner [dict get $corner name] has process '[dict get $corner process]', not one of $processes"
+    }
+    dict remove $corner line
+}
+
+proc lesfa::limits::corner {corners name} {
+    foreach corner $corners {
+        if {[dict get $corner name] eq $name} {
+            return $corner
+        }
+    }
+    error "limits: no corner $name"
+}
+
+# one bound of a row of the specification
+proc lesfa::limits::bound {path row key} {
+    foreach {kind block} [blocks $path] {
+        if {$kind eq "spec" && [dict exists $block name] && [dict get $block name] eq $row} {
+            if {![dict exists $block $key] || ![string is double -strict [dict get $block $key]]} {
+                error "limits: row $row of $path has no numeric $key"
+            }
+            return [dict get $block $key]
+        }
+    }
+    error "limits: $path has no row $row"
+}
