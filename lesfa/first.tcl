@@ -230,6 +230,7 @@ proc lesfa::first::cut {kit targets_path limits tables cells out} {
     lassign [match_band $targets $s11_max] zin_low zin_high
     set unit_width [expr {[dict get $unit fingers] * [dict get $unit width_um]}]
     set chosen 0
+    set refused {}
     for {set units 1} {$units <= [dict get $targets largest_units]} {incr units} {
         set width [expr {[dict get $targets pockets] * $units * $unit_width}]
         dict set design units_per_pocket $units
@@ -237,20 +238,29 @@ proc lesfa::first::cut {kit targets_path limits tables cells out} {
         dict set design cascode_width_um [expr {2 * $width}]
         # a width too small for its current lies outside the table and does not fit
         set fits 1
+        set worst ""
         if {[catch {
             set design [dict merge $design [levels $tables $targets $design]]
+            set excursions {}
             foreach name $names {
                 set zin [dict get [figures $tables $targets $design $name] zin]
-                if {$zin < $zin_low || $zin > $zin_high} {
-                    set fits 0
-                    break
-                }
+                lappend excursions [dict create name $name zin $zin \
+                    outside [expr {max($zin_low - $zin, $zin - $zin_high)}]]
+            }
+            set farthest [lesfa::ngspice::extreme greatest $excursions outside]
+            if {[dict get $farthest outside] > 0} {
+                set fits 0
+                set worst [format "Zin of %.1f ohm at %s" [dict get $farthest zin] [dict get $farthest name]]
             }
         } message]} {
             if {![string match "*outside the table*" $message]} {
                 error $message
             }
             set fits 0
+            set worst "a current density outside the table"
+        }
+        if {!$fits} {
+            lappend refused [format "%.1f um (%s)" $width $worst]
         }
         if {$fits} {
             set chosen $units
@@ -340,6 +350,7 @@ proc lesfa::first::cut {kit targets_path limits tables cells out} {
     dict create sizing [sizing $design $resistor $unit $targets $ics_grid $r1_grid [lindex $found end]] \
         rows $rows room $room nulls $nulls supply $supply over_budget $over \
         summing [list [dict get $design summing_low] [dict get $design summing_high]] \
+        refused $refused \
         match [list $zin_low $zin_high]
 }
 
@@ -418,14 +429,17 @@ proc lesfa::first::report {result} {
     append text "first cut: R3 [dict get $sizing r3_units] units, RCM [dict get $sizing rcm_units] units in series, input common mode [dict get $sizing input_cm_v] V\n"
     append text [format "first cut: summing node %s V, midway between %.3f and %.3f V\n" [dict get $sizing summing_node_v] {*}[dict get $result summing]]
     append text [format "first cut: Zin kept within %.1f to %.1f ohm\n" {*}[dict get $result match]]
+    foreach width [dict get $result refused] {
+        append text "first cut: M1 to M4 of $width refused\n"
+    }
     append text [format "%-8s %10s %10s %9s %9s %9s\n" corner "Gm cs mS" "Gm cg mS" "gain dB" "Zin ohm" "RCM ohm"]
     dict for {name row} [dict get $result rows] {
         append text [format "%-8s %10.2f %10.2f %9.2f %9.1f %9.0f\n" $name [expr {1e3 * [dict get $row gm_cs]}] \
             [expr {1e3 * [dict get $row gm_cg]}] [dict get $row gain_db] [dict get $row zin] [dict get $row rcm]]
     }
-    append text [format "%-8s %6s %6s %6s %6s %6s %9s\n" headroom "MB mV" "M1 mV" "M4 mV" "M5 mV" "VC mV" "VC V"]
+    append text [format "%-8s %6s %6s %6s %6s %10s %6s\n" headroom "MB mV" "M1 mV" "M4 mV" "M5 mV" "VDD-VC mV" "VC V"]
     dict for {name row} [dict get $result room] {
-        append text [format "%-8s %6.0f %6.0f %6.0f %6.0f %6.0f %9.3f\n" $name \
+        append text [format "%-8s %6.0f %6.0f %6.0f %6.0f %10.0f %6.3f\n" $name \
             [expr {1e3 * [dict get $row MB]}] [expr {1e3 * [dict get $row M1]}] [expr {1e3 * [dict get $row M4]}] \
             [expr {1e3 * [dict get $row M5]}] [expr {1e3 * [dict get $row VC]}] [dict get $row cascode_gate]]
     }
