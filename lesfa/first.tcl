@@ -199,7 +199,10 @@ proc lesfa::first::cut {kit targets_path limits tables cells out} {
     set s11_max [lesfa::limits::bound $limits s11 max]
     set unit [lesfa::netlist::unit_facts [file join $cells lesfa_lvt_unit.spice]]
     set resistor [resistor_facts [file join $cells lesfa_res_unit.spice]]
-    foreach name [concat [dict keys [dict get $targets headroom_corners]] [dict get $targets objective_corners]] {
+    foreach {name vdd} [dict get $targets headroom_corners] {
+        lesfa::limits::corner $corners $name
+    }
+    foreach name [dict get $targets objective_corners] {
         lesfa::limits::corner $corners $name
     }
 
@@ -250,17 +253,21 @@ proc lesfa::first::cut {kit targets_path limits tables cells out} {
             set farthest [lesfa::ngspice::extreme greatest $excursions outside]
             if {[dict get $farthest outside] > 0} {
                 set fits 0
-                set worst [format "Zin of %.1f ohm at %s" [dict get $farthest zin] [dict get $farthest name]]
+                set worst [format "the input match budget is broken: Zin of %.1f ohm at %s, outside %.1f to %.1f ohm" \
+                    [dict get $farthest zin] [dict get $farthest name] $zin_low $zin_high]
             }
         } message]} {
-            if {![string match "*outside the table*" $message]} {
+            if {[string match "*outside the table*" $message]} {
+                set worst "its current density lies outside the table"
+            } elseif {[string match "first cut: the headroom budget is broken: *" $message]} {
+                set worst [string range $message [string length "first cut: "] end]
+            } else {
                 error $message
             }
             set fits 0
-            set worst "a current density outside the table"
         }
         if {!$fits} {
-            lappend refused [format "%.1f um (%s)" $width $worst]
+            lappend refused [format "at %.1f um, %s" $width $worst]
         }
         if {$fits} {
             set chosen $units
@@ -268,8 +275,7 @@ proc lesfa::first::cut {kit targets_path limits tables cells out} {
         }
     }
     if {!$chosen} {
-        error [format "first cut: the input match budget is broken: no width up to %d units a pocket keeps Zin within %.1f to %.1f ohm at every corner" \
-            [dict get $targets largest_units] $zin_low $zin_high]
+        error "first cut: no width up to [dict get $targets largest_units] units a pocket meets the budgets: [lindex $refused end]"
     }
 
     # R1 count of the null
@@ -309,7 +315,7 @@ proc lesfa::first::cut {kit targets_path limits tables cells out} {
     set margin [expr {[dict get $targets headroom_mv] * 1e-3}]
     foreach {name vdd} [dict get $targets headroom_corners] {
         set here [headroom $tables $targets $design $name $vdd]
-        dict set room $name $here
+        dict set room "$name $vdd" $here
         foreach device {MB M1 M4 M5} {
             if {[dict get $here $device] < $margin - 1e-9} {
                 error [format "first cut: the headroom budget is broken: %s at %s and %.2f V keeps %.0f mV over Vdsat, under %s mV" \
@@ -429,17 +435,17 @@ proc lesfa::first::report {result} {
     append text "first cut: R3 [dict get $sizing r3_units] units, RCM [dict get $sizing rcm_units] units in series, input common mode [dict get $sizing input_cm_v] V\n"
     append text [format "first cut: summing node %s V, midway between %.3f and %.3f V\n" [dict get $sizing summing_node_v] {*}[dict get $result summing]]
     append text [format "first cut: Zin kept within %.1f to %.1f ohm\n" {*}[dict get $result match]]
-    foreach width [dict get $result refused] {
-        append text "first cut: M1 to M4 of $width refused\n"
+    foreach reason [dict get $result refused] {
+        append text "first cut: M1 to M4 refused $reason\n"
     }
     append text [format "%-8s %10s %10s %9s %9s %9s\n" corner "Gm cs mS" "Gm cg mS" "gain dB" "Zin ohm" "RCM ohm"]
     dict for {name row} [dict get $result rows] {
         append text [format "%-8s %10.2f %10.2f %9.2f %9.1f %9.0f\n" $name [expr {1e3 * [dict get $row gm_cs]}] \
             [expr {1e3 * [dict get $row gm_cg]}] [dict get $row gain_db] [dict get $row zin] [dict get $row rcm]]
     }
-    append text [format "%-8s %6s %6s %6s %6s %10s %6s\n" headroom "MB mV" "M1 mV" "M4 mV" "M5 mV" "VDD-VC mV" "VC V"]
+    append text [format "%-8s %5s %6s %6s %6s %6s %10s %6s\n" headroom VDD "MB mV" "M1 mV" "M4 mV" "M5 mV" "VDD-VC mV" "VC V"]
     dict for {name row} [dict get $result room] {
-        append text [format "%-8s %6.0f %6.0f %6.0f %6.0f %10.0f %6.3f\n" $name \
+        append text [format "%-8s %5s %6.0f %6.0f %6.0f %6.0f %10.0f %6.3f\n" {*}$name \
             [expr {1e3 * [dict get $row MB]}] [expr {1e3 * [dict get $row M1]}] [expr {1e3 * [dict get $row M4]}] \
             [expr {1e3 * [dict get $row M5]}] [expr {1e3 * [dict get $row VC]}] [dict get $row cascode_gate]]
     }

@@ -63,11 +63,11 @@ test first-current-refused {a supply budget with no room for a mirror unit is re
 
 test first-match-refused {a match band that no width reaches is refused} -body {
     cut [targets_with tight_match.tcl zin_ohm {25 60}]
-} -returnCodes error -match glob -result {first cut: the input match budget is broken: no width up to 12 units a pocket keeps Zin within 25.0 to 60.0 ohm at every corner}
+} -returnCodes error -match glob -result {first cut: no width up to 12 units a pocket meets the budgets: at 300.0 um, the input match budget is broken: Zin of * ohm at *, outside 25.0 to 60.0 ohm}
 
 test first-headroom-refused {a headroom of 400 mV is refused} -body {
     cut [targets_with deep_headroom.tcl headroom_mv 400]
-} -returnCodes error -match glob -result {first cut: the headroom budget is broken: *}
+} -returnCodes error -match glob -result {first cut: no width up to 12 units a pocket meets the budgets: at 300.0 um, the headroom budget is broken: *}
 
 test first-common-mode-refused {a common-mode bound under half a unit is refused} -body {
     cut [targets_with low_common_mode.tcl common_mode_ohm 50]

@@ -18,12 +18,12 @@ set sizing {
     ibias_ua           50
     resistor_width_um  5.73
     resistor_length_um 2.0
-    r1_units           13
+    r1_units           12
     r3_units           9
     rcm_units          4
-    input_cm_v         0.21
-    summing_node_v     0.46
-    null_units         12.8
+    input_cm_v         0.24
+    summing_node_v     0.49
+    null_units         12.4
     search_ics_ma      {0.450 0.500 0.550 0.600 0.650 0.700 0.750 0.800 0.850 0.900 0.950 1.000}
-    search_r1_units    {5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20}
+    search_r1_units    {4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19}
 }

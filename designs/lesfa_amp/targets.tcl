@@ -1,6 +1,8 @@
 # Design targets of lesfa_amp for `lesfa size --first`. The budgets are those
 # of the architecture's budget table; the limits themselves are read from
-# signoff/lesfa_amp.limits.toml.
+# signoff/lesfa_amp.limits.toml. Headroom is held at every corner at 1.5 V
+# and not only at ss -40 C, since the sinks' Vdsat rises by about 30 mV at
+# 85 C.
 set targets {
     supply_budget_ma   3.3
     ibias_ua           50
@@ -9,7 +11,11 @@ set targets {
     zin_ohm            {25 150}
     s11_margin_db      1.5
     headroom_mv        50
-    headroom_corners   {ss_m40 1.5 tt_27 1.35}
+    headroom_corners   {
+        tt_m40 1.5 tt_27 1.5 tt_85 1.5 ss_m40 1.5 ss_27 1.5 ss_85 1.5
+        ff_m40 1.5 ff_27 1.5 ff_85 1.5 sf_m40 1.5 sf_27 1.5 sf_85 1.5
+        fs_m40 1.5 fs_27 1.5 fs_85 1.5 tt_27 1.35
+    }
     cascode_gate_v     0.15
     r3_ohm             20
     sink_length_um     0.5
