@@ -1,4 +1,4 @@
-# Run from the project's root after `make tables`.
+# needs the tables of `make tables`
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 lappend auto_path $root
 package require lesfa

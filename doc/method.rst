@@ -1,0 +1,261 @@
+Sizing method
+=============
+
+The sizer takes lesfa_amp from device tables to a sizing in steps. The first
+step, described here, builds the tables, checks the Gm prediction of eq. (1)
+of Lim and Long, "A Feedforward Compensated High-Linearity Amplifier", against
+ngspice, and makes the first cut that fixes everything but the two axes of the
+IM3 search. The search, the sweep, the report and the wiring step are not
+built yet and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Result
+   * - ``bin/lesfa tables``
+     - gm/ID and resistor tables of every corner in build/tables
+   * - ``bin/lesfa gm``
+     - eq. (1) against .ac of each path alone at tt 27 C, ss -40 C and ff 85 C
+   * - ``bin/lesfa size --first``
+     - designs/lesfa_amp/sizing.tcl, from designs/lesfa_amp/targets.tcl and the tables
+
+``make tables``, ``make gm`` and ``make size-first`` run the same commands,
+and ``make test`` builds the tables before the tests.
+
+Running ngspice
+---------------
+
+Every simulation of the tool goes through one runner in lesfa/ngspice.tcl.
+The runner writes each deck into a run folder of its own with a .spiceinit
+that sets num_threads=1, runs ``ngspice -b`` there and reads the values that
+the deck prints as "name = number". As many jobs run at once as ``nproc``
+reports cores. The corner's models are the process section of the kit's
+combined library, with the resistor and capacitor files of the corner's res
+and cap swapped in, as the limits file pairs them.
+
+A missing ngspice, a log with an error line, a failed measure, a model that
+cannot be found, a value that is not a number and a missing log or table each
+stop the step with the path of the log or table.
+
+Tables and first cut
+--------------------
+
+Tables
+~~~~~~
+
+The transistor table is one DC sweep a corner of a single nfet_01v8_lvt finger
+of the unit's width, with its source tied to the body. Each corner of
+signoff/lesfa_amp.limits.toml gives one table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Axis
+     - Range
+   * - finger width
+     - 3.125 um, read from cells/lesfa_lvt_unit.spice
+   * - L
+     - 0.15, 0.18, 0.25, 0.35, 0.5 and 1.0 um
+   * - VGS
+     - 0 to 1.2 V in steps of 5 mV
+   * - VDS
+     - 0.05 to 1.5 V in steps of 50 mV
+   * - columns
+     - ID/W, gm/ID, gds/ID, Cgg/W and Vdsat
+
+A lookup takes one known column, ID/W, gm/ID or VGS, and interpolates the
+others linearly along the gate sweep, and then linearly between the two
+neighbouring drain rows. gm/ID is read from its peak upward in VGS, where it
+falls steadily. A length that was not swept, a drain voltage outside the sweep
+and a value beyond the sweep's range fail.
+
+The resistor table holds one lesfa_res_unit, res_high_po of w = 5.73 um and
+l = 2.0 um with its heads, at 0.1 V in the same deck. In the run of
+``make tables`` on commit 72e3544 it reads 186.0 ohm at tt 27 C, 157.1 ohm at
+ff -40 C and 215.5 ohm at ss 85 C.
+
+The tests compare the tables twice. A point between two gate steps at ss
+-40 C agrees with a direct .op of the same finger within 0.5% in ID/W and
+gm/ID, and 0.75 mA in 75 um at L = 0.15 um, tt 27 C and VDS = 0.45 V needs
+VGS = 0.690 V, the plan's hand figure of 0.69 V.
+
+Gm of each path
+~~~~~~~~~~~~~~~
+
+eq. (1) gives the common-source path Gm = gm / (1 + R1 gm) and the
+common-gate path Gm = 1 / (R3 + 1/gm), with gm from the tables at the path's
+current and drain voltage and R from the resistor table and the unit count.
+Each path is simulated alone with its real devices and resistor units and
+ideal bias. A current sink fixes the drain current, the drain is held at the
+summing node's voltage, and the .ac runs at 100 MHz.
+
+.. list-table:: eq. (1) against .ac at 100 MHz, from test gm-acceptance of ``make test`` on commit 72e3544
+   :header-rows: 1
+
+   * - Corner
+     - Path
+     - eq. (1) (mS)
+     - .ac (mS)
+     - Error
+   * - tt_27
+     - common source
+     - 10.802
+     - 10.574
+     - +2.2%
+   * - tt_27
+     - common gate
+     - 10.090
+     - 10.708
+     - -5.8%
+   * - ss_m40
+     - common source
+     - 12.051
+     - 11.798
+     - +2.1%
+   * - ss_m40
+     - common gate
+     - 11.151
+     - 11.586
+     - -3.8%
+   * - ff_85
+     - common source
+     - 9.784
+     - 9.563
+     - +2.3%
+   * - ff_85
+     - common gate
+     - 9.198
+     - 10.106
+     - -9.0%
+
+The prediction must lie within 15% of the simulation, and it does at all six
+points. eq. (1) leaves out the output conductance of the common-gate device,
+whose input conductance with its drain held is gm + gds, so the common-gate
+path reads higher in simulation than in the prediction.
+
+First cut
+~~~~~~~~~
+
+The first cut reads the budgets of the plan from designs/lesfa_amp/targets.tcl
+and the gain and S11 limits from the limits file, and fixes the sizing in the
+order below. Each step refuses a sizing that breaks its budget with a message
+that names the budget.
+
+.. list-table:: First-cut sizing, from ``bin/lesfa size --first`` on commit 72e3544
+   :header-rows: 1
+
+   * - Quantity
+     - Rule
+     - Result
+   * - ICS and ICG
+     - the largest mirror unit of 50 uA with 2 ICS + 2 ICG and four IBIAS
+       branches within 3.3 mA
+     - 0.75 mA each, 3.20 mA in all
+   * - R3
+     - the unit count nearest 20 ohm at tt 27 C
+     - 9 units, 20.7 ohm
+   * - RCM
+     - the most units in series whose common-mode impedance RCM/2 stays within
+       500 ohm at the highest unit value
+     - 4 units, 744 ohm at tt 27 C and 862 ohm at ss 85 C
+   * - W1 to W4
+     - two pockets of equal units, the fewest units that keep Zin within 25 to
+       122.9 ohm at every corner, which holds S11 1.5 dB under its limit
+     - 4 units a pocket, 100 um
+   * - W5 and W6
+     - W1 + W4
+     - 200 um
+   * - input common mode
+     - the least value in 10 mV steps that keeps the common-gate sinks
+       (100 um at L = 0.5 um) 50 mV over Vdsat
+     - 0.24 V
+   * - summing node
+     - midway between the least value that keeps M1 and M4 50 mV over Vdsat
+       and the most that keeps M5 50 mV over Vdsat and the cascode gate
+       150 mV under VDD
+     - 0.49 V, between 0.419 and 0.557 V
+   * - R1
+     - the unit count of the quasi-static IM3 null at tt 27 C, rounded
+     - 12 units
+   * - search grid
+     - 12 values of ICS in mirror units and 16 R1 counts, centred on the first cut
+     - ICS 0.45 to 1.00 mA, R1 4 to 19 units
+
+Headroom is held at every corner of the limits file at 1.5 V and at tt 27 C at
+1.35 V, not only at the plan's ss -40 C and tt 27 C 1.35 V, because the sinks'
+Vdsat rises by about 30 mV at 85 C. The 150 mV above the cascode gate is left
+for the device that will feed the VC generator from VDD, which is not drawn
+yet. The four ICS values above 0.80 mA break the current budget and are
+infeasible points of the grid.
+
+75 um, the width of the plan, was refused because Zin reaches 123.2 ohm at ss
+85 C, 0.3 ohm over the band. At 100 um the first cut predicts the figures
+below.
+
+.. list-table:: First-cut prediction, from ``bin/lesfa size --first`` on commit 72e3544
+   :header-rows: 1
+
+   * - Figure
+     - Least
+     - Greatest
+   * - Gm of the common-source path
+     - 9.29 mS at ss 85 C
+     - 13.09 mS at ff -40 C
+   * - Gm of the common-gate path
+     - 8.65 mS at ss 85 C
+     - 12.24 mS at ff -40 C
+   * - gain, 1 kohm beside 2 x RCM
+     - 14.62 dB at ff 85 C
+     - 17.18 dB at ss -40 C
+   * - Zin per side
+     - 81.7 ohm at ff -40 C
+     - 115.6 ohm at ss 85 C
+   * - headroom of a signal device or sink
+     - 51 mV, the sinks at ss 85 C
+     - 936 mV, M5 at fs -40 C
+   * - VDD - VC
+     - 217 mV at tt 27 C and 1.35 V
+     - 490 mV at ff 85 C
+
+R1 count of the null
+~~~~~~~~~~~~~~~~~~~~
+
+The first cut estimates the R1 count of the IM3 null from a quasi-static model
+of the stage and centres the search grid on it. The model is the stage's two
+paths and cascodes with real devices and resistor units, ideal bias, the
+bench's 50 ohm sources, the 1 kohm load and RCM. The bench's inductor feeds
+are open at the tone spacing and at the tones, so they are drawn as current
+sources that carry each cascode's quiescent current. A DC sweep of the
+differential source of plus and minus 20 mV gives the output's odd part,
+whose third-order coefficient over the first changes sign at the null. The
+sign is found at 1, 2, 4, 8, 16, 32 and 64 units and bisected on whole counts
+between any two of opposite sign. The null with the most units at tt 27 C sets
+the grid.
+
+.. list-table:: Quasi-static null, from ``bin/lesfa size --first`` on commit 72e3544
+   :header-rows: 1
+
+   * - Corner
+     - Null (units of R1)
+   * - tt_27
+     - 12.4
+   * - ss_m40
+     - 16.3
+   * - fs_m40
+     - 14.7
+   * - ff_85
+     - 13.6
+
+The model leaves out every capacitance, so it cannot show the phase of each
+path's product at 100 MHz. It was run once on the workshop prototype of
+design review finding 20 (75 um devices, 0.75 mA each, R3 of 9 units,
+VB_CG = 0.99 V and VC = 1.2 V) by benches/studies/null_prototype.tcl on
+commit 72e3544. It puts the null at 29.8 units with RCM of 5 units (930 ohm)
+and at 22.9 units with 4 units (744 ohm). The workshop's two-tone runs with
+RCM = 1 kohm found the best IIP3 between 24 and 32 units, so the estimate
+lands inside that range. The same study shows how strongly the null depends
+on the output load, since the output swing reaches M1 and M4 through the
+output conductance of the cascodes. The estimate has not yet been compared
+with the twotone100 bench on the first-cut stage, which waits for the stage's
+schematic.
