@@ -12,25 +12,7 @@ proc lesfa::first::targets {path} {
     variable numbers
     variable counts
     variable lists
-    if {![file isfile $path]} {
-        error "first cut: no targets file $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set reader [interp create -safe]
-    try {
-        $reader limit command -value 10000
-        if {[catch {$reader eval $text} message]} {
-            error "first cut: $path cannot be read: $message"
-        }
-        if {![$reader eval {info exists targets}]} {
-            error "first cut: $path does not set the variable targets"
-        }
-        set targets [$reader eval {set targets}]
-    } finally {
-        interp delete $reader
-    }
+    set targets [lesfa::sizing::read_safe $path targets "first cut"]
     if {[catch {dict size $targets}]} {
         error "first cut: $path is not a list of keys and values"
     }

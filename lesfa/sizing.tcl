@@ -7,27 +7,37 @@ namespace eval lesfa::sizing {
     variable devices {M1 M2 M3 M4 M5 M6}
 }
 
-# The sizing file is Tcl, so it is read in a safe interpreter: it may only set
-# the variable sizing.
-proc lesfa::sizing::load {path} {
+# A design file is Tcl, so it is read in a safe interpreter where every
+# command but set is hidden. A loop such as `while 1 {}` runs no counted
+# command, so it is refused by name rather than stopped by a command limit.
+proc lesfa::sizing::read_safe {path variable who} {
     if {![file isfile $path]} {
-        error "sizing: no file $path"
+        error "$who: no file $path"
     }
     set handle [open $path]
     set text [read $handle]
     close $handle
     set reader [interp create -safe]
     try {
+        foreach command [$reader eval {info commands}] {
+            if {$command ne "set"} {
+                $reader hide $command
+            }
+        }
         if {[catch {$reader eval $text} message]} {
-            error "sizing: $path cannot be read: $message"
+            error "$who: $path cannot be read: $message"
         }
-        if {![$reader eval {info exists sizing}]} {
-            error "sizing: $path does not set the variable sizing"
+        if {![$reader invokehidden info exists $variable]} {
+            error "$who: $path does not set the variable $variable"
         }
-        set sizing [$reader eval {set sizing}]
+        return [$reader eval [list set $variable]]
     } finally {
         interp delete $reader
     }
+}
+
+proc lesfa::sizing::load {path} {
+    set sizing [read_safe $path sizing sizing]
     check $sizing $path
     return $sizing
 }

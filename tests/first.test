@@ -100,7 +100,7 @@ test first-targets-garbled {a targets file that is not Tcl fails} -body {
 
 test first-targets-missing-file {a missing targets file fails} -body {
     lesfa::first::targets [case no_such_targets.tcl]
-} -returnCodes error -match glob -result {first cut: no targets file *}
+} -returnCodes error -match glob -result {first cut: no file *}
 
 test first-fit-cubic {the odd fit returns a1 and a3 of a known cubic with an even part} -body {
     set rows {}

@@ -23,6 +23,10 @@ test sizing-unsafe {a sizing file that runs a command outside the safe interpret
     lesfa::sizing::load [case sizing_unsafe.tcl]
 } -returnCodes error -match glob -result {sizing: * cannot be read: *}
 
+test sizing-endless {a sizing file that loops forever is refused} -body {
+    lesfa::sizing::load [case sizing_endless.tcl]
+} -returnCodes error -match glob -result {sizing: * cannot be read: invalid command name "while"}
+
 test sizing-unset {a file that does not set sizing fails} -body {
     lesfa::sizing::load [case sizing_unset.tcl]
 } -returnCodes error -match glob -result {sizing: * does not set the variable sizing}
