@@ -71,9 +71,11 @@ Findings of the first review
        little room for the VC generator at 1.35 V.
      - medium
      - W5 and W6 are at least W1 + W4, and VDD - VC is printed.
-     - The starting sizing holds W5 = W6 = 150 um against W1 + W4 = 150 um,
-       tested in tests/sizing.test (sizing-cascode-budget). The smallsig
-       print of VDD - VC at tt_27 and 1.35 V is not built yet (pending row
+     - The first cut sets W5 = W6 = W1 + W4, 200 um, tested in
+       tests/first.test (first-budgets-hold), and predicts VDD - VC from the
+       tables at every corner, 217 mV at tt 27 C and 1.35 V in the run of
+       ``bin/lesfa size --first`` on commit 72e3544. The smallsig print of
+       VDD - VC from .op is not built yet (pending row
        lesfa:bench:smallsig).
    * - 7
      - Halving M3 may not fail iip3_100, since an analytic model left the

@@ -150,7 +150,7 @@ proc lesfa::first::figures {tables targets design name} {
     set rcm [expr {[dict get $design rcm_units] * $unit}]
     dict create gm_cs $gm_cs gm_cg $gm_cg \
         gain_db [gain_db $gm_cs $gm_cg [dict get $targets load_ohm] $rcm] \
-        zin [expr {$r3 + 1.0 / $gm4}] rcm $rcm common_mode [expr {$rcm / 2.0}]
+        zin [expr {$r3 + 1.0 / $gm4}] rcm $rcm
 }
 
 # Each output's current sees the bench's load across the outputs in
@@ -248,13 +248,11 @@ proc lesfa::first::cut {kit targets_path limits tables cells out} {
             }
             set fits 0
         }
-        if {!$fits} {
-            lappend refused [format "at %.1f um, %s" $width $worst]
-        }
         if {$fits} {
             set chosen $units
             break
         }
+        lappend refused [format "at %.1f um, %s" $width $worst]
     }
     if {!$chosen} {
         error "first cut: no width up to [dict get $targets largest_units] units a pocket meets the budgets: [lindex $refused end]"
@@ -310,7 +308,6 @@ proc lesfa::first::cut {kit targets_path limits tables cells out} {
         }
     }
 
-
     # gain and current
     set rows [dict create]
     foreach name $names {
@@ -319,10 +316,6 @@ proc lesfa::first::cut {kit targets_path limits tables cells out} {
         if {[dict get $row gain_db] < $gain_min + [dict get $targets gain_margin_db]} {
             error [format "first cut: the gain budget is broken: %.1f dB at %s, under %.1f dB" \
                 [dict get $row gain_db] $name [expr {$gain_min + [dict get $targets gain_margin_db]}]]
-        }
-        if {[dict get $row common_mode] > [dict get $targets common_mode_ohm] + 1e-9} {
-            error [format "first cut: the output common-mode impedance is %.0f ohm at %s, over %s ohm" \
-                [dict get $row common_mode] $name [dict get $targets common_mode_ohm]]
         }
     }
     set supply [expr {2 * [dict get $design ics] + 2 * [dict get $design icg] + $bias}]

@@ -64,8 +64,8 @@ proc lesfa::gm::deck {kit corner sizing point path cells} {
     append text "vdrain d 0 [dict get $point drain]\n"
     set units [lesfa::sizing::units $sizing [dict get $point device]]
     set current [dict get $point current]
+    set gate [expr {[dict get $point vgs] + [dict get $point source]}]
     if {$path eq "cs"} {
-        set gate [expr {[dict get $point vgs] + [dict get $point source]}]
         append text "vgate g 0 dc $gate ac 1\n"
         for {set unit 1} {$unit <= $units} {incr unit} {
             append text "xm1_u$unit d g s lesfa_lvt_unit\n"
@@ -75,7 +75,6 @@ proc lesfa::gm::deck {kit corner sizing point path cells} {
         }
         append text "isink sink 0 $current\nchold sink 0 1\n"
     } else {
-        set gate [expr {[dict get $point vgs] + [dict get $point source]}]
         append text "vgate g 0 $gate\n"
         for {set unit 1} {$unit <= $units} {incr unit} {
             append text "xm4_u$unit d g s lesfa_lvt_unit\n"
@@ -86,7 +85,7 @@ proc lesfa::gm::deck {kit corner sizing point path cells} {
         }
         append text "cblock in source 1\nvsignal source 0 dc 0 ac 1\n"
     }
-    append text ".control\nop\nprint i(vdrain)\n"
+    append text ".control\nop\n"
     append text "ac lin 1 $frequency $frequency\n"
     append text "let gm_ac = abs(i(vdrain))\nprint gm_ac\n.endc\n.end\n"
 }

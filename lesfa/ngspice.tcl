@@ -1,4 +1,5 @@
 namespace eval lesfa::ngspice {
+    variable calls 0
     variable spiceinit {
         set num_threads=1
         set ngbehavior=hsa
@@ -93,6 +94,7 @@ proc lesfa::ngspice::binary {} {
 # values are read from the log). Returns one dict of values per job, in order.
 proc lesfa::ngspice::run {jobs {parallel ""}} {
     variable spiceinit
+    variable calls
     set program [binary]
     if {$parallel eq ""} {
         set parallel [cores]
@@ -100,6 +102,9 @@ proc lesfa::ngspice::run {jobs {parallel ""}} {
     set prepared {}
     foreach job $jobs {
         set folder [file normalize [dict get $job folder]]
+        if {$folder in $prepared} {
+            error "ngspice: two jobs share the run folder $folder"
+        }
         file delete -force $folder
         file mkdir $folder
         set handle [open [file join $folder deck.sp] w]
@@ -115,7 +120,7 @@ proc lesfa::ngspice::run {jobs {parallel ""}} {
     set status [dict create]
     set waiting $prepared
     set running 0
-    set token [namespace current]::done[incr [namespace current]::calls]
+    set token [namespace current]::done[incr calls]
     set $token {}
     while {[llength $waiting] || $running} {
         while {[llength $waiting] && $running < $parallel} {

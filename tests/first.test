@@ -28,11 +28,12 @@ test first-committed {the committed sizing is what lesfa size --first writes fro
     set same
 } -result 1
 
-test first-budgets-hold {the committed sizing keeps W5 at least W1 + W4 and RCM within its unit count} -body {
+test first-budgets-hold {the committed sizing sets W5 and W6 to W1 + W4 and puts R1 on its search grid} -body {
     set sizing [design_sizing]
-    list [expr {[lesfa::sizing::width $sizing M5] >= [lesfa::sizing::width $sizing M1] + [lesfa::sizing::width $sizing M4]}] \
+    set sum [expr {[lesfa::sizing::width $sizing M1] + [lesfa::sizing::width $sizing M4]}]
+    list [expr {[lesfa::sizing::width $sizing M5] == $sum}] [expr {[lesfa::sizing::width $sizing M6] == $sum}] \
         [expr {[dict get $sizing r1_units] in [dict get $sizing search_r1_units]}]
-} -result {1 1}
+} -result {1 1 1}
 
 test first-zin-second-simulation {the first cut's Zin at tt 27 C agrees with 1/Gm of the common-gate .ac within 10%} -body {
     set sizing [design_sizing]

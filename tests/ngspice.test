@@ -39,6 +39,11 @@ test ngspice-one-thread {every run folder holds a .spiceinit with one thread} -b
     regexp -line {^set num_threads=1$} $text
 } -result 1
 
+test ngspice-shared-folder {two jobs in one run folder fail before either runs} -body {
+    set job [deck_job ngspice_divider "" ratio]
+    lesfa::ngspice::run [list $job $job]
+} -returnCodes error -match glob -result {ngspice: two jobs share the run folder */ngspice_divider}
+
 test ngspice-failed-measure {a failed measure stops the step with the log's path} -body {
     lesfa::ngspice::run [list [deck_job ngspice_measure_failed "" corner]]
 } -returnCodes error -match glob -result {ngspice: */ngspice_measure_failed/run.log: measure corner failed}
