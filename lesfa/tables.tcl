@@ -204,7 +204,7 @@ proc lesfa::tables::along {lists key value column} {
         set low [lindex $keys $index-1]
         set high [lindex $keys $index]
         if {$rising ? $high <= $low : $high >= $low} {
-            error "outside the table: $key does not move one way near $low"
+            error "the $key column does not move one way near $low"
         }
         if {($value - $low) * ($value - $high) <= 0} {
             set share [expr {($value - $low) / ($high - $low)}]

@@ -87,6 +87,10 @@ test tables-resistor-garbled {a resistor table line that is not a corner and a n
     lesfa::tables::unit_ohm $folder tt_27
 } -returnCodes error -match glob -result {tables: * line cannot be parsed: tt_27 186 ohm}
 
+test tables-not-monotonic {a gate sweep whose current falls back is refused, not read as outside the table} -body {
+    lesfa::tables::along {id_per_w {1.0 2.0 1.5 3.0} vgs_v {0.1 0.2 0.3 0.4}} id_per_w 2.5 vgs_v
+} -returnCodes error -result {the id_per_w column does not move one way near 2.0}
+
 test tables-rows-counted {a sweep file with a row missing fails} -body {
     set path [file join [temporaryDirectory] short_sweep.txt]
     set handle [open $path w]
