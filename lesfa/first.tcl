@@ -81,7 +81,9 @@ proc lesfa::first::levels {tables targets design} {
     set drop [dict get $design r1_drop]
     set input 0.3
     set summing 0.5
-    foreach pass {1 2 3} {
+    set settled 0
+    for {set pass 1} {$pass <= 6 && !$settled} {incr pass} {
+        set before [list $input $summing]
         set needed_input 0.0
         set low 0.0
         set high Inf
@@ -102,9 +104,13 @@ proc lesfa::first::levels {tables targets design} {
         }
         set input [round_up $needed_input 0.01]
         set summing [expr {0.01 * round(50.0 * ($low + $high))}]
+        set settled [expr {[list $input $summing] eq $before}]
     }
     if {$low > $high} {
         error [format "first cut: the headroom budget is broken: the summing node needs %.3f V for M1 and M4 but M5 and the cascode gate allow %.3f V" $low $high]
+    }
+    if {!$settled} {
+        error "first cut: the input common mode and the summing node did not settle in six passes"
     }
     dict create input_cm $input summing $summing summing_low $low summing_high $high
 }
@@ -132,7 +138,10 @@ proc lesfa::first::headroom {tables targets design name vdd} {
         cascode_gate $gate
 }
 
-# Gm of each path, gain and input impedance at one corner
+# Gm of each path, gain and input impedance at one corner. The drains are
+# held by the cascodes, so each device's output conductance adds to gm where
+# its source moves: Gm = gm / (1 + (gm + gds) R1) and Zin = R3 + 1/(gm + gds).
+# eq. (1) leaves gds out and reads the common-gate Gm 4 to 9% low.
 proc lesfa::first::figures {tables targets design name} {
     set length [dict get $design length_um]
     set unit [lesfa::tables::unit_ohm $tables $name]
@@ -140,17 +149,18 @@ proc lesfa::first::figures {tables targets design name} {
     set r3 [expr {$unit / [dict get $design r3_units]}]
     set summing [dict get $design summing]
     set cs [point $tables $name $length [expr {$summing - [dict get $design ics] * $r1}] \
-        [dict get $design ics] [dict get $design width_um] gm_per_id]
+        [dict get $design ics] [dict get $design width_um] {gm_per_id gds_per_id}]
     set cg [point $tables $name $length [expr {$summing - [dict get $design input_cm]}] \
-        [dict get $design icg] [dict get $design width_um] gm_per_id]
+        [dict get $design icg] [dict get $design width_um] {gm_per_id gds_per_id}]
     set gm1 [expr {[dict get $cs gm_per_id] * [dict get $design ics]}]
-    set gm4 [expr {[dict get $cg gm_per_id] * [dict get $design icg]}]
-    set gm_cs [lesfa::gm::common_source $gm1 $r1]
-    set gm_cg [lesfa::gm::common_gate $gm4 $r3]
+    set gds1 [expr {[dict get $cs gds_per_id] * [dict get $design ics]}]
+    set input4 [expr {([dict get $cg gm_per_id] + [dict get $cg gds_per_id]) * [dict get $design icg]}]
+    set gm_cs [expr {$gm1 / (1.0 + ($gm1 + $gds1) * $r1)}]
+    set gm_cg [lesfa::gm::common_gate $input4 $r3]
     set rcm [expr {[dict get $design rcm_units] * $unit}]
     dict create gm_cs $gm_cs gm_cg $gm_cg \
         gain_db [gain_db $gm_cs $gm_cg [dict get $targets load_ohm] $rcm] \
-        zin [expr {$r3 + 1.0 / $gm4}] rcm $rcm
+        zin [expr {$r3 + 1.0 / $input4}] rcm $rcm
 }
 
 # Each output's current sees the bench's load across the outputs in
@@ -238,13 +248,13 @@ proc lesfa::first::cut {kit targets_path limits tables cells out} {
                 set worst [format "the input match budget is broken: Zin of %.1f ohm at %s, outside %.1f to %.1f ohm" \
                     [dict get $farthest zin] [dict get $farthest name] $zin_low $zin_high]
             }
-        } message]} {
+        } message options]} {
             if {[string match "*outside the table*" $message]} {
-                set worst "its current density lies outside the table"
+                set worst "its bias lies outside the table"
             } elseif {[string match "first cut: the headroom budget is broken: *" $message]} {
                 set worst [string range $message [string length "first cut: "] end]
             } else {
-                error $message
+                return -options $options $message
             }
             set fits 0
         }
@@ -266,11 +276,19 @@ proc lesfa::first::cut {kit targets_path limits tables cells out} {
         dict set nulls $name [lesfa::null::find $kit $corner $sizing \
             [core_bias $tables $design $corner] $cells [file join $out null]]
     }
-    set found [dict get $nulls tt_27]
-    if {[llength $found] == 0} {
-        error "first cut: the quasi-static core has no IM3 null at tt_27 between 1 and [lindex $lesfa::null::counts end] units of R1"
+    # The objective is the worst corner, so the grid is centred midway between
+    # the corners' nulls, taking the null of most units where a corner has two.
+    set found {}
+    dict for {name listed} $nulls {
+        if {[llength $listed]} {
+            lappend found [lindex $listed end]
+        }
     }
-    set centre [expr {int(round([lindex $found end]))}]
+    if {[llength $found] == 0} {
+        error "first cut: the quasi-static core has no IM3 null at [join [dict get $targets objective_corners] {, }] between 1 and [lindex $lesfa::null::counts end] units of R1"
+    }
+    set middle [expr {([tcl::mathfunc::min {*}$found] + [tcl::mathfunc::max {*}$found]) / 2.0}]
+    set centre [expr {int(round($middle))}]
     set half [expr {[dict get [dict get $targets search_points] r1] / 2}]
     set first [expr {max(1, $centre - $half)}]
     set r1_grid {}
@@ -328,13 +346,15 @@ proc lesfa::first::cut {kit targets_path limits tables cells out} {
             incr over
         }
     }
-    dict create sizing [sizing $design $resistor $unit $targets $ics_grid $r1_grid [lindex $found end]] \
+    dict create sizing [sizing $design $resistor $unit $targets $ics_grid $r1_grid $middle] \
         rows $rows room $room nulls $nulls supply $supply over_budget $over \
         summing [list [dict get $design summing_low] [dict get $design summing_high]] \
         refused $refused \
         match [list $zin_low $zin_high]
 }
 
+# M1's VGS is taken at the summing node, since the R1 drop of a few tens of
+# mV changes with the count that the null search sweeps.
 proc lesfa::first::core_bias {tables design corner} {
     set name [dict get $corner name]
     set length [dict get $design length_um]
@@ -373,7 +393,7 @@ proc lesfa::first::sizing {design resistor unit targets ics_grid r1_grid null} {
         input_cm_v [format %.2f [dict get $design input_cm]] \
         summing_node_v [format %.2f [dict get $design summing]]]
     if {[llength $r1_grid]} {
-        dict set sizing null_units [format %.1f $null]
+        dict set sizing null_centre_units [format %.1f $null]
         dict set sizing search_ics_ma $ics_grid
         dict set sizing search_r1_units $r1_grid
     }
@@ -396,11 +416,7 @@ proc lesfa::first::write {sizing path sources} {
         }
     }
     append text "\}\n"
-    file mkdir [file dirname $path]
-    set handle [open $path.part w]
-    puts -nonewline $handle $text
-    close $handle
-    file rename -force $path.part $path
+    lesfa::write_file $path $text
 }
 
 proc lesfa::first::report {result} {
@@ -436,5 +452,5 @@ proc lesfa::first::report {result} {
         }
     }
     append text "first cut: search grid ICS [join [dict get $sizing search_ics_ma] { }] mA ([dict get $result over_budget] over the current budget)\n"
-    append text "first cut: search grid R1 [join [dict get $sizing search_r1_units] { }] units\n"
+    append text "first cut: search grid R1 [join [dict get $sizing search_r1_units] { }] units, centred on [dict get $sizing null_centre_units]\n"
 }

@@ -40,7 +40,7 @@ proc lesfa::gm::bias {tables corner sizing path} {
     set drain [expr {$summing - $source}]
     set point [lesfa::tables::lookup $tables $corner $length $drain id_per_w \
         [expr {$current / ($width * 1e-6)}] {vgs_v gm_per_id}]
-    dict create device $device current $current width_um $width units $units \
+    dict create device $device current $current width_um $width resistor_units $units \
         resistance $resistance source $source drain $summing \
         gm [expr {[dict get $point gm_per_id] * $current}] vgs [dict get $point vgs_v]
 }
@@ -62,25 +62,25 @@ proc lesfa::gm::deck {kit corner sizing point path cells} {
         append text ".include [file join $cells $cell.spice]\n"
     }
     append text "vdrain d 0 [dict get $point drain]\n"
-    set units [lesfa::sizing::units $sizing [dict get $point device]]
+    set device_units [lesfa::sizing::units $sizing [dict get $point device]]
     set current [dict get $point current]
     set gate [expr {[dict get $point vgs] + [dict get $point source]}]
     if {$path eq "cs"} {
         append text "vgate g 0 dc $gate ac 1\n"
-        for {set unit 1} {$unit <= $units} {incr unit} {
+        for {set unit 1} {$unit <= $device_units} {incr unit} {
             append text "xm1_u$unit d g s lesfa_lvt_unit\n"
         }
-        for {set unit 1} {$unit <= [dict get $point units]} {incr unit} {
+        for {set unit 1} {$unit <= [dict get $point resistor_units]} {incr unit} {
             append text "xr1_u$unit s sink 0 lesfa_res_unit\n"
         }
         append text "isink sink 0 $current\nchold sink 0 1\n"
     } else {
         append text "vgate g 0 $gate\n"
-        for {set unit 1} {$unit <= $units} {incr unit} {
+        for {set unit 1} {$unit <= $device_units} {incr unit} {
             append text "xm4_u$unit d g s lesfa_lvt_unit\n"
         }
         append text "isink s 0 $current\n"
-        for {set unit 1} {$unit <= [dict get $point units]} {incr unit} {
+        for {set unit 1} {$unit <= [dict get $point resistor_units]} {incr unit} {
             append text "xr3_u$unit s in 0 lesfa_res_unit\n"
         }
         append text "cblock in source 1\nvsignal source 0 dc 0 ac 1\n"

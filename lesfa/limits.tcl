@@ -83,6 +83,9 @@ proc lesfa::limits::finish_corner {path corner} {
             error "limits: corner [dict get $corner name] has $key '[dict get $corner $key]', not one of $passives"
         }
     }
+    if {([dict get $corner res] eq "typ") != ([dict get $corner cap] eq "typ")} {
+        error "limits: corner [dict get $corner name] moves only one of res and cap, and the kit moves them together"
+    }
     if {[dict get $corner process] ni $processes} {
         error "limits: corner [dict get $corner name] has process '[dict get $corner process]', not one of $processes"
     }

@@ -81,11 +81,7 @@ proc lesfa::netlist::write {cell sizing_path out_path {unit_path cells/lesfa_lvt
         pair_array {set text [pair_array $sizing $sizing_path]}
         default {error "netlist: unknown cell '$cell' (known: pair_array)"}
     }
-    file mkdir [file dirname $out_path]
-    set handle [open $out_path.part w]
-    puts -nonewline $handle $text
-    close $handle
-    file rename -force $out_path.part $out_path
+    lesfa::write_file $out_path $text
     return $out_path
 }
 

@@ -230,7 +230,7 @@ proc lesfa::ngspice::read_log {log expect {code 0}} {
 }
 
 # A table written by wrdata with wr_vecnames and wr_singlescale set: a row of
-# names, then rows of numbers.
+# names, then rows of numbers. Each name must match its glob pattern.
 proc lesfa::ngspice::read_table {path columns} {
     if {![file isfile $path]} {
         error "ngspice: no table $path"
@@ -244,6 +244,11 @@ proc lesfa::ngspice::read_table {path columns} {
     set names [lindex $lines 0]
     if {[llength $names] != [llength $columns]} {
         error "ngspice: $path has columns '$names', not [llength $columns] columns"
+    }
+    foreach name $names pattern $columns {
+        if {![string match $pattern $name]} {
+            error "ngspice: $path has a column '$name' where '$pattern' belongs"
+        }
     }
     set rows {}
     set number 1

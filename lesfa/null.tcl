@@ -28,7 +28,7 @@ proc lesfa::null::chain {name from to count} {
 # The stage's two paths and cascodes with ideal bias, swept at DC. The
 # bench's feeds are open at the tone spacing and at the tones, so they are
 # drawn as current sources that carry the quiescent current of each cascode;
-# a 1 mohm hold fixes the outputs at VDD while that current is read. The
+# a hold of 1 milliohm fixes the outputs at VDD while that current is read. The
 # inputs are DC-coupled through voltage-controlled sources that add the
 # signal to the pins' own common mode, which stands in for the DC blocks.
 proc lesfa::null::deck {kit corner sizing bias r1_units cells} {
@@ -65,6 +65,8 @@ proc lesfa::null::deck {kit corner sizing bias r1_units cells} {
     }
     append text "rload outp outn $load_ohm\n"
     append text ".control\nset wr_singlescale\nset wr_vecnames\n"
+    # Each pass moves the generators' level onto the pins' own, which takes
+    # the error down by about three, so six passes leave well under 1 mV.
     append text "repeat 6\nop\nlet pin = v(inp)\nalter vcm dc = \$&pin\nend\n"
     append text "op\nlet feed5 = -i(vm5)\nlet feed6 = -i(vm6)\n"
     append text "alter ifeed5 dc = \$&feed5\nalter ifeed6 dc = \$&feed6\n"
@@ -169,7 +171,7 @@ proc lesfa::null::ratios {kit corner sizing bias cells out counts} {
         if {[dict get $result output_offset] > 1e-3} {
             error "null: [file join $folder run.log]: the outputs stand [dict get $result output_offset] V off VDD once the hold is opened"
         }
-        lassign [odd_fit [lesfa::ngspice::read_table [file join $folder transfer.txt] {x y}]] first third
+        lassign [odd_fit [lesfa::ngspice::read_table [file join $folder transfer.txt] {v-sweep out}]] first third
         dict set ratios $count [expr {$third / $first}]
     }
     return $ratios

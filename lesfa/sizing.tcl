@@ -62,7 +62,7 @@ proc lesfa::sizing::check {sizing path} {
     foreach key {unit_fingers r1_units r3_units rcm_units} {
         positive_count $path $key [dict get $sizing $key]
     }
-    foreach key {search_ics_ma null_units} {
+    foreach key {search_ics_ma null_centre_units} {
         if {[dict exists $sizing $key]} {
             foreach value [dict get $sizing $key] {
                 if {![string is double -strict $value] || $value <= 0} {
@@ -115,4 +115,13 @@ proc lesfa::sizing::units {sizing device} {
 
 proc lesfa::sizing::width {sizing device} {
     expr {[units $sizing $device] * [unit_width $sizing]}
+}
+
+# Write through a part file, so that a failed run leaves no half-written file.
+proc lesfa::write_file {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path.part w]
+    puts -nonewline $handle $text
+    close $handle
+    file rename -force $path.part $path
 }

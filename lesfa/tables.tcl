@@ -85,25 +85,22 @@ proc lesfa::tables::build {kit limits out finger_um cells} {
             incr index
             append text [convert [file join $folder l$index.txt] $length $finger_um]
         }
-        write [file join $out nfet_01v8_lvt $name.tbl] $text
+        lesfa::write_file [file join $out nfet_01v8_lvt $name.tbl] $text
         append resistor "$name [format %.6g [dict get $result unit_ohm]]\n"
     }
-    write [file join $out res_high_po.tbl] $resistor
+    lesfa::write_file [file join $out res_high_po.tbl] $resistor
     return [llength $corners]
-}
-
-proc lesfa::tables::write {path text} {
-    set handle [open $path.part w]
-    puts -nonewline $handle $text
-    close $handle
-    file rename -force $path.part $path
 }
 
 # rows of one length, from the raw sweep to per-width and per-current columns
 proc lesfa::tables::convert {path length finger_um} {
     variable vgs
     variable vds
-    set raw [lesfa::ngspice::read_table $path {v-sweep id gm gds cgg vdsat}]
+    set names [list v-sweep]
+    foreach quantity $lesfa::tables::quantities {
+        lappend names "*\\\[$quantity\\\]"
+    }
+    set raw [lesfa::ngspice::read_table $path $names]
     set per_sweep [steps $vgs]
     if {[llength $raw] != $per_sweep * [steps $vds]} {
         error "tables: $path has [llength $raw] rows, not [expr {$per_sweep * [steps $vds]}]"

@@ -35,7 +35,7 @@ test first-budgets-hold {the committed sizing sets W5 and W6 to W1 + W4 and puts
         [expr {[dict get $sizing r1_units] in [dict get $sizing search_r1_units]}]
 } -result {1 1 1}
 
-test first-zin-second-simulation {the first cut's Zin at tt 27 C agrees with 1/Gm of the common-gate .ac within 10%} -body {
+test first-zin-second-simulation {the first cut's Zin at tt 27 C agrees with 1/Gm of the common-gate .ac within 2%} -body {
     set sizing [design_sizing]
     set design [dict create length_um [dict get $sizing length_um] ics [expr {[dict get $sizing ics_ma] * 1e-3}] \
         icg [expr {[dict get $sizing icg_ma] * 1e-3}] r1_units [dict get $sizing r1_units] \
@@ -46,7 +46,7 @@ test first-zin-second-simulation {the first cut's Zin at tt 27 C agrees with 1/G
     set rows [lesfa::gm::compare sky130A $limits $tables $sizing [file join $root cells] \
         [file join [temporaryDirectory] zin] tt_27]
     set simulated [expr {1.0 / [dict get [lindex $rows 1] simulated]}]
-    expr {abs($zin / $simulated - 1.0) < 0.10}
+    expr {abs($zin / $simulated - 1.0) < 0.02}
 } -result 1
 
 test first-gain-hand {two paths of 10 mS into 1 kohm beside 2 x 1 kohm give 16.48 dB} -body {

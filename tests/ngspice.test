@@ -91,8 +91,12 @@ test ngspice-no-binary {a PATH without ngspice fails} -setup {
 } -returnCodes error -result {ngspice: no ngspice on the PATH}
 
 test ngspice-garbled-table {a table row that is not all numbers fails} -body {
-    lesfa::ngspice::read_table [case table_garbled.txt] {x y}
+    lesfa::ngspice::read_table [case table_garbled.txt] {v-sweep y}
 } -returnCodes error -match glob -result {ngspice: *table_garbled.txt line 3 cannot be parsed: *}
+
+test ngspice-table-names {a table whose column is not the one asked for fails} -body {
+    lesfa::ngspice::read_table [case table_garbled.txt] [list v-sweep {*\[id\]}]
+} -returnCodes error -match glob -result {ngspice: *table_garbled.txt has a column 'y' where '*' belongs}
 
 test ngspice-greatest-both-orders {the greatest is picked whichever comes first} -body {
     list [dict get [lesfa::ngspice::extreme greatest {{v 1.0} {v 2.0}} v] v] \
@@ -133,6 +137,10 @@ test limits-garbled {a line that is not a key and value fails} -body {
 test limits-unknown-process {a corner of an unknown process fails} -body {
     lesfa::limits::corners [makeFile "\[\[corner\]\]\nname = \"xx\"\nprocess = \"nokit\"\nvdd = 1.5\ntemp = 27\n" unknown_process.toml]
 } -returnCodes error -result {limits: corner xx has process 'nokit', not one of tt ss ff sf fs}
+
+test limits-mixed-passives {a corner that moves res without cap fails} -body {
+    lesfa::limits::corners [makeFile "\[\[corner\]\]\nname = \"ss_hot\"\nprocess = \"ss\"\nvdd = 1.5\ntemp = 85\nres = \"high\"\n" mixed_passives.toml]
+} -returnCodes error -result {limits: corner ss_hot moves only one of res and cap, and the kit moves them together}
 
 test limits-missing {a missing limits file fails} -body {
     lesfa::limits::corners [case no_such_limits.toml]

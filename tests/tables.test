@@ -25,6 +25,12 @@ test tables-against-op {a point between the gate steps agrees with a direct .op 
     set errors
 } -result {1 1}
 
+test tables-against-op-between-drains {a drain voltage a fifth of the way between two rows agrees with a direct .op within 0.5%} -body {
+    set point [lesfa::tables::lookup $tables tt_27 0.15 0.46 id_per_w 7.3]
+    set direct [direct_op tt_27 [dict get $point vgs_v] 0.46 0.15]
+    expr {abs([dict get $point id_per_w] / [dict get $direct id_per_w] - 1.0) < 0.005}
+} -result 1
+
 test tables-hand-figure {0.75 mA in 75 um at L 0.15 um needs 0.69 V at tt 27 C, within 10 mV} -body {
     set point [lesfa::tables::lookup $tables tt_27 0.15 0.45 id_per_w [expr {0.75e-3 / 75e-6}] vgs_v]
     expr {abs([dict get $point vgs_v] - 0.69) < 0.01}
@@ -94,7 +100,7 @@ test tables-not-monotonic {a gate sweep whose current falls back is refused, not
 test tables-rows-counted {a sweep file with a row missing fails} -body {
     set path [file join [temporaryDirectory] short_sweep.txt]
     set handle [open $path w]
-    puts $handle "v-sweep id gm gds cgg vdsat"
+    puts $handle "v-sweep x\[id\] x\[gm\] x\[gds\] x\[cgg\] x\[vdsat\]"
     puts $handle "0 1e-9 1e-8 1e-9 1e-15 0.05"
     close $handle
     lesfa::tables::convert $path 0.15 3.125

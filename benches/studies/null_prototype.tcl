@@ -25,6 +25,8 @@ set gate_cascode 1.2
 # the tables put them for 0.75 mA in 75 um.
 set unit [lesfa::tables::unit_ohm $tables tt_27]
 set summing [expr {$gate_cascode - [dict get [lesfa::tables::lookup $tables tt_27 0.15 0.9 id_per_w 10.0 vgs_v] vgs_v]}]
+# M4's VGS is read at a drain of the summing node less 0.3 V, the pins'
+# level to within a few tens of mV.
 set pins [expr {$gate_cg - [dict get [lesfa::tables::lookup $tables tt_27 0.15 [expr {$summing - 0.3}] id_per_w 10.0 vgs_v] vgs_v]}]
 set vgs_cs [dict get [lesfa::tables::lookup $tables tt_27 0.15 $summing id_per_w 10.0 vgs_v] vgs_v]
 set bias [dict create input_cm $pins vgs_cs $vgs_cs ics 0.75e-3 unit_ohm $unit \

@@ -6,24 +6,24 @@ set sizing {
     finger_width_um    3.125
     unit_fingers       4
     devices {
-        M1 {pockets 2 units_per_pocket 4}
-        M2 {pockets 2 units_per_pocket 4}
-        M3 {pockets 2 units_per_pocket 4}
-        M4 {pockets 2 units_per_pocket 4}
-        M5 {pockets 4 units_per_pocket 4}
-        M6 {pockets 4 units_per_pocket 4}
+        M1 {pockets 2 units_per_pocket 3}
+        M2 {pockets 2 units_per_pocket 3}
+        M3 {pockets 2 units_per_pocket 3}
+        M4 {pockets 2 units_per_pocket 3}
+        M5 {pockets 4 units_per_pocket 3}
+        M6 {pockets 4 units_per_pocket 3}
     }
     ics_ma             0.750
     icg_ma             0.750
     ibias_ua           50
     resistor_width_um  5.73
     resistor_length_um 2.0
-    r1_units           12
+    r1_units           35
     r3_units           9
     rcm_units          4
     input_cm_v         0.24
     summing_node_v     0.49
-    null_units         12.4
+    null_centre_units  34.8
     search_ics_ma      {0.450 0.500 0.550 0.600 0.650 0.700 0.750 0.800 0.850 0.900 0.950 1.000}
-    search_r1_units    {4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19}
+    search_r1_units    {27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42}
 }

@@ -1,8 +1,5 @@
-# Design targets of lesfa_amp for `lesfa size --first`. The budgets are those
-# of the architecture's budget table; the limits themselves are read from
-# signoff/lesfa_amp.limits.toml. Headroom is held at every corner at 1.5 V
-# and not only at ss -40 C, since the sinks' Vdsat rises by about 30 mV at
-# 85 C.
+# Headroom is held at every corner at 1.5 V and at tt_27 at 1.35 V, which is
+# more than the plan asks, for the reason that doc/method.rst gives.
 set targets {
     supply_budget_ma   3.3
     ibias_ua           50
