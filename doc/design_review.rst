@@ -71,10 +71,10 @@ Findings of the first review
        little room for the VC generator at 1.35 V.
      - medium
      - W5 and W6 are at least W1 + W4, and VDD - VC is printed.
-     - The first cut sets W5 = W6 = W1 + W4, 200 um, tested in
+     - The first cut sets W5 = W6 = W1 + W4, 150 um, tested in
        tests/first.test (first-budgets-hold), and predicts VDD - VC from the
-       tables at every corner, 217 mV at tt 27 C and 1.35 V in the run of
-       ``bin/lesfa size --first`` on commit 72e3544. The smallsig print of
+       tables at every corner, 200 mV at tt 27 C and 1.35 V in the run of
+       ``bin/lesfa size --first`` on commit aaf59af. The smallsig print of
        VDD - VC from .op is not built yet (pending row
        lesfa:bench:smallsig).
    * - 7

@@ -72,7 +72,7 @@ and a value beyond the sweep's range fail.
 
 The resistor table holds one lesfa_res_unit, res_high_po of w = 5.73 um and
 l = 2.0 um with its heads, at 0.1 V in the same deck. In the run of
-``make tables`` on commit 72e3544 it reads 186.0 ohm at tt 27 C, 157.1 ohm at
+``make tables`` on commit aaf59af it reads 186.0 ohm at tt 27 C, 157.1 ohm at
 ff -40 C and 215.5 ohm at ss 85 C.
 
 The tests compare the tables twice. A point between two gate steps at ss
@@ -90,7 +90,7 @@ Each path is simulated alone with its real devices and resistor units and
 ideal bias. A current sink fixes the drain current, the drain is held at the
 summing node's voltage, and the .ac runs at 100 MHz.
 
-.. list-table:: eq. (1) against .ac at 100 MHz, from test gm-acceptance of ``make test`` on commit 72e3544
+.. list-table:: eq. (1) against .ac at 100 MHz, from test gm-acceptance of ``make test`` on commit aaf59af
    :header-rows: 1
 
    * - Corner
@@ -100,39 +100,43 @@ summing node's voltage, and the .ac runs at 100 MHz.
      - Error
    * - tt_27
      - common source
-     - 10.802
-     - 10.574
-     - +2.2%
+     - 11.334
+     - 11.143
+     - +1.7%
    * - tt_27
      - common gate
-     - 10.090
-     - 10.708
-     - -5.8%
+     - 9.467
+     - 10.066
+     - -6.0%
    * - ss_m40
      - common source
-     - 12.051
-     - 11.798
-     - +2.1%
+     - 12.886
+     - 12.652
+     - +1.9%
    * - ss_m40
      - common gate
-     - 11.151
-     - 11.586
+     - 10.399
+     - 10.814
      - -3.8%
    * - ff_85
      - common source
-     - 9.784
-     - 9.563
-     - +2.3%
+     - 10.088
+     - 9.921
+     - +1.7%
    * - ff_85
      - common gate
-     - 9.198
-     - 10.106
-     - -9.0%
+     - 8.657
+     - 9.547
+     - -9.3%
 
 The prediction must lie within 15% of the simulation, and it does at all six
-points. eq. (1) leaves out the output conductance of the common-gate device,
-whose input conductance with its drain held is gm + gds, so the common-gate
-path reads higher in simulation than in the prediction.
+points. eq. (1) leaves out the output conductance gds of each device, which
+adds to gm wherever the source moves while the drain is held. The
+common-gate path's input conductance is then gm + gds, so that path reads
+higher in simulation than in the prediction. The first cut therefore uses
+Gm = gm / (1 + (gm + gds) R1) and Zin = R3 + 1/(gm + gds), and its Zin at
+tt 27 C agrees with the reciprocal of the common-gate .ac within 2% (test
+first-zin-second-simulation).
 
 First cut
 ~~~~~~~~~
@@ -142,7 +146,7 @@ and the gain and S11 limits from the limits file, and fixes the sizing in the
 order below. Each step refuses a sizing that breaks its budget with a message
 that names the budget.
 
-.. list-table:: First-cut sizing, from ``bin/lesfa size --first`` on commit 72e3544
+.. list-table:: First-cut sizing, from ``bin/lesfa size --first`` on commit aaf59af
    :header-rows: 1
 
    * - Quantity
@@ -162,10 +166,10 @@ that names the budget.
    * - W1 to W4
      - two pockets of equal units, the fewest units that keep Zin within 25 to
        122.9 ohm at every corner, which holds S11 1.5 dB under its limit
-     - 4 units a pocket, 100 um
+     - 3 units a pocket, 75 um
    * - W5 and W6
      - W1 + W4
-     - 200 um
+     - 150 um
    * - input common mode
      - the least value in 10 mV steps that keeps the common-gate sinks
        (100 um at L = 0.5 um) 50 mV over Vdsat
@@ -174,49 +178,51 @@ that names the budget.
      - midway between the least value that keeps M1 and M4 50 mV over Vdsat
        and the most that keeps M5 50 mV over Vdsat and the cascode gate
        150 mV under VDD
-     - 0.49 V, between 0.419 and 0.557 V
+     - 0.49 V, between 0.431 and 0.540 V
    * - R1
-     - the unit count of the quasi-static IM3 null at tt 27 C, rounded
-     - 12 units
+     - the unit count midway between the least and the greatest quasi-static
+       IM3 null of the four objective corners, rounded
+     - 35 units, from nulls of 26.2 to 43.4 units
    * - search grid
      - 12 values of ICS in mirror units and 16 R1 counts, centred on the first cut
-     - ICS 0.45 to 1.00 mA, R1 4 to 19 units
+     - ICS 0.45 to 1.00 mA, R1 27 to 42 units
 
 Headroom is held at every corner of the limits file at 1.5 V and at tt 27 C at
 1.35 V, not only at the plan's ss -40 C and tt 27 C 1.35 V, because the sinks'
-Vdsat rises by about 30 mV at 85 C. The 150 mV above the cascode gate is left
-for the device that will feed the VC generator from VDD, which is not drawn
-yet. The four ICS values above 0.80 mA break the current budget and are
-infeasible points of the grid.
+Vdsat rises with temperature. In the same run the sinks keep 82 mV at tt 27 C
+and 54 mV at tt 85 C. The 150 mV above the cascode gate is left for the
+device that will feed the VC generator from VDD, which is not drawn yet. The
+four ICS values above 0.80 mA break the current budget and are infeasible
+points of the grid.
 
-75 um, the width of the plan, was refused because Zin reaches 123.2 ohm at ss
-85 C, 0.3 ohm over the band. At 100 um the first cut predicts the figures
-below.
+50 um was refused because Zin reaches 128.2 ohm at ss 85 C, and 25 um because
+M5 and the cascode gate leave no room for the summing node. At 75 um, the
+width of the plan, the first cut predicts the figures below.
 
-.. list-table:: First-cut prediction, from ``bin/lesfa size --first`` on commit 72e3544
+.. list-table:: First-cut prediction, from ``bin/lesfa size --first`` on commit aaf59af
    :header-rows: 1
 
    * - Figure
      - Least
      - Greatest
    * - Gm of the common-source path
-     - 9.29 mS at ss 85 C
-     - 13.09 mS at ff -40 C
+     - 9.73 mS at ss 85 C
+     - 13.61 mS at ff -40 C
    * - Gm of the common-gate path
-     - 8.65 mS at ss 85 C
-     - 12.24 mS at ff -40 C
+     - 8.67 mS at ss 85 C
+     - 12.55 mS at ff -40 C
    * - gain, 1 kohm beside 2 x RCM
-     - 14.62 dB at ff 85 C
-     - 17.18 dB at ss -40 C
+     - 14.94 dB at ff 85 C
+     - 17.40 dB at fs -40 C
    * - Zin per side
-     - 81.7 ohm at ff -40 C
-     - 115.6 ohm at ss 85 C
+     - 79.7 ohm at ff -40 C
+     - 115.4 ohm at ss 85 C
    * - headroom of a signal device or sink
      - 51 mV, the sinks at ss 85 C
-     - 936 mV, M5 at fs -40 C
+     - 929 mV, M5 at fs -40 C
    * - VDD - VC
-     - 217 mV at tt 27 C and 1.35 V
-     - 490 mV at ff 85 C
+     - 200 mV at tt 27 C and 1.35 V
+     - 470 mV at ff 85 C
 
 R1 count of the null
 ~~~~~~~~~~~~~~~~~~~~
@@ -230,31 +236,38 @@ sources that carry each cascode's quiescent current. A DC sweep of the
 differential source of plus and minus 20 mV gives the output's odd part,
 whose third-order coefficient over the first changes sign at the null. The
 sign is found at 1, 2, 4, 8, 16, 32 and 64 units and bisected on whole counts
-between any two of opposite sign. The null with the most units at tt 27 C sets
-the grid.
+between any two of opposite sign. Where a corner has two nulls, the one with
+more units is kept. The objective of the search is the worst IIP3 over the
+four corners, so the grid is centred midway between the least and the
+greatest of their nulls.
 
-.. list-table:: Quasi-static null, from ``bin/lesfa size --first`` on commit 72e3544
+.. list-table:: Quasi-static null, from ``bin/lesfa size --first`` on commit aaf59af
    :header-rows: 1
 
    * - Corner
      - Null (units of R1)
    * - tt_27
-     - 12.4
+     - 26.2
    * - ss_m40
-     - 16.3
+     - 43.4
    * - fs_m40
-     - 14.7
+     - 37.0
    * - ff_85
-     - 13.6
+     - 38.0
+
+The 16 counts of the grid cannot hold all four nulls, which span 17 units,
+so the nulls of tt 27 C and ss -40 C fall just outside it.
 
 The model leaves out every capacitance, so it cannot show the phase of each
-path's product at 100 MHz. It was run once on the workshop prototype of
-design review finding 20 (75 um devices, 0.75 mA each, R3 of 9 units,
-VB_CG = 0.99 V and VC = 1.2 V) by benches/studies/null_prototype.tcl on
-commit 72e3544. It puts the null at 29.8 units with RCM of 5 units (930 ohm)
-and at 22.9 units with 4 units (744 ohm). The workshop's two-tone runs with
-RCM = 1 kohm found the best IIP3 between 24 and 32 units, so the estimate
-lands inside that range. The same study shows how strongly the null depends
+path's product at 100 MHz. benches/studies/null_prototype.tcl ran it once, on
+commit aaf59af, on the workshop prototype that the LESFA architecture
+describes in its sections The stage and Sizing method: 75 um devices,
+0.75 mA each, R3 of 9 units, VB_CG = 0.99 V and VC = 1.2 V, at tt 27 C. It
+puts the null at 29.8 units with RCM of 5 units (930 ohm) and at 22.9 units
+with 4 units (744 ohm). The architecture places the prototype's null between
+24 and 32 units with RCM = 1 kohm, from two-tone runs that are not part of
+this project. The estimate at 930 ohm falls inside that range, and the one
+at 744 ohm just below it. The study also shows how strongly the null depends
 on the output load, since the output swing reaches M1 and M4 through the
 output conductance of the cascodes. The estimate has not yet been compared
 with the twotone100 bench on the first-cut stage, which waits for the stage's
