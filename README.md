@@ -35,12 +35,12 @@ The project needs these on the PATH: ngspice, Magic, Netgen, KLayout, xschem, Op
 
 ## Run times
 
-The times below were measured on commit 6434df6, in a fresh clone with an empty home folder, on a machine with 8 cores and with the run held to two of them by `taskset -c 0,1`.
+The times below were measured on commit 3c21b29, in a fresh clone with an empty home folder, on a machine with 8 cores and with the run held to two of them by `taskset -c 0,1`.
 
 | Command | Wall time |
 |---|---|
-| `bash .ci/run` | 1 min 58 s |
-| `signoff run signoff/lesfa_amp.toml` | 11 s |
-| `make test`, with the tables already built | 1 min 33 s |
+| `bash .ci/run` | 1 min 36 s |
+| `signoff run signoff/lesfa_amp.toml` | 9 s |
+| `make test`, with the tables already built | 1 min 15 s |
 
 The first signoff run on an extracted stage will take far longer, and its time will be added here when it exists.
