@@ -89,8 +89,8 @@ side is top, bot, lft or rgt.
      - substrate ring
      - metal1
 
-With the starting sizing of two pockets of three units for each device, the
-tiler reports an array of 84.0 um by 42.6 um with a pocket pitch of 19.5 um,
+With two pockets of three units for each device, which the plan's starting
+sizing and the first cut both give, the tiler reports an array of 84.0 um by 42.6 um with a pocket pitch of 19.5 um,
 and signoff gives an area of 3,610 um2 and 946 fF of wiring capacitance
 (make, on the commit that adds this file).
 
@@ -133,7 +133,7 @@ name. Fingers outside such an
 instance are named by their position. Every failure is printed on a line of
 its own that begins with check_guard: error.
 
-With the starting sizing the check reads 88 instances of two cells, 144
+With two pockets of three units for each device the check reads 88 instances of two cells, 144
 fingers in 24 diffusion strips (96 active and 48 dummies) and 8 pockets,
 each with a closed p+ ring (make check-guard on commit 2c35677). These are the figures that the sizing gives by hand: 24 units of
 four fingers and two dummies each, one strip per unit and two pockets for
