@@ -8,7 +8,7 @@ all: signoff
 
 netlist: build/lesfa_pair_array.spice
 
-build/lesfa_pair_array.spice: $(SIZING) lesfa/netlist.tcl lesfa/sizing.tcl cells/lesfa_lvt_unit.spice
+build/lesfa_pair_array.spice: $(SIZING) lesfa/netlist.tcl lesfa/files.tcl lesfa/sizing.tcl cells/lesfa_lvt_unit.spice
 	tclsh lesfa/netlist.tcl pair_array $(SIZING) $@
 
 layout: build/layout/lesfa_pair_array.mag

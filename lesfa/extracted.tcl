@@ -2,12 +2,7 @@ namespace eval lesfa::extracted {}
 
 # Ports of the named subcircuit and the number of element lines in it.
 proc lesfa::extracted::read_cell {path cell} {
-    if {![file isfile $path]} {
-        error "extracted: no netlist $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [lesfa::read_file $path "extracted: no netlist $path"]
     # join continuation lines
     regsub -all {\n\+} $text " " text
     set ports ""
@@ -52,6 +47,7 @@ proc lesfa::extracted::compare {layout schematic cell} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    source [file join [file dirname [info script]] files.tcl]
     if {[llength $::argv] != 3} {
         puts stderr "usage: tclsh lesfa/extracted.tcl LAYOUT_NETLIST SCHEMATIC CELL"
         exit 2

@@ -50,12 +50,7 @@ proc lesfa::first::targets {path} {
 }
 
 proc lesfa::first::resistor_facts {path} {
-    if {![file isfile $path]} {
-        error "first cut: no resistor unit schematic $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [lesfa::read_file $path "first cut: no resistor unit schematic $path"]
     if {![regexp -nocase -line {^\s*x\S+\s+.*sky130_fd_pr__res_high_po\s+.*w\s*=\s*([0-9.]+)\s+l\s*=\s*([0-9.]+)} $text -> width length]} {
         error "first cut: $path holds no res_high_po with a numeric w and l"
     }

@@ -8,12 +8,7 @@ namespace eval lesfa::guard {
 # Every line of a .mag file must be one that Magic writes for Manhattan paint,
 # labels, properties and plain instances; anything else stops the check.
 proc lesfa::guard::read_mag {path} {
-    if {![file isfile $path]} {
-        error "no layout $path"
-    }
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
+    set lines [split [lesfa::read_file $path "no layout $path"] \n]
     if {[string trim [lindex $lines 0]] ne "magic"} {
         error "$path cannot be read: it does not begin with the line magic"
     }
@@ -93,12 +88,7 @@ proc lesfa::guard::read_mag {path} {
 # node, length and attributes for each diffusion terminal.
 proc lesfa::guard::read_ext {path} {
     variable model
-    if {![file isfile $path]} {
-        error "Magic wrote no extraction $path"
-    }
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
+    set lines [split [lesfa::read_file $path "Magic wrote no extraction $path"] \n]
     set devices {}
     set number 0
     foreach line $lines {

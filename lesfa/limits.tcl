@@ -7,12 +7,7 @@ namespace eval lesfa::limits {
 # numbers and booleans are read; arrays and inline tables are kept as their
 # text, since only the corners and the scalar keys of a row are used here.
 proc lesfa::limits::blocks {path} {
-    if {![file isfile $path]} {
-        error "limits: no limits file $path"
-    }
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
+    set lines [split [lesfa::read_file $path "limits: no limits file $path"] \n]
     set blocks {}
     set kind top
     set current [dict create line 0]

@@ -6,12 +6,7 @@ namespace eval lesfa::netlist {
 # Real fingers are the kit devices whose drain and source differ; the shorted
 # dummies are not counted.
 proc lesfa::netlist::unit_facts {path} {
-    if {![file isfile $path]} {
-        error "netlist: no unit schematic $path"
-    }
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
+    set lines [split [lesfa::read_file $path "netlist: no unit schematic $path"] \n]
     set fingers 0
     set widths {}
     set lengths {}
@@ -86,7 +81,9 @@ proc lesfa::netlist::write {cell sizing_path out_path {unit_path cells/lesfa_lvt
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    source [file join [file dirname [info script]] sizing.tcl]
+    foreach file {files.tcl sizing.tcl} {
+        source [file join [file dirname [info script]] $file]
+    }
     if {[llength $::argv] != 3} {
         puts stderr "usage: tclsh lesfa/netlist.tcl CELL SIZING OUT"
         exit 2

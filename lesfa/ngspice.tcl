@@ -38,9 +38,7 @@ proc lesfa::ngspice::models {kit corner} {
 }
 
 proc lesfa::ngspice::section {library name} {
-    set handle [open $library]
-    set lines [split [read $handle] \n]
-    close $handle
+    set lines [split [lesfa::read_file $library "ngspice: no library $library"] \n]
     set first [lsearch -regexp $lines "^\\.lib $name\\s*\$"]
     if {$first < 0} {
         error "ngspice: $library has no section $name"
@@ -107,14 +105,12 @@ proc lesfa::ngspice::run {jobs {parallel ""}} {
         }
         file delete -force $folder
         file mkdir $folder
-        set handle [open [file join $folder deck.sp] w]
-        puts -nonewline $handle [dict get $job deck]
-        close $handle
-        set handle [open [file join $folder .spiceinit] w]
+        lesfa::write_file [file join $folder deck.sp] [dict get $job deck]
+        set lines {}
         foreach line [split [string trim $spiceinit] \n] {
-            puts $handle [string trim $line]
+            lappend lines [string trim $line]
         }
-        close $handle
+        lesfa::write_file [file join $folder .spiceinit] "[join $lines \n]\n"
         lappend prepared $folder
     }
     set status [dict create]
@@ -185,12 +181,7 @@ proc lesfa::ngspice::finish {channel folder token} {
 proc lesfa::ngspice::read_log {log expect {code 0}} {
     variable failure
     variable failed_measure
-    if {![file isfile $log]} {
-        error "ngspice: no log $log"
-    }
-    set handle [open $log]
-    set lines [split [read $handle] \n]
-    close $handle
+    set lines [split [lesfa::read_file $log "ngspice: no log $log"] \n]
     foreach line $lines {
         if {[regexp -nocase $failed_measure $line -> first second]} {
             error "ngspice: $log: measure [string cat $first $second] failed"
@@ -232,12 +223,7 @@ proc lesfa::ngspice::read_log {log expect {code 0}} {
 # A table written by wrdata with wr_vecnames and wr_singlescale set: a row of
 # names, then rows of numbers. Each name must match its glob pattern.
 proc lesfa::ngspice::read_table {path columns} {
-    if {![file isfile $path]} {
-        error "ngspice: no table $path"
-    }
-    set handle [open $path]
-    set lines [split [string trimright [read $handle] \n] \n]
-    close $handle
+    set lines [split [string trimright [lesfa::read_file $path "ngspice: no table $path"] \n] \n]
     if {[llength $lines] < 2} {
         error "ngspice: $path holds no rows"
     }

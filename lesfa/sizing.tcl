@@ -11,12 +11,7 @@ namespace eval lesfa::sizing {
 # command but set is hidden. A loop such as `while 1 {}` runs no counted
 # command, so it is refused by name rather than stopped by a command limit.
 proc lesfa::sizing::read_safe {path variable who} {
-    if {![file isfile $path]} {
-        error "$who: no file $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [lesfa::read_file $path "$who: no file $path"]
     set reader [interp create -safe]
     try {
         foreach command [$reader eval {info commands}] {
@@ -115,13 +110,4 @@ proc lesfa::sizing::units {sizing device} {
 
 proc lesfa::sizing::width {sizing device} {
     expr {[units $sizing $device] * [unit_width $sizing]}
-}
-
-# Write through a part file, so that a failed run leaves no half-written file.
-proc lesfa::write_file {path text} {
-    file mkdir [file dirname $path]
-    set handle [open $path.part w]
-    puts -nonewline $handle $text
-    close $handle
-    file rename -force $path.part $path
 }

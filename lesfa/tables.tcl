@@ -159,12 +159,7 @@ proc lesfa::tables::load {folder name} {
 
 proc lesfa::tables::unit_ohm {folder name} {
     set path [file join $folder res_high_po.tbl]
-    if {![file isfile $path]} {
-        error "tables: no resistor table $path"
-    }
-    set handle [open $path]
-    set lines [lrange [split [string trim [read $handle]] \n] 1 end]
-    close $handle
+    set lines [lrange [split [string trim [lesfa::read_file $path "tables: no resistor table $path"]] \n] 1 end]
     foreach line $lines {
         if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
             error "tables: $path line cannot be parsed: $line"
