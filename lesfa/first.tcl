@@ -69,33 +69,27 @@ proc lesfa::first::point {tables corner length drain current width {wanted {vgs_
 # common mode, set by the common-gate sinks, is the least that keeps the
 # sinks' headroom. The summing node, set by the cascode gate, sits midway
 # between the least that keeps M1 and M4 out of triode and the most that
-# leaves room for M5 and above the cascode gate, at both headroom corners.
+# leaves room for M5 and above the cascode gate, at every headroom corner.
+# Both are read from the headroom at the last guess, since each margin moves
+# one for one with the level it depends on.
 proc lesfa::first::levels {tables targets design} {
     set margin [expr {[dict get $targets headroom_mv] * 1e-3}]
-    set length [dict get $design length_um]
-    set drop [dict get $design r1_drop]
     set input 0.3
     set summing 0.5
     set settled 0
     for {set pass 1} {$pass <= 6 && !$settled} {incr pass} {
         set before [list $input $summing]
+        dict set design input_cm $input
+        dict set design summing $summing
         set needed_input 0.0
         set low 0.0
         set high Inf
         foreach {name vdd} [dict get $targets headroom_corners] {
-            set sink [point $tables $name [dict get $targets sink_length_um] $input \
-                [dict get $design icg] [dict get $targets sink_width_um]]
-            set needed_input [expr {max($needed_input, [dict get $sink vdsat_v] + $margin)}]
-            set cs [point $tables $name $length [expr {$summing - $drop}] \
-                [dict get $design ics] [dict get $design width_um]]
-            set cg [point $tables $name $length [expr {$summing - $input}] \
-                [dict get $design icg] [dict get $design width_um]]
-            set cascode [point $tables $name $length [expr {$vdd - $summing}] \
-                [expr {[dict get $design ics] + [dict get $design icg]}] [dict get $design cascode_width_um]]
-            set low [expr {max($low, $drop + [dict get $cs vdsat_v] + $margin, \
-                $input + [dict get $cg vdsat_v] + $margin)}]
-            set high [expr {min($high, $vdd - [dict get $cascode vdsat_v] - $margin, \
-                $vdd - [dict get $targets cascode_gate_v] - [dict get $cascode vgs_v])}]
+            set room [headroom $tables $targets $design $name $vdd]
+            set needed_input [expr {max($needed_input, $input - [dict get $room MB] + $margin)}]
+            set low [expr {max($low, $summing - min([dict get $room M1], [dict get $room M4]) + $margin)}]
+            set high [expr {min($high, $summing + [dict get $room M5] - $margin, \
+                $summing + [dict get $room VC] - [dict get $targets cascode_gate_v])}]
         }
         set input [round_up $needed_input 0.01]
         set summing [expr {0.01 * round(50.0 * ($low + $high))}]
