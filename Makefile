@@ -2,14 +2,25 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZING = designs/lesfa_amp/sizing.tcl
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: all netlist layout tables gm size-first signoff check-guard check-segment test clean
+.PHONY: all netlist layout tables gm size-first floor signoff check-guard check-segment test clean
 
 all: signoff
 
-netlist: build/lesfa_pair_array.spice
+NETLIST_SOURCES = $(SIZING) lesfa/netlist.tcl lesfa/stage.tcl lesfa/files.tcl lesfa/sizing.tcl cells/lesfa_lvt_unit.spice
 
-build/lesfa_pair_array.spice: $(SIZING) lesfa/netlist.tcl lesfa/files.tcl lesfa/sizing.tcl cells/lesfa_lvt_unit.spice
+netlist: build/lesfa_pair_array.spice build/lesfa_amp.spice build/lesfa_amp_cs.spice build/lesfa_amp_operating.spice
+
+build/lesfa_pair_array.spice: $(NETLIST_SOURCES)
 	tclsh lesfa/netlist.tcl pair_array $(SIZING) $@
+
+build/lesfa_amp.spice: $(NETLIST_SOURCES)
+	tclsh lesfa/netlist.tcl amp $(SIZING) $@
+
+build/lesfa_amp_cs.spice: $(NETLIST_SOURCES)
+	tclsh lesfa/netlist.tcl amp_cs $(SIZING) $@
+
+build/lesfa_amp_operating.spice: $(NETLIST_SOURCES)
+	tclsh lesfa/netlist.tcl amp_operating $(SIZING) $@
 
 layout: build/layout/lesfa_pair_array.mag
 
@@ -27,6 +38,9 @@ gm: tables
 size-first: tables
 	bin/lesfa size --first
 
+floor: netlist
+	bin/lesfa floor
+
 signoff: netlist layout check-guard
 	signoff run signoff/lesfa_amp.toml
 
@@ -37,7 +51,7 @@ check-segment:
 	LESFA_CELL=lesfa_guard_segment LESFA_CELL_PATH=cells LESFA_OUT=build/check $(MAGIC) layout/extract_cell.tcl </dev/null
 	tclsh lesfa/extracted.tcl build/check/lesfa_guard_segment.spice cells/lesfa_guard_segment.spice lesfa_guard_segment
 
-test: tables
+test: tables netlist
 	tclsh tests/all.tcl
 
 clean:

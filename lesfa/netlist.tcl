@@ -74,14 +74,17 @@ proc lesfa::netlist::write {cell sizing_path out_path {unit_path cells/lesfa_lvt
     check_unit $sizing [unit_facts $unit_path]
     switch -- $cell {
         pair_array {set text [pair_array $sizing $sizing_path]}
-        default {error "netlist: unknown cell '$cell' (known: pair_array)"}
+        amp {set text [lesfa::stage::netlist $sizing $sizing_path]}
+        amp_cs {set text [lesfa::stage::netlist $sizing $sizing_path name lesfa_amp_cs common_gate removed]}
+        amp_operating {set text [lesfa::stage::operating $sizing $sizing_path]}
+        default {error "netlist: unknown cell '$cell' (known: pair_array, amp, amp_cs, amp_operating)"}
     }
     lesfa::write_file $out_path $text
     return $out_path
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    foreach file {files.tcl sizing.tcl} {
+    foreach file {files.tcl sizing.tcl stage.tcl} {
         source [file join [file dirname [info script]] $file]
     }
     if {[llength $::argv] != 3} {

@@ -1,9 +1,11 @@
 # Headroom is held at every corner at 1.5 V and at tt_27 at 1.35 V, which is
-# more than the plan asks, for the reason that doc/method.rst gives.
+# more than the plan asks, for the reason that doc/method.rst gives. The bias
+# generator of lesfa/stage.tcl draws IBIAS in its reference and about 0.24 mA
+# in its other branches, which five branches of IBIAS bound.
 set targets {
     supply_budget_ma   3.3
     ibias_ua           50
-    replica_branches   3
+    replica_branches   5
     mirror_unit_ua     50
     zin_ohm            {25 150}
     s11_margin_db      1.5

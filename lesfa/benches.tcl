@@ -1,0 +1,97 @@
+namespace eval lesfa::bench {
+    variable products {im3_lower_v im3_lower_deg im3_upper_v im3_upper_deg}
+}
+
+# A bench deck as one text, with every .include taken in from its path
+# beside the including file, as signoff does. Includes whose path matches a
+# pattern of drop are left out. The header and the cells go after the title.
+proc lesfa::bench::compose {path header cells {drop {}}} {
+    set title [lindex [split [lesfa::read_file $path "bench: no deck $path"] \n] 0]
+    if {[string trim $title] eq "" || [string index [string trim $title] 0] eq "."} {
+        error "bench: $path has no title line"
+    }
+    set lines [split [string trimright [expand $path $drop] \n] \n]
+    string cat $title \n $header \n $cells \n [join [lrange $lines 1 end] \n] \n
+}
+
+proc lesfa::bench::expand {path drop} {
+    set text [lesfa::read_file $path "bench: no deck $path"]
+    set folder [file dirname $path]
+    set out {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> name]} {
+            set skip 0
+            foreach pattern $drop {
+                if {[string match $pattern $name]} {
+                    set skip 1
+                }
+            }
+            if {!$skip} {
+                lappend out [string trimright [expand [file join $folder $name] $drop] \n]
+            }
+            continue
+        }
+        lappend out $line
+    }
+    join $out \n
+}
+
+# Replace one setting of a deck, which must appear exactly once.
+proc lesfa::bench::replace {text from to} {
+    set count [llength [regexp -all -inline -indices [string map {. \\. * \\* ( \\( ) \\)} $from] $text]]
+    if {$count != 1} {
+        error "bench: '$from' appears $count times in the deck, not once"
+    }
+    string map [list $from $to] $text
+}
+
+# The numerical floor of a two-tone deck: the change of each product between
+# reltol 1e-6 and reltol 1e-7 with the step halved, taken as phasors, over
+# the smallest product. Returns one row per corner.
+proc lesfa::bench::floor {kit limits deck netlist out corners} {
+    variable products
+    set jobs {}
+    set stage ".include [file normalize $netlist]\n"
+    foreach name $corners {
+        set corner [lesfa::limits::corner [lesfa::limits::corners $limits] $name]
+        set text [compose $deck [lesfa::ngspice::header $kit $corner] $stage]
+        regexp {step=([0-9.]+)p\y} $text -> step
+        if {![info exists step]} {
+            error "bench: $deck sets no step in ps"
+        }
+        set fine [replace $text "reltol=1e-6" "reltol=1e-7"]
+        set fine [replace $fine "step=${step}p" "step=[expr {$step / 2.0}]p"]
+        lappend jobs [dict create folder [file join $out $name coarse] deck $text expect $products]
+        lappend jobs [dict create folder [file join $out $name fine] deck $fine expect $products]
+        unset step
+    }
+    set results [lesfa::ngspice::run $jobs]
+    set rows {}
+    for {set index 0} {$index < [llength $corners]} {incr index} {
+        set coarse [lindex $results [expr {2 * $index}]]
+        set fine [lindex $results [expr {2 * $index + 1}]]
+        lappend rows [dict merge [compare $coarse $fine] [dict create corner [lindex $corners $index]]]
+    }
+    return $rows
+}
+
+# The larger change of the two products, in dB under the smaller product.
+proc lesfa::bench::compare {coarse fine} {
+    set change 0.0
+    set smallest Inf
+    foreach side {lower upper} {
+        set first [dict get $coarse im3_${side}_v]
+        set second [dict get $fine im3_${side}_v]
+        if {$first <= 0 || $second <= 0} {
+            error "bench: a product of zero cannot be compared"
+        }
+        set angle [expr {([dict get $fine im3_${side}_deg] - [dict get $coarse im3_${side}_deg]) * acos(-1) / 180.0}]
+        set delta [expr {sqrt($first ** 2 + $second ** 2 - 2.0 * $first * $second * cos($angle))}]
+        set change [expr {max($change, $delta)}]
+        set smallest [expr {min($smallest, $first, $second)}]
+    }
+    if {$change == 0.0} {
+        error "bench: both settings gave the same products, so they did not reach the deck"
+    }
+    dict create floor_db [expr {20.0 * log10($change / $smallest)}] smallest_v $smallest change_v $change
+}

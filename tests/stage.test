@@ -1,0 +1,125 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+proc stage_text {args} {
+    lesfa::stage::netlist [design_sizing] sizing.tcl {*}$args
+}
+
+# the cards between .subckt and .ends, keyed by instance name
+proc cards {text} {
+    set cards [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^([A-Za-z]\S*)\s+(.*)$} $line -> name rest]} {
+            dict set cards [string tolower $name] $rest
+        }
+    }
+    return $cards
+}
+
+test stage-ports {the stage has the ports of the plan in order} -body {
+    regexp -line {^\.subckt lesfa_amp (.*)$} [stage_text] -> ports
+    set ports
+} -result {INP INN OUTP OUTN IBIAS VDD VSS}
+
+test stage-no-ideal {the stage holds kit devices only, every card a subcircuit call} -body {
+    set kinds {}
+    dict for {name rest} [cards [stage_text]] {
+        lappend kinds [string index $name 0]
+    }
+    lsort -unique $kinds
+} -result x
+
+test stage-kit-devices {every call in the stage names a kit device} -body {
+    set devices {}
+    dict for {name rest} [cards [stage_text]] {
+        foreach word $rest {
+            if {[string match sky130_fd_pr__* $word]} {
+                lappend devices $word
+            }
+        }
+    }
+    lsort -unique $devices
+} -result {sky130_fd_pr__cap_mim_m3_1 sky130_fd_pr__nfet_01v8 sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8_lvt sky130_fd_pr__res_high_po sky130_fd_pr__res_xhigh_po}
+
+test stage-signal-fingers {each signal device has the sizing's fingers, with the kit's mismatch scaled alike} -body {
+    set cards [cards [stage_text]]
+    set counts {}
+    foreach device {xm1 xm2 xm3 xm4 xm5 xm6} {
+        regexp {m=(\d+) mult=(\d+)} [dict get $cards $device] -> m mult
+        lappend counts $m $mult
+    }
+    set counts
+} -result {24 24 24 24 24 24 24 24 48 48 48 48}
+
+test stage-paths {M1 and M4 meet at A, M2 and M3 at B, and the cascodes lift them to the outputs} -body {
+    set cards [cards [stage_text]]
+    set nodes {}
+    foreach device {xm1 xm2 xm3 xm4 xm5 xm6} {
+        lappend nodes [lrange [dict get $cards $device] 0 2]
+    }
+    set nodes
+} -result {{A G1 S1} {B G2 S2} {B VBCG S3} {A VBCG S4} {OUTN VC A} {OUTP VC B}}
+
+test stage-common-source-removed {lesfa_amp_cs sends the common-gate current to VDD} -body {
+    set text [stage_text name lesfa_amp_cs common_gate removed]
+    set cards [cards $text]
+    list [regexp -line {^\.subckt lesfa_amp_cs } $text] [lindex [dict get $cards xm3] 0] [lindex [dict get $cards xm4] 0]
+} -result {1 VDD VDD}
+
+test stage-rcm {each output has RCM of the sizing's units in series to VDD, and a study copy may leave it out} -body {
+    set sizing [design_sizing]
+    set with [regexp -all -line {^xrcm[pn]_u\d+ } [stage_text]]
+    set without [regexp -all -line {^xrcm} [stage_text rcm 0]]
+    list [expr {$with == 2 * [dict get $sizing rcm_units]}] $without \
+        [regexp -line {^xrcmp_u1 OUTP } [stage_text]] [regexp -line "^xrcmp_u[dict get $sizing rcm_units] \\S+ VDD " [stage_text]]
+} -result {1 0 1 1}
+
+test stage-probes {a study copy puts a zero-volt source in the drain of each of M1 to M4} -body {
+    set cards [cards [stage_text probes 1]]
+    list [dict get $cards vprobe1] [dict get $cards vprobe4] [lindex [dict get $cards xm1] 0] [dict exists [cards [stage_text]] vprobe1]
+} -result {{A D1 0} {A D4 0} D1 0}
+
+# Hand figures of the kit's typical models: xhigh_po of 2000 ohm a square,
+# 0.056 um narrower and 0.0592 um shorter than drawn, with a head of
+# 188.2 / (w - 0.056 - 0.0672 (0.69 - w) + 1.41) ohm at each end, and MIM of
+# 2 fF/um2 and 0.19 fF/um of edge.
+test stage-coupling-time {RB x CC is at least 1.4 us at the typical corner} -body {
+    set cards [cards [stage_text]]
+    regexp {w=([0-9.]+) l=([0-9.]+)} [dict get $cards xrb1] -> width length
+    set body [expr {2000.0 * ($length - 0.0592) / ($width - 0.056)}]
+    set head [expr {188.2 / ($width - 0.056 - 0.0672 * (0.69 - $width) + 1.41)}]
+    regexp {w=([0-9.]+) l=([0-9.]+) m=(\d+)} [dict get $cards xcc1] -> side other count
+    set capacitance [expr {$count * (2e-15 * $side * $other + 0.19e-15 * 2 * ($side + $other))}]
+    set product [expr {($body + 2 * $head) * $capacitance}]
+    list [expr {$product >= 1.4e-6}] [format %.2f [expr {1e6 * $product}]]
+} -result {1 1.52}
+
+test stage-branches {the PMOS legs copy IBIAS in twelfths to feed two-finger replicas at their device's density} -body {
+    set facts [lesfa::stage::facts [design_sizing]]
+    list [dict get $facts sink_units] [dict get $facts cg_fingers] [dict get $facts cascode_fingers] \
+        [dict get $facts cs_fingers] [dict get $facts r1_replica_units] [format %.4f [dict get $facts bias_ma]]
+} -result {15 15 15 16 3 0.2917}
+
+test stage-sink-units {a common-gate current that is no whole number of IBIAS fails} -body {
+    lesfa::stage::facts [dict replace [design_sizing] icg_ma 0.72]
+} -returnCodes error -result {stage: ICG of 0.72 mA is not a whole number of IBIAS}
+
+test stage-level-short {a level too low for a resistor of 1 um fails} -body {
+    lesfa::stage::level_length 0.02 0.0625
+} -returnCodes error -result {stage: a level of 0.02 V at 0.0625 mA needs a resistor shorter than 1 um}
+
+# 0.24 V at 62.5 uA is 3840 ohm, less the head of 409.3 ohm, over 460.7 ohm/um
+test stage-level-length {a level resistor's length follows the kit's typical head and sheet} -body {
+    lesfa::stage::level_length 0.24 0.0625
+} -result 7.20
+
+test stage-operating-names {the operating point names every device and the four currents} -body {
+    set text [lesfa::stage::operating [design_sizing] sizing.tcl]
+    list [regexp -all -line {^print headroom_\w+_mv$} $text] [regexp -all -line {^print ratio_m\d ratio_error_m\d_pct$} $text] \
+        [regexp -line {^let ratio_m1 = 24 \* @m\.xdut\.xm1\.msky130_fd_pr__nfet_01v8_lvt\[id\] / 5e-05$} $text]
+} -result {23 4 1}
+
+test stage-write-unknown {the writer names the cells it knows} -body {
+    lesfa::netlist::write nosuch designs/lesfa_amp/sizing.tcl [file join [temporaryDirectory] nosuch.spice]
+} -returnCodes error -result {netlist: unknown cell 'nosuch' (known: pair_array, amp, amp_cs, amp_operating)}
+
+cleanupTests
