@@ -7,11 +7,11 @@ namespace eval lesfa::stage {
         sink_width_um      6.67
         sink_length_um     0.5
         reference_fingers  48
-        pmos_width_um      8
+        pmos_width_um      16
         pmos_length_um     4
         pmos_fingers       12
         replica_fingers    2
-        cs_cascode_fingers 3
+        cascode_replica_fingers 4
         coupling_units     4
         coupling_side_um   25
         rb_width_um        0.35
@@ -178,7 +178,7 @@ proc lesfa::stage::netlist {sizing source args} {
 
     # common-gate bias
     append text [group xmpcg [dict get $facts cg_fingers] "VBCG PG VDD VDD" $pfet $pmos]
-    append text [group xm5cg $replicas "VBCG VC AY AY" $nfet $lvt]
+    append text [group xm5cg [dict get $bias cascode_replica_fingers] "VBCG VC AY AY" $nfet $lvt]
     append text [group xm3r $replicas "AY VBCG SR SR" $nfet $lvt]
     set level "$res w=[dict get $bias level_width_um]"
     append text "xrlevel_cg SR VSS VSS $level l=[dict get $facts input_level_um]\n"
@@ -193,7 +193,7 @@ proc lesfa::stage::netlist {sizing source args} {
     # draws on, so that the cascode stays saturated at the fast corners. The
     # PMOS leg carries one finger more to feed that sink.
     append text [group xmpcs [dict get $facts cs_fingers] "XC PG VDD VDD" $pfet $pmos]
-    append text [group xm5cs [dict get $bias cs_cascode_fingers] "XC VC AX AX" $nfet $lvt]
+    append text [group xm5cs [dict get $bias cascode_replica_fingers] "XC VC AX AX" $nfet $lvt]
     append text [group xm1r $replicas "AX VBCS S1R S1R" $nfet $lvt]
     append text [group xr1r [dict get $facts r1_replica_units] "S1R VSS VSS" $res $unit]
     append text "xrshift XC VBCS VSS sky130_fd_pr__res_xhigh_po w=[dict get $bias shift_width_um] l=[dict get $bias shift_length_um]\n"
@@ -201,9 +201,9 @@ proc lesfa::stage::netlist {sizing source args} {
     append text ".ends $name\n"
 }
 
-# The operating point that smallsig prints: every device's Vds - Vdsat from
-# one finger of each device, the least of them, VDD - VC, the input common
-# mode and each signal current over IBIAS.
+# The operating point that smallsig prints: every device's Vds - Vdsat, the
+# least of them, VDD - VC, the input common mode and each signal current over
+# IBIAS.
 proc lesfa::stage::operating {sizing source} {
     variable nfet
     variable pfet
@@ -234,11 +234,10 @@ proc lesfa::stage::operating {sizing source} {
     }
     append text "print headroom_least_mv\n"
     set ibias [format %g [expr {[dict get $sizing ibias_ua] * 1e-6}]]
-    set fingers [dict get $sizing unit_fingers]
+    # The multiplied kit device reports the current of all its fingers.
     foreach index {1 2 3 4} key {ics_ma ics_ma icg_ma icg_ma} {
-        set count [expr {[lesfa::sizing::units $sizing M$index] * $fingers}]
         set planned [expr {[dict get $sizing $key] * 1e-3 / $ibias}]
-        append text "let ratio_m$index = $count * @m.xdut.xm$index.m$nfet\[id\] / $ibias\n"
+        append text "let ratio_m$index = @m.xdut.xm$index.m$nfet\[id\] / $ibias\n"
         append text "let ratio_error_m${index}_pct = 100 * (ratio_m$index / $planned - 1)\n"
         append text "print ratio_m$index ratio_error_m${index}_pct\n"
     }

@@ -115,7 +115,7 @@ test stage-level-length {a level resistor's length follows the kit's typical hea
 test stage-operating-names {the operating point names every device and the four currents} -body {
     set text [lesfa::stage::operating [design_sizing] sizing.tcl]
     list [regexp -all -line {^print headroom_\w+_mv$} $text] [regexp -all -line {^print ratio_m\d ratio_error_m\d_pct$} $text] \
-        [regexp -line {^let ratio_m1 = 24 \* @m\.xdut\.xm1\.msky130_fd_pr__nfet_01v8_lvt\[id\] / 5e-05$} $text]
+        [regexp -line {^let ratio_m1 = @m\.xdut\.xm1\.msky130_fd_pr__nfet_01v8_lvt\[id\] / 5e-05$} $text]
 } -result {23 4 1}
 
 test stage-write-unknown {the writer names the cells it knows} -body {

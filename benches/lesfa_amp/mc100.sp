@@ -9,6 +9,6 @@ let iip3_ok = 0
 if iip3_dbm >= iip3_floor_dbm
   let iip3_ok = 1
 end
-print iip3_ok iip3_floor_dbm
+print iip3_ok
 .endc
 .end

@@ -1,0 +1,141 @@
+# Writes doc/results.rst from the run folders of `signoff run
+# signoff/lesfa_amp.toml`. The commit of that run is given on the command
+# line, since the tables name it.
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $root
+package require lesfa
+cd $root
+
+if {[llength $argv] != 1} {
+    puts stderr "usage: tclsh doc/results.tcl COMMIT"
+    exit 2
+}
+set commit [lindex $argv 0]
+set spec [file join build signoff lesfa_amp spec]
+set limits signoff/lesfa_amp.limits.toml
+
+# rows of values.csv by row and corner
+set values [dict create]
+set lines [split [string trim [lesfa::read_file [file join $spec values.csv] "results: no values.csv in $spec"]] \n]
+if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+    error "results: $spec/values.csv has the header '[lindex $lines 0]'"
+}
+foreach line [lrange $lines 1 end] {
+    if {![regexp {^(\w+),("[^"]*"|[^,]*),([^,]*),([^,]*),(\w+)$} $line -> row where value unit netlist]} {
+        error "results: a line of values.csv cannot be parsed: $line"
+    }
+    if {$netlist ne "schematic"} {
+        error "results: $row at $where was judged on the $netlist, which these tables do not expect"
+    }
+    dict set values $row $where $value
+}
+
+proc table {caption header rows} {
+    set text ".. list-table:: $caption\n   :header-rows: 1\n\n"
+    foreach row [linsert $rows 0 $header] {
+        set first 1
+        foreach cell $row {
+            append text [expr {$first ? "   * - " : "     - "}] $cell \n
+            set first 0
+        }
+    }
+    append text \n
+}
+
+set corners {}
+foreach corner [lesfa::limits::corners $limits] {
+    lappend corners [dict get $corner name]
+}
+
+# binding rows
+set rows {}
+foreach name $corners {
+    set row [list $name]
+    foreach {key format} {gain %.2f iip3_100 %.2f idd %.3f nf %.2f s11 %.2f} {
+        lappend row [format $format [dict get $values $key $name]]
+    }
+    lappend rows $row
+}
+set bounds [list limit]
+foreach {key sense} {gain min iip3_100 min idd max nf max s11 max} {
+    lappend bounds "[expr {$sense eq "min" ? "at least" : "at most"}] [lesfa::limits::bound $limits $key $sense]"
+}
+lappend rows $bounds
+set text "Measured results\n================\n\n"
+append text "The tables are written by doc/results.tcl from the run folders of\n"
+append text "``signoff run signoff/lesfa_amp.toml`` on commit $commit. Every figure is\n"
+append text "judged on the schematic, since lesfa_amp has no layout yet. Run the\n"
+append text "script again rather than edit this file.\n\n"
+append text [table "Binding rows at every corner" \
+    {corner "gain (dB)" "IIP3 100 MHz (dBm)" "IDD (mA)" "NF (dB)" "S11 (dB)"} $rows]
+
+# stretch rows
+set rows {}
+foreach name [dict keys [dict get $values iip3_250]] {
+    lappend rows [list $name [format %.2f [dict get $values iip3_250 $name]] \
+        [format %.2f [dict get $values iip3_10 $name]] [format %.2f [dict get $values iip3_gain_cg $name]]]
+}
+lappend rows [list limit "at least [lesfa::limits::bound $limits iip3_250 min]" none \
+    "at least [lesfa::limits::bound $limits iip3_gain_cg min]"]
+append text [table "Rows that gate nothing, at their five corners" \
+    {corner "IIP3 250 MHz (dBm)" "IIP3 10 MHz (dBm)" "IIP3 over lesfa_amp_cs (dB)"} $rows]
+
+# mismatch
+set samples [glob -nocomplain -directory [file join $spec mc100] *_sample_*]
+if {[llength $samples] == 0} {
+    error "results: no mismatch sample in [file join $spec mc100]"
+}
+set figures {}
+foreach folder $samples {
+    lappend figures [lesfa::ngspice::read_log [file join $folder run.log] {iip3_dbm iip3_ok}]
+}
+set least [lesfa::ngspice::extreme least $figures iip3_dbm]
+set sum 0.0
+set passed 0
+foreach figure $figures {
+    set sum [expr {$sum + [dict get $figure iip3_dbm]}]
+    incr passed [expr {int([dict get $figure iip3_ok])}]
+}
+set shares [dict values [dict get $values iip3_mc]]
+if {[llength $shares] != 1} {
+    error "results: values.csv holds [llength $shares] figures of iip3_mc, not one"
+}
+set share [lindex $shares 0]
+append text [table "Mismatch at tt_27 and 1.35 V" {samples "share at -3 dBm or more" "least IIP3 (dBm)" "mean IIP3 (dBm)"} \
+    [list [list [llength $figures] [format %.3f $share] [format %.2f [dict get $least iip3_dbm]] \
+        [format %.2f [expr {$sum / [llength $figures]}]]]]]
+
+# operating point of smallsig
+set devices {m1 m2 m3 m4 m5 m6 mb3 mb4 mref mc0 mnp mcp mp0 mpcg m5cg m3r mpc m5r mpcs m5cs m1r mshift}
+set names {input_cm_v vdd_minus_vc_mv output_cm_ohm}
+foreach device $devices {
+    lappend names headroom_${device}_mv
+}
+foreach index {1 2 3 4} {
+    lappend names ratio_error_m${index}_pct
+}
+set rows {}
+foreach name $corners {
+    set figures [lesfa::ngspice::read_log [file join $spec smallsig $name run.log] $names]
+    set room {}
+    foreach device $devices {
+        lappend room [dict create device [string toupper $device] value [dict get $figures headroom_${device}_mv]]
+    }
+    set tightest [lesfa::ngspice::extreme least $room value]
+    set errors {}
+    foreach index {1 2 3 4} {
+        lappend errors [dict create device M$index value [dict get $figures ratio_error_m${index}_pct]]
+    }
+    set low [lesfa::ngspice::extreme least $errors value]
+    set high [lesfa::ngspice::extreme greatest $errors value]
+    set worst [expr {abs([dict get $low value]) > abs([dict get $high value]) ? $low : $high}]
+    lappend rows [list $name [format %.3f [dict get $figures input_cm_v]] [format %.0f [dict get $figures vdd_minus_vc_mv]] \
+        [format "%.0f, %s" [dict get $tightest value] [dict get $tightest device]] \
+        [format "%+.1f, %s" [dict get $worst value] [dict get $worst device]] \
+        [format %.0f [dict get $figures output_cm_ohm]]]
+}
+append text [table "Operating point of smallsig at 1.5 V" \
+    {corner "input common mode (V)" "VDD - VC (mV)" "least Vds - Vdsat (mV)" "worst current error (%)" "output common mode at 1 MHz (ohm)"} $rows]
+
+lesfa::write_file [file join doc results.rst] $text
+puts "results: wrote doc/results.rst"
