@@ -72,11 +72,10 @@ Findings of the first review
      - medium
      - W5 and W6 are at least W1 + W4, and VDD - VC is printed.
      - The first cut sets W5 = W6 = W1 + W4, 150 um, tested in
-       tests/first.test (first-budgets-hold), and predicts VDD - VC from the
-       tables at every corner, 200 mV at tt 27 C and 1.35 V in the run of
-       ``bin/lesfa size --first`` on commit aaf59af. The smallsig print of
-       VDD - VC from .op is not built yet (pending row
-       lesfa:bench:smallsig).
+       tests/first.test (first-budgets-hold). smallsig prints VDD - VC from
+       .op at every corner (doc/results.rst), and
+       benches/studies/crossings.tcl prints it at tt 27 C and 1.35 V
+       (doc/stage.rst, section Crossings).
    * - 7
      - Halving M3 may not fail iip3_100, since an analytic model left the
        worst corner at +4.6 dBm.
@@ -84,8 +83,13 @@ Findings of the first review
      - The fault is planted on the first sized schematic at all corners
        before anything relies on it, and listed as a miss if it is not caught.
        The design is not made weaker to catch it.
-     - signoff sim twotone100 --schematic on the patched copy at all 15
-       corners. Not built yet (pending row lesfa:fault:m3_halved).
+     - benches/studies/m3_halved.tcl applies tests/faults/m3_halved.patch to
+       a copy of the first-cut sizing and runs twotone100 on the schematic at
+       all 15 corners. On commit a12f011 no corner falls below 0 dBm: the
+       IIP3 drops by 0.86 to 1.50 dB, to +3.53 dBm at ff -40 C at the least
+       (doc/stage.rst). spec:iip3_100 will not catch the fault, which stays
+       a listed miss; its [[fault]] entries wait for the layout and the
+       report (pending row lesfa:fault:m3_halved).
    * - 8
      - The search has no rule at grid edges and budget limits, no step cap,
        and from some starts the inverted phase test follows the same path.
@@ -104,9 +108,10 @@ Findings of the first review
      - The floor is the change of the products between two tolerance settings
        on the real deck, only raw columns are read, RB x CC is at least
        1.4 us nominal, and the 10 MHz pair settles for three time constants.
-     - A test that fails on a normalised column, and the floor run at ss_m40
-       with CC and RB. Not built yet (pending rows lesfa:bench:floor and
-       lesfa:bench:fourier_columns).
+     - Test bench-fourier-normalised, which holds the cubic's IIP3 more than
+       1 dB off when a patch makes the decks read the normalised column, and
+       the floor of twotone100 on the stage with CC and RB at tt_27 and
+       ss_m40 (test bench-floor-stage and ``bin/lesfa floor``, doc/stage.rst).
    * - 10
      - CI does not fit 60 minutes on two cores once the phase fault runs the
        search twice.
@@ -132,30 +137,31 @@ Findings of the first review
      - medium
      - Replicas run at the Vds of the device they copy, and every signal
        current stays within 5% of its ratio at every corner.
-     - smallsig prints each current's ratio at every corner. Not built yet
-       (pending row lesfa:bench:smallsig).
+     - smallsig prints each current's ratio to IBIAS and its error at every
+       corner (doc/results.rst).
    * - 13
      - A mismatch row with no corners runs at the first typical corner, tt at
        -40 C, where the 1.35 V cascode margin shrinks to about 0.1 V.
      - medium
      - The locked row names tt_27.
-     - The signoff report of iip3_mc names tt_27. The locked limits file names
-       it; the row is not measured yet (pending row lesfa_amp:spec:iip3_mc).
+     - The signoff report of iip3_mc names tt_27 at 1.35 V, and the row is
+       met on the schematic (doc/results.rst).
    * - 14
      - Without DC blocks on the bench's sources INN falls to about 0.12 V and
        M4 draws about 3.2 mA per side.
      - low
      - Both limits files state DC blocks in their test conditions.
-     - smallsig prints the input common mode. Not built yet (pending row
-       lesfa:bench:smallsig).
+     - Every bench feeds the inputs through 1 uF DC blocks, and smallsig
+       prints the input common mode at every corner (doc/results.rst).
    * - 15
      - The source power of the IIP3 rows could be read three ways that differ
        by up to 6 dB in drive.
      - medium
      - The limits file defines it once as the available power per tone of
        the 2 x 50 ohm source, -25 dBm being 25.1 mV peak per side.
-     - The IIP3 hand check on a behavioural cubic at that drive. Not built
-       yet (pending row lesfa:handcheck:iip3).
+     - Test bench-iip3-cubic runs twotone100 on a behavioural cubic and holds
+       both its IIP3 and its fundamental to the drive that the limits file
+       defines.
 
 Cases of the second review
 --------------------------
@@ -205,3 +211,35 @@ Each was tested with the shortest run that could show it.
        common-source product peaks, bisect each side on its own, compare both
        nulls by the objective, and start each bias current from the previous
        one's nulls to stay under its cap. Pending row lesfa:sizer:two_nulls.
+
+Workshop simulation of the stage's output common mode
+-----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Change
+     - Test or run
+   * - 20
+     - With the bench's ideal inductor feeds the outputs have no
+       common-mode termination at the tone spacing, and both paths'
+       second-order currents are common mode. A workshop prototype with
+       ideal bias and 1 H feeds showed the two paths' products at 169 and
+       174 degrees and no null.
+     - high
+     - RCM from each output to VDD inside the cell, chosen by the first cut
+       (4 units, 744 ohm), feeds of 1 H in every bench, and the R1 grid
+       centred on the first cut's estimate.
+     - benches/studies/rcm_study.tcl on commit a12f011 (doc/stage.rst,
+       section Output common mode). Without RCM the paths' products stand
+       at 173.6 and 179.7 degrees and IIP3 is -2.8 dBm; with RCM they stand
+       at -10.0 and -172.9 degrees, 17 degrees from opposition, and IIP3 is
+       +6.1 dBm. smallsig prints the output common-mode impedance at 1 MHz,
+       270 to 410 ohm over the corners (doc/results.rst). The products do
+       not cancel over 20 to 48 units of R1, so the first cut's null
+       estimate does not hold at 100 MHz (pending row
+       lesfa:sizer:null_estimate).

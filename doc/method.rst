@@ -153,9 +153,10 @@ that names the budget.
      - Rule
      - Result
    * - ICS and ICG
-     - the largest mirror unit of 50 uA with 2 ICS + 2 ICG and four IBIAS
-       branches within 3.3 mA
-     - 0.75 mA each, 3.20 mA in all
+     - the largest mirror unit of 50 uA with 2 ICS + 2 ICG and six IBIAS
+       branches within 3.3 mA, the six bounding the bias generator's
+       0.29 mA with IBIAS
+     - 0.75 mA each, 3.30 mA in all in the run of commit a12f011
    * - R3
      - the unit count nearest 20 ohm at tt 27 C
      - 9 units, 20.7 ohm
@@ -191,9 +192,9 @@ Headroom is held at every corner of the limits file at 1.5 V and at tt 27 C at
 1.35 V, not only at the plan's ss -40 C and tt 27 C 1.35 V, because the sinks'
 Vdsat rises with temperature. In the same run the sinks keep 82 mV at tt 27 C
 and 54 mV at tt 85 C. The 150 mV above the cascode gate is left for the
-device that will feed the VC generator from VDD, which is not drawn yet. The
-four ICS values above 0.80 mA break the current budget and are infeasible
-points of the grid.
+PMOS leg that feeds the VC generator from VDD (doc/stage.rst). In the run of
+commit a12f011 the five ICS values from 0.80 mA up break the current budget
+and are infeasible points of the grid.
 
 50 um was refused because Zin reaches 128.2 ohm at ss 85 C, and 25 um because
 M5 and the cascode gate leave no room for the summing node. At 75 um, the
@@ -269,6 +270,7 @@ with 4 units (744 ohm). The architecture places the prototype's null between
 this project. The estimate at 930 ohm falls inside that range, and the one
 at 744 ohm just below it. The study also shows how strongly the null depends
 on the output load, since the output swing reaches M1 and M4 through the
-output conductance of the cascodes. The estimate has not yet been compared
-with the twotone100 bench on the first-cut stage, which waits for the stage's
-schematic.
+output conductance of the cascodes. twotone100 on the first-cut stage does
+not bear the estimate out: doc/stage.rst, section Output common mode, finds
+no R1 count between 20 and 48 units where the two paths' products cancel at
+tt 27 C.

@@ -1,0 +1,448 @@
+The stage
+=========
+
+lesfa_amp is the feedforward stage of Lim and Long, "A Feedforward
+Compensated High-Linearity Amplifier", section II, at schematic level. The
+netlist writer, ``bin/lesfa netlist amp``, builds it from
+designs/lesfa_amp/sizing.tcl into build/lesfa_amp.spice, and ``make netlist``
+runs it. The cell holds kit devices only. The stage has no layout yet, so
+every figure below is judged on the schematic.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - INP, INN
+     - input
+     - differential input, DC-blocked by the bench, common mode set by the
+       cell near 0.25 V
+   * - OUTP, OUTN
+     - output
+     - cascode outputs, each tied to VDD inside the cell through RCM
+   * - IBIAS
+     - input
+     - 50 uA reference current into the cell
+   * - VDD
+     - supply
+     - 1.5 V nominal, 1.35 V low
+   * - VSS
+     - ground
+     - substrate and ground
+
+Signal path
+-----------
+
+M1 takes INP at its gate and M4 takes INN at its source through R3, so both
+drive summing node A with the same sign. M2 and M3 drive node B in the same
+way. M5 and M6 are the cascodes from A and B to OUTN and OUTP, so that
+OUTP - OUTN is in phase with INP - INN. The common-source gates are coupled
+from the inputs through MIM capacitors CC and biased from VB_CS through
+xhigh_po resistors RB. Every nfet_01v8_lvt of the stage and of its replicas
+has its body tied to its source, as it will in its own p-well over deep
+n-well.
+
+.. list-table:: Signal devices of the first-cut sizing
+   :header-rows: 1
+
+   * - Device
+     - Kit device
+     - Size
+     - Current
+   * - M1 to M4
+     - nfet_01v8_lvt
+     - 24 fingers of 3.125 um at L = 0.15 um, 75 um
+     - ICS or ICG, 0.75 mA
+   * - M5, M6
+     - nfet_01v8_lvt
+     - 48 fingers, 150 um
+     - ICS + ICG
+   * - R1, R2
+     - res_high_po, w = 5.73 um, l = 2.0 um
+     - 35 units in parallel
+     -
+   * - R3, R4
+     - res_high_po
+     - 9 units in parallel
+     -
+   * - RCM
+     - res_high_po
+     - 4 units in series from each output to VDD
+     -
+   * - MB3, MB4
+     - nfet_01v8
+     - 15 units of 6.67 um at L = 0.5 um, 100 um
+     - ICG
+   * - CC
+     - cap_mim_m3_1
+     - 4 units of 25 um by 25 um, 5.04 pF
+     -
+   * - RB
+     - res_xhigh_po, w = 0.35 um
+     - l = 44 um, about 300 kohm
+     -
+
+RB x CC is 1.52 us at the typical corner by the kit's sheet, head and area
+figures (test stage-coupling-time), over the 1.4 us of the plan.
+
+Each group of equal fingers or units is written as one kit device with m and
+mult both set to the count. The kit divides its mismatch by the square root
+of mult, so the group draws the spread of that many fingers, and one
+instance simulates about twelve times faster than the fingers one by one:
+twotone100 at tt_27 took 290 s with every finger written out and 24 s
+grouped, with the same IIP3 to 1 udB. LVS merges parallel devices before it
+compares sizes, so the grouped schematic matches a layout of separate units.
+
+Bias generator
+--------------
+
+The generator makes VB_CG, VC and VB_CS from IBIAS. It has no loop that can
+rest at zero current, so it needs no start-up circuit.
+
+IBIAS flows into a reference MREF, an nfet_01v8 sink unit, under a wide
+lvt diode MC0 of 48 fingers. MC0 holds the drain of MREF near the input
+common mode, where the drains of the sinks stand, so the sinks copy MREF at
+nearly its own Vds. The sinks take their gate from the IBIAS pin. An exact
+copy of that stack, MNP under MCP, pulls IBIAS out of the PMOS diode MP0 of
+12 fingers of pfet_01v8_lvt at L = 4 um, and every further branch is a
+number of the same PMOS fingers, each carrying IBIAS / 12.
+
+Each replica is two fingers of the device it copies, run at that device's
+current density, so that a branch of two fingers against a device of 24
+fingers carries 1/12 of the device's current. Each replica's drain is held by
+a cascode replica of four fingers on VC, so that it stands near the summing
+node as the drain of the device it copies does. At L = 0.15 um a difference of
+50 mV in Vds moves the current by about 5%, and a diode-connected replica
+would be 0.2 V off.
+
+.. list-table:: Branches of the bias generator
+   :header-rows: 1
+
+   * - Branch
+     - Devices
+     - Current
+     - Sets
+   * - reference
+     - MC0 over MREF
+     - IBIAS, 50 uA
+     - the sinks' gate
+   * - PMOS reference leg
+     - MCP over MNP, MP0
+     - IBIAS
+     - the PMOS gate
+   * - common-gate bias
+     - 15 PMOS fingers, cascode replica, M3 replica, level resistor to VSS
+     - 62.5 uA
+     - VB_CG, from a level of 0.24 V under the M3 replica
+   * - cascode gate
+     - 15 PMOS fingers, M5 replica as a diode, level resistor to VSS
+     - 62.5 uA
+     - VC, from a level of 0.45 V under the M5 replica
+   * - common-source bias
+     - 16 PMOS fingers, cascode replica, M1 replica over 3 units of R1, shift
+       resistor and sink
+     - 66.7 uA
+     - VB_CS
+
+The input common mode and the summing node follow the two level resistors,
+res_high_po at w = 0.69 um, whose lengths the writer sets from the sizing's
+input_cm_v and summing_node_v at the kit's typical sheet and head
+resistance. The summing-node level is set 40 mV under summing_node_v, since
+the diode-connected M5 replica stands at a lower Vds than M5 and needs a
+larger Vgs. The levels move with the resistor corner, which pairs high
+resistance with slow transistors. The common-source replica's cascode drain
+is lifted by a 68 kohm xhigh_po resistor that a sink of IBIAS / 12 draws on,
+so that the cascode replica stays saturated at the fast corners, where VB_CS
+falls to 0.6 V. Its PMOS leg has one finger more to feed that sink. The M1
+replica's degeneration is the number of R1 units nearest R1 x 12, 3 units
+against 2.9. The generator draws 0.29 mA with IBIAS
+(test stage-branches), 0.09 mA more than the plan's four branches of IBIAS.
+
+lesfa_amp_cs
+------------
+
+``bin/lesfa netlist amp_cs`` writes lesfa_amp_cs, the same stage whose M3 and
+M4 deliver their current to VDD instead of the summing nodes. The common-gate
+path then no longer reaches the outputs, while the input match, the sinks and
+the bias stay as in the stage, so that the common-source devices see the same
+drive. The cascodes carry ICS alone. The csonly bench compares the two.
+
+Benches
+-------
+
+The benches are plain ngspice decks in benches/lesfa_amp that signoff runs at
+the corners of the limits file. Each feeds the stage from {vdd}, includes the
+test conditions of benches/lesfa_amp/conditions.spice and prints its figures
+as "name = number".
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Analyses
+     - Figures
+   * - smallsig
+     - .op, .ac from 10 to 250 MHz, .noise at 100 MHz, .ac of a common-mode
+       current into the outputs at 1 MHz
+     - idd_ma, gain_db, nf_db, s11_db, output_cm_ohm, and from the operating
+       point of build/lesfa_amp_operating.spice the input common mode,
+       VDD - VC, Vds - Vdsat of every device and each signal current's ratio
+       to IBIAS
+   * - twotone100, twotone250, twotone10
+     - transient of two tones of -25 dBm each, fourier at the tone spacing
+     - iip3_dbm, the worse of iip3_lower_dbm and iip3_upper_dbm, with each
+       product's raw magnitude and phase
+   * - mc100
+     - twotone100
+     - iip3_dbm and iip3_ok, 1 where the IIP3 reaches iip3_floor_dbm
+   * - csonly
+     - twotone100 on lesfa_amp and lesfa_amp_cs in one transient
+     - iip3_gain_db, the IIP3 of the stage over that of lesfa_amp_cs
+
+Each input is driven from an ideal differential source through 50 ohm and a
+1 uF DC block, and the outputs are fed from VDD through 1 H and loaded with
+1 kohm. The available power per tone of the 2 x 50 ohm source sets the tone
+amplitude, sqrt(800 P) open-circuit across the pair, 25.15 mV per side at
+-25 dBm. The two-tone decks run gear at reltol = 1e-6 for 0.5 us of settling
+and two periods of the tone spacing, with steps of at most 20 ps at 100 MHz,
+8 ps at 250 MHz and 200 ps at 10 MHz. The 10 MHz pair settles for 6 us, four
+RB x CC at the typical corner. The fourier command runs on a grid of 65,536
+points and 300 harmonics of the tone spacing. The decks read only the rows of
+raw magnitude and phase of the fourier vector, and take each product's phase
+against 2 phi1 - phi2 of the fundamentals, which does not depend on where the
+fourier window starts.
+
+The source resistors are noiseless, and smallsig adds the noise of a 100 ohm
+source at 290 K to the input-referred noise by hand, so that the noise figure
+stands against 290 K at every corner. ngspice gives a resistor with an
+instance temperature the noise of that temperature plus 27 K, whatever the
+circuit's temperature, so an instance temperature on the source resistors
+read 0.39 dB high.
+
+The operating point include is generated with the netlist, because it names
+the devices of the stage. The kit device of a group reports the current of
+all its fingers, so the ratio of a signal current to IBIAS is its drain
+current over 50 uA.
+
+Hand checks
+-----------
+
+Each kind of figure is checked once against a hand calculation by running the
+bench itself with a stand-in of lesfa_amp from tests/cases in place of the
+stage (tests/benches.test).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Stand-in
+     - Hand value
+     - Tolerance
+   * - gain_db
+     - 100 ohm from each input to its output and 1 kohm across the outputs
+     - 20 log10(500 / 700) = -2.92 dB with the bench's load
+     - 0.02 dB
+   * - s11_db
+     - 200 ohm across the inputs
+     - 20 log10(1/3) = -9.54 dB
+     - 0.02 dB
+   * - nf_db
+     - a 6.02 dB T attenuator on each side, read at its open output
+     - 6.02 dB at 16.85 C, and 1 + 3 T / 290 K at 85 C
+     - 0.02 dB
+   * - idd_ma
+     - 1 kohm across the supply
+     - 1.5 mA and IBIAS, 1.55 mA
+     - 0.1 uA
+   * - iip3_dbm
+     - i = a1 v + a3 v^3, a1 = 10 mS, a3 = -21.1 mA/V3, matched inputs
+     - A^2 / 200 ohm with A = sqrt(4 a1 / 3 |a3|), +5.00 dBm, and a
+       fundamental of a1 x 25.1 mV x 1 kohm from the drive that the limits
+       file defines
+     - 0.1 dB and 1%
+
+Two more stand-ins put a pole or a zero near 100 MHz at the outputs, so that
+the lower product is the worse in one and the upper in the other, and the
+test holds iip3_dbm to the worse in both. A patch in tests/faults makes the
+decks read each product over the bin at the tone spacing, as the normalised
+column of the fourier table does, and test bench-fourier-normalised holds the
+cubic's IIP3 more than 1 dB off on the patched copy.
+
+Numerical floor
+---------------
+
+``bin/lesfa floor`` and the test bench-floor-stage run twotone100 on the
+stage at tt_27 and ss_m40, once as committed and once at reltol = 1e-7 with
+the step halved. The floor is the larger change of the two products, taken
+as phasors, over the least product.
+
+.. list-table:: Floor of twotone100, from ``bin/lesfa floor`` on commit 4e085f3
+   :header-rows: 1
+
+   * - Corner
+     - Least product (uV)
+     - Largest change (uV)
+     - Floor under the least product
+   * - tt_27
+     - 164.99
+     - 0.0162
+     - 80.1 dB
+   * - ss_m40
+     - 231.73
+     - 0.0217
+     - 80.6 dB
+
+Both lie more than 30 dB under the least product.
+
+Results
+-------
+
+doc/results.rst holds every row of the limits file at every corner on the
+schematic, the operating point of smallsig and the mismatch samples, written
+from one signoff run. Every binding row is met on the schematic at every
+corner. The IIP3 at 100 MHz lies between +4.39 dBm at ff -40 C and
++7.21 dBm at ss 85 C, and +6.11 dBm at tt 27 C, near the +4 dBm that the
+first cut was expected to reach before any IM3 search. All 40 mismatch
+samples at tt 27 C and 1.35 V reach -3 dBm, the least at +4.86 dBm.
+
+Three figures of the plan's budgets are missed on the schematic and stand in
+signoff/pending. The common-gate current stands 5.2% under its ratio to
+IBIAS at ff 85 C, against 5%, because the drain of MREF stands 0.1 V above
+the sinks' drains at that corner. The stage draws up to 3.333 mA at fs -40 C
+against the plan's 3.3 mA, inside the limit of 3.5 mA. The stage's IIP3
+stands only 2.9 to 4.9 dB over that of lesfa_amp_cs, against the 10 dB of
+the row that gates nothing, since the first cut holds no null (section
+Output common mode).
+
+Output common mode
+------------------
+
+benches/studies/rcm_study.tcl runs twotone100 at tt 27 C on copies of the
+stage with a zero-volt source in the drain of each of M1 to M4, with and
+without RCM, and over R1 counts with RCM. Each path's product is the lower
+product in the drain current of M1 or M4, and its phase is taken against
+2 phi1 - phi2 of that current's own fundamentals.
+
+.. list-table:: Path products at tt 27 C, from benches/studies/rcm_study.tcl on commit a12f011
+   :header-rows: 1
+
+   * - Output termination
+     - R1 units
+     - CS product (uA)
+     - CS phase (deg)
+     - CG product (uA)
+     - CG phase (deg)
+     - IIP3 (dBm)
+   * - 1 H feeds only
+     - 35
+     - 0.642
+     - 173.6
+     - 1.266
+     - 179.7
+     - -2.82
+   * - 1 H feeds, RCM of 4 units
+     - 35
+     - 0.258
+     - -10.0
+     - 0.486
+     - -172.9
+     - +6.11
+   * - 1 H feeds, RCM of 4 units
+     - 20
+     - 0.208
+     - -10.4
+     - 0.467
+     - -173.1
+     - +5.59
+   * - 1 H feeds, RCM of 4 units
+     - 48
+     - 0.282
+     - -9.7
+     - 0.493
+     - -172.9
+     - +6.37
+
+Without RCM both products stand within 7 degrees of each other and IIP3 is
+-2.8 dBm, as the workshop prototype of the architecture showed (169 and 174
+degrees, -3.0 dBm). With RCM the two products stand 163 degrees apart, 17
+degrees from opposition, as the workshop's -4 and 180 degrees did. The
+phases agree with the workshop within 7 degrees.
+
+The magnitudes do not. The common-gate product is 0.47 to 0.49 uA from 20 to
+48 units of R1, and the common-source product rises only from 0.21 to
+0.28 uA, so the two never cancel and IIP3 moves only from +5.6 to +6.4 dBm.
+The workshop reached +14.3 dBm at 24 units with RCM of 1 kohm and ideal
+bias. The quasi-static estimate of the first cut put the null at 26.2 units
+at tt 27 C. That estimate is a DC sweep, which leaves out every capacitance
+and the impedances that the second-order currents meet at twice the tone
+frequency, and the two-tone run shows that it does not hold at 100 MHz. In one
+run of the deck at 36 units, edited by hand on the netlist of commit 4e085f3,
+ideal current sinks in place of MB3 and MB4 left both products within 1%, so
+the sinks do not explain the difference. The first
+cut's grid of R1 therefore holds no null at 0.75 mA, and the IM3 search must
+move the bias current as well (pending row lesfa:sizer:null_estimate).
+
+Crossings
+---------
+
+benches/studies/crossings.tcl runs smallsig at the crossings of the ranges
+that the limits file leaves out: ss at -40 C and ff at 85 C at 1.35 V, tt at
+27 C at 1.35 V, and each process corner against the opposite passives.
+
+.. list-table:: smallsig at the crossings, from benches/studies/crossings.tcl on commit a12f011
+   :header-rows: 1
+
+   * - Crossing
+     - IDD (mA)
+     - gain (dB)
+     - NF (dB)
+     - S11 (dB)
+     - least Vds - Vdsat (mV)
+     - VDD - VC (mV)
+   * - ss, -40 C, 1.35 V
+     - 3.252
+     - 16.43
+     - 5.86
+     - -9.75
+     - 8, MPC
+     - 156
+   * - ff, 85 C, 1.35 V
+     - 3.214
+     - 13.23
+     - 7.87
+     - -7.60
+     - 46, MB3
+     - 360
+   * - tt, 27 C, 1.35 V
+     - 3.224
+     - 14.92
+     - 6.91
+     - -8.60
+     - 53
+     - 243
+   * - ss, -40 C, low passives
+     - 3.264
+     - 15.75
+     - 5.77
+     - -10.51
+     - 73
+     - 378
+   * - ff, 85 C, high passives
+     - 3.295
+     - 14.20
+     - 7.89
+     - -7.30
+     - 119
+     - 371
+
+Every row of the limits file is met at the crossings. At ss, -40 C and
+1.35 V the PMOS leg that feeds VC keeps only 8 mV over Vdsat, and at ff,
+85 C and 1.35 V the sinks keep 46 mV, both under the 50 mV of the plan, which
+asks for it at ss -40 C at 1.5 V and at tt 27 C at 1.35 V only. Doubling the
+width of every PMOS finger raised the first to 35 mV in one run and was not
+kept, since it doubles the mirror's area. Both stand in signoff/pending as
+lesfa:corners:crossings.

@@ -2,16 +2,16 @@
 
 LESFA sizes a feedforward-compensated IF gain stage on SKY130 and proves each sizing on a real layout. The stage follows Lim and Long, "A Feedforward Compensated High-Linearity Amplifier", section II: a degenerated common-source pair and a degenerated common-gate pair drive the same summing nodes, so that their third-order products cancel. The tool is written in Tcl. It writes the netlist of each cell from the sizing in `designs/NAME/sizing.tcl`, tiles the layout in Magic from the same file, and hands both to `signoff`.
 
-The first cells stand now: the three leaf cells and the M1 to M4 pocket array, tiled from the first cut of the sizer. The sizer's first step builds gm/ID and resistor tables from the kit's models, checks the Gm of each path against ngspice and writes the first-cut sizing, as `doc/method.rst` describes. The IM3 search, the stage's schematic and benches, the rest of its layout and the VGA unit are not built yet. Everything that is not built or not met is listed in `signoff/pending`.
+The first cells stand now: the three leaf cells and the M1 to M4 pocket array, tiled from the first cut of the sizer. The sizer's first step builds gm/ID and resistor tables from the kit's models, checks the Gm of each path against ngspice and writes the first-cut sizing, as `doc/method.rst` describes. The whole stage, lesfa_amp, is written at schematic level with its bias generator, and the six benches of the limits file judge every row on that schematic (`doc/stage.rst`, `doc/results.rst`). The IM3 search, the rest of the stage's layout and the VGA unit are not built yet. Everything that is not built or not met is listed in `signoff/pending`.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | the main job on the default design, lesfa_amp: writes the pocket array's netlist, tiles its layout and runs `signoff run signoff/lesfa_amp.toml` |
+| `make` | the main job on the default design, lesfa_amp: writes the netlists of the pocket array and the stage, tiles the array's layout and runs `signoff run signoff/lesfa_amp.toml` |
 | `make test` | every test of the project, with a closing line of passed and failed counts |
 
-`make netlist` and `make layout` run the two build steps alone. `make tables` runs `bin/lesfa tables`, which sweeps nfet_01v8_lvt and the resistor unit at the 15 corners of the limits file into `build/tables/`. `make gm` compares the Gm of eq. (1) with ngspice at three corners, and `make size-first` writes `designs/lesfa_amp/sizing.tcl` anew from `designs/lesfa_amp/targets.tcl` and the tables. The sizing is generated and committed, and a test fails when it differs from what the first cut writes. `make check-guard` fails when a unit of the pair array lacks a dummy finger at either end or a pocket's p+ ring or n-well ring is open, and `make` runs it before signoff. `make check-segment` compares the guard segment's extracted ports with its schematic. `bin/lesfa netlist pair_array` writes the same netlist as `make netlist`. Built files go to `build/`, which is never committed.
+`make netlist` and `make layout` run the two build steps alone. `make netlist` writes `build/lesfa_amp.spice`, the stage without its common-gate path in `build/lesfa_amp_cs.spice`, and the operating-point prints of smallsig in `build/lesfa_amp_operating.spice`. `make floor` runs `bin/lesfa floor`, which measures the numerical floor of twotone100 on the stage at tt_27 and ss_m40. `make tables` runs `bin/lesfa tables`, which sweeps nfet_01v8_lvt and the resistor unit at the 15 corners of the limits file into `build/tables/`. `make gm` compares the Gm of eq. (1) with ngspice at three corners, and `make size-first` writes `designs/lesfa_amp/sizing.tcl` anew from `designs/lesfa_amp/targets.tcl` and the tables. The sizing is generated and committed, and a test fails when it differs from what the first cut writes. `make check-guard` fails when a unit of the pair array lacks a dummy finger at either end or a pocket's p+ ring or n-well ring is open, and `make` runs it before signoff. `make check-segment` compares the guard segment's extracted ports with its schematic. `bin/lesfa netlist pair_array` writes the same netlist as `make netlist`. Built files go to `build/`, which is never committed.
 
 ## Tools
 
@@ -30,8 +30,9 @@ The project needs these on the PATH: ngspice, Magic, Netgen, KLayout, xschem, Op
 | `layout/` | the tiler, which builds the pocket array from the sizing in Magic Tcl, and the guard and dummy check |
 | `signoff/` | the configuration, the locked limits copies and the pending list |
 | `tests/` | tcltest suites, with inputs written here in `tests/cases/` and planted faults in `tests/faults/` |
-| `benches/studies/` | short studies of the design review's cases and of the first cut's null estimate |
-| `doc/` | the design review table, the sizing method and the layout reference |
+| `benches/lesfa_amp/` | the benches that signoff runs on lesfa_amp, and the test conditions they share |
+| `benches/studies/` | short studies of the design review's cases, of the first cut's null estimate and of the stage's output common mode, the M3-halved fault and the crossings of the corners |
+| `doc/` | the design review table, the sizing method, the stage and its measured results, and the layout reference |
 
 ## Run times
 
