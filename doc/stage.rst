@@ -280,21 +280,18 @@ stage at tt_27 and ss_m40, once as committed and once at reltol = 1e-7 with
 the step halved. The floor is the larger change of the two products, taken
 as phasors, over the least product.
 
-.. list-table:: Floor of twotone100, from ``bin/lesfa floor`` on commit 4e085f3
+.. list-table:: Floor of twotone100, from test bench-floor-stage of ``make test`` on commit 0b533de
    :header-rows: 1
 
    * - Corner
      - Least product (uV)
-     - Largest change (uV)
      - Floor under the least product
    * - tt_27
-     - 164.99
-     - 0.0162
-     - 80.1 dB
+     - 142.78
+     - 79.3 dB
    * - ss_m40
-     - 231.73
-     - 0.0217
-     - 80.6 dB
+     - 205.09
+     - 80.9 dB
 
 Both lie more than 30 dB under the least product.
 

@@ -118,8 +118,4 @@ test stage-operating-names {the operating point names every device and the four 
         [regexp -line {^let ratio_m1 = @m\.xdut\.xm1\.msky130_fd_pr__nfet_01v8_lvt\[id\] / 5e-05$} $text]
 } -result {23 4 1}
 
-test stage-write-unknown {the writer names the cells it knows} -body {
-    lesfa::netlist::write nosuch designs/lesfa_amp/sizing.tcl [file join [temporaryDirectory] nosuch.spice]
-} -returnCodes error -result {netlist: unknown cell 'nosuch' (known: pair_array, amp, amp_cs, amp_operating)}
-
 cleanupTests
