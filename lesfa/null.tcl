@@ -13,18 +13,6 @@ proc lesfa::null::repeat {count pattern} {
     return $text
 }
 
-# RCM as units in series from an output to VDD
-proc lesfa::null::chain {name from to count} {
-    set text ""
-    set node $from
-    for {set index 1} {$index <= $count} {incr index} {
-        set next [expr {$index == $count ? $to : "${name}_$index"}]
-        append text "x${name}_u$index $node $next 0 lesfa_res_unit\n"
-        set node $next
-    }
-    return $text
-}
-
 # The stage's two paths and cascodes with ideal bias, swept at DC. The
 # bench's feeds are open at the tone spacing and at the tones, so they are
 # drawn as current sources that carry the quiescent current of each cascode;
@@ -61,7 +49,7 @@ proc lesfa::null::deck {kit corner sizing bias r1_units cells} {
     append text "isink3 s3 0 $current\nisink4 s4 0 $current\n"
     foreach {side out} {5 outp 6 outn} {
         append text "vm$side o$side $out 0\nrhold$side $out vdd 1e-3\nifeed$side vdd $out 0\n"
-        append text [chain rcm$side $out vdd [dict get $sizing rcm_units]]
+        append text [lesfa::stage::chain rcm$side $out vdd [dict get $sizing rcm_units] "0 lesfa_res_unit"]
     }
     append text "rload outp outn $load_ohm\n"
     append text ".control\nset wr_singlescale\nset wr_vecnames\n"

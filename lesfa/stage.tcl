@@ -56,12 +56,14 @@ proc lesfa::stage::level_length {volts current_ma} {
     format %.2f $length
 }
 
-proc lesfa::stage::chain {name from to count resistor} {
+# Units in series from one node to another; the tail gives each unit's body
+# node and device.
+proc lesfa::stage::chain {name from to count tail} {
     set text ""
     set node $from
     for {set index 1} {$index <= $count} {incr index} {
         set next [expr {$index == $count ? $to : "${name}_$index"}]
-        append text "x${name}_u$index $node $next VSS $resistor\n"
+        append text "x${name}_u$index $node $next $tail\n"
         set node $next
     }
     return $text
@@ -161,8 +163,8 @@ proc lesfa::stage::netlist {sizing source args} {
 
     # output common mode
     if {[dict get $options rcm]} {
-        append text [chain rcmp OUTP VDD [dict get $sizing rcm_units] "$res $unit"]
-        append text [chain rcmn OUTN VDD [dict get $sizing rcm_units] "$res $unit"]
+        append text [chain rcmp OUTP VDD [dict get $sizing rcm_units] "VSS $res $unit"]
+        append text [chain rcmn OUTN VDD [dict get $sizing rcm_units] "VSS $res $unit"]
     }
 
     # reference and PMOS mirror
