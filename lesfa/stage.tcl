@@ -3,15 +3,19 @@ namespace eval lesfa::stage {
     variable nfet sky130_fd_pr__nfet_01v8_lvt
     variable pfet sky130_fd_pr__pfet_01v8_lvt
     variable bias {
-        sink_device        sky130_fd_pr__nfet_01v8
-        sink_width_um      6.67
+        sink_device        sky130_fd_pr__nfet_01v8_lvt
+        reference_device   sky130_fd_pr__nfet_01v8
         sink_length_um     0.5
+        sink_width_um      100
+        reference_width_um 6.67
         reference_fingers  48
-        pmos_width_um      16
+        pmos_width_um      8
         pmos_length_um     4
-        pmos_fingers       12
-        replica_fingers    2
-        cascode_replica_fingers 4
+        pmos_fingers       24
+        cs_replica_fingers 2
+        cg_replica_fingers 1
+        vc_replica_fingers 1
+        sink_replica_fingers 1
         coupling_units     4
         coupling_side_um   25
         rb_width_um        0.35
@@ -24,18 +28,19 @@ namespace eval lesfa::stage {
         level_ohm_per_um   460.7
         level_length_add   0.247
         cascode_offset_v   0.04
+        input_offset_v     0.015
     }
 }
 
-# The bias generator copies each signal device with a replica of two
+# The bias generator copies each signal device with a replica of a few
 # fingers at the device's current density. Every replica branch is fed by a
 # PMOS mirror whose reference leg carries IBIAS, so one finger of the mirror
-# gives IBIAS / pmos_fingers.
-proc lesfa::stage::branch_fingers {sizing current fingers} {
+# gives IBIAS / pmos_fingers. Returns the branch's current and its fingers.
+proc lesfa::stage::branch {sizing current fingers replicas} {
     variable bias
     set per_finger [expr {[dict get $sizing ibias_ua] * 1e-3 / [dict get $bias pmos_fingers]}]
-    set branch [expr {$current * [dict get $bias replica_fingers] / double($fingers)}]
-    expr {max(1, int(round($branch / $per_finger)))}
+    set branch [expr {$current * $replicas / double($fingers)}]
+    list $branch [expr {max(1, int(round($branch / $per_finger)))}]
 }
 
 proc lesfa::stage::device_fingers {sizing device} {
@@ -75,24 +80,33 @@ proc lesfa::stage::facts {sizing} {
     set ibias [expr {[dict get $sizing ibias_ua] * 1e-3}]
     set ics [dict get $sizing ics_ma]
     set icg [dict get $sizing icg_ma]
-    set sink_units [expr {$icg / $ibias}]
-    if {abs($sink_units - round($sink_units)) > 1e-6} {
-        error "stage: ICG of $icg mA is not a whole number of IBIAS"
-    }
     set finger_ma [expr {$ibias / [dict get $bias pmos_fingers]}]
-    set cg_fingers [branch_fingers $sizing $icg [device_fingers $sizing M3]]
-    set cascode_fingers [branch_fingers $sizing [expr {$ics + $icg}] [device_fingers $sizing M5]]
-    set cs_fingers [branch_fingers $sizing $ics [device_fingers $sizing M1]]
-    set cascode_branch [expr {$cascode_fingers * $finger_ma}]
-    set cg_branch [expr {$cg_fingers * $finger_ma}]
-    set replica_ratio [expr {[device_fingers $sizing M1] / double([dict get $bias replica_fingers])}]
-    dict create sink_units [expr {int(round($sink_units))}] \
+    set f1 [device_fingers $sizing M1]
+    set f3 [device_fingers $sizing M3]
+    lassign [branch $sizing $icg $f3 [dict get $bias cg_replica_fingers]] cg_ma cg_fingers
+    lassign [branch $sizing [expr {$ics + $icg}] [device_fingers $sizing M5] \
+        [dict get $bias vc_replica_fingers]] cascode_ma cascode_fingers
+    lassign [branch $sizing $ics $f1 [dict get $bias cs_replica_fingers]] cs_ma cs_fingers
+    lassign [branch $sizing $icg $f3 [dict get $bias sink_replica_fingers]] sink_ma sink_fingers
+    # the sink unit is the reference of the sinks at the replica's current
+    set sink_units [expr {$f3 / double([dict get $bias sink_replica_fingers])}]
+    if {abs($sink_units - round($sink_units)) > 1e-9} {
+        error "stage: M3's $f3 fingers are no whole number of sink replicas"
+    }
+    set sink_units [expr {int(round($sink_units))}]
+    set shift_ma [expr {$ibias * [dict get $bias shift_sink_um] / [dict get $bias reference_width_um]}]
+    set shift_fingers [expr {max(1, int(round($shift_ma / $finger_ma)))}]
+    set replica_ratio [expr {$f1 / double([dict get $bias cs_replica_fingers])}]
+    dict create sink_units $sink_units \
+        sink_unit_um [format %.2f [expr {[dict get $bias sink_width_um] / double($sink_units)}]] \
         cg_fingers $cg_fingers cascode_fingers $cascode_fingers \
-        cs_fingers [expr {$cs_fingers + 1}] \
+        cs_fingers [expr {$cs_fingers + $shift_fingers}] sink_fingers $sink_fingers \
         r1_replica_units [expr {max(1, int(round([dict get $sizing r1_units] / $replica_ratio)))}] \
-        input_level_um [level_length [dict get $sizing input_cm_v] $cg_branch] \
-        summing_level_um [level_length [expr {[dict get $sizing summing_node_v] - [dict get $bias cascode_offset_v]}] $cascode_branch] \
-        bias_ma [expr {2 * $ibias + ($cg_fingers + $cascode_fingers + $cs_fingers + 1) * $finger_ma}]
+        input_level_um [level_length [expr {[dict get $sizing input_cm_v] + [dict get $bias input_offset_v]}] \
+            [expr {$cg_fingers * $finger_ma}]] \
+        summing_level_um [level_length [expr {[dict get $sizing summing_node_v] - [dict get $bias cascode_offset_v]}] \
+            [expr {$cascode_fingers * $finger_ma}]] \
+        bias_ma [expr {2 * $ibias + ($cg_fingers + $cascode_fingers + $cs_fingers + $shift_fingers + $sink_fingers) * $finger_ma}]
 }
 
 # One kit device standing for count equal devices in parallel. The kit
@@ -108,20 +122,22 @@ proc lesfa::stage::group {name count nodes device parameters {spread mult}} {
 # The whole stage, or with common_gate "removed" the stage whose M3 and M4
 # deliver their current to VDD instead of the summing nodes. Options for
 # studies: probes puts a zero-volt source in the drain of each of M1 to M4,
-# and rcm 0 leaves out the common-mode resistors. Neither is ever signed off.
+# rcm 0 leaves out the common-mode resistors and sinks ideal draws ICG from
+# the common-gate sources through ideal current sources. None is ever
+# signed off.
 proc lesfa::stage::netlist {sizing source args} {
     variable ports
     variable nfet
     variable pfet
     variable bias
-    set options [dict merge {name lesfa_amp common_gate kept probes 0 rcm 1} $args]
+    set options [dict merge {name lesfa_amp common_gate kept probes 0 rcm 1 sinks kit} $args]
     set facts [facts $sizing]
     set lvt "L=[dict get $sizing length_um] W=[dict get $sizing finger_width_um]"
     set pmos "L=[dict get $bias pmos_length_um] W=[dict get $bias pmos_width_um]"
     set sink_device [dict get $bias sink_device]
-    set sink "L=[dict get $bias sink_length_um] W=[dict get $bias sink_width_um]"
+    set sink "L=[dict get $bias sink_length_um] W=[dict get $facts sink_unit_um]"
+    set reference "L=[dict get $bias sink_length_um] W=[dict get $bias reference_width_um]"
     set unit "w=[dict get $sizing resistor_width_um] l=[dict get $sizing resistor_length_um]"
-    set replicas [dict get $bias replica_fingers]
     set name [dict get $options name]
     set drains {1 A 2 B 3 B 4 A}
     if {[dict get $options common_gate] eq "removed"} {
@@ -150,8 +166,12 @@ proc lesfa::stage::netlist {sizing source args} {
     append text [group xr4 [dict get $sizing r3_units] "S4 INN VSS" $res $unit]
 
     # common-gate sinks
-    append text [group xmb3 [dict get $facts sink_units] "S3 IBIAS VSS VSS" $sink_device $sink]
-    append text [group xmb4 [dict get $facts sink_units] "S4 IBIAS VSS VSS" $sink_device $sink]
+    if {[dict get $options sinks] eq "ideal"} {
+        append text "ib3 S3 VSS [dict get $sizing icg_ma]m\nib4 S4 VSS [dict get $sizing icg_ma]m\n"
+    } else {
+        append text [group xmb3 [dict get $facts sink_units] "S3 NS VSS VSS" $sink_device $sink]
+        append text [group xmb4 [dict get $facts sink_units] "S4 NS VSS VSS" $sink_device $sink]
+    }
 
     # coupling to the common-source gates
     set side [dict get $bias coupling_side_um]
@@ -168,38 +188,49 @@ proc lesfa::stage::netlist {sizing source args} {
     }
 
     # reference and PMOS mirror
-    # The reference sits under a wide diode so that its drain stands near
-    # the input common mode, where the sinks' drains are. The PMOS leg is an
-    # exact copy of that stack, which needs no start-up.
+    # The reference sits under a wide diode, and the PMOS leg is an exact
+    # copy of that stack, which needs no start-up.
     set wide [dict get $bias reference_fingers]
-    append text "xmref ND IBIAS VSS VSS $sink_device $sink\n"
+    set reference_device [dict get $bias reference_device]
+    append text "xmref ND IBIAS VSS VSS $reference_device $reference\n"
     append text [group xmc0 $wide "IBIAS IBIAS ND ND" $nfet $lvt]
-    append text "xmnp NDP IBIAS VSS VSS $sink_device $sink\n"
+    append text "xmnp NDP IBIAS VSS VSS $reference_device $reference\n"
     append text [group xmcp $wide "PG IBIAS NDP NDP" $nfet $lvt]
     append text [group xmp0 [dict get $bias pmos_fingers] "PG PG VDD VDD" $pfet $pmos]
 
+    # Each cascode replica has twice the fingers of the replica under it, so
+    # that at its low Vds it stands at the Vgs of the cascode it copies.
+    set cg [dict get $bias cg_replica_fingers]
+    set cs [dict get $bias cs_replica_fingers]
+    set sinks [dict get $bias sink_replica_fingers]
+
     # common-gate bias
     append text [group xmpcg [dict get $facts cg_fingers] "VBCG PG VDD VDD" $pfet $pmos]
-    append text [group xm5cg [dict get $bias cascode_replica_fingers] "VBCG VC AY AY" $nfet $lvt]
-    append text [group xm3r $replicas "AY VBCG SR SR" $nfet $lvt]
+    append text [group xm5cg [expr {2 * $cg}] "VBCG VC AY AY" $nfet $lvt]
+    append text [group xm3r $cg "AY VBCG SR SR" $nfet $lvt]
     set level "$res w=[dict get $bias level_width_um]"
     append text "xrlevel_cg SR VSS VSS $level l=[dict get $facts input_level_um]\n"
 
+    # sinks' reference, its drain at the sinks' Vds under an M3 replica
+    append text [group xmps [dict get $facts sink_fingers] "NS PG VDD VDD" $pfet $pmos]
+    append text [group xm3s $sinks "NS VBCG DS DS" $nfet $lvt]
+    append text "xmrefs DS NS VSS VSS $sink_device $sink\n"
+
     # cascode gate
     append text [group xmpc [dict get $facts cascode_fingers] "VC PG VDD VDD" $pfet $pmos]
-    append text [group xm5r $replicas "VC VC AR AR" $nfet $lvt]
+    append text [group xm5r [dict get $bias vc_replica_fingers] "VC VC AR AR" $nfet $lvt]
     append text "xrlevel_c AR VSS VSS $level l=[dict get $facts summing_level_um]\n"
 
     # common-source bias
     # The replica's cascode drain is lifted by a resistor that a small sink
     # draws on, so that the cascode stays saturated at the fast corners. The
-    # PMOS leg carries one finger more to feed that sink.
+    # PMOS leg carries that sink's current as well.
     append text [group xmpcs [dict get $facts cs_fingers] "XC PG VDD VDD" $pfet $pmos]
-    append text [group xm5cs [dict get $bias cascode_replica_fingers] "XC VC AX AX" $nfet $lvt]
-    append text [group xm1r $replicas "AX VBCS S1R S1R" $nfet $lvt]
+    append text [group xm5cs [expr {2 * $cs}] "XC VC AX AX" $nfet $lvt]
+    append text [group xm1r $cs "AX VBCS S1R S1R" $nfet $lvt]
     append text [group xr1r [dict get $facts r1_replica_units] "S1R VSS VSS" $res $unit]
     append text "xrshift XC VBCS VSS sky130_fd_pr__res_xhigh_po w=[dict get $bias shift_width_um] l=[dict get $bias shift_length_um]\n"
-    append text "xmshift VBCS IBIAS VSS VSS $sink_device L=[dict get $bias sink_length_um] W=[dict get $bias shift_sink_um]\n"
+    append text "xmshift VBCS IBIAS VSS VSS $reference_device L=[dict get $bias sink_length_um] W=[dict get $bias shift_sink_um]\n"
     append text ".ends $name\n"
 }
 
@@ -211,14 +242,16 @@ proc lesfa::stage::operating {sizing source} {
     variable pfet
     variable bias
     set sink [dict get $bias sink_device]
+    set reference [dict get $bias reference_device]
     set devices {}
     foreach index {1 2 3 4 5 6} {
         lappend devices m$index xm$index.m$nfet
     }
-    lappend devices mb3 xmb3.m$sink mb4 xmb4.m$sink mref xmref.m$sink mc0 xmc0.m$nfet \
-        mnp xmnp.m$sink mcp xmcp.m$nfet mp0 xmp0.m$pfet mpcg xmpcg.m$pfet \
-        m5cg xm5cg.m$nfet m3r xm3r.m$nfet mpc xmpc.m$pfet m5r xm5r.m$nfet \
-        mpcs xmpcs.m$pfet m5cs xm5cs.m$nfet m1r xm1r.m$nfet mshift xmshift.m$sink
+    lappend devices mb3 xmb3.m$sink mb4 xmb4.m$sink mref xmref.m$reference mc0 xmc0.m$nfet \
+        mnp xmnp.m$reference mcp xmcp.m$nfet mp0 xmp0.m$pfet mpcg xmpcg.m$pfet \
+        m5cg xm5cg.m$nfet m3r xm3r.m$nfet mps xmps.m$pfet m3s xm3s.m$nfet mrefs xmrefs.m$sink \
+        mpc xmpc.m$pfet m5r xm5r.m$nfet \
+        mpcs xmpcs.m$pfet m5cs xm5cs.m$nfet m1r xm1r.m$nfet mshift xmshift.m$reference
     set text "* operating point of lesfa_amp, generated by lesfa/netlist.tcl from $source\n"
     append text ".control\nop\n"
     append text "let input_cm_v = (v(inp) + v(inn)) / 2\nlet vdd_minus_vc_mv = 1e3 * (v(vdd) - v(xdut.vc))\n"

@@ -93,15 +93,22 @@ test stage-coupling-time {RB x CC is at least 1.4 us at the typical corner} -bod
     list [expr {$product >= 1.4e-6}] [format %.2f [expr {1e6 * $product}]]
 } -result {1 1.52}
 
-test stage-branches {the PMOS legs copy IBIAS in twelfths to feed two-finger replicas at their device's density} -body {
+test stage-branches {the PMOS legs copy IBIAS in 24ths to feed replicas at their device's density} -body {
     set facts [lesfa::stage::facts [design_sizing]]
-    list [dict get $facts sink_units] [dict get $facts cg_fingers] [dict get $facts cascode_fingers] \
-        [dict get $facts cs_fingers] [dict get $facts r1_replica_units] [format %.4f [dict get $facts bias_ma]]
-} -result {15 15 15 16 3 0.2917}
+    list [dict get $facts sink_units] [dict get $facts sink_unit_um] [dict get $facts cg_fingers] \
+        [dict get $facts cascode_fingers] [dict get $facts cs_fingers] [dict get $facts sink_fingers] \
+        [dict get $facts r1_replica_units] [format %.4f [dict get $facts bias_ma]]
+} -result {24 4.17 15 15 32 15 3 0.2604}
 
-test stage-sink-units {a common-gate current that is no whole number of IBIAS fails} -body {
-    lesfa::stage::facts [dict replace [design_sizing] icg_ma 0.72]
-} -returnCodes error -result {stage: ICG of 0.72 mA is not a whole number of IBIAS}
+test stage-sink-units {a sink replica that does not divide M3's fingers fails} -body {
+    set saved $lesfa::stage::bias
+    dict set lesfa::stage::bias sink_replica_fingers 5
+    try {
+        lesfa::stage::facts [design_sizing]
+    } finally {
+        set lesfa::stage::bias $saved
+    }
+} -returnCodes error -result {stage: M3's 24 fingers are no whole number of sink replicas}
 
 test stage-level-short {a level too low for a resistor of 1 um fails} -body {
     lesfa::stage::level_length 0.02 0.0625
@@ -116,6 +123,6 @@ test stage-operating-names {the operating point names every device and the four 
     set text [lesfa::stage::operating [design_sizing] sizing.tcl]
     list [regexp -all -line {^print headroom_\w+_mv$} $text] [regexp -all -line {^print ratio_m\d ratio_error_m\d_pct$} $text] \
         [regexp -line {^let ratio_m1 = @m\.xdut\.xm1\.msky130_fd_pr__nfet_01v8_lvt\[id\] / 5e-05$} $text]
-} -result {23 4 1}
+} -result {26 4 1}
 
 cleanupTests
