@@ -1,6 +1,7 @@
 # Needs the first-cut sizing and the benches; runs twotone100 at tt_27 on
 # copies of lesfa_amp with a zero-volt source in the drain of each of M1 to
-# M4, with and without RCM, and over a range of R1 counts with RCM.
+# M4, with and without RCM, with ideal current sinks, and over a range of R1
+# counts with RCM.
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 lappend auto_path $root
 package require lesfa
@@ -25,9 +26,9 @@ foreach {path vector} {cs fourier21 cg fourier22} {
 append paths ".endc\n"
 set expect {iip3_dbm cs_product_ua cs_phase_deg cg_product_ua cg_phase_deg}
 
-proc job {name sizing rcm} {
+proc job {name sizing rcm sinks} {
     global header saves paths out sizing_path expect
-    set netlist [lesfa::stage::netlist $sizing $sizing_path probes 1 rcm $rcm]
+    set netlist [lesfa::stage::netlist $sizing $sizing_path probes 1 rcm $rcm sinks $sinks]
     set deck [lesfa::bench::compose benches/lesfa_amp/twotone100.sp $header "$netlist$saves"]
     set end [string last "\n.end" $deck]
     set deck "[string range $deck 0 $end]$paths.end\n"
@@ -35,15 +36,16 @@ proc job {name sizing rcm} {
 }
 
 set cases {}
-lappend cases [list "1 H feeds only" [dict get $sizing r1_units] 0]
-lappend cases [list "1 H feeds, RCM" [dict get $sizing r1_units] 1]
+lappend cases [list "1 H feeds only" [dict get $sizing r1_units] 0 kit]
+lappend cases [list "1 H feeds, RCM" [dict get $sizing r1_units] 1 kit]
+lappend cases [list "ideal sinks" [dict get $sizing r1_units] 1 ideal]
 foreach count {20 24 28 32 36 40 44 48} {
-    lappend cases [list "1 H feeds, RCM" $count 1]
+    lappend cases [list "1 H feeds, RCM" $count 1 kit]
 }
 set jobs {}
 foreach case $cases {
-    lassign $case termination count rcm
-    lappend jobs [job rcm${rcm}_r1_$count [dict replace $sizing r1_units $count] $rcm]
+    lassign $case termination count rcm sinks
+    lappend jobs [job rcm${rcm}_${sinks}_r1_$count [dict replace $sizing r1_units $count] $rcm $sinks]
 }
 set results [lesfa::ngspice::run $jobs]
 puts [format "%-16s %5s %10s %9s %10s %9s %8s" termination R1 "CS uA" "CS deg" "CG uA" "CG deg" "IIP3"]
