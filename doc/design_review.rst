@@ -85,10 +85,10 @@ Findings of the first review
        The design is not made weaker to catch it.
      - benches/studies/m3_halved.tcl applies tests/faults/m3_halved.patch to
        a copy of the first-cut sizing and runs twotone100 on the schematic at
-       all 15 corners. On commit a12f011 no corner falls below 0 dBm: the
-       IIP3 drops by 0.86 to 1.50 dB, to +3.53 dBm at ff -40 C at the least
+       all 15 corners. On commit 3c5862a no corner falls below 0 dBm: the
+       IIP3 drops by 1.00 to 1.47 dB, to +3.12 dBm at ff -40 C at the least
        (doc/stage.rst). spec:iip3_100 will not catch the fault, which stays
-       a listed miss; its [[fault]] entries wait for the layout and the
+       a listed miss. Its [[fault]] entries wait for the layout and the
        report (pending row lesfa:fault:m3_halved).
    * - 8
      - The search has no rule at grid edges and budget limits, no step cap,
@@ -234,12 +234,12 @@ Workshop simulation of the stage's output common mode
      - RCM from each output to VDD inside the cell, chosen by the first cut
        (4 units, 744 ohm), feeds of 1 H in every bench, and the R1 grid
        centred on the first cut's estimate.
-     - benches/studies/rcm_study.tcl on commit a12f011 (doc/stage.rst,
+     - benches/studies/rcm_study.tcl on commit 3c5862a (doc/stage.rst,
        section Output common mode). Without RCM the paths' products stand
-       at 173.6 and 179.7 degrees and IIP3 is -2.8 dBm; with RCM they stand
-       at -10.0 and -172.9 degrees, 17 degrees from opposition, and IIP3 is
-       +6.1 dBm. smallsig prints the output common-mode impedance at 1 MHz,
-       270 to 410 ohm over the corners (doc/results.rst). The products do
+       at 175.3 and 179.8 degrees and IIP3 is -2.8 dBm. With RCM they stand
+       at -5.4 and -176.6 degrees, 9 degrees from opposition, and IIP3 is
+       +5.6 dBm. smallsig prints the output common-mode impedance at 1 MHz,
+       270 to 409 ohm over the corners (doc/results.rst). The products do
        not cancel over 20 to 48 units of R1, so the first cut's null
        estimate does not hold at 100 MHz (pending row
        lesfa:sizer:null_estimate).

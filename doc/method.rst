@@ -155,8 +155,8 @@ that names the budget.
    * - ICS and ICG
      - the largest mirror unit of 50 uA with 2 ICS + 2 ICG and six IBIAS
        branches within 3.3 mA, the six bounding the bias generator's
-       0.29 mA with IBIAS
-     - 0.75 mA each, 3.30 mA in all in the run of commit a12f011
+       0.26 mA with IBIAS
+     - 0.75 mA each, 3.30 mA in all in the run of commit 4e085f3
    * - R3
      - the unit count nearest 20 ohm at tt 27 C
      - 9 units, 20.7 ohm
@@ -193,7 +193,7 @@ Headroom is held at every corner of the limits file at 1.5 V and at tt 27 C at
 Vdsat rises with temperature. In the same run the sinks keep 82 mV at tt 27 C
 and 54 mV at tt 85 C. The 150 mV above the cascode gate is left for the
 PMOS leg that feeds the VC generator from VDD (doc/stage.rst). In the run of
-commit a12f011 the five ICS values from 0.80 mA up break the current budget
+commit 4e085f3 the five ICS values from 0.80 mA up break the current budget
 and are infeasible points of the grid.
 
 50 um was refused because Zin reaches 128.2 ohm at ss 85 C, and 25 um because

@@ -2,7 +2,7 @@ Measured results
 ================
 
 The tables are written by doc/results.tcl from the run folders of
-``signoff run signoff/lesfa_amp.toml`` on commit a12f011. Every figure is
+``signoff run signoff/lesfa_amp.toml`` on commit 7334364. Every figure is
 judged on the schematic, since lesfa_amp has no layout yet. Run the
 script again rather than edit this file.
 
@@ -16,95 +16,95 @@ script again rather than edit this file.
      - NF (dB)
      - S11 (dB)
    * - tt_m40
-     - 16.27
-     - 5.00
-     - 3.283
-     - 5.82
-     - -10.24
+     - 16.23
+     - 4.60
+     - 3.238
+     - 5.51
+     - -10.09
    * - tt_27
-     - 15.04
-     - 6.11
-     - 3.269
-     - 6.89
-     - -8.68
+     - 15.05
+     - 5.62
+     - 3.256
+     - 6.69
+     - -8.64
    * - tt_85
-     - 14.05
-     - 6.75
-     - 3.258
-     - 7.77
-     - -7.60
+     - 14.09
+     - 6.17
+     - 3.269
+     - 7.62
+     - -7.63
    * - ss_m40
-     - 16.58
-     - 5.22
-     - 3.301
-     - 5.84
-     - -9.91
+     - 16.49
+     - 4.69
+     - 3.215
+     - 5.50
+     - -9.61
    * - ss_27
-     - 15.42
-     - 6.42
-     - 3.291
-     - 6.91
-     - -8.47
+     - 15.37
+     - 5.77
+     - 3.238
+     - 6.69
+     - -8.30
    * - ss_85
-     - 14.46
-     - 7.21
-     - 3.281
-     - 7.79
-     - -7.46
+     - 14.44
+     - 6.43
+     - 3.253
+     - 7.62
+     - -7.37
    * - ff_m40
-     - 15.67
-     - 4.39
-     - 3.304
-     - 5.85
-     - -10.40
+     - 15.70
+     - 4.13
+     - 3.301
+     - 5.58
+     - -10.43
    * - ff_27
-     - 14.40
-     - 5.24
-     - 3.284
-     - 6.95
-     - -8.76
+     - 14.47
+     - 4.93
+     - 3.310
+     - 6.76
+     - -8.89
    * - ff_85
-     - 13.37
-     - 5.69
-     - 3.268
-     - 7.84
-     - -7.66
+     - 13.48
+     - 5.30
+     - 3.319
+     - 7.70
+     - -7.84
    * - sf_m40
-     - 16.14
-     - 5.14
-     - 3.232
-     - 5.86
-     - -10.13
+     - 16.12
+     - 4.73
+     - 3.196
+     - 5.56
+     - -10.02
    * - sf_27
-     - 14.93
-     - 6.22
-     - 3.227
-     - 6.95
-     - -8.59
-   * - sf_85
-     - 13.94
-     - 6.83
+     - 14.95
+     - 5.74
      - 3.221
-     - 7.84
-     - -7.53
+     - 6.75
+     - -8.58
+   * - sf_85
+     - 13.99
+     - 6.26
+     - 3.237
+     - 7.69
+     - -7.58
    * - fs_m40
-     - 16.37
-     - 4.86
-     - 3.333
-     - 5.79
-     - -10.34
+     - 16.32
+     - 4.44
+     - 3.277
+     - 5.47
+     - -10.14
    * - fs_27
-     - 15.15
-     - 5.98
-     - 3.313
-     - 6.85
-     - -8.76
+     - 15.14
+     - 5.46
+     - 3.292
+     - 6.64
+     - -8.68
    * - fs_85
-     - 14.15
-     - 6.63
-     - 3.300
-     - 7.71
-     - -7.66
+     - 14.19
+     - 6.01
+     - 3.308
+     - 7.55
+     - -7.67
    * - limit
      - at least 6.0
      - at least 0.0
@@ -120,25 +120,25 @@ script again rather than edit this file.
      - IIP3 10 MHz (dBm)
      - IIP3 over lesfa_amp_cs (dB)
    * - tt_27
-     - 6.21
-     - 11.60
-     - 4.51
-   * - ss_m40
-     - 5.28
-     - 10.95
-     - 2.94
-   * - ss_85
-     - 7.33
-     - 12.89
-     - 4.88
-   * - ff_m40
-     - 4.41
-     - 8.07
-     - 3.09
-   * - ff_85
      - 5.70
-     - 9.77
-     - 3.60
+     - 9.18
+     - 3.46
+   * - ss_m40
+     - 4.76
+     - 8.77
+     - 1.94
+   * - ss_85
+     - 6.51
+     - 10.16
+     - 3.63
+   * - ff_m40
+     - 4.18
+     - 7.02
+     - 2.11
+   * - ff_85
+     - 5.35
+     - 8.21
+     - 2.59
    * - limit
      - at least 0.0
      - none
@@ -153,8 +153,8 @@ script again rather than edit this file.
      - mean IIP3 (dBm)
    * - 40
      - 1.000
-     - 4.86
-     - 5.86
+     - 4.47
+     - 5.21
 
 .. list-table:: Operating point of smallsig at 1.5 V
    :header-rows: 1
@@ -166,93 +166,93 @@ script again rather than edit this file.
      - worst current error (%)
      - output common mode at 1 MHz (ohm)
    * - tt_m40
-     - 0.235
-     - 356
+     - 0.250
+     - 357
      - 107, MNP
-     - -0.5, M1
-     - 335
+     - -0.9, M3
+     - 334
    * - tt_27
-     - 0.244
-     - 375
-     - 91, MB3
-     - -1.3, M3
+     - 0.259
+     - 374
+     - 101, MB3
+     - -0.2, M1
      - 344
    * - tt_85
-     - 0.254
-     - 385
-     - 73, MB3
-     - -2.4, M3
-     - 354
+     - 0.268
+     - 384
+     - 82, MB3
+     - +0.5, M3
+     - 353
    * - ss_m40
-     - 0.258
+     - 0.276
      - 264
-     - 74, MNP
-     - +2.6, M3
+     - 73, MNP
+     - -1.5, M1
      - 390
    * - ss_27
-     - 0.268
-     - 280
+     - 0.286
+     - 279
      - 85, MNP
-     - +1.1, M3
+     - -0.9, M1
      - 400
    * - ss_85
-     - 0.279
-     - 288
-     - 83, MPC
+     - 0.297
+     - 287
+     - 82, MPC
      - -0.6, M1
-     - 410
+     - 409
    * - ff_m40
-     - 0.211
+     - 0.222
      - 469
-     - 93, MB3
-     - +3.5, M1
+     - 97, M3R
+     - +3.4, M1
      - 270
    * - ff_27
-     - 0.219
+     - 0.230
      - 490
-     - 69, MB3
-     - -4.0, M3
+     - 73, MB3
+     - +3.2, M1
      - 280
    * - ff_85
-     - 0.228
+     - 0.238
      - 502
-     - 50, MB3
-     - -5.2, M3
-     - 290
+     - 53, MB3
+     - +3.2, M1
+     - 289
    * - sf_m40
-     - 0.235
+     - 0.249
      - 413
-     - 115, MB3
+     - 118, M3R
      - -2.8, M1
-     - 336
+     - 335
    * - sf_27
-     - 0.244
+     - 0.258
      - 430
-     - 91, MB3
-     - -2.2, M3
-     - 345
+     - 100, MB3
+     - -2.0, M1
+     - 344
    * - sf_85
-     - 0.254
-     - 439
-     - 73, MB3
-     - -3.2, M3
-     - 355
+     - 0.268
+     - 438
+     - 82, MB3
+     - -1.6, M1
+     - 354
    * - fs_m40
-     - 0.236
+     - 0.251
      - 302
      - 88, MREF
-     - +1.5, M1
+     - +1.6, M1
      - 334
    * - fs_27
-     - 0.245
+     - 0.260
      - 321
-     - 91, MB3
+     - 96, MREF
      - +1.7, M1
      - 343
    * - fs_85
-     - 0.255
-     - 332
-     - 74, MB3
-     - +2.0, M1
-     - 353
+     - 0.270
+     - 331
+     - 83, MB3
+     - +1.9, M1
+     - 352
 

@@ -106,7 +106,7 @@ append text [table "Mismatch at tt_27 and 1.35 V" {samples "share at -3 dBm or m
         [format %.2f [expr {$sum / [llength $figures]}]]]]]
 
 # operating point of smallsig
-set devices {m1 m2 m3 m4 m5 m6 mb3 mb4 mref mc0 mnp mcp mp0 mpcg m5cg m3r mpc m5r mpcs m5cs m1r mshift}
+set devices {m1 m2 m3 m4 m5 m6 mb3 mb4 mref mc0 mnp mcp mp0 mpcg m5cg m3r mps m3s mrefs mpc m5r mpcs m5cs m1r mshift}
 set names {input_cm_v vdd_minus_vc_mv output_cm_ohm}
 foreach device $devices {
     lappend names headroom_${device}_mv
@@ -126,9 +126,7 @@ foreach name $corners {
     foreach index {1 2 3 4} {
         lappend errors [dict create device M$index value [dict get $figures ratio_error_m${index}_pct]]
     }
-    set low [lesfa::ngspice::extreme least $errors value]
-    set high [lesfa::ngspice::extreme greatest $errors value]
-    set worst [expr {abs([dict get $low value]) > abs([dict get $high value]) ? $low : $high}]
+    set worst [lesfa::bench::farthest $errors value]
     lappend rows [list $name [format %.3f [dict get $figures input_cm_v]] [format %.0f [dict get $figures vdd_minus_vc_mv]] \
         [format "%.0f, %s" [dict get $tightest value] [dict get $tightest device]] \
         [format "%+.1f, %s" [dict get $worst value] [dict get $worst device]] \

@@ -74,8 +74,8 @@ n-well.
      - 4 units in series from each output to VDD
      -
    * - MB3, MB4
-     - nfet_01v8
-     - 15 units of 6.67 um at L = 0.5 um, 100 um
+     - nfet_01v8_lvt
+     - 24 units of 4.17 um at L = 0.5 um, 100 um
      - ICG
    * - CC
      - cap_mim_m3_1
@@ -92,7 +92,8 @@ figures (test stage-coupling-time), over the 1.4 us of the plan.
 Each group of equal fingers or units is written as one kit device with m and
 mult both set to the count. The kit divides its mismatch by the square root
 of mult, so the group draws the spread of that many fingers, and one
-instance simulates about twelve times faster than the fingers one by one:
+instance simulates about twelve times faster than the fingers one by one.
+In two runs made while the writer was written, before commit 4e085f3,
 twotone100 at tt_27 took 290 s with every finger written out and 24 s
 grouped, with the same IIP3 to 1 udB. LVS merges parallel devices before it
 compares sizes, so the grouped schematic matches a layout of separate units.
@@ -100,24 +101,23 @@ compares sizes, so the grouped schematic matches a layout of separate units.
 Bias generator
 --------------
 
-The generator makes VB_CG, VC and VB_CS from IBIAS. It has no loop that can
-rest at zero current, so it needs no start-up circuit.
+The generator makes VB_CG, VC, VB_CS and the sinks' gate NS from IBIAS. It
+has no loop that can rest at zero current, so it needs no start-up circuit.
 
-IBIAS flows into a reference MREF, an nfet_01v8 sink unit, under a wide
-lvt diode MC0 of 48 fingers. MC0 holds the drain of MREF near the input
-common mode, where the drains of the sinks stand, so the sinks copy MREF at
-nearly its own Vds. The sinks take their gate from the IBIAS pin. An exact
-copy of that stack, MNP under MCP, pulls IBIAS out of the PMOS diode MP0 of
-12 fingers of pfet_01v8_lvt at L = 4 um, and every further branch is a
-number of the same PMOS fingers, each carrying IBIAS / 12.
+IBIAS flows into a reference MREF, an nfet_01v8 of 6.67 um at L = 0.5 um,
+under a wide lvt diode MC0 of 48 fingers. An exact copy of that stack, MNP
+under MCP, pulls IBIAS out of the PMOS diode MP0 of 24 fingers of
+pfet_01v8_lvt at W = 8 um and L = 4 um. Every further branch is a number of
+the same PMOS fingers, each carrying IBIAS / 24, and none of them feeds back
+into the reference.
 
-Each replica is two fingers of the device it copies, run at that device's
-current density, so that a branch of two fingers against a device of 24
-fingers carries 1/12 of the device's current. Each replica's drain is held by
-a cascode replica of four fingers on VC, so that it stands near the summing
-node as the drain of the device it copies does. At L = 0.15 um a difference of
-50 mV in Vds moves the current by about 5%, and a diode-connected replica
-would be 0.2 V off.
+Each replica is one or two fingers of the device it copies, run at that
+device's current density. Each replica's drain is held by a cascode replica
+of twice its fingers on VC, so that it stands near the summing node as the
+drain of the device it copies does. At L = 0.15 um the drain current moves
+strongly with Vds, and the design review found that a plain diode replica
+gives M1 only 80 to 89% of its ratio. The cascode replica has twice the fingers because it stands at a
+lower Vds than M5 and would otherwise need a larger Vgs.
 
 .. list-table:: Branches of the bias generator
    :header-rows: 1
@@ -129,38 +129,52 @@ would be 0.2 V off.
    * - reference
      - MC0 over MREF
      - IBIAS, 50 uA
-     - the sinks' gate
+     - the PMOS leg's gate
    * - PMOS reference leg
      - MCP over MNP, MP0
      - IBIAS
-     - the PMOS gate
+     - the PMOS gate PG
    * - common-gate bias
-     - 15 PMOS fingers, cascode replica, M3 replica, level resistor to VSS
-     - 62.5 uA
-     - VB_CG, from a level of 0.24 V under the M3 replica
+     - 15 PMOS fingers, cascode replica of 2 fingers, M3 replica of 1
+       finger, level resistor to VSS
+     - 31.25 uA
+     - VB_CG, from a level of 0.255 V under the M3 replica
+   * - sinks' reference
+     - 15 PMOS fingers, M3 replica of 1 finger on VB_CG over one sink unit
+     - 31.25 uA
+     - NS, with the reference's drain at the input common mode
    * - cascode gate
-     - 15 PMOS fingers, M5 replica as a diode, level resistor to VSS
-     - 62.5 uA
+     - 15 PMOS fingers, M5 replica of 1 finger as a diode, level resistor to
+       VSS
+     - 31.25 uA
      - VC, from a level of 0.45 V under the M5 replica
    * - common-source bias
-     - 16 PMOS fingers, cascode replica, M1 replica over 3 units of R1, shift
-       resistor and sink
+     - 32 PMOS fingers, cascode replica of 4 fingers, M1 replica of 2 fingers
+       over 3 units of R1, shift resistor and sink
      - 66.7 uA
      - VB_CS
 
+The sinks copy a reference of their own, one sink unit whose drain an M3
+replica on VB_CG holds at the input common mode, so that they copy it at their
+own Vds. An earlier generator took the sinks' gate from the IBIAS stack, whose
+drain stood away from the sinks' drains at the hot corners, and left ICG 5.2%
+under its ratio at ff 85 C in the signoff run of commit a12f011.
+
 The input common mode and the summing node follow the two level resistors,
-res_high_po at w = 0.69 um, whose lengths the writer sets from the sizing's
-input_cm_v and summing_node_v at the kit's typical sheet and head
-resistance. The summing-node level is set 40 mV under summing_node_v, since
-the diode-connected M5 replica stands at a lower Vds than M5 and needs a
-larger Vgs. The levels move with the resistor corner, which pairs high
-resistance with slow transistors. The common-source replica's cascode drain
-is lifted by a 68 kohm xhigh_po resistor that a sink of IBIAS / 12 draws on,
-so that the cascode replica stays saturated at the fast corners, where VB_CS
-falls to 0.6 V. Its PMOS leg has one finger more to feed that sink. The M1
-replica's degeneration is the number of R1 units nearest R1 x 12, 3 units
-against 2.9. The generator draws 0.29 mA with IBIAS
-(test stage-branches), 0.09 mA more than the plan's four branches of IBIAS.
+res_high_po at w = 0.69 um, whose lengths the writer sets at the kit's
+typical sheet and head resistance. The input level is set 15 mV over the
+sizing's input_cm_v, since the level resistor falls by 12% at the fast
+corners while the first cut holds the sinks' headroom at input_cm_v itself.
+The summing-node level is set 40 mV under summing_node_v, since the
+diode-connected M5 replica stands at a lower Vds than M5 and needs a larger
+Vgs. The levels move with the resistor corner, which pairs high resistance
+with slow transistors. The common-source replica's cascode drain is lifted by
+a 68 kohm xhigh_po resistor that a sink of about IBIAS / 12 draws on, so that
+the cascode replica stays saturated at the fast corners, where VB_CS is
+lowest. Its PMOS leg has two fingers more to feed that sink. The M1 replica's
+degeneration is the number of R1 units nearest R1 x 12, 3 units against 2.9.
+The generator draws 0.26 mA with IBIAS (test stage-branches), 0.06 mA more
+than the plan's four branches of IBIAS.
 
 lesfa_amp_cs
 ------------
@@ -280,18 +294,21 @@ stage at tt_27 and ss_m40, once as committed and once at reltol = 1e-7 with
 the step halved. The floor is the larger change of the two products, taken
 as phasors, over the least product.
 
-.. list-table:: Floor of twotone100, from test bench-floor-stage of ``make test`` on commit 0b533de
+.. list-table:: Floor of twotone100, from ``bin/lesfa floor`` on commit 3c5862a
    :header-rows: 1
 
    * - Corner
      - Least product (uV)
+     - Largest change (uV)
      - Floor under the least product
    * - tt_27
-     - 142.78
-     - 79.3 dB
+     - 165.98
+     - 0.0102
+     - 84.2 dB
    * - ss_m40
-     - 205.09
-     - 80.9 dB
+     - 236.44
+     - 0.0135
+     - 84.9 dB
 
 Both lie more than 30 dB under the least product.
 
@@ -301,19 +318,19 @@ Results
 doc/results.rst holds every row of the limits file at every corner on the
 schematic, the operating point of smallsig and the mismatch samples, written
 from one signoff run. Every binding row is met on the schematic at every
-corner. The IIP3 at 100 MHz lies between +4.39 dBm at ff -40 C and
-+7.21 dBm at ss 85 C, and +6.11 dBm at tt 27 C, near the +4 dBm that the
+corner. The IIP3 at 100 MHz lies between +4.13 dBm at ff -40 C and
++6.43 dBm at ss 85 C, and is +5.62 dBm at tt 27 C, near the +4 dBm that the
 first cut was expected to reach before any IM3 search. All 40 mismatch
-samples at tt 27 C and 1.35 V reach -3 dBm, the least at +4.86 dBm.
+samples at tt 27 C and 1.35 V reach -3 dBm, the least at +4.47 dBm. Every
+signal current stands within 3.4% of its ratio to IBIAS, and every device
+keeps at least 53 mV over Vdsat at 1.5 V.
 
-Three figures of the plan's budgets are missed on the schematic and stand in
-signoff/pending. The common-gate current stands 5.2% under its ratio to
-IBIAS at ff 85 C, against 5%, because the drain of MREF stands 0.1 V above
-the sinks' drains at that corner. The stage draws up to 3.333 mA at fs -40 C
-against the plan's 3.3 mA, inside the limit of 3.5 mA. The stage's IIP3
-stands only 2.9 to 4.9 dB over that of lesfa_amp_cs, against the 10 dB of
-the row that gates nothing, since the first cut holds no null (section
-Output common mode).
+Two figures are missed on the schematic and stand in signoff/pending. The
+stage draws up to 3.319 mA at ff 85 C against the plan's 3.3 mA, inside the
+limit of 3.5 mA, because the bias generator draws 0.26 mA where the plan
+allowed 0.2 mA. The stage's IIP3 stands only 1.9 to 3.6 dB over that of
+lesfa_amp_cs, against the 10 dB of the row that gates nothing, since the
+first cut holds no null (section Output common mode).
 
 Output common mode
 ------------------
@@ -324,7 +341,7 @@ without RCM, and over R1 counts with RCM. Each path's product is the lower
 product in the drain current of M1 or M4, and its phase is taken against
 2 phi1 - phi2 of that current's own fundamentals.
 
-.. list-table:: Path products at tt 27 C, from benches/studies/rcm_study.tcl on commit a12f011
+.. list-table:: Path products at tt 27 C, from benches/studies/rcm_study.tcl on commit 3c5862a
    :header-rows: 1
 
    * - Output termination
@@ -336,52 +353,58 @@ product in the drain current of M1 or M4, and its phase is taken against
      - IIP3 (dBm)
    * - 1 H feeds only
      - 35
-     - 0.642
-     - 173.6
-     - 1.266
-     - 179.7
-     - -2.82
+     - 0.544
+     - 175.3
+     - 1.349
+     - 179.8
+     - -2.79
    * - 1 H feeds, RCM of 4 units
      - 35
-     - 0.258
-     - -10.0
-     - 0.486
-     - -172.9
-     - +6.11
+     - 0.251
+     - -5.4
+     - 0.527
+     - -176.6
+     - +5.62
+   * - RCM, ideal current sinks
+     - 35
+     - 0.254
+     - -6.5
+     - 0.529
+     - -176.9
+     - +5.67
    * - 1 H feeds, RCM of 4 units
      - 20
-     - 0.208
-     - -10.4
-     - 0.467
-     - -173.1
-     - +5.59
+     - 0.203
+     - -5.9
+     - 0.505
+     - -176.6
+     - +5.13
    * - 1 H feeds, RCM of 4 units
      - 48
-     - 0.282
-     - -9.7
-     - 0.493
-     - -172.9
-     - +6.37
+     - 0.274
+     - -5.2
+     - 0.536
+     - -176.6
+     - +5.89
 
-Without RCM both products stand within 7 degrees of each other and IIP3 is
+Without RCM both products stand within 5 degrees of each other and IIP3 is
 -2.8 dBm, as the workshop prototype of the architecture showed (169 and 174
-degrees, -3.0 dBm). With RCM the two products stand 163 degrees apart, 17
+degrees, -3.0 dBm). With RCM the two products stand 171 degrees apart, 9
 degrees from opposition, as the workshop's -4 and 180 degrees did. The
 phases agree with the workshop within 7 degrees.
 
-The magnitudes do not. The common-gate product is 0.47 to 0.49 uA from 20 to
-48 units of R1, and the common-source product rises only from 0.21 to
-0.28 uA, so the two never cancel and IIP3 moves only from +5.6 to +6.4 dBm.
+The magnitudes do not. The common-gate product is 0.51 to 0.54 uA from 20 to
+48 units of R1, and the common-source product rises only from 0.20 to
+0.27 uA, so the two never cancel and IIP3 moves only from +5.1 to +5.9 dBm.
 The workshop reached +14.3 dBm at 24 units with RCM of 1 kohm and ideal
 bias. The quasi-static estimate of the first cut put the null at 26.2 units
 at tt 27 C. That estimate is a DC sweep, which leaves out every capacitance
 and the impedances that the second-order currents meet at twice the tone
-frequency, and the two-tone run shows that it does not hold at 100 MHz. In one
-run of the deck at 36 units, edited by hand on the netlist of commit 4e085f3,
-ideal current sinks in place of MB3 and MB4 left both products within 1%, so
-the sinks do not explain the difference. The first
-cut's grid of R1 therefore holds no null at 0.75 mA, and the IM3 search must
-move the bias current as well (pending row lesfa:sizer:null_estimate).
+frequency, and the two-tone run shows that it does not hold at 100 MHz.
+Ideal current sinks in place of MB3 and MB4 leave both products within 1%, so
+the sinks do not explain the difference. The first cut's grid of R1
+therefore holds no null at 0.75 mA, and the IM3 search must move the bias
+current as well (pending row lesfa:sizer:null_estimate).
 
 Crossings
 ---------
@@ -390,7 +413,7 @@ benches/studies/crossings.tcl runs smallsig at the crossings of the ranges
 that the limits file leaves out: ss at -40 C and ff at 85 C at 1.35 V, tt at
 27 C at 1.35 V, and each process corner against the opposite passives.
 
-.. list-table:: smallsig at the crossings, from benches/studies/crossings.tcl on commit a12f011
+.. list-table:: smallsig at the crossings, from benches/studies/crossings.tcl on commit 3c5862a
    :header-rows: 1
 
    * - Crossing
@@ -401,45 +424,47 @@ that the limits file leaves out: ss at -40 C and ff at 85 C at 1.35 V, tt at
      - least Vds - Vdsat (mV)
      - VDD - VC (mV)
    * - ss, -40 C, 1.35 V
-     - 3.252
-     - 16.43
-     - 5.86
-     - -9.75
+     - 3.153
+     - 16.31
+     - 5.52
+     - -9.36
      - 8, MPC
      - 156
    * - ff, 85 C, 1.35 V
-     - 3.214
-     - 13.23
-     - 7.87
-     - -7.60
-     - 46, MB3
-     - 360
+     - 3.256
+     - 13.32
+     - 7.73
+     - -7.73
+     - 50
+     - 359
    * - tt, 27 C, 1.35 V
-     - 3.224
-     - 14.92
-     - 6.91
-     - -8.60
+     - 3.201
+     - 14.90
+     - 6.71
+     - -8.49
      - 53
      - 243
    * - ss, -40 C, low passives
-     - 3.264
-     - 15.75
-     - 5.77
-     - -10.51
+     - 3.215
+     - 15.70
+     - 5.49
+     - -10.26
      - 73
      - 378
    * - ff, 85 C, high passives
-     - 3.295
-     - 14.20
-     - 7.89
-     - -7.30
-     - 119
-     - 371
+     - 3.309
+     - 14.25
+     - 7.73
+     - -7.38
+     - 115
+     - 370
 
 Every row of the limits file is met at the crossings. At ss, -40 C and
-1.35 V the PMOS leg that feeds VC keeps only 8 mV over Vdsat, and at ff,
-85 C and 1.35 V the sinks keep 46 mV, both under the 50 mV of the plan, which
-asks for it at ss -40 C at 1.5 V and at tt 27 C at 1.35 V only. Doubling the
-width of every PMOS finger raised the first to 35 mV in one run and was not
-kept, since it doubles the mirror's area. Both stand in signoff/pending as
-lesfa:corners:crossings.
+1.35 V the PMOS leg that feeds VC keeps only 8 mV over Vdsat, under the
+50 mV of the plan, which asks for it at ss -40 C at 1.5 V and at tt 27 C at
+1.35 V only. VC then stands 156 mV under VDD, and every finger of the PMOS
+mirror has the same Vdsat, so only a wider mirror lowers it. Doubling the
+width of every PMOS finger raised that margin to 35 mV in one run on the
+generator of commit a12f011 and was not kept, since it doubles the mirror's
+area. The miss stands
+in signoff/pending as lesfa:corners:crossings.

@@ -95,3 +95,13 @@ proc lesfa::bench::compare {coarse fine} {
     }
     dict create floor_db [expr {20.0 * log10($change / $smallest)}] smallest_v $smallest change_v $change
 }
+
+# the entry whose value lies farthest from zero, either side
+proc lesfa::bench::farthest {entries key} {
+    if {[llength $entries] == 0} {
+        error "bench: no entries to pick the farthest $key from"
+    }
+    set low [lesfa::ngspice::extreme least $entries $key]
+    set high [lesfa::ngspice::extreme greatest $entries $key]
+    expr {abs([dict get $low $key]) > abs([dict get $high $key]) ? $low : $high}
+}

@@ -144,6 +144,22 @@ test bench-floor-zero {a product of zero fails} -body {
     lesfa::bench::compare $coarse $fine
 } -returnCodes error -result {bench: a product of zero cannot be compared}
 
+test bench-farthest-negative {the farthest value is the negative one where it lies farther} -body {
+    dict get [lesfa::bench::farthest {{device M1 value 3.4} {device M3 value -5.2}} value] device
+} -result M3
+
+test bench-farthest-positive {the farthest value is the positive one where it lies farther} -body {
+    dict get [lesfa::bench::farthest {{device M1 value 5.2} {device M3 value -3.4}} value] device
+} -result M1
+
+test bench-farthest-order {the pick does not depend on the order of the entries} -body {
+    dict get [lesfa::bench::farthest {{device M3 value -5.2} {device M1 value 3.4}} value] device
+} -result M3
+
+test bench-farthest-empty {no entries fail} -body {
+    lesfa::bench::farthest {} value
+} -returnCodes error -result {bench: no entries to pick the farthest value from}
+
 # Needs the stage's netlist of make netlist. The floor is printed with the
 # test's output.
 test bench-floor-stage {the floor of twotone100 lies 30 dB under its least product at tt_27 and ss_m40} -body {

@@ -1,6 +1,6 @@
 # Headroom is held at every corner at 1.5 V and at tt_27 at 1.35 V, which is
 # more than the plan asks, for the reason that doc/method.rst gives. The bias
-# generator of lesfa/stage.tcl draws IBIAS in its reference and about 0.24 mA
+# generator of lesfa/stage.tcl draws IBIAS in its reference and about 0.21 mA
 # in its other branches, which five branches of IBIAS bound.
 set targets {
     supply_budget_ma   3.3
