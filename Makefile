@@ -43,6 +43,7 @@ floor: netlist
 
 signoff: netlist layout check-guard
 	signoff run signoff/lesfa_amp.toml
+	bin/lesfa budgets
 
 check-guard: layout
 	LESFA_CELL=lesfa_pair_array LESFA_CELL_PATH="build/layout cells" LESFA_OUT=build/check/guard $(MAGIC) layout/check_guard.tcl </dev/null

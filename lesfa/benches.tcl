@@ -47,7 +47,8 @@ proc lesfa::bench::replace {text from to} {
 
 # The numerical floor of a two-tone deck: the change of each product between
 # reltol 1e-6 and reltol 1e-7 with the step halved, taken as phasors, over
-# the smallest product. Returns one row per corner.
+# the smallest product. A third run with the settling time doubled gives the
+# settling's share in the same way. Returns one row per corner.
 proc lesfa::bench::floor {kit limits deck netlist out corners} {
     variable products
     set jobs {}
@@ -55,22 +56,26 @@ proc lesfa::bench::floor {kit limits deck netlist out corners} {
     foreach name $corners {
         set corner [lesfa::limits::corner [lesfa::limits::corners $limits] $name]
         set text [compose $deck [lesfa::ngspice::header $kit $corner] $stage]
-        regexp {step=([0-9.]+)p\y} $text -> step
-        if {![info exists step]} {
-            error "bench: $deck sets no step in ps"
+        if {![regexp {step=([0-9.]+)p\y} $text -> step] || ![regexp {settle=([0-9.]+)u\y} $text -> settle]} {
+            error "bench: $deck sets no step in ps or no settling time in us"
         }
         set fine [replace $text "reltol=1e-6" "reltol=1e-7"]
         set fine [replace $fine "step=${step}p" "step=[expr {$step / 2.0}]p"]
-        lappend jobs [dict create folder [file join $out $name coarse] deck $text expect $products]
-        lappend jobs [dict create folder [file join $out $name fine] deck $fine expect $products]
-        unset step
+        set long [replace $text "settle=${settle}u" "settle=[expr {$settle * 2.0}]u"]
+        foreach {run deck_text} [list coarse $text fine $fine long $long] {
+            lappend jobs [dict create folder [file join $out $name $run] deck $deck_text expect $products]
+        }
     }
     set results [lesfa::ngspice::run $jobs]
     set rows {}
     for {set index 0} {$index < [llength $corners]} {incr index} {
-        set coarse [lindex $results [expr {2 * $index}]]
-        set fine [lindex $results [expr {2 * $index + 1}]]
-        lappend rows [dict merge [compare $coarse $fine] [dict create corner [lindex $corners $index]]]
+        lassign [lrange $results [expr {3 * $index}] [expr {3 * $index + 2}]] coarse fine long
+        set numerical [compare $coarse $fine]
+        set settling [compare $coarse $long]
+        lappend rows [dict create corner [lindex $corners $index] \
+            floor_db [dict get $numerical floor_db] smallest_v [dict get $numerical smallest_v] \
+            change_v [dict get $numerical change_v] settling_db [dict get $settling floor_db] \
+            settling_v [dict get $settling change_v]]
     }
     return $rows
 }

@@ -1,7 +1,7 @@
 namespace eval lesfa::first {
     variable numbers {
         supply_budget_ma ibias_ua mirror_unit_ua s11_margin_db headroom_mv
-        cascode_gate_v r3_ohm sink_length_um sink_width_um load_ohm source_ohm
+        mirror_error_pct cascode_gate_v r3_ohm sink_length_um sink_width_um load_ohm source_ohm
         common_mode_ohm gain_margin_db
     }
     variable counts {replica_branches pockets largest_units}

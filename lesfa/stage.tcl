@@ -81,8 +81,10 @@ proc lesfa::stage::facts {sizing} {
     set ics [dict get $sizing ics_ma]
     set icg [dict get $sizing icg_ma]
     set finger_ma [expr {$ibias / [dict get $bias pmos_fingers]}]
+    # The common-gate replicas and the sinks follow M4, so that a change of
+    # M3 alone leaves the bias generator as it is.
     set f1 [device_fingers $sizing M1]
-    set f3 [device_fingers $sizing M3]
+    set f3 [device_fingers $sizing M4]
     lassign [branch $sizing $icg $f3 [dict get $bias cg_replica_fingers]] cg_ma cg_fingers
     lassign [branch $sizing [expr {$ics + $icg}] [device_fingers $sizing M5] \
         [dict get $bias vc_replica_fingers]] cascode_ma cascode_fingers
@@ -91,7 +93,7 @@ proc lesfa::stage::facts {sizing} {
     # the sink unit is the reference of the sinks at the replica's current
     set sink_units [expr {$f3 / double([dict get $bias sink_replica_fingers])}]
     if {abs($sink_units - round($sink_units)) > 1e-9} {
-        error "stage: M3's $f3 fingers are no whole number of sink replicas"
+        error "stage: M4's $f3 fingers are no whole number of sink replicas"
     }
     set sink_units [expr {int(round($sink_units))}]
     set shift_ma [expr {$ibias * [dict get $bias shift_sink_um] / [dict get $bias reference_width_um]}]
@@ -112,11 +114,11 @@ proc lesfa::stage::facts {sizing} {
 # One kit device standing for count equal devices in parallel. The kit
 # scales its mismatch by mult, so a group of count fingers draws the spread
 # of count fingers, and one instance simulates far faster than count.
-proc lesfa::stage::group {name count nodes device parameters {spread mult}} {
+proc lesfa::stage::group {name count nodes device parameters} {
     if {$count == 1} {
         return "$name $nodes $device $parameters\n"
     }
-    return "$name $nodes $device $parameters m=$count $spread=$count\n"
+    return "$name $nodes $device $parameters m=$count mult=$count\n"
 }
 
 # The whole stage, or with common_gate "removed" the stage whose M3 and M4
@@ -147,13 +149,13 @@ proc lesfa::stage::netlist {sizing source args} {
     append text ".subckt $name [join $ports]\n"
 
     # signal devices
-    foreach {index gate source} {1 G1 S1 2 G2 S2 3 VBCG S3 4 VBCG S4} {
+    foreach {index gate base} {1 G1 S1 2 G2 S2 3 VBCG S3 4 VBCG S4} {
         set drain [dict get $drains $index]
         if {[dict get $options probes]} {
             append text "vprobe$index $drain D$index 0\n"
             set drain D$index
         }
-        append text [group xm$index [device_fingers $sizing M$index] "$drain $gate $source $source" $nfet $lvt]
+        append text [group xm$index [device_fingers $sizing M$index] "$drain $gate $base $base" $nfet $lvt]
     }
     append text [group xm5 [device_fingers $sizing M5] "OUTN VC A A" $nfet $lvt]
     append text [group xm6 [device_fingers $sizing M6] "OUTP VC B B" $nfet $lvt]
@@ -176,8 +178,8 @@ proc lesfa::stage::netlist {sizing source args} {
     # coupling to the common-source gates
     set side [dict get $bias coupling_side_um]
     set mim sky130_fd_pr__cap_mim_m3_1
-    append text [group xcc1 [dict get $bias coupling_units] "G1 INP" $mim "w=$side l=$side" mf]
-    append text [group xcc2 [dict get $bias coupling_units] "G2 INN" $mim "w=$side l=$side" mf]
+    append text [group xcc1 [dict get $bias coupling_units] "G1 INP" $mim "w=$side l=$side"]
+    append text [group xcc2 [dict get $bias coupling_units] "G2 INN" $mim "w=$side l=$side"]
     set rb "sky130_fd_pr__res_xhigh_po w=[dict get $bias rb_width_um] l=[dict get $bias rb_length_um]"
     append text "xrb1 VBCS G1 VSS $rb\nxrb2 VBCS G2 VSS $rb\n"
 
@@ -234,10 +236,9 @@ proc lesfa::stage::netlist {sizing source args} {
     append text ".ends $name\n"
 }
 
-# The operating point that smallsig prints: every device's Vds - Vdsat, the
-# least of them, VDD - VC, the input common mode and each signal current over
-# IBIAS.
-proc lesfa::stage::operating {sizing source} {
+# Every device of the stage by its print name and its kit device's path
+# under the bench's xdut.
+proc lesfa::stage::devices {} {
     variable nfet
     variable pfet
     variable bias
@@ -252,6 +253,64 @@ proc lesfa::stage::operating {sizing source} {
         m5cg xm5cg.m$nfet m3r xm3r.m$nfet mps xmps.m$pfet m3s xm3s.m$nfet mrefs xmrefs.m$sink \
         mpc xmpc.m$pfet m5r xm5r.m$nfet \
         mpcs xmpcs.m$pfet m5cs xm5cs.m$nfet m1r xm1r.m$nfet mshift xmshift.m$reference
+}
+
+# The plan's budgets on smallsig's operating point at each corner: every
+# device's Vds - Vdsat at least headroom_mv and every signal current within
+# mirror_error_pct of its ratio to IBIAS. Reads the run log of each corner
+# in a folder of corner folders, as signoff leaves them. Returns one row per
+# corner, with the tightest device and the farthest current.
+proc lesfa::stage::budgets {folder corners} {
+    set names {}
+    foreach {name path} [devices] {
+        lappend names headroom_${name}_mv
+    }
+    foreach index {1 2 3 4} {
+        lappend names ratio_error_m${index}_pct
+    }
+    set rows {}
+    foreach corner $corners {
+        set figures [lesfa::ngspice::read_log [file join $folder $corner run.log] $names]
+        set room {}
+        foreach {name path} [devices] {
+            lappend room [dict create device [string toupper $name] value [dict get $figures headroom_${name}_mv]]
+        }
+        set errors {}
+        foreach index {1 2 3 4} {
+            lappend errors [dict create device M$index value [dict get $figures ratio_error_m${index}_pct]]
+        }
+        lappend rows [dict create corner $corner tightest [lesfa::ngspice::extreme least $room value] \
+            farthest [lesfa::bench::farthest $errors value]]
+    }
+    return $rows
+}
+
+# Rows that break a budget, each as a sentence.
+proc lesfa::stage::breaches {rows headroom_mv error_pct} {
+    set breaches {}
+    foreach row $rows {
+        set tightest [dict get $row tightest]
+        set farthest [dict get $row farthest]
+        if {[dict get $tightest value] < $headroom_mv} {
+            lappend breaches [format "%s keeps %.1f mV over Vdsat at %s, under %s mV" [dict get $tightest device] \
+                [dict get $tightest value] [dict get $row corner] $headroom_mv]
+        }
+        if {abs([dict get $farthest value]) > $error_pct} {
+            lappend breaches [format "%s stands %+.2f%% off its ratio to IBIAS at %s, beyond %s%%" [dict get $farthest device] \
+                [dict get $farthest value] [dict get $row corner] $error_pct]
+        }
+    }
+    return $breaches
+}
+
+# The operating point that smallsig prints: every device's Vds - Vdsat, the
+# least of them, VDD - VC, the input common mode and each signal current over
+# IBIAS.
+proc lesfa::stage::operating {sizing source} {
+    variable nfet
+    variable pfet
+    variable bias
+    set devices [devices]
     set text "* operating point of lesfa_amp, generated by lesfa/netlist.tcl from $source\n"
     append text ".control\nop\n"
     append text "let input_cm_v = (v(inp) + v(inn)) / 2\nlet vdd_minus_vc_mv = 1e3 * (v(vdd) - v(xdut.vc))\n"

@@ -38,6 +38,22 @@ test bench-s11-resistor {smallsig gives the reflection of 200 ohm against the 10
     near $s11 [expr {20 * log10(100.0 / 300.0)}] 0.02
 } -result near
 
+test bench-s11-band-edge {smallsig takes the worst reflection of the band, at its upper edge for a series inductance} -body {
+    set s11 [dict get [standin_run smallsig standin_inductive.spice s11_db] s11_db]
+    set reactance [expr {2 * acos(-1) * 250e6 * 100e-9}]
+    near $s11 [expr {20 * log10($reactance / hypot(200.0, $reactance))}] 0.02
+} -result near
+
+# Z = 500 / (1 + j w 500 C), and the gain is |Z / (200 + Z)|.
+test bench-gain-frequency {smallsig reads the gain at 100 MHz} -body {
+    set gain [dict get [standin_run smallsig standin_divider_pole.spice gain_db] gain_db]
+    set x [expr {2 * acos(-1) * 100e6 * 500.0 * 3.2e-12}]
+    set re [expr {500.0 / (1 + $x * $x)}]
+    set im [expr {-500.0 * $x / (1 + $x * $x)}]
+    set ratio [expr {hypot($re, $im) / hypot(200.0 + $re, $im)}]
+    near $gain [expr {20 * log10($ratio)}] 0.02
+} -result near
+
 test bench-nf-attenuator {smallsig gives a matched attenuator's loss as its noise figure at 290 K} -body {
     set nf [dict get [standin_run smallsig standin_attenuator.spice nf_db 16.85] nf_db]
     near $nf [expr {10 * log10(4.0)}] 0.02
@@ -65,6 +81,16 @@ test bench-iip3-cubic {twotone100 gives the intercept of a known cubic} -body {
         [near [dict get $figures fundamental_lower_v] [expr {0.01 * [drive_per_side] * 1000}] [expr {0.01 * 0.01 * [drive_per_side] * 1000}]]
 } -result {near near}
 
+test bench-im3-phase-compressive {a compressive cubic's products stand in opposition to the fundamentals' phase} -body {
+    set figures [standin_run twotone100 standin_cubic.spice {im3_lower_deg im3_upper_deg}]
+    list [expr {180.0 - abs([dict get $figures im3_lower_deg]) < 2.0}] [expr {180.0 - abs([dict get $figures im3_upper_deg]) < 2.0}]
+} -result {1 1}
+
+test bench-im3-phase-expansive {an expansive cubic's products stand in the fundamentals' phase} -body {
+    set figures [standin_run twotone100 standin_cubic_expansive.spice {im3_lower_deg im3_upper_deg}]
+    list [expr {abs([dict get $figures im3_lower_deg]) < 2.0}] [expr {abs([dict get $figures im3_upper_deg]) < 2.0}]
+} -result {1 1}
+
 test bench-iip3-worse-lower {the IIP3 is the lower product's where that one is worse} -body {
     set figures [standin_run twotone100 standin_cubic_lowpass.spice {iip3_dbm iip3_lower_dbm iip3_upper_dbm}]
     list [expr {[dict get $figures iip3_lower_dbm] < [dict get $figures iip3_upper_dbm] - 0.01}] \
@@ -77,7 +103,7 @@ test bench-iip3-worse-upper {the IIP3 is the upper product's where that one is w
         [expr {[dict get $figures iip3_dbm] == [dict get $figures iip3_upper_dbm]}]
 } -result {1 1}
 
-test bench-fourier-normalised {the IIP3 hand check misses when the normalised fourier column is read} -body {
+test bench-fourier-normalised {the IIP3 hand check misses when the products are taken over the bin at the tone spacing, as the normalised column takes them} -body {
     set copy [file join [temporaryDirectory] normalised]
     file delete -force $copy
     file mkdir [file join $copy benches]
@@ -162,15 +188,16 @@ test bench-farthest-empty {no entries fail} -body {
 
 # Needs the stage's netlist of make netlist. The floor is printed with the
 # test's output.
-test bench-floor-stage {the floor of twotone100 lies 30 dB under its least product at tt_27 and ss_m40} -body {
+test bench-floor-stage {the floor and the settling of twotone100 lie 30 dB under its least product at tt_27 and ss_m40} -body {
     set rows [lesfa::bench::floor sky130A [file join $::root signoff lesfa_amp.limits.toml] \
         [file join $::benches twotone100.sp] [file join $::root build lesfa_amp.spice] \
         [file join [temporaryDirectory] floor] {tt_27 ss_m40}]
     set verdict {}
     foreach row $rows {
-        puts [format "floor of twotone100 at %s: %.1f dB under the least product of %.3f uV" \
-            [dict get $row corner] [expr {-[dict get $row floor_db]}] [expr {1e6 * [dict get $row smallest_v]}]]
-        lappend verdict [expr {[dict get $row floor_db] <= -30.0}]
+        puts [format "twotone100 at %s: numerical floor %.1f dB and settling %.1f dB under the least product of %.3f uV" \
+            [dict get $row corner] [expr {-[dict get $row floor_db]}] [expr {-[dict get $row settling_db]}] \
+            [expr {1e6 * [dict get $row smallest_v]}]]
+        lappend verdict [expr {[dict get $row floor_db] <= -30.0 && [dict get $row settling_db] <= -30.0}]
     }
     set verdict
 } -result {1 1}

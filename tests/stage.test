@@ -40,15 +40,15 @@ test stage-kit-devices {every call in the stage names a kit device} -body {
     lsort -unique $devices
 } -result {sky130_fd_pr__cap_mim_m3_1 sky130_fd_pr__nfet_01v8 sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8_lvt sky130_fd_pr__res_high_po sky130_fd_pr__res_xhigh_po}
 
-test stage-signal-fingers {each signal device has the sizing's fingers, with the kit's mismatch scaled alike} -body {
+test stage-signal-fingers {each signal device, CC and R1 has the sizing's count, with the kit's mismatch scaled alike} -body {
     set cards [cards [stage_text]]
     set counts {}
-    foreach device {xm1 xm2 xm3 xm4 xm5 xm6} {
+    foreach device {xm1 xm2 xm3 xm4 xm5 xm6 xcc1 xr1} {
         regexp {m=(\d+) mult=(\d+)} [dict get $cards $device] -> m mult
         lappend counts $m $mult
     }
     set counts
-} -result {24 24 24 24 24 24 24 24 48 48 48 48}
+} -result {24 24 24 24 24 24 24 24 48 48 48 48 4 4 35 35}
 
 test stage-paths {M1 and M4 meet at A, M2 and M3 at B, and the cascodes lift them to the outputs} -body {
     set cards [cards [stage_text]]
@@ -58,6 +58,29 @@ test stage-paths {M1 and M4 meet at A, M2 and M3 at B, and the cascodes lift the
     }
     set nodes
 } -result {{A G1 S1} {B G2 S2} {B VBCG S3} {A VBCG S4} {OUTN VC A} {OUTP VC B}}
+
+test stage-inputs {INP reaches M1's gate and M3's source, INN M2's gate and M4's source} -body {
+    set cards [cards [stage_text]]
+    set nodes {}
+    foreach device {xcc1 xcc2 xr3 xr4 xrb1 xrb2} {
+        lappend nodes [lrange [dict get $cards $device] 0 1]
+    }
+    set nodes
+} -result {{G1 INP} {G2 INN} {S3 INP} {S4 INN} {VBCS G1} {VBCS G2}}
+
+test stage-m3-alone {a change of M3 leaves every card but M3's as it is} -body {
+    set halved [design_sizing]
+    dict set halved devices M3 {pockets 1 units_per_pocket 3}
+    set before [cards [stage_text]]
+    set after [cards [lesfa::stage::netlist $halved sizing.tcl]]
+    set changed {}
+    dict for {name rest} $before {
+        if {[dict get $after $name] ne $rest} {
+            lappend changed $name
+        }
+    }
+    set changed
+} -result xm3
 
 test stage-common-source-removed {lesfa_amp_cs sends the common-gate current to VDD} -body {
     set text [stage_text name lesfa_amp_cs common_gate removed]
@@ -100,7 +123,7 @@ test stage-branches {the PMOS legs copy IBIAS in 24ths to feed replicas at their
         [dict get $facts r1_replica_units] [format %.4f [dict get $facts bias_ma]]
 } -result {24 4.17 15 15 32 15 3 0.2604}
 
-test stage-sink-units {a sink replica that does not divide M3's fingers fails} -body {
+test stage-sink-units {a sink replica that does not divide M4's fingers fails} -body {
     set saved $lesfa::stage::bias
     dict set lesfa::stage::bias sink_replica_fingers 5
     try {
@@ -108,7 +131,7 @@ test stage-sink-units {a sink replica that does not divide M3's fingers fails} -
     } finally {
         set lesfa::stage::bias $saved
     }
-} -returnCodes error -result {stage: M3's 24 fingers are no whole number of sink replicas}
+} -returnCodes error -result {stage: M4's 24 fingers are no whole number of sink replicas}
 
 test stage-level-short {a level too low for a resistor of 1 um fails} -body {
     lesfa::stage::level_length 0.02 0.0625

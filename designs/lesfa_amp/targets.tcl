@@ -10,6 +10,7 @@ set targets {
     zin_ohm            {25 150}
     s11_margin_db      1.5
     headroom_mv        50
+    mirror_error_pct   5
     headroom_corners   {
         tt_m40 1.5 tt_27 1.5 tt_85 1.5 ss_m40 1.5 ss_27 1.5 ss_85 1.5
         ff_m40 1.5 ff_27 1.5 ff_85 1.5 sf_m40 1.5 sf_27 1.5 sf_85 1.5

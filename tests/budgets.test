@@ -1,0 +1,85 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# A smallsig log of one corner, with every device at 100 mV over Vdsat and
+# every current on its ratio, but for the figures given.
+proc budget_logs {name corners {changes {}}} {
+    set folder [file join [temporaryDirectory] budgets $name]
+    file delete -force $folder
+    foreach corner $corners {
+        set figures [dict create]
+        foreach {device path} [lesfa::stage::devices] {
+            dict set figures headroom_${device}_mv 100.0
+        }
+        foreach index {1 2 3 4} {
+            dict set figures ratio_error_m${index}_pct 0.0
+        }
+        if {[dict exists $changes $corner]} {
+            set figures [dict merge $figures [dict get $changes $corner]]
+        }
+        set text "Circuit: smallsig\n"
+        dict for {key value} $figures {
+            append text "$key = $value\n"
+        }
+        lesfa::write_file [file join $folder $corner run.log] $text
+    }
+    return $folder
+}
+
+proc budget_breaches {folder corners} {
+    lesfa::stage::breaches [lesfa::stage::budgets $folder $corners] 50 5
+}
+
+test budgets-kept {a stage within both budgets breaks none} -body {
+    budget_breaches [budget_logs kept {tt_27 ff_85}] {tt_27 ff_85}
+} -result {}
+
+test budgets-headroom-just-under {49.9 mV over Vdsat breaks the headroom budget} -body {
+    budget_breaches [budget_logs under {tt_27 ff_85} {ff_85 {headroom_mb3_mv 49.9}}] {tt_27 ff_85}
+} -result {{MB3 keeps 49.9 mV over Vdsat at ff_85, under 50 mV}}
+
+test budgets-headroom-at-limit {50 mV over Vdsat keeps the budget} -body {
+    budget_breaches [budget_logs limit tt_27 {tt_27 {headroom_mpc_mv 50.0}}] tt_27
+} -result {}
+
+test budgets-current-over {a current 5.01% over its ratio breaks the mirror budget} -body {
+    budget_breaches [budget_logs over tt_27 {tt_27 {ratio_error_m1_pct 5.01}}] tt_27
+} -result {{M1 stands +5.01% off its ratio to IBIAS at tt_27, beyond 5%}}
+
+test budgets-current-under {a current 5.01% under its ratio breaks the mirror budget} -body {
+    budget_breaches [budget_logs below tt_27 {tt_27 {ratio_error_m3_pct -5.01}}] tt_27
+} -result {{M3 stands -5.01% off its ratio to IBIAS at tt_27, beyond 5%}}
+
+test budgets-current-within {a current 4.99% off its ratio keeps the budget} -body {
+    budget_breaches [budget_logs within tt_27 {tt_27 {ratio_error_m4_pct -4.99}}] tt_27
+} -result {}
+
+test budgets-tightest-either-order {the tightest device is named whichever comes first} -body {
+    set first [lesfa::stage::budgets [budget_logs order_a tt_27 {tt_27 {headroom_m1_mv 60 headroom_mshift_mv 70}}] tt_27]
+    set second [lesfa::stage::budgets [budget_logs order_b tt_27 {tt_27 {headroom_m1_mv 70 headroom_mshift_mv 60}}] tt_27]
+    list [dict get [lindex $first 0] tightest device] [dict get [lindex $second 0] tightest device]
+} -result {M1 MSHIFT}
+
+test budgets-farthest-either-order {the farthest current is named whichever comes first} -body {
+    set first [lesfa::stage::budgets [budget_logs far_a tt_27 {tt_27 {ratio_error_m1_pct 3 ratio_error_m4_pct -4}}] tt_27]
+    set second [lesfa::stage::budgets [budget_logs far_b tt_27 {tt_27 {ratio_error_m1_pct -4 ratio_error_m4_pct 3}}] tt_27]
+    list [dict get [lindex $first 0] farthest device] [dict get [lindex $second 0] farthest device]
+} -result {M4 M1}
+
+test budgets-missing-log {a corner without a log fails} -body {
+    budget_breaches [budget_logs missing tt_27] {tt_27 ss_m40}
+} -returnCodes error -match glob -result {ngspice: no log *ss_m40/run.log}
+
+test budgets-garbled {a figure that is no number fails} -body {
+    budget_breaches [budget_logs garbled tt_27 {tt_27 {headroom_m2_mv abc}}] tt_27
+} -returnCodes error -match glob -result {ngspice: *run.log: line * cannot be parsed: headroom_m2_mv = abc}
+
+test budgets-absent-figure {a log without a device's figure fails} -body {
+    set folder [budget_logs absent tt_27]
+    set log [file join $folder tt_27 run.log]
+    set text [lesfa::read_file $log "no log"]
+    regsub -line {^headroom_m5_mv = .*$} $text "" text
+    lesfa::write_file $log $text
+    budget_breaches $folder tt_27
+} -returnCodes error -match glob -result {ngspice: *run.log: no value of headroom_m5_mv}
+
+cleanupTests
