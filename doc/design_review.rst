@@ -85,11 +85,13 @@ Findings of the first review
        The design is not made weaker to catch it.
      - benches/studies/m3_halved.tcl applies tests/faults/m3_halved.patch to
        a copy of the first-cut sizing and runs twotone100 on the schematic at
-       all 15 corners. On commit 3c5862a no corner falls below 0 dBm: the
-       IIP3 drops by 1.00 to 1.47 dB, to +3.12 dBm at ff -40 C at the least
-       (doc/stage.rst). spec:iip3_100 will not catch the fault, which stays
-       a listed miss. Its [[fault]] entries wait for the layout and the
-       report (pending row lesfa:fault:m3_halved).
+       all 15 corners. The patch changes M3 alone, since the bias generator
+       takes its common-gate replicas from M4 (test stage-m3-alone). On
+       commit dd22732 no corner falls below 0 dBm: the IIP3 drops by 0.06 to
+       0.64 dB, to +3.63 dBm at ff -40 C at the least (doc/stage.rst).
+       spec:iip3_100 will not catch the fault, which stays a listed miss. Its
+       [[fault]] entries wait for the layout and the report (pending row
+       lesfa:fault:m3_halved).
    * - 8
      - The search has no rule at grid edges and budget limits, no step cap,
        and from some starts the inverted phase test follows the same path.
@@ -111,7 +113,9 @@ Findings of the first review
      - Test bench-fourier-normalised, which holds the cubic's IIP3 more than
        1 dB off when a patch makes the decks read the normalised column, and
        the floor of twotone100 on the stage with CC and RB at tt_27 and
-       ss_m40 (test bench-floor-stage and ``bin/lesfa floor``, doc/stage.rst).
+       ss_m40, with a third run of doubled settling time (test
+       bench-floor-stage and ``bin/lesfa floor``, doc/stage.rst). The
+       100 MHz decks settle for 3 us and the 10 MHz deck for 7 us.
    * - 10
      - CI does not fit 60 minutes on two cores once the phase fault runs the
        search twice.
@@ -232,13 +236,13 @@ Workshop simulation of the stage's output common mode
        174 degrees and no null.
      - high
      - RCM from each output to VDD inside the cell, chosen by the first cut
-       (4 units, 744 ohm), feeds of 1 H in every bench, and the R1 grid
+       (4 units, 744 ohm at tt 27 C in doc/method.rst), feeds of 1 H in every bench, and the R1 grid
        centred on the first cut's estimate.
-     - benches/studies/rcm_study.tcl on commit 3c5862a (doc/stage.rst,
+     - benches/studies/rcm_study.tcl on commit dd22732 (doc/stage.rst,
        section Output common mode). Without RCM the paths' products stand
-       at 175.3 and 179.8 degrees and IIP3 is -2.8 dBm. With RCM they stand
-       at -5.4 and -176.6 degrees, 9 degrees from opposition, and IIP3 is
-       +5.6 dBm. smallsig prints the output common-mode impedance at 1 MHz,
+       at 176.1 and 179.8 degrees and IIP3 is -2.8 dBm. With RCM they stand
+       at -3.5 and -176.7 degrees, 7 degrees from opposition, and IIP3 is
+       +5.7 dBm. smallsig prints the output common-mode impedance at 1 MHz,
        270 to 409 ohm over the corners (doc/results.rst). The products do
        not cancel over 20 to 48 units of R1, so the first cut's null
        estimate does not hold at 100 MHz (pending row

@@ -2,7 +2,7 @@ Measured results
 ================
 
 The tables are written by doc/results.tcl from the run folders of
-``signoff run signoff/lesfa_amp.toml`` on commit 7334364. Every figure is
+``signoff run signoff/lesfa_amp.toml`` on commit dd22732. Every figure is
 judged on the schematic, since lesfa_amp has no layout yet. Run the
 script again rather than edit this file.
 
@@ -17,91 +17,91 @@ script again rather than edit this file.
      - S11 (dB)
    * - tt_m40
      - 16.23
-     - 4.60
+     - 4.63
      - 3.238
      - 5.51
      - -10.09
    * - tt_27
      - 15.05
-     - 5.62
+     - 5.67
      - 3.256
      - 6.69
      - -8.64
    * - tt_85
      - 14.09
-     - 6.17
+     - 6.21
      - 3.269
      - 7.62
      - -7.63
    * - ss_m40
      - 16.49
-     - 4.69
+     - 4.73
      - 3.215
      - 5.50
      - -9.61
    * - ss_27
      - 15.37
-     - 5.77
+     - 5.82
      - 3.238
      - 6.69
      - -8.30
    * - ss_85
      - 14.44
-     - 6.43
+     - 6.47
      - 3.253
      - 7.62
      - -7.37
    * - ff_m40
      - 15.70
-     - 4.13
+     - 4.15
      - 3.301
      - 5.58
      - -10.43
    * - ff_27
      - 14.47
-     - 4.93
+     - 4.95
      - 3.310
      - 6.76
      - -8.89
    * - ff_85
      - 13.48
-     - 5.30
+     - 5.32
      - 3.319
      - 7.70
      - -7.84
    * - sf_m40
      - 16.12
-     - 4.73
+     - 4.77
      - 3.196
      - 5.56
      - -10.02
    * - sf_27
      - 14.95
-     - 5.74
+     - 5.78
      - 3.221
      - 6.75
      - -8.58
    * - sf_85
      - 13.99
-     - 6.26
+     - 6.30
      - 3.237
      - 7.69
      - -7.58
    * - fs_m40
      - 16.32
-     - 4.44
+     - 4.48
      - 3.277
      - 5.47
      - -10.14
    * - fs_27
      - 15.14
-     - 5.46
+     - 5.50
      - 3.292
      - 6.64
      - -8.68
    * - fs_85
      - 14.19
-     - 6.01
+     - 6.05
      - 3.308
      - 7.55
      - -7.67
@@ -120,25 +120,25 @@ script again rather than edit this file.
      - IIP3 10 MHz (dBm)
      - IIP3 over lesfa_amp_cs (dB)
    * - tt_27
-     - 5.70
-     - 9.18
-     - 3.46
+     - 5.73
+     - 9.15
+     - 3.50
    * - ss_m40
-     - 4.76
-     - 8.77
-     - 1.94
+     - 4.79
+     - 8.72
+     - 1.96
    * - ss_85
-     - 6.51
-     - 10.16
-     - 3.63
+     - 6.55
+     - 10.09
+     - 3.66
    * - ff_m40
-     - 4.18
+     - 4.21
      - 7.02
-     - 2.11
+     - 2.13
    * - ff_85
-     - 5.35
-     - 8.21
-     - 2.59
+     - 5.37
+     - 8.20
+     - 2.61
    * - limit
      - at least 0.0
      - none
@@ -153,8 +153,8 @@ script again rather than edit this file.
      - mean IIP3 (dBm)
    * - 40
      - 1.000
-     - 4.47
-     - 5.21
+     - 4.49
+     - 5.25
 
 .. list-table:: Operating point of smallsig at 1.5 V
    :header-rows: 1

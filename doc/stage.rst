@@ -79,7 +79,7 @@ n-well.
      - ICG
    * - CC
      - cap_mim_m3_1
-     - 4 units of 25 um by 25 um, 5.04 pF
+     - 4 units of 25 um by 25 um, 5.04 pF by the kit's area and edge figures
      -
    * - RB
      - res_xhigh_po, w = 0.35 um
@@ -173,8 +173,8 @@ a 68 kohm xhigh_po resistor that a sink of about IBIAS / 12 draws on, so that
 the cascode replica stays saturated at the fast corners, where VB_CS is
 lowest. Its PMOS leg has two fingers more to feed that sink. The M1 replica's
 degeneration is the number of R1 units nearest R1 x 12, 3 units against 2.9.
-The generator draws 0.26 mA with IBIAS (test stage-branches), 0.06 mA more
-than the plan's four branches of IBIAS.
+The generator draws 0.26 mA with IBIAS (test stage-branches). The first
+cut's targets bound it by six branches of IBIAS, 0.3 mA.
 
 lesfa_amp_cs
 ------------
@@ -221,10 +221,13 @@ Each input is driven from an ideal differential source through 50 ohm and a
 1 uF DC block, and the outputs are fed from VDD through 1 H and loaded with
 1 kohm. The available power per tone of the 2 x 50 ohm source sets the tone
 amplitude, sqrt(800 P) open-circuit across the pair, 25.15 mV per side at
--25 dBm. The two-tone decks run gear at reltol = 1e-6 for 0.5 us of settling
-and two periods of the tone spacing, with steps of at most 20 ps at 100 MHz,
-8 ps at 250 MHz and 200 ps at 10 MHz. The 10 MHz pair settles for 6 us, four
-RB x CC at the typical corner. The fourier command runs on a grid of 65,536
+-25 dBm. The two-tone decks run gear at reltol = 1e-6 for a settling time and
+two periods of the tone spacing, with steps of at most 20 ps at 100 MHz, 8 ps
+at 250 MHz and 200 ps at 10 MHz. The 100 and 250 MHz pairs settle for 3 us,
+longer than the plan's 0.5 us, because the coupling RB x CC still moves the
+products after 0.5 us (section Numerical floor). The 10 MHz pair settles for
+7 us, over three times the 1.5 us that the design review gives RB x CC at
+ss -40 C. The fourier command runs on a grid of 65,536
 points and 300 harmonics of the tone spacing. The decks read only the rows of
 raw magnitude and phase of the fourier vector, and take each product's phase
 against 2 phi1 - phi2 of the fundamentals, which does not depend on where the
@@ -234,8 +237,14 @@ The source resistors are noiseless, and smallsig adds the noise of a 100 ohm
 source at 290 K to the input-referred noise by hand, so that the noise figure
 stands against 290 K at every corner. ngspice gives a resistor with an
 instance temperature the noise of that temperature plus 27 K, whatever the
-circuit's temperature, so an instance temperature on the source resistors
-read 0.39 dB high.
+circuit's temperature. In runs of a deck of two resistors, made while the
+bench was written, an instance temperature of 16.85 C gave the noise of
+317 K, and the attenuator's hand check read 0.39 dB high with it.
+
+``bin/lesfa budgets``, which ``make`` runs after signoff, reads smallsig's
+log at every corner and fails where a device keeps less than headroom_mv
+over Vdsat or a signal current stands farther than mirror_error_pct from its
+ratio to IBIAS, both of designs/lesfa_amp/targets.tcl.
 
 The operating point include is generated with the netlist, because it names
 the devices of the stage. The kit device of a group reports the current of
@@ -260,9 +269,17 @@ stage (tests/benches.test).
      - 100 ohm from each input to its output and 1 kohm across the outputs
      - 20 log10(500 / 700) = -2.92 dB with the bench's load
      - 0.02 dB
+   * - gain_db at 100 MHz
+     - the same divider with 3.2 pF across the outputs
+     - abs(Z / (200 + Z)), Z of 500 ohm beside 3.2 pF at 100 MHz
+     - 0.02 dB
    * - s11_db
      - 200 ohm across the inputs
      - 20 log10(1/3) = -9.54 dB
+     - 0.02 dB
+   * - s11_db over the band
+     - 100 ohm and 100 nH in series across the inputs
+     - -4.18 dB, at the band's upper edge of 250 MHz
      - 0.02 dB
    * - nf_db
      - a 6.02 dB T attenuator on each side, read at its open output
@@ -278,39 +295,54 @@ stage (tests/benches.test).
        fundamental of a1 x 25.1 mV x 1 kohm from the drive that the limits
        file defines
      - 0.1 dB and 1%
+   * - im3_lower_deg, im3_upper_deg
+     - the same cubic, and one with a3 = +21.1 mA/V3
+     - 180 degrees for the compressive cubic and 0 for the expansive one
+     - 2 degrees
 
 Two more stand-ins put a pole or a zero near 100 MHz at the outputs, so that
 the lower product is the worse in one and the upper in the other, and the
 test holds iip3_dbm to the worse in both. A patch in tests/faults makes the
-decks read each product over the bin at the tone spacing, as the normalised
-column of the fourier table does, and test bench-fourier-normalised holds the
+decks take each product over the bin at the tone spacing, as the normalised
+column of the fourier table does, since the vector holds no normalised row, and test bench-fourier-normalised holds the
 cubic's IIP3 more than 1 dB off on the patched copy.
 
 Numerical floor
 ---------------
 
 ``bin/lesfa floor`` and the test bench-floor-stage run twotone100 on the
-stage at tt_27 and ss_m40, once as committed and once at reltol = 1e-7 with
-the step halved. The floor is the larger change of the two products, taken
-as phasors, over the least product.
+stage at tt_27 and ss_m40, once as committed, once at reltol = 1e-7 with the
+step halved and once with the settling time doubled. The floor is the larger
+change of the two products between the first two runs, taken as phasors,
+over the least product, and the settling is the same figure between the
+first and the third. Both must lie 30 dB under the least product. With
+0.5 us of settling, the plan's figure, the settling read about 33 dB under
+the product at tt_27 in runs made while the decks were written, which led to
+the 3 us of the decks.
 
-.. list-table:: Floor of twotone100, from ``bin/lesfa floor`` on commit 3c5862a
+.. list-table:: Floor and settling of twotone100, from ``bin/lesfa floor`` on commit dd22732
    :header-rows: 1
 
    * - Corner
      - Least product (uV)
-     - Largest change (uV)
+     - Largest change, floor (uV)
      - Floor under the least product
+     - Largest change, settling (uV)
+     - Settling under the least product
    * - tt_27
-     - 165.98
-     - 0.0102
-     - 84.2 dB
+     - 165.74
+     - 0.0295
+     - 75.0 dB
+     - 1.84
+     - 39.1 dB
    * - ss_m40
-     - 236.44
-     - 0.0135
-     - 84.9 dB
+     - 236.42
+     - 0.0210
+     - 81.0 dB
+     - 3.05
+     - 37.8 dB
 
-Both lie more than 30 dB under the least product.
+All four lie more than 30 dB under the least product.
 
 Results
 -------
@@ -318,17 +350,17 @@ Results
 doc/results.rst holds every row of the limits file at every corner on the
 schematic, the operating point of smallsig and the mismatch samples, written
 from one signoff run. Every binding row is met on the schematic at every
-corner. The IIP3 at 100 MHz lies between +4.13 dBm at ff -40 C and
-+6.43 dBm at ss 85 C, and is +5.62 dBm at tt 27 C, near the +4 dBm that the
+corner. The IIP3 at 100 MHz lies between +4.15 dBm at ff -40 C and
++6.47 dBm at ss 85 C, and is +5.67 dBm at tt 27 C, near the +4 dBm that the
 first cut was expected to reach before any IM3 search. All 40 mismatch
-samples at tt 27 C and 1.35 V reach -3 dBm, the least at +4.47 dBm. Every
+samples at tt 27 C and 1.35 V reach -3 dBm, the least at +4.49 dBm. Every
 signal current stands within 3.4% of its ratio to IBIAS, and every device
 keeps at least 53 mV over Vdsat at 1.5 V.
 
 Two figures are missed on the schematic and stand in signoff/pending. The
 stage draws up to 3.319 mA at ff 85 C against the plan's 3.3 mA, inside the
-limit of 3.5 mA, because the bias generator draws 0.26 mA where the plan
-allowed 0.2 mA. The stage's IIP3 stands only 1.9 to 3.6 dB over that of
+limit of 3.5 mA. The signal currents stand 3.2% over their ratio there, and
+the bias generator draws 0.26 mA with IBIAS. The stage's IIP3 stands only 2.0 to 3.7 dB over that of
 lesfa_amp_cs, against the 10 dB of the row that gates nothing, since the
 first cut holds no null (section Output common mode).
 
@@ -341,7 +373,7 @@ without RCM, and over R1 counts with RCM. Each path's product is the lower
 product in the drain current of M1 or M4, and its phase is taken against
 2 phi1 - phi2 of that current's own fundamentals.
 
-.. list-table:: Path products at tt 27 C, from benches/studies/rcm_study.tcl on commit 3c5862a
+.. list-table:: Path products at tt 27 C, from benches/studies/rcm_study.tcl on commit dd22732
    :header-rows: 1
 
    * - Output termination
@@ -353,49 +385,49 @@ product in the drain current of M1 or M4, and its phase is taken against
      - IIP3 (dBm)
    * - 1 H feeds only
      - 35
-     - 0.544
-     - 175.3
-     - 1.349
+     - 0.545
+     - 176.1
+     - 1.348
      - 179.8
-     - -2.79
+     - -2.78
    * - 1 H feeds, RCM of 4 units
      - 35
-     - 0.251
-     - -5.4
+     - 0.253
+     - -3.5
      - 0.527
-     - -176.6
-     - +5.62
+     - -176.7
+     - +5.67
    * - RCM, ideal current sinks
      - 35
-     - 0.254
-     - -6.5
+     - 0.256
+     - -4.6
      - 0.529
-     - -176.9
-     - +5.67
+     - -177.0
+     - +5.71
    * - 1 H feeds, RCM of 4 units
      - 20
-     - 0.203
-     - -5.9
+     - 0.204
+     - -3.8
      - 0.505
-     - -176.6
-     - +5.13
+     - -176.7
+     - +5.16
    * - 1 H feeds, RCM of 4 units
      - 48
-     - 0.274
-     - -5.2
+     - 0.277
+     - -3.4
      - 0.536
-     - -176.6
-     - +5.89
+     - -176.7
+     - +5.94
 
-Without RCM both products stand within 5 degrees of each other and IIP3 is
+Without RCM both products stand within 4 degrees of each other and IIP3 is
 -2.8 dBm, as the workshop prototype of the architecture showed (169 and 174
-degrees, -3.0 dBm). With RCM the two products stand 171 degrees apart, 9
+degrees, -3.0 dBm). With RCM the two products stand 173 degrees apart, 7
 degrees from opposition, as the workshop's -4 and 180 degrees did. The
 phases agree with the workshop within 7 degrees.
 
 The magnitudes do not. The common-gate product is 0.51 to 0.54 uA from 20 to
 48 units of R1, and the common-source product rises only from 0.20 to
-0.27 uA, so the two never cancel and IIP3 moves only from +5.1 to +5.9 dBm.
+0.28 uA, so the two never cancel and IIP3 moves only from +5.2 to +5.9 dBm.
 The workshop reached +14.3 dBm at 24 units with RCM of 1 kohm and ideal
 bias. The quasi-static estimate of the first cut put the null at 26.2 units
 at tt 27 C. That estimate is a DC sweep, which leaves out every capacitance
@@ -413,7 +445,7 @@ benches/studies/crossings.tcl runs smallsig at the crossings of the ranges
 that the limits file leaves out: ss at -40 C and ff at 85 C at 1.35 V, tt at
 27 C at 1.35 V, and each process corner against the opposite passives.
 
-.. list-table:: smallsig at the crossings, from benches/studies/crossings.tcl on commit 3c5862a
+.. list-table:: smallsig at the crossings, from benches/studies/crossings.tcl on commit dd22732
    :header-rows: 1
 
    * - Crossing

@@ -11,7 +11,7 @@ The first cells stand now: the three leaf cells and the M1 to M4 pocket array, t
 | `make` | the main job on the default design, lesfa_amp: writes the netlists of the pocket array and the stage, tiles the array's layout and runs `signoff run signoff/lesfa_amp.toml` |
 | `make test` | every test of the project, with a closing line of passed and failed counts |
 
-`make netlist` and `make layout` run the two build steps alone. `make netlist` writes `build/lesfa_amp.spice`, the stage without its common-gate path in `build/lesfa_amp_cs.spice`, and the operating-point prints of smallsig in `build/lesfa_amp_operating.spice`. `make floor` runs `bin/lesfa floor`, which measures the numerical floor of twotone100 on the stage at tt_27 and ss_m40. `make tables` runs `bin/lesfa tables`, which sweeps nfet_01v8_lvt and the resistor unit at the 15 corners of the limits file into `build/tables/`. `make gm` compares the Gm of eq. (1) with ngspice at three corners, and `make size-first` writes `designs/lesfa_amp/sizing.tcl` anew from `designs/lesfa_amp/targets.tcl` and the tables. The sizing is generated and committed, and a test fails when it differs from what the first cut writes. `make check-guard` fails when a unit of the pair array lacks a dummy finger at either end or a pocket's p+ ring or n-well ring is open, and `make` runs it before signoff. `make check-segment` compares the guard segment's extracted ports with its schematic. `bin/lesfa netlist pair_array` writes the same netlist as `make netlist`. Built files go to `build/`, which is never committed.
+`make netlist` and `make layout` run the two build steps alone. `make netlist` writes `build/lesfa_amp.spice`, the stage without its common-gate path in `build/lesfa_amp_cs.spice`, and the operating-point prints of smallsig in `build/lesfa_amp_operating.spice`. `make floor` runs `bin/lesfa floor`, which measures the numerical floor and the settling of twotone100 on the stage at tt_27 and ss_m40. `make` runs `bin/lesfa budgets` after signoff, which fails when smallsig's operating point breaks the headroom or mirror budget of the targets at any corner. `make tables` runs `bin/lesfa tables`, which sweeps nfet_01v8_lvt and the resistor unit at the 15 corners of the limits file into `build/tables/`. `make gm` compares the Gm of eq. (1) with ngspice at three corners, and `make size-first` writes `designs/lesfa_amp/sizing.tcl` anew from `designs/lesfa_amp/targets.tcl` and the tables. The sizing is generated and committed, and a test fails when it differs from what the first cut writes. `make check-guard` fails when a unit of the pair array lacks a dummy finger at either end or a pocket's p+ ring or n-well ring is open, and `make` runs it before signoff. `make check-segment` compares the guard segment's extracted ports with its schematic. `bin/lesfa netlist pair_array` writes the same netlist as `make netlist`. Built files go to `build/`, which is never committed.
 
 ## Tools
 
