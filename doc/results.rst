@@ -148,7 +148,7 @@ script again rather than edit this file.
    :header-rows: 1
 
    * - samples
-     - share at -3 dBm or more
+     - share at -3.0 dBm or more
      - least IIP3 (dBm)
      - mean IIP3 (dBm)
    * - 40

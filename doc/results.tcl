@@ -96,12 +96,19 @@ foreach figure $figures {
     set sum [expr {$sum + [dict get $figure iip3_dbm]}]
     incr passed [expr {int([dict get $figure iip3_ok])}]
 }
-set shares [dict values [dict get $values iip3_mc]]
-if {[llength $shares] != 1} {
-    error "results: values.csv holds [llength $shares] figures of iip3_mc, not one"
+set shares [dict get $values iip3_mc]
+if {[dict size $shares] != 1} {
+    error "results: values.csv holds [dict size $shares] figures of iip3_mc, not one"
 }
-set share [lindex $shares 0]
-append text [table "Mismatch at tt_27 and 1.35 V" {samples "share at -3 dBm or more" "least IIP3 (dBm)" "mean IIP3 (dBm)"} \
+set where [lindex [dict keys $shares] 0]
+set share [lindex [dict values $shares] 0]
+if {![regexp {iip3_floor_dbm=([-0-9.]+)} $where -> floor]} {
+    error "results: the mismatch row of values.csv names no iip3_floor_dbm: $where"
+}
+if {abs($share - double($passed) / [llength $figures]) > 1e-9} {
+    error "results: values.csv gives a share of $share, but $passed of [llength $figures] sample logs pass"
+}
+append text [table "Mismatch at tt_27 and 1.35 V" [list samples "share at $floor dBm or more" "least IIP3 (dBm)" "mean IIP3 (dBm)"] \
     [list [list [llength $figures] [format %.3f $share] [format %.2f [dict get $least iip3_dbm]] \
         [format %.2f [expr {$sum / [llength $figures]}]]]]]
 

@@ -202,4 +202,7 @@ test bench-floor-stage {the floor and the settling of twotone100 lie 30 dB under
     set verdict
 } -result {1 1}
 
+foreach folder {floor normalised bench} {
+    file delete -force [file join [temporaryDirectory] $folder]
+}
 cleanupTests

@@ -82,4 +82,7 @@ test budgets-absent-figure {a log without a device's figure fails} -body {
     budget_breaches $folder tt_27
 } -returnCodes error -match glob -result {ngspice: *run.log: no value of headroom_m5_mv}
 
+foreach folder {budgets} {
+    file delete -force [file join [temporaryDirectory] $folder]
+}
 cleanupTests
