@@ -112,28 +112,15 @@ append text [table "Mismatch at tt_27 and 1.35 V" [list samples "share at $floor
     [list [list [llength $figures] [format %.3f $share] [format %.2f [dict get $least iip3_dbm]] \
         [format %.2f [expr {$sum / [llength $figures]}]]]]]
 
-# operating point of smallsig
-set devices {m1 m2 m3 m4 m5 m6 mb3 mb4 mref mc0 mnp mcp mp0 mpcg m5cg m3r mps m3s mrefs mpc m5r mpcs m5cs m1r mshift}
-set names {input_cm_v vdd_minus_vc_mv output_cm_ohm}
-foreach device $devices {
-    lappend names headroom_${device}_mv
-}
-foreach index {1 2 3 4} {
-    lappend names ratio_error_m${index}_pct
-}
+# operating point of smallsig, with the tightest device and the farthest
+# current as the budgets check picks them
+set budgets [lesfa::stage::budgets [file join $spec smallsig] $corners]
 set rows {}
-foreach name $corners {
-    set figures [lesfa::ngspice::read_log [file join $spec smallsig $name run.log] $names]
-    set room {}
-    foreach device $devices {
-        lappend room [dict create device [string toupper $device] value [dict get $figures headroom_${device}_mv]]
-    }
-    set tightest [lesfa::ngspice::extreme least $room value]
-    set errors {}
-    foreach index {1 2 3 4} {
-        lappend errors [dict create device M$index value [dict get $figures ratio_error_m${index}_pct]]
-    }
-    set worst [lesfa::bench::farthest $errors value]
+foreach name $corners budget $budgets {
+    set figures [lesfa::ngspice::read_log [file join $spec smallsig $name run.log] \
+        {input_cm_v vdd_minus_vc_mv output_cm_ohm}]
+    set tightest [dict get $budget tightest]
+    set worst [dict get $budget farthest]
     lappend rows [list $name [format %.3f [dict get $figures input_cm_v]] [format %.0f [dict get $figures vdd_minus_vc_mv]] \
         [format "%.0f, %s" [dict get $tightest value] [dict get $tightest device]] \
         [format "%+.1f, %s" [dict get $worst value] [dict get $worst device]] \

@@ -38,7 +38,7 @@ proc lesfa::bench::expand {path drop} {
 
 # Replace one setting of a deck, which must appear exactly once.
 proc lesfa::bench::replace {text from to} {
-    set count [llength [regexp -all -inline -indices [string map {. \\. * \\* ( \\( ) \\)} $from] $text]]
+    set count [regexp -all ***=$from $text]
     if {$count != 1} {
         error "bench: '$from' appears $count times in the deck, not once"
     }
@@ -53,8 +53,9 @@ proc lesfa::bench::floor {kit limits deck netlist out corners} {
     variable products
     set jobs {}
     set stage ".include [file normalize $netlist]\n"
+    set known [lesfa::limits::corners $limits]
     foreach name $corners {
-        set corner [lesfa::limits::corner [lesfa::limits::corners $limits] $name]
+        set corner [lesfa::limits::corner $known $name]
         set text [compose $deck [lesfa::ngspice::header $kit $corner] $stage]
         if {![regexp {step=([0-9.]+)p\y} $text -> step] || ![regexp {settle=([0-9.]+)u\y} $text -> settle]} {
             error "bench: $deck sets no step in ps or no settling time in us"

@@ -35,12 +35,12 @@ namespace eval lesfa::stage {
 # The bias generator copies each signal device with a replica of a few
 # fingers at the device's current density. Every replica branch is fed by a
 # PMOS mirror whose reference leg carries IBIAS, so one finger of the mirror
-# gives IBIAS / pmos_fingers. Returns the branch's current and its fingers.
+# gives IBIAS / pmos_fingers. Returns the PMOS fingers of a branch.
 proc lesfa::stage::branch {sizing current fingers replicas} {
     variable bias
     set per_finger [expr {[dict get $sizing ibias_ua] * 1e-3 / [dict get $bias pmos_fingers]}]
     set branch [expr {$current * $replicas / double($fingers)}]
-    list $branch [expr {max(1, int(round($branch / $per_finger)))}]
+    expr {max(1, int(round($branch / $per_finger)))}
 }
 
 proc lesfa::stage::device_fingers {sizing device} {
@@ -85,11 +85,11 @@ proc lesfa::stage::facts {sizing} {
     # M3 alone leaves the bias generator as it is.
     set f1 [device_fingers $sizing M1]
     set f3 [device_fingers $sizing M4]
-    lassign [branch $sizing $icg $f3 [dict get $bias cg_replica_fingers]] cg_ma cg_fingers
-    lassign [branch $sizing [expr {$ics + $icg}] [device_fingers $sizing M5] \
-        [dict get $bias vc_replica_fingers]] cascode_ma cascode_fingers
-    lassign [branch $sizing $ics $f1 [dict get $bias cs_replica_fingers]] cs_ma cs_fingers
-    lassign [branch $sizing $icg $f3 [dict get $bias sink_replica_fingers]] sink_ma sink_fingers
+    set cg_fingers [branch $sizing $icg $f3 [dict get $bias cg_replica_fingers]]
+    set cascode_fingers [branch $sizing [expr {$ics + $icg}] [device_fingers $sizing M5] \
+        [dict get $bias vc_replica_fingers]]
+    set cs_fingers [branch $sizing $ics $f1 [dict get $bias cs_replica_fingers]]
+    set sink_fingers [branch $sizing $icg $f3 [dict get $bias sink_replica_fingers]]
     # the sink unit is the reference of the sinks at the replica's current
     set sink_units [expr {$f3 / double([dict get $bias sink_replica_fingers])}]
     if {abs($sink_units - round($sink_units)) > 1e-9} {
