@@ -169,8 +169,8 @@ The summing-node level is set 40 mV under summing_node_v, since the
 diode-connected M5 replica stands at a lower Vds than M5 and needs a larger
 Vgs. The levels move with the resistor corner, which pairs high resistance
 with slow transistors. The common-source replica's cascode drain is lifted by
-a 68 kohm xhigh_po resistor that a sink of about IBIAS / 12 draws on, so that
-the cascode replica stays saturated at the fast corners, where VB_CS is
+an xhigh_po resistor, 68 kohm by the kit's sheet figure, that a sink of
+about IBIAS / 12 draws on, so that the cascode replica stays saturated at the fast corners, where VB_CS is
 lowest. Its PMOS leg has two fingers more to feed that sink. The M1 replica's
 degeneration is the number of R1 units nearest R1 x 12, 3 units against 2.9.
 The generator draws 0.26 mA with IBIAS (test stage-branches). The first
