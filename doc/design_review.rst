@@ -189,15 +189,20 @@ Each was tested with the shortest run that could show it.
        channel on. A small resistor is worse, since the gate then follows
        one terminal and the other rises above it.
      - benches/studies/vga_off_switch.sp, one off leg of 500 um of
-       pfet_01v8 at 100 MHz, channel current peak: 2.35 uA at tt 27 C and
-       51.4 uA at ff 85 C with 100 kohm, 0.92 mA and 4.45 mA with 1 kohm.
-       The suggested pair of 1000 um devices in series, each gate and
-       n-well tied to its own outer node through 100 kohm, gives 0.12 uA
-       and 8.7 uA. The limit of 1% of the load's signal current is about
-       3 uA. The case holds in kind, though the single switch is 5 to 60
-       times below the milliamp figures of the case, and the suggested fix
-       does not meet the limit at ff 85 C, because 100 kohm cannot make a
-       gate follow its node at 100 MHz.
+       pfet_01v8 at 100 MHz, run at tt_27 and ff_85 by
+       ``tclsh benches/studies/vga_off_switch.tcl`` on the working tree of
+       this change. The channel current peaks at 2.35 uA at tt 27 C and
+       51.9 uA at ff 85 C with 100 kohm, and at 0.915 mA and 4.47 mA with
+       1 kohm. The suggested pair of 1000 um devices in series, each gate
+       and n-well tied to its own outer node through 100 kohm, gives
+       0.120 uA and 8.75 uA. The deck draws the on load of the 2500 ohm
+       setting across the same nodes, and 1% of its 240 uA peak puts the
+       limit at 2.40 uA. At tt 27 C the single switch with 100 kohm and the
+       pair stay under it, and at ff 85 C no variant does. The case holds in
+       kind, though the single switch is 5 to 60 times below the milliamp
+       figures of the case, and the suggested fix does not meet the limit at
+       ff 85 C, because 100 kohm cannot make a gate follow its node at
+       100 MHz.
      - Open. The VGA unit is not built. Its load must keep each off switch's
        channel current under 1% of the load's signal current at ff 85 C,
        which neither the single switch nor the series pair does. Pending row
