@@ -13,6 +13,9 @@ proc lesfa::read_file {path missing} {
 
 # Write through a part file, so that a failed run leaves no half-written file.
 proc lesfa::write_file {path text} {
+    if {[file isdirectory $path]} {
+        error "cannot write $path, which is a folder"
+    }
     file mkdir [file dirname $path]
     set handle [open $path.part w]
     puts -nonewline $handle $text

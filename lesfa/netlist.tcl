@@ -4,23 +4,28 @@ namespace eval lesfa::netlist {
 }
 
 # Real fingers are the kit devices whose drain and source differ; the shorted
-# dummies are not counted.
+# dummies are not counted. W and L are plain numbers in microns, as the kit's
+# scale sets them, so a value with a unit suffix is refused with the rest.
 proc lesfa::netlist::unit_facts {path} {
     set lines [split [lesfa::read_file $path "netlist: no unit schematic $path"] \n]
     set fingers 0
     set widths {}
     set lengths {}
     foreach line $lines {
-        if {![regexp -nocase {^\s*x\S+\s+(\S+)\s+\S+\s+(\S+)\s+\S+\s+sky130_fd_pr__nfet_01v8_lvt\s+(.*)$} $line -> drain source parameters]} {
+        if {![regexp -nocase {^\s*[xm]} $line]} {
             continue
+        }
+        if {![regexp -nocase {^\s*\S+\s+(\S+)\s+\S+\s+(\S+)\s+\S+\s+(\S+)(.*)$} $line -> drain source model parameters]
+            || ![string equal -nocase $model sky130_fd_pr__nfet_01v8_lvt]} {
+            error "netlist: $path has a device that is not an nfet_01v8_lvt finger: [string trim $line]"
         }
         if {$drain eq $source} {
             continue
         }
         set width ""
         set length ""
-        regexp -nocase {(?:^|\s)W\s*=\s*([0-9.eE+-]+)} $parameters -> width
-        regexp -nocase {(?:^|\s)L\s*=\s*([0-9.eE+-]+)} $parameters -> length
+        regexp -nocase {(?:^|\s)W\s*=\s*(\S+)} $parameters -> width
+        regexp -nocase {(?:^|\s)L\s*=\s*(\S+)} $parameters -> length
         if {![string is double -strict $width] || ![string is double -strict $length]} {
             error "netlist: $path has a finger without a numeric W and L: [string trim $line]"
         }
@@ -69,7 +74,13 @@ proc lesfa::netlist::pair_array {sizing source} {
     append text ".ends lesfa_pair_array\n"
 }
 
+# The old output is deleted first, so that a refused sizing or unit leaves no
+# netlist of an earlier run behind.
 proc lesfa::netlist::write {cell sizing_path out_path {unit_path cells/lesfa_lvt_unit.spice}} {
+    if {[file isdirectory $out_path]} {
+        error "netlist: $out_path is a folder, not a netlist"
+    }
+    file delete $out_path
     set sizing [lesfa::sizing::load $sizing_path]
     check_unit $sizing [unit_facts $unit_path]
     switch -- $cell {

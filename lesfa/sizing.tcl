@@ -4,13 +4,18 @@ namespace eval lesfa::sizing {
         ics_ma icg_ma ibias_ua resistor_width_um resistor_length_um
         r1_units r3_units rcm_units input_cm_v summing_node_v
     }
+    variable optional {search_ics_ma search_r1_units null_centre_units}
     variable devices {M1 M2 M3 M4 M5 M6}
+    variable device_keys {pockets units_per_pocket}
+    variable command_limit 5000
 }
 
 # A design file is Tcl, so it is read in a safe interpreter where every
-# command but set is hidden. A loop such as `while 1 {}` runs no counted
-# command, so it is refused by name rather than stopped by a command limit.
+# command but set is hidden, and which may run no more than command_limit
+# commands. A loop such as `while 1 {}` runs no counted command, so it is
+# refused by name rather than stopped by the limit.
 proc lesfa::sizing::read_safe {path variable who} {
+    variable command_limit
     set text [lesfa::read_file $path "$who: no file $path"]
     set reader [interp create -safe]
     try {
@@ -19,12 +24,24 @@ proc lesfa::sizing::read_safe {path variable who} {
                 $reader hide $command
             }
         }
-        if {[catch {$reader eval $text} message]} {
-            error "$who: $path cannot be read: $message"
+        # Compiled code checks the limit only every few dozen instructions, but a
+        # command invoked from here checks it as it starts. The limit leaves room
+        # for one more command, the info exists below, which is where a file that
+        # ends just past the limit is caught.
+        interp limit $reader command -value [expr {[$reader invokehidden info cmdcount] + $command_limit + 1}]
+        if {[catch {
+            $reader eval $text
+            $reader invokehidden info exists $variable
+        } found options]} {
+            if {[dict get $options -errorcode] eq {TCL LIMIT COMMANDS}} {
+                error "$who: $path runs more than $command_limit commands, the reader's limit"
+            }
+            error "$who: $path cannot be read: $found"
         }
-        if {![$reader invokehidden info exists $variable]} {
+        if {!$found} {
             error "$who: $path does not set the variable $variable"
         }
+        interp limit $reader command -value {}
         return [$reader eval [list set $variable]]
     } finally {
         interp delete $reader
@@ -39,10 +56,10 @@ proc lesfa::sizing::load {path} {
 
 proc lesfa::sizing::check {sizing path} {
     variable required
+    variable optional
     variable devices
-    if {[catch {dict size $sizing}]} {
-        error "sizing: $path is not a list of keys and values"
-    }
+    variable device_keys
+    check_keys $sizing $path key [concat $required $optional]
     foreach key $required {
         if {![dict exists $sizing $key]} {
             error "sizing: $path has no $key"
@@ -72,24 +89,36 @@ proc lesfa::sizing::check {sizing path} {
         }
     }
     set table [dict get $sizing devices]
-    if {[catch {dict size $table}]} {
-        error "sizing: devices in $path is not a list of devices"
-    }
+    check_keys $table "devices in $path" device $devices
     foreach device $devices {
         if {![dict exists $table $device]} {
             error "sizing: $path has no device $device"
         }
-        foreach key {pockets units_per_pocket} {
+        check_keys [dict get $table $device] "$device in $path" key $device_keys
+        foreach key $device_keys {
             if {![dict exists $table $device $key]} {
                 error "sizing: $device in $path has no $key"
             }
             positive_count $path "$key of $device" [dict get $table $device $key]
         }
     }
-    foreach device [dict keys $table] {
-        if {$device ni $devices} {
-            error "sizing: $path names an unknown device $device"
+}
+
+# Keys are checked on the list rather than on a dict, since a dict keeps only
+# the last of two equal keys.
+proc lesfa::sizing::check_keys {pairs where noun known} {
+    if {[catch {llength $pairs} count] || $count % 2} {
+        error "sizing: $where is not a list of keys and values"
+    }
+    set seen {}
+    foreach {key value} $pairs {
+        if {$key ni $known} {
+            error "sizing: $where names an unknown $noun $key"
         }
+        if {$key in $seen} {
+            error "sizing: $where gives the $noun $key twice"
+        }
+        lappend seen $key
     }
 }
 

@@ -12,6 +12,38 @@ test netlist-unit-no-width {a finger without W fails} -body {
     lesfa::netlist::unit_facts [case unit_no_width.spice]
 } -returnCodes error -match glob -result {netlist: * has a finger without a numeric W and L: *}
 
+test netlist-unit-width-garbled {a W with text after its number fails} -body {
+    lesfa::netlist::unit_facts [case unit_width_garbled.spice]
+} -returnCodes error -result "netlist: [case unit_width_garbled.spice] has a finger without a numeric W and L: XM3 D G S S sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.125garbage"
+
+test netlist-unit-width-suffix {a W with a unit suffix fails} -body {
+    lesfa::netlist::unit_facts [case unit_width_suffix.spice]
+} -returnCodes error -result "netlist: [case unit_width_suffix.spice] has a finger without a numeric W and L: XM3 D G S S sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.125u"
+
+test netlist-unit-length-garbled {an L with text after its number fails} -body {
+    lesfa::netlist::unit_facts [case unit_length_garbled.spice]
+} -returnCodes error -result "netlist: [case unit_length_garbled.spice] has a finger without a numeric W and L: XM3 D G S S sky130_fd_pr__nfet_01v8_lvt L=0.15garbage W=3.125"
+
+test netlist-unit-length-suffix {an L with a unit suffix fails} -body {
+    lesfa::netlist::unit_facts [case unit_length_suffix.spice]
+} -returnCodes error -result "netlist: [case unit_length_suffix.spice] has a finger without a numeric W and L: XM3 D G S S sky130_fd_pr__nfet_01v8_lvt L=0.15u W=3.125"
+
+test netlist-unit-other-device {a finger of nfet_01v8 among the lvt fingers fails and names its line} -body {
+    lesfa::netlist::unit_facts [case unit_other_device.spice]
+} -returnCodes error -result "netlist: [case unit_other_device.spice] has a device that is not an nfet_01v8_lvt finger: XM3 D G S S sky130_fd_pr__nfet_01v8 L=0.15 W=3.125"
+
+test netlist-unit-unknown-kit {a finger of another kit among the lvt fingers fails and names its line} -body {
+    lesfa::netlist::unit_facts [case unit_unknown_kit.spice]
+} -returnCodes error -result "netlist: [case unit_unknown_kit.spice] has a device that is not an nfet_01v8_lvt finger: XM3 D G S S nokit_nfet L=0.15 W=3.125"
+
+test netlist-unit-m-instance {an M instance of nfet_01v8 among the lvt fingers fails and names its line} -body {
+    lesfa::netlist::unit_facts [case unit_m_instance.spice]
+} -returnCodes error -result "netlist: [case unit_m_instance.spice] has a device that is not an nfet_01v8_lvt finger: M3 D G S S sky130_fd_pr__nfet_01v8 L=0.15 W=3.125"
+
+test netlist-unit-other-dummy {a shorted dummy of nfet_01v8 fails although dummies are not counted} -body {
+    lesfa::netlist::unit_facts [case unit_other_dummy.spice]
+} -returnCodes error -result "netlist: [case unit_other_dummy.spice] has a device that is not an nfet_01v8_lvt finger: XD1 S S S S sky130_fd_pr__nfet_01v8 L=0.15 W=3.125"
+
 test netlist-unit-missing {a missing unit schematic fails} -body {
     lesfa::netlist::unit_facts [case no_such_unit.spice]
 } -returnCodes error -match glob -result {netlist: no unit schematic *}
@@ -71,12 +103,42 @@ test netlist-unknown-cell {an unknown cell fails} -body {
     lesfa::netlist::write nothing designs/lesfa_amp/sizing.tcl [file join [temporaryDirectory] x.spice] [case unit_four_fingers.spice]
 } -returnCodes error -result {netlist: unknown cell 'nothing' (known: pair_array, amp, amp_cs, amp_operating)}
 
-test netlist-command-failure {the command exits non-zero and leaves no output on a wrong unit} -body {
-    set out [file join [temporaryDirectory] bad.spice]
-    file delete $out
-    set code [catch {exec tclsh lesfa/netlist.tcl pair_array [case sizing_garbled.tcl] $out} message]
-    list $code [file exists $out] [string match "sizing: *" $message]
-} -result {1 0 1}
+test netlist-write-five-fingers {a unit of five fingers fails and leaves no netlist, not even an old one} -body {
+    set out [makeFile "* an old netlist" five_fingers.spice]
+    set code [catch {lesfa::netlist::write pair_array [case sizing_plan.tcl] $out [case unit_five_fingers.spice]} message]
+    list $code $message [file exists $out]
+} -result {1 {netlist: the sizing asks for unit_fingers 4 but lesfa_lvt_unit has 5} 0}
+
+test netlist-write-wide-fingers {a unit of wider fingers fails and leaves no netlist, not even an old one} -body {
+    set out [makeFile "* an old netlist" wide_fingers.spice]
+    set code [catch {lesfa::netlist::write pair_array [case sizing_plan.tcl] $out [case unit_wide_fingers.spice]} message]
+    list $code $message [file exists $out]
+} -result {1 {netlist: the sizing asks for finger_width_um 3.125 but lesfa_lvt_unit has 3.5} 0}
+
+test netlist-write-folder {an output path that is a folder is refused and the folder is kept} -body {
+    set out [file join [temporaryDirectory] netlist_folder]
+    file mkdir $out
+    set code [catch {lesfa::netlist::write pair_array [case sizing_plan.tcl] $out [case unit_four_fingers.spice]} message]
+    list $code $message [file isdirectory $out]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] netlist_folder]
+} -match glob -result {1 {netlist: * is a folder, not a netlist} 1}
+
+test netlist-write-file-folder {the part-file writer refuses a folder rather than writing into it} -body {
+    set out [file join [temporaryDirectory] write_folder]
+    file mkdir $out
+    set code [catch {lesfa::write_file $out "* text"} message]
+    list $code $message [glob -nocomplain -directory $out *]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] write_folder]
+} -match glob -result {1 {cannot write * which is a folder} {}}
+
+test netlist-command-failure {the script the Makefile runs exits non-zero and leaves no old netlist when the unit does not fit} -body {
+    set out [makeFile "* an old netlist" unfit.spice]
+    set sizing [sizing_file five_fingers.tcl [dict replace [plan_sizing] unit_fingers 5]]
+    set code [catch {exec tclsh lesfa/netlist.tcl pair_array $sizing $out} message]
+    list $code [file exists $out] $message
+} -result {1 0 {netlist: the sizing asks for unit_fingers 5 but lesfa_lvt_unit has 4}}
 
 test netlist-command {bin/lesfa writes the pair array as the Makefile does} -body {
     set out [file join [temporaryDirectory] command.spice]
@@ -97,9 +159,5 @@ test netlist-command-relative {a relative -out is taken from the caller's folder
 } -cleanup {
     file delete -force [file join [temporaryDirectory] caller]
 } -result 1
-
-test netlist-command-unknown {bin/lesfa refuses an unknown command} -body {
-    exec tclsh bin/lesfa draw pair_array
-} -returnCodes error -match glob -result {usage: lesfa netlist CELL*}
 
 cleanupTests

@@ -32,6 +32,14 @@ test segment-element-in-layout {one element more in the layout fails} -body {
     lesfa::extracted::compare [case segment_with_resistor.spice] $schematic lesfa_guard_segment
 } -returnCodes error -result {extracted: lesfa_guard_segment has 1 elements in the layout but 0 in the schematic}
 
+test segment-renamed-port {as many ports as the schematic but one renamed fails} -body {
+    lesfa::extracted::compare [case segment_renamed_port.spice] $schematic lesfa_guard_segment
+} -returnCodes error -result {extracted: lesfa_guard_segment has ports {TAP NWELL} in the layout but {TAP WELL} in the schematic}
+
+test segment-other-name {the schematic's ports under another subcircuit name fail} -body {
+    lesfa::extracted::compare [case segment_other_name.spice] $schematic lesfa_guard_segment
+} -returnCodes error -result "extracted: [case segment_other_name.spice] holds no complete subcircuit lesfa_guard_segment"
+
 test segment-no-ends {a netlist whose subcircuit is not closed fails} -body {
     lesfa::extracted::read_cell [case segment_no_ends.spice] lesfa_guard_segment
 } -returnCodes error -match glob -result {extracted: * holds no complete subcircuit lesfa_guard_segment}

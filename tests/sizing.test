@@ -27,13 +27,115 @@ test sizing-endless {a sizing file that loops forever is refused} -body {
     lesfa::sizing::load [case sizing_endless.tcl]
 } -returnCodes error -match glob -result {sizing: * cannot be read: invalid command name "while"}
 
+test sizing-command-limit {a file of as many commands as the reader's limit is read} -body {
+    set fillers [string repeat "set filler 0\n" [expr {$lesfa::sizing::command_limit - 1}]]
+    set path [makeFile "$fillers[list set sizing [plan_sizing]]" at_limit.tcl]
+    lesfa::sizing::width [lesfa::sizing::load $path] M1
+} -result 75.0
+
+test sizing-past-command-limit {a file of one command more than the reader's limit fails and names the limit} -body {
+    set fillers [string repeat "set filler 0\n" $lesfa::sizing::command_limit]
+    set path [makeFile "$fillers[list set sizing [plan_sizing]]" past_limit.tcl]
+    lesfa::sizing::load $path
+} -returnCodes error -match glob -result {sizing: * runs more than 5000 commands, the reader's limit}
+
+test sizing-missing-keys {a sizing without any one of the keys it needs fails and names the key} -body {
+    set messages {}
+    foreach key {status length_um finger_width_um unit_fingers devices ics_ma icg_ma ibias_ua
+                 resistor_width_um resistor_length_um r1_units r3_units rcm_units input_cm_v summing_node_v} {
+        set path [sizing_file no_$key.tcl [dict remove [plan_sizing] $key]]
+        catch {lesfa::sizing::load $path} message
+        lappend messages [string map [list $path FILE] $message]
+    }
+    join $messages \n
+} -result {sizing: FILE has no status
+sizing: FILE has no length_um
+sizing: FILE has no finger_width_um
+sizing: FILE has no unit_fingers
+sizing: FILE has no devices
+sizing: FILE has no ics_ma
+sizing: FILE has no icg_ma
+sizing: FILE has no ibias_ua
+sizing: FILE has no resistor_width_um
+sizing: FILE has no resistor_length_um
+sizing: FILE has no r1_units
+sizing: FILE has no r3_units
+sizing: FILE has no rcm_units
+sizing: FILE has no input_cm_v
+sizing: FILE has no summing_node_v}
+
+test sizing-zero-counts {a count of 0, one below the least, fails and names the key} -body {
+    set messages {}
+    foreach {key value} {unit_fingers 0 r1_units 0 r3_units 0 rcm_units 0 search_r1_units {12 0}} {
+        set path [sizing_file zero_$key.tcl [dict replace [plan_sizing] $key $value]]
+        catch {lesfa::sizing::load $path} message
+        lappend messages [string map [list $path FILE] $message]
+    }
+    join $messages \n
+} -result {sizing: unit_fingers in FILE must be a whole number of at least 1, not '0'
+sizing: r1_units in FILE must be a whole number of at least 1, not '0'
+sizing: r3_units in FILE must be a whole number of at least 1, not '0'
+sizing: rcm_units in FILE must be a whole number of at least 1, not '0'
+sizing: search_r1_units in FILE must be a whole number of at least 1, not '0'}
+
+test sizing-fractional-counts {a count of 2.5 fails and names the key} -body {
+    set messages {}
+    foreach {key value} {unit_fingers 2.5 r1_units 2.5 r3_units 2.5 rcm_units 2.5 search_r1_units {12 2.5}} {
+        set path [sizing_file fraction_$key.tcl [dict replace [plan_sizing] $key $value]]
+        catch {lesfa::sizing::load $path} message
+        lappend messages [string map [list $path FILE] $message]
+    }
+    join $messages \n
+} -result {sizing: unit_fingers in FILE must be a whole number of at least 1, not '2.5'
+sizing: r1_units in FILE must be a whole number of at least 1, not '2.5'
+sizing: r3_units in FILE must be a whole number of at least 1, not '2.5'
+sizing: rcm_units in FILE must be a whole number of at least 1, not '2.5'
+sizing: search_r1_units in FILE must be a whole number of at least 1, not '2.5'}
+
+test sizing-optional-keys {the search grids and the null centre may be given} -body {
+    set sizing [dict replace [plan_sizing] search_ics_ma {0.7 0.75 0.8} search_r1_units {11 12 13} null_centre_units 12.2]
+    dict get [lesfa::sizing::load [sizing_file optional.tcl $sizing]] search_r1_units
+} -result {11 12 13}
+
+test sizing-odd {a sizing that is not a list of keys and values fails} -body {
+    lesfa::sizing::load [case sizing_odd.tcl]
+} -returnCodes error -result "sizing: [case sizing_odd.tcl] is not a list of keys and values"
+
+test sizing-odd-devices {devices that are not a list of keys and values fail} -body {
+    lesfa::sizing::load [case sizing_odd_devices.tcl]
+} -returnCodes error -result "sizing: devices in [case sizing_odd_devices.tcl] is not a list of keys and values"
+
+test sizing-odd-device {a device whose sizes are not a list of keys and values fails and names the device} -body {
+    set sizing [plan_sizing]
+    dict set sizing devices M5 {pockets 4 units_per_pocket}
+    set path [sizing_file odd_m5.tcl $sizing]
+    catch {lesfa::sizing::load $path} message
+    string map [list $path FILE] $message
+} -result {sizing: M5 in FILE is not a list of keys and values}
+
+test sizing-unknown-key {an unknown key fails and is named} -body {
+    lesfa::sizing::load [case sizing_unknown_key.tcl]
+} -returnCodes error -result "sizing: [case sizing_unknown_key.tcl] names an unknown key r2_units"
+
+test sizing-unknown-device-key {an unknown key inside a device fails and is named} -body {
+    lesfa::sizing::load [case sizing_unknown_device_key.tcl]
+} -returnCodes error -result "sizing: M3 in [case sizing_unknown_device_key.tcl] names an unknown key fingers"
+
+test sizing-repeated-key {a key given twice fails and is named, rather than the last one kept} -body {
+    lesfa::sizing::load [case sizing_repeated_key.tcl]
+} -returnCodes error -result "sizing: [case sizing_repeated_key.tcl] gives the key r1_units twice"
+
+test sizing-repeated-device-key {a key given twice inside a device fails and is named} -body {
+    lesfa::sizing::load [case sizing_repeated_device_key.tcl]
+} -returnCodes error -result "sizing: M2 in [case sizing_repeated_device_key.tcl] gives the key pockets twice"
+
+test sizing-repeated-device {a device given twice fails and is named} -body {
+    lesfa::sizing::load [case sizing_repeated_device.tcl]
+} -returnCodes error -result "sizing: devices in [case sizing_repeated_device.tcl] gives the device M4 twice"
+
 test sizing-unset {a file that does not set sizing fails} -body {
     lesfa::sizing::load [case sizing_unset.tcl]
 } -returnCodes error -match glob -result {sizing: * does not set the variable sizing}
-
-test sizing-missing-key {a sizing without r3_units fails and names the key} -body {
-    lesfa::sizing::load [sizing_file no_r3.tcl [dict remove [plan_sizing] r3_units]]
-} -returnCodes error -match glob -result {sizing: * has no r3_units}
 
 test sizing-missing-device {a sizing without M6 fails and names the device} -body {
     set sizing [plan_sizing]

@@ -1,0 +1,2 @@
+.subckt lesfa_guard_tap TAP WELL
+.ends
