@@ -3,11 +3,11 @@ proc fail {message} {
 }
 
 # snap to the 5 nm grid
-proc um {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
 proc snap {value} {
     return [expr {round($value * 200.0) / 200.0}]
+}
+proc um {value} {
+    return [format %.3fum [snap $value]]
 }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -52,28 +52,68 @@ proc same {first second} {
     return [expr {abs($first - $second) < 1e-9}]
 }
 
-# Keep the unit's end taps 0.33 um from the ring tap, which clears the 0.27 um
-# p+ to p+ spacing.
-set unit_end_clearance 0.33
-set unit_gate_clearance 0.10
+# Widths, spacings and clearances in um, and the sheet resistances that place
+# the ports. Gate routes are 1.0 um wide so that every via2 and via3 on them
+# holds at least two cuts.
+set rules {
+    unit_end_clearance  0.33
+    unit_gate_clearance 0.10
+    lane_width          {D 1.0 G 1.0 S 1.6}
+    lane_spacing        0.4
+    channel_margin      0.3
+    stub_width          {D 1.5 G 1.0}
+    stub_gap            0.6
+    stub_inset          0.3
+    source_slot_gap     0.25
+    vertical_width      {D 0.9 G 0.7}
+    vertical_spacing    0.3
+    via_inset           0.05
+    port_length         1.0
+    ring_offset         1.1
+    ring_width          0.6
+    sheet_ohm           {metal2 0.125 metal3 0.047 metal4 0.047}
+}
 
-# routing widths
-set track_width_drain 1.0
-set track_width_gate 0.6
-set track_width_source 1.6
-set track_spacing 0.4
-set channel_margin 0.3
-set vertical_width_drain 0.9
-set vertical_width_gate 0.5
-set vertical_width_source 1.2
-set stub_width_drain 1.5
-set stub_width_gate 0.6
+proc rule {name {key ""}} {
+    global rules
+    if {$key eq ""} {
+        return [dict get $rules $name]
+    }
+    return [dict get $rules $name $key]
+}
+
+# Row 0 holds M1 M3 M4 M2 from the left and row 1 holds M2 M4 M3 M1, the
+# pattern ACDB over BDCA, so that each pair is its own mirror image about the
+# array's vertical centre line.
+set pattern {{1 3 4 2} {2 4 3 1}}
+
+# The lanes of the drains and gates are counted outward from the row they
+# serve. A device takes in the channel above row 1 the place that its partner
+# takes below row 0, which makes the two routes of a pair equally long.
+set lanes_below {G1 G2 G3 G4 D1 D2 D3 D4}
+set lanes_above {G2 G1 G4 G3 D2 D1 D4 D3}
+set lanes_source {S3 S1 S2 S4}
+# the n-well strip that carries each device's drain and gate verticals
+set strip_of {1 0 2 4 3 1 4 3}
+
+proc pocket_edges {column pocket_pitch pocket_width} {
+    set left [expr {$column * $pocket_pitch}]
+    list $left [expr {$left + $pocket_width}]
+}
+
+# Slots are given as a distance from the pocket's outer side, the left side
+# left of the centre line and the right side right of it, so that a pocket
+# and its mirror image hold their stubs at mirrored places.
+proc slot_x {slot column left right} {
+    lassign $slot near far
+    if {$column < 2} {
+        return [list [expr {$left + $near}] [expr {$left + $far}]]
+    }
+    return [list [expr {$right - $far}] [expr {$right - $near}]]
+}
 
 proc main {} {
-    global env unit_end_clearance unit_gate_clearance
-    global track_width_drain track_width_gate track_width_source track_spacing channel_margin
-    global stub_width_drain stub_width_gate
-    global vertical_width_drain vertical_width_gate vertical_width_source
+    global env pattern lanes_below lanes_above lanes_source strip_of
 
     foreach name {LESFA_SIZING LESFA_LAYOUT} {
         if {![info exists env($name)] || $env($name) eq ""} {
@@ -130,73 +170,96 @@ proc main {} {
     lassign [cell_property lesfa_guard_segment lesfa_well_metal_um] well_metal_bottom well_metal_top
 
     # pockets and units per device
-    set rows ""
     set units {}
     foreach name {M1 M2 M3 M4} {
         set pocket_count [dict get $sizing devices $name pockets]
-        set unit_count [dict get $sizing devices $name units_per_pocket]
-        if {$rows eq ""} {
-            set rows $pocket_count
-        } elseif {$pocket_count != $rows} {
+        if {$pocket_count % 2} {
+            fail "$name has $pocket_count pockets, but a mirrored array needs an even number"
+        }
+        lappend units [dict get $sizing devices $name units_per_pocket]
+    }
+    set rows [dict get $sizing devices M1 pockets]
+    foreach name {M2 M3 M4} {
+        set pocket_count [dict get $sizing devices $name pockets]
+        if {$pocket_count != $rows} {
             fail "the common-centroid rows need the same number of pockets for M1 to M4 ($name has $pocket_count, M1 has $rows)"
         }
-        lappend units $unit_count
+    }
+    if {$rows != 2} {
+        fail "the tiler draws one mirrored pair of rows, so each device needs 2 pockets, not $rows"
+    }
+    foreach {first second} {1 2 3 4} {
+        set first_units [lindex $units [expr {$first - 1}]]
+        set second_units [lindex $units [expr {$second - 1}]]
+        if {$first_units != $second_units} {
+            fail "M$first and M$second are a pair and need the same units per pocket (M$first has $first_units, M$second has $second_units)"
+        }
     }
     set most_units [tcl::mathfunc::max {*}$units]
 
     # pocket size in whole segments
-    set needed_width [expr {$most_units * $unit_width + 2 * $unit_end_clearance + 2 * $tap_width}]
+    set needed_width [expr {$most_units * $unit_width + 2 * [rule unit_end_clearance] + 2 * $tap_width}]
     set segments_across [expr {int(ceil($needed_width / $segment_length - 1e-9))}]
-    set needed_height [expr {$unit_height + $unit_gate_clearance}]
+    set needed_height [expr {$unit_height + [rule unit_gate_clearance]}]
     set segments_up [expr {int(ceil($needed_height / $segment_length - 1e-9))}]
     set pocket_width [snap [expr {$segments_across * $segment_length}]]
     set pocket_height [snap [expr {$segments_up * $segment_length + 2 * $tap_width}]]
     # Space the pockets so that the n-well parts of two neighbours' facing ring
     # segments coincide.
-    set pocket_pitch [snap [expr {$pocket_width + 2 * $tap_to_well + $well_width}]]
-    set inner_width [expr {$pocket_width - 2 * $tap_width}]
+    set strip_width [expr {$tap_to_well + $well_width}]
+    set pocket_pitch [snap [expr {$pocket_width + $tap_to_well + $strip_width}]]
+    set x_left [expr {-$strip_width}]
+    set x_right [snap [expr {3 * $pocket_pitch + $pocket_width + $strip_width}]]
+    set centre [expr {($x_left + $x_right) / 2.0}]
 
-    # channel tracks
-    # Channel i runs under row i and the last channel over the top row. Even
-    # channels carry drains and gates and odd channels carry sources.
-    # Tracks keep one bottom to top order in every channel, mirrored between the
-    # two halves of the differential stage. G1 on the INP side lines the bottom
-    # edge and G2 on the INN side the top edge, D1 and D4 make node A, D2 and D3
-    # make node B, and G3 and G4 between them hold the common-gate bias at AC
-    # ground. Sources run S1 and S3 of the INP phase, then S4 and S2 of the INN
-    # phase.
-    set channel_tracks {}
-    set channel_heights {}
-    for {set channel 0} {$channel <= $rows} {incr channel} {
-        if {$channel % 2 == 0} {
-            set tracks [list G1 $track_width_gate D1 $track_width_drain D4 $track_width_drain \
-                G3 $track_width_gate G4 $track_width_gate D2 $track_width_drain \
-                D3 $track_width_drain G2 $track_width_gate]
-        } else {
-            set tracks [list S1 $track_width_source S3 $track_width_source \
-                S4 $track_width_source S2 $track_width_source]
+    # channel heights
+    # Channel 0 runs under row 0, channel 1 between the rows and channel 2 over
+    # row 1. The lanes of a channel are stacked from the row edge outward.
+    set heights {}
+    foreach lanes [list $lanes_below $lanes_source $lanes_above] {
+        set height [expr {-[rule lane_spacing]}]
+        foreach net $lanes {
+            set height [expr {$height + [rule lane_width [string index $net 0]] + [rule lane_spacing]}]
         }
-        set height 0.0
-        foreach {net width} $tracks { set height [expr {$height + $width + $track_spacing}] }
-        lappend channel_tracks $tracks
-        lappend channel_heights [expr {$height - $track_spacing}]
+        lappend heights $height
     }
+    set outer_band [snap [expr {max($strip_width, [lindex $heights 0] + 2 * [rule channel_margin])}]]
+    set middle_band [snap [expr {max(2 * $strip_width, [lindex $heights 1] + 2 * [rule channel_margin])}]]
+    set top_band [snap [expr {max($strip_width, [lindex $heights 2] + 2 * [rule channel_margin])}]]
+    set row_bottoms [list $outer_band [snap [expr {$outer_band + $pocket_height + $middle_band}]]]
+    set nwell_top [snap [expr {[lindex $row_bottoms 1] + $pocket_height + $top_band}]]
+    set row0_bottom [lindex $row_bottoms 0]
+    set row0_top [expr {$row0_bottom + $pocket_height}]
+    set row1_bottom [lindex $row_bottoms 1]
+    set row1_top [expr {$row1_bottom + $pocket_height}]
 
-    # bands between the pocket rings
-    set band_heights {}
-    for {set channel 0} {$channel <= $rows} {incr channel} {
-        set wells [expr {($channel == 0 || $channel == $rows) ? ($tap_to_well + $well_width) : 2 * ($tap_to_well + $well_width)}]
-        lappend band_heights [snap [expr {max($wells, [lindex $channel_heights $channel] + 2 * $channel_margin)}]]
+    # lane centres and their distances from the row they serve
+    set lane_y {}
+    set lane_distance {}
+    set offset [rule channel_margin]
+    foreach net $lanes_below {
+        set width [rule lane_width [string index $net 0]]
+        set distance [expr {$offset + $width / 2.0}]
+        dict set lane_y $net below [snap [expr {$row0_bottom - $distance}]]
+        dict set lane_distance $net below $distance
+        set offset [expr {$offset + $width + [rule lane_spacing]}]
     }
-    set row_bottoms {}
-    set y [lindex $band_heights 0]
-    for {set row 0} {$row < $rows} {incr row} {
-        lappend row_bottoms $y
-        set y [expr {$y + $pocket_height + [lindex $band_heights [expr {$row + 1}]]}]
+    set offset [rule channel_margin]
+    foreach net $lanes_above {
+        set width [rule lane_width [string index $net 0]]
+        set distance [expr {$offset + $width / 2.0}]
+        dict set lane_y $net above [snap [expr {$row1_top + $distance}]]
+        dict set lane_distance $net above $distance
+        set offset [expr {$offset + $width + [rule lane_spacing]}]
     }
-    set nwell_top [snap $y]
-    set x_left [expr {-($tap_to_well + $well_width)}]
-    set x_right [snap [expr {3 * $pocket_pitch + $pocket_width + $tap_to_well + $well_width}]]
+    set offset [expr {($middle_band - [lindex $heights 1]) / 2.0}]
+    foreach net $lanes_source {
+        set width [rule lane_width S]
+        set distance [expr {$offset + $width / 2.0}]
+        dict set lane_y $net middle [snap [expr {$row0_top + $distance}]]
+        dict set lane_distance $net middle $distance
+        set offset [expr {$offset + $width + [rule lane_spacing]}]
+    }
 
     # array cell
     file mkdir $output_folder
@@ -211,24 +274,31 @@ proc main {} {
     rect nwell $x_left 0.0 $x_right $nwell_top
     rect dnwell [expr {$x_left + 0.4}] 0.4 [expr {$x_right - 0.4}] [expr {$nwell_top - 0.4}]
 
-    # Row n holds pocket n+1 of every device, M1 to M4 from the left in even rows
-    # and M4 to M1 in odd rows.
     set pockets {}
-    set stubs {}
-    for {set row 0} {$row < $rows} {incr row} {
+    set pocket_boxes {}
+    for {set row 0} {$row < 2} {incr row} {
         set pocket_bottom [lindex $row_bottoms $row]
         set pocket_top [expr {$pocket_bottom + $pocket_height}]
         for {set column 0} {$column < 4} {incr column} {
-            set device [expr {$row % 2 == 0 ? $column + 1 : 4 - $column}]
+            set device [lindex $pattern $row $column]
             set pocket [expr {$row + 1}]
-            set pocket_left [expr {$column * $pocket_pitch}]
-            set pocket_right [expr {$pocket_left + $pocket_width}]
+            lassign [pocket_edges $column $pocket_pitch $pocket_width] pocket_left pocket_right
             lappend pockets [list $row $column $device $pocket $pocket_left $pocket_right $pocket_bottom $pocket_top]
+            lappend pocket_boxes M$device $pocket [format %.3f $pocket_left] [format %.3f $pocket_bottom] [format %.3f $pocket_right] [format %.3f $pocket_top]
             box [um [expr {$pocket_left - $tap_to_well}]] [um [expr {$pocket_bottom - $tap_to_well}]] [um [expr {$pocket_right + $tap_to_well}]] [um [expr {$pocket_top + $tap_to_well}]]
             erase nwell
         }
     }
 
+    # stub slots in the pocket's own frame
+    set inner_width [expr {$pocket_width - 2 * $tap_width}]
+    set middle [expr {$pocket_width / 2.0}]
+    set source_slots [list \
+        [list [expr {$tap_width + [rule stub_inset]}] [expr {$middle - [rule source_slot_gap]}]] \
+        [list [expr {$middle + [rule source_slot_gap]}] [expr {$pocket_width - $tap_width - [rule stub_inset]}]]]
+    set source_width [expr {[lindex $source_slots 0 1] - [lindex $source_slots 0 0]}]
+
+    set stubs {}
     foreach pocket_entry $pockets {
         lassign $pocket_entry row column device pocket pocket_left pocket_right pocket_bottom pocket_top
         set unit_count [lindex $units [expr {$device - 1}]]
@@ -249,12 +319,13 @@ proc main {} {
         }
 
         # units with the source bar against the ring
-        # Flip the units of even rows so that their source bars face up, which puts
-        # the sources in the odd channels. Units take the names of the netlist
-        # writer's pair_array netlist, xm<device>_p<pocket>_u<unit>.
-        set inner_left [expr {$pocket_left + $tap_width}]
-        set first_unit_x [snap [expr {$inner_left + ($inner_width - $unit_count * $unit_width) / 2.0}]]
-        set flipped [expr {$row % 2 == 0}]
+        # Flip the units of row 0 so that both rows face their sources into the
+        # middle channel. Units take the names of the netlist writer's
+        # pair_array netlist, xm<device>_p<pocket>_u<unit>.
+        set units_span [expr {$unit_count * $unit_width}]
+        set units_near [snap [expr {$tap_width + ($inner_width - $units_span) / 2.0}]]
+        set first_unit_x [expr {$pocket_left + $units_near}]
+        set flipped [expr {$row == 0}]
         if {$flipped} {
             set unit_y [expr {$pocket_top - $tap_width - $unit_height}]
             set orientation v
@@ -265,125 +336,106 @@ proc main {} {
         for {set unit 0} {$unit < $unit_count} {incr unit} {
             place lesfa_lvt_unit xm${device}_p${pocket}_u[expr {$unit + 1}] $orientation [expr {$first_unit_x + $unit * $unit_width}] $unit_y
         }
-        set units_left $first_unit_x
-        set units_right [expr {$first_unit_x + $unit_count * $unit_width}]
 
         # unit bars in array coordinates
         # Join the source bar to the ring tap on metal1, because the body of each
         # pocket is its source.
+        set bars {}
+        foreach {name span} [list source $unit_source_bar drain $unit_drain_strap gate $unit_gate_bar] {
+            if {$flipped} {
+                dict set bars $name [list [expr {$unit_y + $unit_height - [lindex $span 1]}] [expr {$unit_y + $unit_height - [lindex $span 0]}]]
+            } else {
+                dict set bars $name [list [expr {$unit_y + [lindex $span 0]}] [expr {$unit_y + [lindex $span 1]}]]
+            }
+        }
         if {$flipped} {
-            set source_bar [list [expr {$unit_y + $unit_height - [lindex $unit_source_bar 1]}] [expr {$unit_y + $unit_height - [lindex $unit_source_bar 0]}]]
-            set drain_strap [list [expr {$unit_y + $unit_height - [lindex $unit_drain_strap 1]}] [expr {$unit_y + $unit_height - [lindex $unit_drain_strap 0]}]]
-            set gate_bar [list [expr {$unit_y + $unit_height - [lindex $unit_gate_bar 1]}] [expr {$unit_y + $unit_height - [lindex $unit_gate_bar 0]}]]
-            set source_fill [list $pocket_left [lindex $source_bar 0] $pocket_right $pocket_top]
-            set source_channel [expr {$row + 1}]
-            set drain_gate_channel $row
+            set source_fill [list $pocket_left [lindex [dict get $bars source] 0] $pocket_right $pocket_top]
+            set side below
         } else {
-            set source_bar [list [expr {$unit_y + [lindex $unit_source_bar 0]}] [expr {$unit_y + [lindex $unit_source_bar 1]}]]
-            set drain_strap [list [expr {$unit_y + [lindex $unit_drain_strap 0]}] [expr {$unit_y + [lindex $unit_drain_strap 1]}]]
-            set gate_bar [list [expr {$unit_y + [lindex $unit_gate_bar 0]}] [expr {$unit_y + [lindex $unit_gate_bar 1]}]]
-            set source_fill [list $pocket_left $pocket_bottom $pocket_right [lindex $source_bar 1]]
-            set source_channel $row
-            set drain_gate_channel [expr {$row + 1}]
+            set source_fill [list $pocket_left $pocket_bottom $pocket_right [lindex [dict get $bars source] 1]]
+            set side above
         }
         rect metal1 {*}$source_fill
 
-        # stub slots
-        # Put the stubs of even rows in the left half of the pocket and those of
-        # odd rows in the right half, so that two rows sharing a channel never
-        # meet.
-        set pocket_middle [expr {$inner_left + $inner_width / 2.0}]
-        set half_span [expr {($units_right - $units_left) / 2.0 - 0.25}]
-        set drain_stub_width [snap [expr {min($stub_width_drain, $half_span - 0.3 - 0.6 - $stub_width_gate)}]]
-        if {$drain_stub_width < 0.4} {
-            fail "M$device pocket $pocket is too narrow for its drain and gate stubs"
-        }
-        if {$row % 2 == 0} {
-            set source_slot [list [expr {$inner_left + 0.3}] [expr {$pocket_middle - 0.25}]]
-            set drain_slot [list [expr {$units_left + 0.3}] [expr {$units_left + 0.3 + $drain_stub_width}]]
-            set gate_slot [list [expr {$units_left + 0.9 + $drain_stub_width}] [expr {$units_left + 0.9 + $drain_stub_width + $stub_width_gate}]]
-        } else {
-            set source_slot [list [expr {$pocket_middle + 0.25}] [expr {$inner_left + $inner_width - 0.3}]]
-            set drain_slot [list [expr {$units_right - 0.3 - $drain_stub_width}] [expr {$units_right - 0.3}]]
-            set gate_slot [list [expr {$units_right - 0.9 - $drain_stub_width - $stub_width_gate}] [expr {$units_right - 0.9 - $drain_stub_width}]]
-        }
-
-        # source stub on the joined bar
+        # source stub
+        # Row 0 takes the outer half of the pocket and row 1 the inner half, so
+        # that the two rows' source stubs never meet in the middle channel.
+        lassign [slot_x [lindex $source_slots $row] $column $pocket_left $pocket_right] stub_left stub_right
         set fill_bottom [lindex $source_fill 1]
         set fill_top [lindex $source_fill 3]
-        rect via1 [lindex $source_slot 0] [expr {$fill_bottom + 0.05}] [lindex $source_slot 1] [expr {$fill_top - 0.05}]
-        lappend stubs [list S$device $source_channel {*}$source_slot $fill_bottom $fill_top]
+        rect via1 $stub_left [expr {$fill_bottom + [rule via_inset]}] $stub_right [expr {$fill_top - [rule via_inset]}]
+        lappend stubs [list S$device middle $stub_left $stub_right $fill_bottom $fill_top]
 
         # drain and gate stubs
-        lappend stubs [list D$device $drain_gate_channel {*}$drain_slot {*}$drain_strap]
-        rect via1 [lindex $gate_slot 0] [expr {[lindex $gate_bar 0] + 0.05}] [lindex $gate_slot 1] [expr {[lindex $gate_bar 1] - 0.05}]
-        lappend stubs [list G$device $drain_gate_channel {*}$gate_slot {*}$gate_bar]
+        set drain_near [expr {$units_near + [rule stub_inset]}]
+        set drain_far [expr {$drain_near + [rule stub_width D]}]
+        set gate_near [expr {$drain_far + [rule stub_gap]}]
+        set gate_far [expr {$gate_near + [rule stub_width G]}]
+        if {$gate_far > $units_near + $units_span - [rule stub_inset]} {
+            fail "M$device pocket $pocket is too narrow for its drain and gate stubs"
+        }
+        lassign [slot_x [list $drain_near $drain_far] $column $pocket_left $pocket_right] drain_left drain_right
+        lassign [slot_x [list $gate_near $gate_far] $column $pocket_left $pocket_right] gate_left gate_right
+        lappend stubs [list D$device $side $drain_left $drain_right {*}[dict get $bars drain]]
+        lassign [dict get $bars gate] gate_bottom gate_top
+        rect via1 $gate_left [expr {$gate_bottom + [rule via_inset]}] $gate_right [expr {$gate_top - [rule via_inset]}]
+        lappend stubs [list G$device $side $gate_left $gate_right $gate_bottom $gate_top]
     }
 
-    # met3 tracks
-    set track_left [expr {$x_left + 0.2}]
-    set track_right [expr {$x_right - 0.2}]
-    set net_tracks {}
-    for {set channel 0} {$channel <= $rows} {incr channel} {
-        if {$channel == 0} {
-            set channel_bottom 0.0
-        } else {
-            set channel_bottom [expr {[lindex $row_bottoms [expr {$channel - 1}]] + $pocket_height}]
-        }
-        set channel_top [expr {$channel == $rows ? $nwell_top : [lindex $row_bottoms $channel]}]
-        set y [snap [expr {($channel_bottom + $channel_top) / 2.0 - [lindex $channel_heights $channel] / 2.0}]]
-        foreach {net width} [lindex $channel_tracks $channel] {
-            rect metal3 $track_left $y $track_right [expr {$y + $width}]
-            dict lappend net_tracks $net [list $channel $y [expr {$y + $width}]]
-            set y [expr {$y + $width + $track_spacing}]
-        }
-    }
-
-    # met2 stubs to the tracks
+    # met2 stubs to their lanes
+    # Each lane ends at the last via on it, so its span is gathered first.
+    set spans {}
     foreach stub $stubs {
-        lassign $stub net channel stub_left stub_right stub_bottom stub_top
-        set found ""
-        foreach track [dict get $net_tracks $net] {
-            if {[lindex $track 0] == $channel} { set found $track }
-        }
-        if {$found eq ""} { fail "no track for $net in channel $channel" }
-        lassign $found - track_bottom track_top
-        rect metal2 $stub_left [expr {min($stub_bottom, $track_bottom)}] $stub_right [expr {max($stub_top, $track_top)}]
-        rect via2 [expr {$stub_left + 0.05}] [expr {$track_bottom + 0.05}] [expr {$stub_right - 0.05}] [expr {$track_top - 0.05}]
+        lassign $stub net side stub_left stub_right stub_bottom stub_top
+        set width [rule lane_width [string index $net 0]]
+        set y [dict get $lane_y $net $side]
+        set lane_bottom [expr {$y - $width / 2.0}]
+        set lane_top [expr {$y + $width / 2.0}]
+        rect metal2 $stub_left [expr {min($stub_bottom, $lane_bottom)}] $stub_right [expr {max($stub_top, $lane_top)}]
+        rect via2 [expr {$stub_left + [rule via_inset]}] [expr {$lane_bottom + [rule via_inset]}] [expr {$stub_right - [rule via_inset]}] [expr {$lane_top - [rule via_inset]}]
+        dict lappend spans "$net $side" $stub_left $stub_right
     }
 
-    # met4 verticals
-    # The verticals join a net's tracks across channels and run over n-well
-    # strips, never over a pocket. M1 takes the strip left of column 0, M2 the one
-    # between columns 0 and 1, M3 the one between columns 2 and 3 and M4 the one
-    # right of column 3.
-    set strip_centres [list [expr {-($tap_to_well + $well_width) / 2.0}]]
-    for {set column 0} {$column < 4} {incr column} {
-        lappend strip_centres [expr {$column * $pocket_pitch + $pocket_width + ($tap_to_well + $well_width + ($column < 3 ? $tap_to_well : 0)) / 2.0}]
-    }
-    foreach device {1 2 3 4} strip {0 1 3 4} {
-        set verticals {}
-        foreach kind {D G S} width [list $vertical_width_drain $vertical_width_gate $vertical_width_source] {
-            if {[llength [dict get $net_tracks $kind$device]] > 1} {
-                lappend verticals $kind$device $width
-            }
-        }
-        set span 0.0
-        foreach {net width} $verticals { set span [expr {$span + $width + $track_spacing}] }
-        if {$span - $track_spacing > $well_width} {
+    # met4 verticals over the n-well strips
+    # A device's drain and gate verticals share one strip, and its partner
+    # takes the mirrored strip with the mirrored order.
+    set verticals {}
+    foreach device {1 2 3 4} {
+        set strip [lindex $strip_of [expr {2 * $device - 1}]]
+        set strip_centre [expr {$strip * $pocket_pitch - $tap_to_well - $well_width / 2.0}]
+        set span [expr {[rule vertical_width D] + [rule vertical_spacing] + [rule vertical_width G]}]
+        if {$span > $well_width} {
             fail "the met4 verticals of M$device do not fit over one n-well strip"
         }
-        set x [snap [expr {[lindex $strip_centres $strip] - ($span - $track_spacing) / 2.0}]]
-        foreach {net width} $verticals {
-            set tracks [dict get $net_tracks $net]
-            set vertical_bottom [tcl::mathfunc::min {*}[lmap track $tracks {lindex $track 1}]]
-            set vertical_top [tcl::mathfunc::max {*}[lmap track $tracks {lindex $track 2}]]
-            rect metal4 $x $vertical_bottom [expr {$x + $width}] $vertical_top
-            foreach track $tracks {
-                rect via3 [expr {$x + 0.05}] [expr {[lindex $track 1] + 0.05}] [expr {$x + $width - 0.05}] [expr {[lindex $track 2] - 0.05}]
-            }
-            set x [expr {$x + $width + $track_spacing}]
+        if {$strip_centre < $centre} {
+            set order {D G}
+        } else {
+            set order {G D}
         }
+        set x [expr {$strip_centre - $span / 2.0}]
+        foreach kind $order {
+            set width [rule vertical_width $kind]
+            set net $kind$device
+            set bottom_lane [dict get $lane_y $net below]
+            set top_lane [dict get $lane_y $net above]
+            set lane_half [expr {[rule lane_width $kind] / 2.0}]
+            rect metal4 $x [expr {$bottom_lane - $lane_half}] [expr {$x + $width}] [expr {$top_lane + $lane_half}]
+            foreach y [list $bottom_lane $top_lane] {
+                rect via3 [expr {$x + [rule via_inset]}] [expr {$y - $lane_half + [rule via_inset]}] [expr {$x + $width - [rule via_inset]}] [expr {$y + $lane_half - [rule via_inset]}]
+            }
+            dict lappend spans "$net below" $x [expr {$x + $width}]
+            dict lappend spans "$net above" $x [expr {$x + $width}]
+            dict set verticals $net [list $x [expr {$x + $width}]]
+            set x [expr {$x + $width + [rule vertical_spacing]}]
+        }
+    }
+
+    # met3 lanes from their first via to their last
+    dict for {key ends} $spans {
+        lassign $key net side
+        set width [rule lane_width [string index $net 0]]
+        set y [dict get $lane_y $net $side]
+        rect metal3 [tcl::mathfunc::min {*}$ends] [expr {$y - $width / 2.0}] [tcl::mathfunc::max {*}$ends] [expr {$y + $width / 2.0}]
     }
 
     # VDD grid over the n+ taps
@@ -411,16 +463,17 @@ proc main {} {
     }
 
     # outer p+ ring on VSS
-    set ring_offset 1.1
+    set ring_offset [rule ring_offset]
+    set ring_width [rule ring_width]
     set ring_left [expr {$x_left - $ring_offset}]
     set ring_right [expr {$x_right + $ring_offset}]
     set ring_bottom [expr {-$ring_offset}]
     set ring_top [expr {$nwell_top + $ring_offset}]
     set sides [list \
-        [list $ring_left $ring_bottom $ring_right [expr {$ring_bottom + 0.6}]] \
-        [list $ring_left [expr {$ring_top - 0.6}] $ring_right $ring_top] \
-        [list $ring_left $ring_bottom [expr {$ring_left + 0.6}] $ring_top] \
-        [list [expr {$ring_right - 0.6}] $ring_bottom $ring_right $ring_top]]
+        [list $ring_left $ring_bottom $ring_right [expr {$ring_bottom + $ring_width}]] \
+        [list $ring_left [expr {$ring_top - $ring_width}] $ring_right $ring_top] \
+        [list $ring_left $ring_bottom [expr {$ring_left + $ring_width}] $ring_top] \
+        [list [expr {$ring_right - $ring_width}] $ring_bottom $ring_right $ring_top]]
     foreach side $sides {
         lassign $side side_left side_bottom side_right side_top
         rect psd $side_left $side_bottom $side_right $side_top
@@ -434,11 +487,49 @@ proc main {} {
     }
 
     # ports
+    # The two halves of a pair reach their ports through equal resistance. The
+    # stubs of a pair differ in length by the distance between their lanes, and
+    # each partner's port is moved along its route by the resistance of that
+    # difference, computed from the sheet resistances of the rules.
+    set sheet_stub [rule sheet_ohm metal2]
+    set sheet_lane [rule sheet_ohm metal3]
+    set sheet_vertical [rule sheet_ohm metal4]
     set index 1
+    set port_places {}
+    foreach {first second} {1 2 3 4} {
+        foreach kind {D G S} {
+            set lead $kind$first
+            set follower $kind$second
+            if {$kind eq "S"} {
+                set per_um_stub [expr {$sheet_stub / $source_width}]
+                set per_um_lane [expr {$sheet_lane / [rule lane_width S]}]
+                set difference [expr {[dict get $lane_distance $follower middle] - [dict get $lane_distance $lead middle]}]
+                set shift [expr {$difference * $per_um_stub / $per_um_lane}]
+                set gap [expr {2.0 + [rule port_length] / 2.0}]
+                dict set port_places $lead [list metal3 [expr {$centre - $gap}] [dict get $lane_y $lead middle] [rule lane_width S] horizontal]
+                dict set port_places $follower [list metal3 [expr {$centre + $gap + $shift}] [dict get $lane_y $follower middle] [rule lane_width S] horizontal]
+            } else {
+                set per_um_stub [expr {$sheet_stub / [rule stub_width $kind]}]
+                set per_um_vertical [expr {$sheet_vertical / [rule vertical_width $kind]}]
+                set difference [expr {[dict get $lane_distance $lead below] - [dict get $lane_distance $follower below]}]
+                set shift [expr {$difference * (1.0 + $per_um_stub / $per_um_vertical)}]
+                set middle_y [expr {($row0_top + $row1_bottom) / 2.0}]
+                foreach net [list $lead $follower] sense {-0.5 0.5} {
+                    lassign [dict get $verticals $net] left right
+                    dict set port_places $net [list metal4 [expr {($left + $right) / 2.0}] [expr {$middle_y + $sense * $shift}] [expr {$right - $left}] vertical]
+                }
+            }
+        }
+    }
     foreach device {1 2 3 4} {
         foreach kind {D G S} {
-            set track [lindex [dict get $net_tracks $kind$device] 0]
-            port_label $kind$device metal3 $track_left [lindex $track 1] [expr {$track_left + 1.0}] [lindex $track 2] $index
+            lassign [dict get $port_places $kind$device] layer x y width direction
+            set half_length [expr {[rule port_length] / 2.0}]
+            if {$direction eq "horizontal"} {
+                port_label $kind$device $layer [expr {$x - $half_length}] [expr {$y - $width / 2.0}] [expr {$x + $half_length}] [expr {$y + $width / 2.0}] $index
+            } else {
+                port_label $kind$device $layer [expr {$x - $width / 2.0}] [expr {$y - $half_length}] [expr {$x + $width / 2.0}] [expr {$y + $half_length}] $index
+            }
             incr index
         }
     }
@@ -463,14 +554,16 @@ proc main {} {
 
     property lesfa_sizing $sizing_file
     property lesfa_rows $rows
-    property lesfa_pocket_pitch_um "$pocket_pitch [expr {$pocket_height + [lindex $band_heights 1]}]"
+    property lesfa_pockets $pocket_boxes
+    property lesfa_pocket_pitch_um "$pocket_pitch [expr {$pocket_height + $middle_band}]"
+    property lesfa_centre_um [format %.3f $centre]
     select top cell
     set bounds [box values]
     save [file join $output_folder lesfa_pair_array]
     if {![file exists [file join $output_folder lesfa_pair_array.mag]]} {
         fail "Magic did not write [file join $output_folder lesfa_pair_array.mag]"
     }
-    puts "tiler: wrote [file join $output_folder lesfa_pair_array.mag]: rows $rows, pocket $pocket_width x $pocket_height um (ring outside), pitch $pocket_pitch um across, units $units, size [format %.3f [expr {([lindex $bounds 2] - [lindex $bounds 0]) * 0.005}]] x [format %.3f [expr {([lindex $bounds 3] - [lindex $bounds 1]) * 0.005}]] um"
+    puts "tiler: wrote [file join $output_folder lesfa_pair_array.mag]: rows $rows, pocket $pocket_width x $pocket_height um (ring outside), pitch $pocket_pitch um across, units $units, centre line at x = [format %.3f $centre] um, size [format %.3f [expr {([lindex $bounds 2] - [lindex $bounds 0]) * 0.005}]] x [format %.3f [expr {([lindex $bounds 3] - [lindex $bounds 1]) * 0.005}]] um"
 }
 
 if {[catch {main} message]} {

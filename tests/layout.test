@@ -30,13 +30,144 @@ test layout-first-cut {the first cut's sizing tiles every unit of M1 to M4} -bod
     expr {[instances [tile first_cut $sizing] lesfa_lvt_unit] == $units}
 } -result 1
 
-test layout-one-pocket {one pocket of two units per device gives one row of 8 units} -body {
+test layout-one-pocket {one pocket per device cannot be mirrored and is refused with the device named} -body {
     set sizing [plan_sizing]
     foreach device {M1 M2 M3 M4} {
         dict set sizing devices $device {pockets 1 units_per_pocket 2}
     }
-    instances [tile single $sizing] lesfa_lvt_unit
-} -result 8
+    tile single $sizing
+} -returnCodes error -match glob -result {*tiler: error: M1 has 1 pockets, but a mirrored array needs an even number*}
+
+test layout-three-pockets {three pockets of M3 alone are refused with M3 named} -body {
+    set sizing [plan_sizing]
+    dict set sizing devices M3 pockets 3
+    tile three $sizing
+} -returnCodes error -match glob -result {*tiler: error: M3 has 3 pockets, but a mirrored array needs an even number*}
+
+test layout-fewer-pockets {M3 with fewer pockets than M1 is refused} -body {
+    set sizing [plan_sizing]
+    foreach device {M1 M2 M4} {
+        dict set sizing devices $device pockets 4
+    }
+    tile fewer $sizing
+} -returnCodes error -match glob -result {*tiler: error: the common-centroid rows need the same number of pockets for M1 to M4 (M3 has 2, M1 has 4)*}
+
+test layout-more-pockets {M3 with more pockets than M1 is refused} -body {
+    set sizing [plan_sizing]
+    dict set sizing devices M3 pockets 4
+    tile more $sizing
+} -returnCodes error -match glob -result {*tiler: error: the common-centroid rows need the same number of pockets for M1 to M4 (M3 has 4, M1 has 2)*}
+
+test layout-four-rows {four pockets per device ask for two pairs of rows, which are not drawn} -body {
+    set sizing [plan_sizing]
+    foreach device {M1 M2 M3 M4} {
+        dict set sizing devices $device pockets 4
+    }
+    tile rows $sizing
+} -returnCodes error -match glob -result {*tiler: error: the tiler draws one mirrored pair of rows, so each device needs 2 pockets, not 4*}
+
+test layout-unequal-pair {units of 3, 5, 2 and 3 per pocket are refused, since M1 and M2 are a pair} -body {
+    set sizing [plan_sizing]
+    foreach device {M1 M2 M3 M4} units {3 5 2 3} {
+        dict set sizing devices $device units_per_pocket $units
+    }
+    tile unequal_pair $sizing
+} -returnCodes error -match glob -result {*tiler: error: M1 and M2 are a pair and need the same units per pocket (M1 has 3, M2 has 5)*}
+
+test layout-unequal-common-gate {units of 3, 3, 2 and 3 are refused, since M3 and M4 are a pair} -body {
+    set sizing [plan_sizing]
+    foreach device {M1 M2 M3 M4} units {3 3 2 3} {
+        dict set sizing devices $device units_per_pocket $units
+    }
+    tile unequal_gate $sizing
+} -returnCodes error -match glob -result {*tiler: error: M3 and M4 are a pair and need the same units per pocket (M3 has 2, M4 has 3)*}
+
+test layout-units-per-pocket {pairs of 3 and 2 units per pocket give each pocket its own count} -body {
+    set sizing [plan_sizing]
+    foreach device {M1 M2 M3 M4} units {3 3 2 2} {
+        dict set sizing devices $device units_per_pocket $units
+    }
+    set handle [open [tile per_pocket $sizing]]
+    set text [read $handle]
+    close $handle
+    set counts {}
+    foreach device {1 2 3 4} {
+        foreach pocket {1 2} {
+            lappend counts [regexp -all -line "^use lesfa_lvt_unit +xm${device}_p${pocket}_u\\d+(\\s.*)?\$" $text]
+        }
+    }
+    set counts
+} -result {3 3 3 3 2 2 2 2}
+
+test layout-length-differs {a sizing whose length differs from the unit's is refused} -body {
+    tile length [dict replace [plan_sizing] length_um 0.18]
+} -returnCodes error -match glob -result {*tiler: error: the sizing does not fit the drawn unit cell: length_um is 0.18 in the sizing but 0.15 in lesfa_lvt_unit*}
+
+# pocket boxes and port labels of the drawn array
+proc drawn_places {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^string lesfa_centre_um (\S+)$} $text -> centre]} {
+        error "no centre line in $path"
+    }
+    if {![regexp -line {^string lesfa_pockets (.*)$} $text -> boxes]} {
+        error "no pockets in $path"
+    }
+    set places [dict create centre [expr {$centre * 200}]]
+    foreach {device pocket x1 y1 x2 y2} $boxes {
+        dict set places pocket $device $pocket [lmap value [list $x1 $y1 $x2 $y2] {expr {round($value * 200)}}]
+    }
+    foreach {- layer x1 y1 x2 y2 name} [regexp -all -inline -line {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \S+ (\S+)$} $text] {
+        dict set places label $name [list $layer $x1 $y1 $x2 $y2]
+    }
+    set places
+}
+
+test layout-mirrored-pockets {each pocket of M2 and M4 is the mirror image of the same pocket of M1 and M3} -body {
+    set places [drawn_places [tile mirrored [plan_sizing]]]
+    set centre [dict get $places centre]
+    set wrong {}
+    foreach {first second} {M1 M2 M3 M4} {
+        foreach pocket {1 2} {
+            lassign [dict get $places pocket $first $pocket] x1 y1 x2 y2
+            set mirrored [list [expr {round(2 * $centre - $x2)}] $y1 [expr {round(2 * $centre - $x1)}] $y2]
+            if {$mirrored ne [dict get $places pocket $second $pocket]} {
+                lappend wrong "$second pocket $pocket"
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+test layout-pattern {row 0 holds M1 M3 M4 M2 and row 1 holds M2 M4 M3 M1 from the left} -body {
+    set places [drawn_places [tile pattern [plan_sizing]]]
+    set rows {}
+    foreach pocket {1 2} {
+        set row {}
+        foreach device {M1 M2 M3 M4} {
+            lappend row [list [lindex [dict get $places pocket $device $pocket] 0] $device]
+        }
+        lappend rows [lmap entry [lsort -integer -index 0 $row] {lindex $entry 1}]
+    }
+    set rows
+} -result {{M1 M3 M4 M2} {M2 M4 M3 M1}}
+
+test layout-mirrored-verticals {the drain and gate ports of each pair lie on mirrored verticals} -body {
+    set places [drawn_places [tile verticals [plan_sizing]]]
+    set centre [dict get $places centre]
+    set wrong {}
+    foreach {first second} {1 2 3 4} {
+        foreach kind {D G} {
+            lassign [dict get $places label $kind$first] layer x1 - x2 -
+            lassign [dict get $places label $kind$second] other_layer other_x1 - other_x2 -
+            if {$layer ne "metal4" || $other_layer ne "metal4" || round(2 * $centre - $x2) != $other_x1 || round(2 * $centre - $x1) != $other_x2} {
+                lappend wrong $kind$first
+            }
+        }
+    }
+    set wrong
+} -result {}
 
 test layout-unit-names {unit instances carry the names of the netlist writer} -body {
     set handle [open [tile names [plan_sizing]]]
@@ -55,12 +186,6 @@ test layout-finger-width {a finger width 5 nm off the drawn unit is refused} -bo
 test layout-finger-count {one finger more than the drawn unit is refused} -body {
     tile fingers [dict replace [plan_sizing] unit_fingers 5]
 } -returnCodes error -match glob -result {*tiler: error: the sizing does not fit the drawn unit cell: unit_fingers is 5 in the sizing but 4 in lesfa_lvt_unit*}
-
-test layout-unequal-pockets {M1 to M4 with unequal pocket counts are refused} -body {
-    set sizing [plan_sizing]
-    dict set sizing devices M3 pockets 3
-    tile unequal $sizing
-} -returnCodes error -match glob -result {*tiler: error: the common-centroid rows need the same number of pockets for M1 to M4 (M3 has 3, M1 has 2)*}
 
 test layout-no-array-after-failure {a refused sizing leaves no array behind} -body {
     set folder [file join [temporaryDirectory] leftover]
@@ -93,7 +218,7 @@ test layout-cells-redrawn {the committed leaf cells equal what their scripts dra
     set differing
 } -result {}
 
-foreach name {starting first_cut single names wide fingers unequal leftover garbled redrawn} {
+foreach name {starting first_cut single three fewer more rows unequal_pair unequal_gate per_pocket length mirrored pattern verticals names wide fingers leftover garbled redrawn} {
     file delete -force [file join [temporaryDirectory] $name] [file join [temporaryDirectory] $name.tcl]
 }
 cleanupTests
