@@ -2,7 +2,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZING = designs/lesfa_amp/sizing.tcl
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: all netlist layout tables gm size-first floor signoff check-guard check-segment test clean
+.PHONY: all netlist layout tables gm size-first floor signoff check-guard check-cuts check-segment wiring test clean
 
 all: signoff
 
@@ -41,12 +41,20 @@ size-first: tables
 floor: netlist
 	bin/lesfa floor
 
-signoff: netlist layout check-guard
+signoff: netlist layout check-guard check-cuts
 	signoff run signoff/lesfa_amp.toml
 	bin/lesfa budgets
+	bin/lesfa wiring lesfa_pair_array
 
 check-guard: layout
 	LESFA_CELL=lesfa_pair_array LESFA_CELL_PATH="build/layout cells" LESFA_OUT=build/check/guard $(MAGIC) layout/check_guard.tcl </dev/null
+
+check-cuts: layout
+	LESFA_CELL=lesfa_pair_array LESFA_CELL_PATH="build/layout cells" LESFA_OUT=build/check/cuts/lesfa_pair_array.gds $(MAGIC) layout/write_gds.tcl </dev/null
+	$(PYTHON_EXE) layout/count_cuts.py build/check/cuts/lesfa_pair_array.gds lesfa_pair_array
+
+wiring:
+	bin/lesfa wiring lesfa_pair_array
 
 check-segment:
 	LESFA_CELL=lesfa_guard_segment LESFA_CELL_PATH=cells LESFA_OUT=build/check $(MAGIC) layout/extract_cell.tcl </dev/null
