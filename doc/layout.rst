@@ -54,18 +54,44 @@ that each device's body is its own source. Neighbouring pockets share one
 VDD through the n+ taps of the strips. An outer p+ ring on VSS surrounds the
 deep n-well.
 
-Row r of the array holds pocket r + 1 of each device, in the order M1 M2 M3
-M4 on even rows and M4 M3 M2 M1 on odd rows, so the four devices share one
-centroid. The number of rows is the number of pockets per device. Units of
-even rows are flipped, so that sources meet in the channel between two rows
-and drains and gates in the channels outside them. Metal2 stubs lead from
-each pocket to metal3 tracks that run the width of the array, and metal4
-verticals over the n-well strips join a net's tracks in several channels.
+The array holds two rows of four pockets in the pattern ACDB over BDCA,
+where A to D are M1 to M4. Row 0 holds M1 M3 M4 M2 from the left and row 1
+holds M2 M4 M3 M1, so the four devices share one centroid and each pair is
+its own mirror image about the array's vertical centre line. Pocket 1 of
+every device is in row 0 and pocket 2 in row 1, so pocket k of M2 is the
+mirror image of pocket k of M1, and likewise for M4 and M3. A pair's units,
+stubs, lane spans, vias and verticals are mirrored in the same way. The
+tiler refuses an odd number of pockets, unequal pocket counts, a pair whose
+devices differ in units per pocket, and any count other than two pockets
+per device, since it draws one mirrored pair of rows.
+
+The units of row 0 are flipped, so that both rows face their sources into
+the channel between the rows. The drains and gates of row 0 leave through
+the channel below it and those of row 1 through the channel above it.
+Metal2 stubs lead from each pocket to metal3 lanes, and each lane ends at
+the last via on it. The drain and gate of a device are joined across the
+array by two metal4 verticals over one n-well strip. M1 takes the strip left
+of the array, M3 the strip left of its row-0 pocket, and M2 and M4 the
+mirrored strips. The n-well strips are the n-well halves of the facing ring
+segments, 3.8 um wide, and a device's two verticals take 1.9 um of one.
+
+The lanes of a channel overlap, so a pair's lanes cannot share a height, and
+a device's stubs are longer or shorter than its partner's by the distance
+between their lanes. The routes are made equal in two steps. Below row 0
+and above row 1 each device takes the lane that its partner takes on the
+other side, so the two routes of a pair have the same total length. The
+port of the second device of the pair is then moved along its route by the
+resistance of the difference in stub length, worked out from the sheet
+resistances of metal2, metal3 and metal4 in the Magic technology file
+(0.125, 0.047 and 0.047 ohm per square). Drain and gate ports sit on the
+verticals and source ports on the source lanes near the centre line.
 
 Instances are named so that a later check can find them. Units are
 xm<device>_p<pocket>_u<unit>, as in the netlist that lesfa/netlist.tcl
 writes, and ring segments are ring_m<device>_p<pocket>_<side><index>, where
-side is top, bot, lft or rgt.
+side is top, bot, lft or rgt. The tiler writes the box of every pocket into
+the cell as the property lesfa_pockets and the centre line as
+lesfa_centre_um, which the route table and the tests read.
 
 .. list-table::
    :header-rows: 1
@@ -75,10 +101,10 @@ side is top, bot, lft or rgt.
      - Layer
    * - D1, D2, D3, D4
      - drains of M1 to M4
-     - metal3
+     - metal4
    * - G1, G2, G3, G4
      - gates of M1 to M4
-     - metal3
+     - metal4
    * - S1, S2, S3, S4
      - sources and bodies of M1 to M4
      - metal3
@@ -90,9 +116,22 @@ side is top, bot, lft or rgt.
      - metal1
 
 With two pockets of three units for each device, which the plan's starting
-sizing and the first cut both give, the tiler reports an array of 84.0 um by 42.6 um with a pocket pitch of 19.5 um,
-and signoff gives an area of 3,610 um2 and 946 fF of wiring capacitance
-(make, on the commit that adds this file).
+sizing and the first cut both give, the tiler reports an array of 84.0 um by
+45.8 um with a pocket pitch of 19.5 um and the centre line at x = 36.9 um.
+signoff gives an area of 3,879.7 um2 and 844.4 fF of wiring capacitance
+(signoff run of drc, lvs and pex on commit aff17f5).
+
+Vias
+----
+
+Every via of the array holds at least two cuts. `make check-cuts` has Magic
+write the array's GDS and counts the cuts of each via with
+layout/count_cuts.py in KLayout, where a via is the set of cuts that join one
+piece of the lower metal to one piece of the upper metal. On the first-cut
+sizing the fewest cuts are 3 for via1, 4 for via2 and 2 for via3 (commit
+45b3361). The gate lanes and stubs are 1.0 um wide so that their via2 and
+via3 hold two cuts or more. tests/cuts.test checks the tiled array and plants
+a via of one cut and a cut that lands on one metal only.
 
 Guard and dummy check
 ---------------------

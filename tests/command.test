@@ -20,9 +20,10 @@ proc read_text {path} {
     return $text
 }
 
-test command-unknown {an unknown command prints the usage and exits with 2} -body {
+test command-unknown {an unknown command is named, prints the usage and exits with 2} -body {
     lesfa_command draw pair_array
-} -match glob -result {2 {usage: lesfa netlist CELL*}}
+} -match glob -result {2 {lesfa: unknown command 'draw'
+usage: lesfa netlist CELL*}}
 
 test command-netlist-no-cell {netlist without a cell prints the usage and exits with 2} -body {
     lesfa_command netlist
