@@ -190,8 +190,8 @@ Each was tested with the shortest run that could show it.
        one terminal and the other rises above it.
      - benches/studies/vga_off_switch.sp, one off leg of 500 um of
        pfet_01v8 at 100 MHz, run at tt_27 and ff_85 by
-       ``tclsh benches/studies/vga_off_switch.tcl`` on the working tree of
-       this change. The channel current peaks at 2.35 uA at tt 27 C and
+       ``tclsh benches/studies/vga_off_switch.tcl`` on commit a8f7236. The
+       channel current peaks at 2.35 uA at tt 27 C and
        51.9 uA at ff 85 C with 100 kohm, and at 0.915 mA and 4.47 mA with
        1 kohm. The suggested pair of 1000 um devices in series, each gate
        and n-well tied to its own outer node through 100 kohm, gives
@@ -220,6 +220,86 @@ Each was tested with the shortest run that could show it.
        common-source product peaks, bisect each side on its own, compare both
        nulls by the objective, and start each bias current from the previous
        one's nulls to stay under its cap. Pending row lesfa:sizer:two_nulls.
+
+Review of the first cells
+-------------------------
+
+The pocket array, its leaf cells, the Tcl package and the tests were read and
+run once after the first cells landed. The array was rendered, its rc
+extraction was read, and 31 small code changes were applied to a copy to see
+which the tests catch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Change
+     - Test or run
+   * - 16
+     - ABCD over DCBA gives every device one centroid, but M1 and M4 take
+       the outer columns and M2 and M3 the inner ones, and the source stubs
+       alternate sides by row, so the source routes of a pair differ by up
+       to 1.8 ohm. One or three pockets were drawn without a word.
+     - high
+     - ACDB over BDCA, each pair a mirror image about the centre line in its
+       pockets, stubs, lane spans, vias and verticals, with lanes and ports
+       placed so that the two routes of a pair are equal. Odd pocket counts
+       are refused with the device named. R1 and R3 units beside each pocket
+       wait for the resistor arrays.
+     - bin/lesfa wiring lesfa_pair_array, run by make after signoff, fails
+       on a pair difference over 0.05 ohm. On commit dac9e0c the worst is
+       0.0124 ohm, on the sources of M3 and M4 (doc/layout.rst, section
+       Route table). tests/layout.test refuses one and three pockets and
+       checks the pattern and the mirrored pockets and verticals.
+   * - 17
+     - The gate routes have one via2 and one via3 cut each, and the fingers
+       are contacted at one end. The extracted port-to-gate resistance is 40
+       to 45 ohm, a noise source at the common-source input.
+     - medium
+     - Gate lanes and stubs 1.0 um wide, so that every via holds at least
+       two cuts. The one-end contact is kept and its resistance is named in
+       the noise figure.
+     - make check-cuts counts at least 2 cuts in every via of the array
+       (tests/cuts.test). benches/studies/gate_resistance.tcl puts the hand
+       figure of 22.4 ohm and the extracted figure of 36.5 ohm in series
+       with the gates of M1 and M2 and finds the noise figure at most
+       8.07 dB, at ff_85, against 10 dB (doc/layout.rst, section Gate
+       resistance).
+   * - 18
+     - 17 of 31 code changes passed every test: unequal units per pocket, a
+       W of "3.125garbage", a finger of another device or kit, counts of 0,
+       a missing r1_units, unknown or repeated keys, a wrong unit that still
+       left its netlist behind, a segment check that compares only the number
+       of ports, and a sizing file of `while 1 {}`.
+     - high
+     - A test for each change. The tiler refuses a pair whose devices differ
+       in units per pocket. The unit reader refuses values that do not parse
+       whole and any device that is not an lvt finger. The sizing reader
+       refuses unknown and repeated keys and runs under a command-count limit
+       of 5000, and it hides every command but set, because a command limit
+       does not stop `while 1 {}` in Tcl 8.6. The netlist writer deletes its
+       output before it checks.
+     - Each change was applied once to a copy, and at least one test failed
+       on it. The tests are layout-unequal-pair, layout-units-per-pocket,
+       netlist-unit-width-garbled, netlist-unit-other-device,
+       netlist-unit-unknown-kit, netlist-write-five-fingers,
+       sizing-zero-counts, sizing-missing-keys, sizing-unknown-key,
+       sizing-repeated-key, sizing-past-command-limit, segment-renamed-port,
+       segment-other-name and the tests of tests/command.test.
+   * - 19
+     - The off-switch figures at ff 85 C came from a committed deck only
+       after two lines were edited by hand, and the bound of about 3 uA came
+       from no run.
+     - low
+     - benches/studies/vga_off_switch.tcl runs the deck at tt_27 and ff_85
+       of the VGA unit's limits file, and the deck computes its bound as 1%
+       of the peak current of the 2500 ohm load.
+     - The study as committed on commit a8f7236: a bound of 2.40 uA, and at
+       ff 85 C 51.9 uA for the single switch and 8.75 uA for the series
+       pair (second review, case 1, above).
 
 Workshop simulation of the stage's output common mode
 -----------------------------------------------------

@@ -121,6 +121,85 @@ sizing and the first cut both give, the tiler reports an array of 84.0 um by
 signoff gives an area of 3,879.7 um2 and 844.4 fF of wiring capacitance
 (signoff run of drc, lvs and pex on commit aff17f5).
 
+Route table
+-----------
+
+`bin/lesfa wiring lesfa_pair_array`, which `make` runs after signoff, reads
+signoff's rc extraction of the array and prints the resistance from each
+port of a device to each of its pockets. The figure is the two-point
+resistance between the port node and the terminals of that kind of the
+pocket's real fingers joined into one node, over the wire resistors of that
+net, with the other pocket left open. The fingers are placed in their pockets
+by the device positions in Magic's res.ext file beside the netlist and the
+pocket boxes that the tiler writes. The network is solved by node
+elimination in lesfa/wiring.tcl. The command fails when the two halves of a
+pair differ by more than 0.05 ohm at any pocket (design review finding 16).
+
+.. list-table:: Resistance from port to pocket in ohm (bin/lesfa wiring after signoff's drc, lvs and pex on commit dac9e0c)
+   :header-rows: 1
+
+   * - Device
+     - D, pocket 1
+     - D, pocket 2
+     - G, pocket 1
+     - G, pocket 2
+     - S, pocket 1
+     - S, pocket 2
+   * - M1
+     - 8.398
+     - 11.681
+     - 71.414
+     - 74.656
+     - 4.400
+     - 4.380
+   * - M2
+     - 8.398
+     - 11.681
+     - 71.413
+     - 74.656
+     - 4.388
+     - 4.367
+   * - M3
+     - 8.778
+     - 10.227
+     - 71.952
+     - 73.361
+     - 3.789
+     - 3.845
+   * - M4
+     - 8.778
+     - 10.227
+     - 71.951
+     - 73.361
+     - 3.776
+     - 3.833
+
+The drain and gate routes of each pair agree within 0.0003 ohm. The source
+routes of M2 and M4 read 0.012 ohm less than those of M1 and M3 in both
+pockets, which is the worst difference of the table. The figures run from
+the port to the fingers' own diffusion and poly, so most of each lies inside
+the units. By hand, the S1 lane from its port to the farther stub is 30 um of
+1.6 um metal3, about 0.9 ohm, and the rest of the 4.4 ohm lies in the source
+fill, the units' source strips and the diffusion contacts. The gate figure
+is mostly the poly of the fingers, which are contacted at one end, and the
+gate contacts.
+
+Gate resistance
+---------------
+
+Each finger's poly is contacted at one end through the gate bar of its unit.
+By hand the poly gives M1 a gate resistance of 48.2 ohm per square times
+20.8 squares, divided by 3 for a line contacted at one end and by its 24
+fingers, which is 13.9 ohm. Its 18 gate contacts of 152 ohm each add 8.4 ohm,
+22.4 ohm in all. The route table's two pockets of G1 in parallel give
+36.5 ohm. benches/studies/gate_resistance.tcl puts either figure in series
+with the gates of M1 and M2 of the schematic and runs smallsig at the 15
+corners. The hand figure raises the noise figure by 0.23 to 0.30 dB and the
+extracted figure by 0.36 to 0.48 dB, and the worst corner, ff_85, goes from
+7.70 to 8.07 dB against the 10 dB limit (run on commit dac9e0c after make).
+The gain does not change. The one-end contact is therefore kept, and the gate
+resistance enters the noise figure in the extracted runs.
+
 Vias
 ----
 
@@ -174,7 +253,7 @@ its own that begins with check_guard: error.
 
 With two pockets of three units for each device the check reads 88 instances of two cells, 144
 fingers in 24 diffusion strips (96 active and 48 dummies) and 8 pockets,
-each with a closed p+ ring (make check-guard on commit 2c35677). These are the figures that the sizing gives by hand: 24 units of
+each with a closed p+ ring (make check-guard on commit 2c35677, and the same on the mirrored array of commit dac9e0c). These are the figures that the sizing gives by hand: 24 units of
 four fingers and two dummies each, one strip per unit and two pockets for
 each of M1 to M4. tests/guard.test plants a deleted ring segment, an n-well
 ring opened to the outside, a unit without its left dummy and one without
@@ -188,10 +267,13 @@ signoff/lesfa_amp.toml shifts one ring segment in the tiler and must fail
 Known limits
 ------------
 
-The metal3 track that joins the sources of a device's two pockets is about
-1.9 ohm for M1 and M4 and 0.8 ohm for M2 and M3 by sheet resistance. That is
-above the 0.2 ohm budget of an R1 path, so each pocket must take its own
-share of the R1 units when the resistor arrays are placed. signoff's analog
+The source lanes that join a device's two pockets are about 0.9 ohm from
+port to pocket by sheet resistance, and the route table gives 3.8 to 4.4 ohm
+from the port to the fingers. That is far above the 0.2 ohm budget of an R1
+path, so each pocket must take its own share of the R1 units when the
+resistor arrays are placed. The part of the source figure that lies inside
+the units is in series with each source in the extracted stage and not in
+the schematic, so the wiring offsets of the sizing must include it. signoff's analog
 LVS does not accept a schematic without devices, so the guard segment is
 compared alone by `make check-segment` and in context inside the pair array.
 The guard and dummy check does not yet count the units of R1 and R3 against
