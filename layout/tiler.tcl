@@ -69,6 +69,7 @@ set rules {
     vertical_spacing    0.3
     via_inset           0.05
     port_length         1.0
+    source_port_offset  2.0
     ring_offset         1.1
     ring_width          0.6
     sheet_ohm           {metal2 0.125 metal3 0.047 metal4 0.047}
@@ -93,7 +94,7 @@ set pattern {{1 3 4 2} {2 4 3 1}}
 set lanes_below {G1 G2 G3 G4 D1 D2 D3 D4}
 set lanes_above {G2 G1 G4 G3 D2 D1 D4 D3}
 set lanes_source {S3 S1 S2 S4}
-# the n-well strip that carries each device's drain and gate verticals
+# the n-well strip, counted from the left, that carries each device's drain and gate verticals
 set strip_of {1 0 2 4 3 1 4 3}
 
 proc pocket_edges {column pocket_pitch pocket_width} {
@@ -401,7 +402,7 @@ proc main {} {
     # takes the mirrored strip with the mirrored order.
     set verticals {}
     foreach device {1 2 3 4} {
-        set strip [lindex $strip_of [expr {2 * $device - 1}]]
+        set strip [dict get $strip_of $device]
         set strip_centre [expr {$strip * $pocket_pitch - $tap_to_well - $well_width / 2.0}]
         set span [expr {[rule vertical_width D] + [rule vertical_spacing] + [rule vertical_width G]}]
         if {$span > $well_width} {
@@ -505,7 +506,7 @@ proc main {} {
                 set per_um_lane [expr {$sheet_lane / [rule lane_width S]}]
                 set difference [expr {[dict get $lane_distance $follower middle] - [dict get $lane_distance $lead middle]}]
                 set shift [expr {$difference * $per_um_stub / $per_um_lane}]
-                set gap [expr {2.0 + [rule port_length] / 2.0}]
+                set gap [expr {[rule source_port_offset] + [rule port_length] / 2.0}]
                 dict set port_places $lead [list metal3 [expr {$centre - $gap}] [dict get $lane_y $lead middle] [rule lane_width S] horizontal]
                 dict set port_places $follower [list metal3 [expr {$centre + $gap + $shift}] [dict get $lane_y $follower middle] [rule lane_width S] horizontal]
             } else {
