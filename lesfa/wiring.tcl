@@ -20,6 +20,14 @@ proc lesfa::wiring::local_name {node} {
     expr {$at < 0 ? $node : [string range $node $at+2 end]}
 }
 
+# The rc netlist, the res.ext beside it and the tiled layout that a make run
+# leaves for a cell, in the order that measure takes them.
+proc lesfa::wiring::signoff_files {cell} {
+    set run [file join build signoff lesfa_amp]
+    list [file join $run netlists $cell.spice] [file join $run cells $cell rc flat.res.ext] \
+        [file join build layout $cell.mag]
+}
+
 # Devices and the wire resistors of each net, from the flat rc netlist.
 proc lesfa::wiring::read_netlist {path cell} {
     variable model

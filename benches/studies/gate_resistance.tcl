@@ -22,9 +22,7 @@ set contact_ohm 152.0
 set contacts_per_unit 3
 set poly_ohm [expr {$poly_ohm_per_square * $squares / 3.0 / $fingers}]
 set contact_total_ohm [expr {$contact_ohm / ($contacts_per_unit * [lesfa::sizing::units $sizing M1])}]
-set run [file join build signoff lesfa_amp]
-set rows [lesfa::wiring::measure lesfa_pair_array [file join $run netlists lesfa_pair_array.spice] \
-    [file join $run cells lesfa_pair_array rc flat.res.ext] [file join build layout lesfa_pair_array.mag]]
+set rows [lesfa::wiring::measure lesfa_pair_array {*}[lesfa::wiring::signoff_files lesfa_pair_array]]
 set conductance {M1 0.0 M2 0.0}
 foreach row $rows {
     set device [dict get $row device]
@@ -35,6 +33,7 @@ foreach row $rows {
 # the larger of the two halves
 set extracted_ohm [expr {1.0 / min([dict get $conductance M1], [dict get $conductance M2])}]
 set cases [dict create none "" hand [expr {$poly_ohm + $contact_total_ohm}] extracted $extracted_ohm]
+
 proc with_gate_resistor {text ohm} {
     foreach index {1 2} {
         set count [regexp -all -line "^xm$index \\S+ G$index " $text]
