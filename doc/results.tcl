@@ -1,17 +1,28 @@
 # Writes doc/results.rst from the run folders of `signoff run
 # signoff/lesfa_amp.toml`. The commit of that run is given on the command
-# line, since the tables name it.
+# line, since the tables name it. Another run folder and another output file
+# may follow it, as the tests give them.
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
 package require lesfa
-cd $root
 
-if {[llength $argv] != 1} {
-    puts stderr "usage: tclsh doc/results.tcl COMMIT"
+if {[llength $argv] < 1 || [llength $argv] > 3} {
+    puts stderr "usage: tclsh doc/results.tcl COMMIT ?RUN_FOLDER? ?OUTPUT?"
     exit 2
 }
-set commit [lindex $argv 0]
-set spec [file join build signoff lesfa_amp spec]
+lassign $argv commit spec output
+# paths given on the command line are taken from the caller's folder
+if {$spec eq ""} {
+    set spec [file join build signoff lesfa_amp spec]
+} else {
+    set spec [file normalize $spec]
+}
+if {$output eq ""} {
+    set output [file join doc results.rst]
+} else {
+    set output [file normalize $output]
+}
+cd $root
 set limits signoff/lesfa_amp.limits.toml
 
 # rows of values.csv by row and corner
@@ -81,7 +92,7 @@ append text [table "Rows that gate nothing, at their five corners" \
     {corner "IIP3 250 MHz (dBm)" "IIP3 10 MHz (dBm)" "IIP3 over lesfa_amp_cs (dB)"} $rows]
 
 # mismatch
-set samples [glob -nocomplain -directory [file join $spec mc100] *_sample_*]
+set samples [lsort -dictionary [glob -nocomplain -directory [file join $spec mc100] *_sample_*]]
 if {[llength $samples] == 0} {
     error "results: no mismatch sample in [file join $spec mc100]"
 }
@@ -129,5 +140,5 @@ foreach name $corners budget $budgets {
 append text [table "Operating point of smallsig at 1.5 V" \
     {corner "input common mode (V)" "VDD - VC (mV)" "least Vds - Vdsat (mV)" "worst current error (%)" "output common mode at 1 MHz (ohm)"} $rows]
 
-lesfa::write_file [file join doc results.rst] $text
-puts "results: wrote doc/results.rst"
+lesfa::write_file $output $text
+puts "results: wrote $output"

@@ -50,6 +50,22 @@ proc lesfa::bench::replace {text from to} {
 # the smallest product. A third run with the settling time doubled gives the
 # settling's share in the same way. Returns one row per corner.
 proc lesfa::bench::floor {kit limits deck netlist out corners} {
+    set results [lesfa::ngspice::run [floor_jobs $kit $limits $deck $netlist $out $corners]]
+    set rows {}
+    for {set index 0} {$index < [llength $corners]} {incr index} {
+        lassign [lrange $results [expr {3 * $index}] [expr {3 * $index + 2}]] coarse fine long
+        set numerical [compare $coarse $fine]
+        set settling [compare $coarse $long]
+        lappend rows [dict create corner [lindex $corners $index] \
+            floor_db [dict get $numerical floor_db] smallest_v [dict get $numerical smallest_v] \
+            change_v [dict get $numerical change_v] settling_db [dict get $settling floor_db] \
+            settling_v [dict get $settling change_v]]
+    }
+    return $rows
+}
+
+# The runs of the floor, three a corner in the order coarse, fine and long.
+proc lesfa::bench::floor_jobs {kit limits deck netlist out corners} {
     variable products
     set jobs {}
     set stage ".include [file normalize $netlist]\n"
@@ -67,18 +83,7 @@ proc lesfa::bench::floor {kit limits deck netlist out corners} {
             lappend jobs [dict create folder [file join $out $name $run] deck $deck_text expect $products]
         }
     }
-    set results [lesfa::ngspice::run $jobs]
-    set rows {}
-    for {set index 0} {$index < [llength $corners]} {incr index} {
-        lassign [lrange $results [expr {3 * $index}] [expr {3 * $index + 2}]] coarse fine long
-        set numerical [compare $coarse $fine]
-        set settling [compare $coarse $long]
-        lappend rows [dict create corner [lindex $corners $index] \
-            floor_db [dict get $numerical floor_db] smallest_v [dict get $numerical smallest_v] \
-            change_v [dict get $numerical change_v] settling_db [dict get $settling floor_db] \
-            settling_v [dict get $settling change_v]]
-    }
-    return $rows
+    return $jobs
 }
 
 # The larger change of the two products, in dB under the smaller product.

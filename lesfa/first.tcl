@@ -265,18 +265,7 @@ proc lesfa::first::cut {kit targets_path limits tables cells out} {
         dict set nulls $name [lesfa::null::find $kit $corner $sizing \
             [core_bias $tables $design $corner] $cells [file join $out null]]
     }
-    # The objective is the worst corner, so the grid is centred midway between
-    # the corners' nulls, taking the null of most units where a corner has two.
-    set found {}
-    dict for {name listed} $nulls {
-        if {[llength $listed]} {
-            lappend found [lindex $listed end]
-        }
-    }
-    if {[llength $found] == 0} {
-        error "first cut: the quasi-static core has no IM3 null at [join [dict get $targets objective_corners] {, }] between 1 and [lindex $lesfa::null::counts end] units of R1"
-    }
-    set middle [expr {([tcl::mathfunc::min {*}$found] + [tcl::mathfunc::max {*}$found]) / 2.0}]
+    set middle [null_middle $nulls]
     set centre [expr {int(round($middle))}]
     set half [expr {[dict get [dict get $targets search_points] r1] / 2}]
     set first [expr {max(1, $centre - $half)}]
@@ -292,27 +281,15 @@ proc lesfa::first::cut {kit targets_path limits tables cells out} {
             lappend ics_grid [format %.3f [expr {1e3 * $value}]]
         }
     }
-    # The summing node was placed without the R1 drop, which is checked here
-    # at its largest over the search grid.
-    dict set design r1_drop [expr {[tcl::mathfunc::max {*}$ics_grid] * 1e-3 * $largest / [lindex $r1_grid 0]}]
+    dict set design r1_drop [r1_drop $ics_grid $r1_grid $largest]
     dict set design r1_units $centre
 
     # headroom
     set room [dict create]
-    set margin [expr {[dict get $targets headroom_mv] * 1e-3}]
     foreach {name vdd} [dict get $targets headroom_corners] {
         set here [headroom $tables $targets $design $name $vdd]
         dict set room "$name $vdd" $here
-        foreach device {MB M1 M4 M5} {
-            if {[dict get $here $device] < $margin - 1e-9} {
-                error [format "first cut: the headroom budget is broken: %s at %s and %.2f V keeps %.0f mV over Vdsat, under %s mV" \
-                    $device $name $vdd [expr {1e3 * [dict get $here $device]}] [dict get $targets headroom_mv]]
-            }
-        }
-        if {[dict get $here VC] < [dict get $targets cascode_gate_v] - 1e-9} {
-            error [format "first cut: the headroom budget is broken: the cascode gate at %s and %.2f V stands %.0f mV under VDD, under %.0f mV" \
-                $name $vdd [expr {1e3 * [dict get $here VC]}] [expr {1e3 * [dict get $targets cascode_gate_v]}]]
-        }
+        check_headroom $targets $name $vdd $here
     }
 
     # gain and current
@@ -340,6 +317,44 @@ proc lesfa::first::cut {kit targets_path limits tables cells out} {
         summing [list [dict get $design summing_low] [dict get $design summing_high]] \
         refused $refused \
         match [list $zin_low $zin_high]
+}
+
+# The objective is the worst corner, so the grid is centred midway between
+# the corners' nulls, taking the null of most units where a corner has two.
+proc lesfa::first::null_middle {nulls} {
+    set found {}
+    dict for {name listed} $nulls {
+        if {[llength $listed]} {
+            lappend found [tcl::mathfunc::max {*}$listed]
+        }
+    }
+    if {[llength $found] == 0} {
+        error "first cut: the quasi-static core has no IM3 null at [join [dict keys $nulls] {, }] between 1 and [lindex $lesfa::null::counts end] units of R1"
+    }
+    expr {([tcl::mathfunc::min {*}$found] + [tcl::mathfunc::max {*}$found]) / 2.0}
+}
+
+# The summing node was placed without the R1 drop, which is checked at its
+# largest over the search grid, the greatest ICS through the fewest units of
+# the highest unit value.
+proc lesfa::first::r1_drop {ics_grid r1_grid unit} {
+    expr {[tcl::mathfunc::max {*}$ics_grid] * 1e-3 * $unit / [tcl::mathfunc::min {*}$r1_grid]}
+}
+
+# Each signal device and sink keeps the headroom budget over Vdsat, and the
+# cascode gate stays the budget under VDD, at one headroom corner.
+proc lesfa::first::check_headroom {targets name vdd room} {
+    set margin [expr {[dict get $targets headroom_mv] * 1e-3}]
+    foreach device {MB M1 M4 M5} {
+        if {[dict get $room $device] < $margin - 1e-9} {
+            error [format "first cut: the headroom budget is broken: %s at %s and %.2f V keeps %.0f mV over Vdsat, under %s mV" \
+                $device $name $vdd [expr {1e3 * [dict get $room $device]}] [dict get $targets headroom_mv]]
+        }
+    }
+    if {[dict get $room VC] < [dict get $targets cascode_gate_v] - 1e-9} {
+        error [format "first cut: the headroom budget is broken: the cascode gate at %s and %.2f V stands %.0f mV under VDD, under %.0f mV" \
+            $name $vdd [expr {1e3 * [dict get $room VC]}] [expr {1e3 * [dict get $targets cascode_gate_v]}]]
+    }
 }
 
 # M1's VGS is taken at the summing node, since the R1 drop of a few tens of

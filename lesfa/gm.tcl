@@ -116,10 +116,19 @@ proc lesfa::gm::compare {kit limits tables sizing cells out {names {}}} {
     foreach row $rows result $results {
         set simulated [dict get $result gm_ac]
         dict set row simulated $simulated
-        dict set row error_percent [expr {100.0 * ([dict get $row predicted] - $simulated) / $simulated}]
+        dict set row error_percent [error_percent [dict get $row predicted] $simulated]
         lappend compared $row
     }
     return $compared
+}
+
+# The error of the prediction in percent of the simulation. A simulated Gm
+# that is not positive means a path that did not conduct, and fails.
+proc lesfa::gm::error_percent {predicted simulated} {
+    if {![string is double -strict $simulated] || $simulated <= 0} {
+        error "gm: a simulated Gm of '$simulated' S cannot be compared"
+    }
+    expr {100.0 * ($predicted - $simulated) / $simulated}
 }
 
 # The row with the largest error decides. A comparison with no rows fails.

@@ -3,6 +3,13 @@ namespace eval lesfa::null {
     variable sweep {-0.02 0.02 0.001}
     variable source_ohm 50
     variable load_ohm 1000
+    variable passes 40
+    variable settled_v 1e-6
+    variable output_limit_v 1e-3
+    # A millivolt between the pins and the sources' common mode moves the
+    # null at tt 27 C by about two units of R1, so the pins are held within
+    # 10 uV.
+    variable input_limit_v 1e-5
 }
 
 proc lesfa::null::repeat {count pattern} {
@@ -23,6 +30,8 @@ proc lesfa::null::deck {kit corner sizing bias r1_units cells} {
     variable sweep
     variable source_ohm
     variable load_ohm
+    variable passes
+    variable settled_v
     set text "quasi-static core of lesfa_amp at [dict get $corner name], R1 of $r1_units units\n"
     append text [lesfa::ngspice::header $kit $corner]
     foreach cell {lesfa_lvt_unit lesfa_res_unit} {
@@ -53,15 +62,33 @@ proc lesfa::null::deck {kit corner sizing bias r1_units cells} {
     }
     append text "rload outp outn $load_ohm\n"
     append text ".control\nset wr_singlescale\nset wr_vecnames\n"
-    # Each pass moves the generators' level onto the pins' own, which takes
-    # the error down by about three, so six passes leave well under 1 mV.
-    append text "repeat 6\nop\nlet pin = v(inp)\nalter vcm dc = \$&pin\nend\n"
+    # Each pass moves the generators' level onto the pins' own. The pin's own
+    # impedance of about 100 ohm stands behind the 50 ohm source, so a pass
+    # leaves about two thirds of the error. The passes stop once the pins
+    # stand within settled_v of the sources, which takes about five from the
+    # first cut's level and 27 from 50 mV away.
+    append text "repeat $passes\nop\nlet gap = abs(v(inp) - v(cm))\nif gap lt $settled_v\nbreak\nend\n"
+    append text "let pin = v(inp)\nalter vcm dc = \$&pin\nend\n"
     append text "op\nlet feed5 = -i(vm5)\nlet feed6 = -i(vm6)\n"
     append text "alter ifeed5 dc = \$&feed5\nalter ifeed6 dc = \$&feed6\n"
     append text "alter rhold5 = 1e12\nalter rhold6 = 1e12\n"
     append text "op\nlet output_offset = abs(v(outp) - v(vdd)) + abs(v(outn) - v(vdd))\nprint output_offset\n"
+    append text "let input_offset = abs(v(inp) - v(cm))\nprint input_offset\n"
     append text "dc vsweep [join $sweep]\nlet out = v(outp) - v(outn)\nwrdata transfer.txt out\n"
     append text ".endc\n.end\n"
+}
+
+# The outputs must sit at VDD once the hold is opened, and the pins at the
+# sources' common mode once it has settled.
+proc lesfa::null::settled {result log} {
+    variable output_limit_v
+    variable input_limit_v
+    if {[dict get $result output_offset] > $output_limit_v} {
+        error "null: $log: the outputs stand [dict get $result output_offset] V off VDD once the hold is opened"
+    }
+    if {[dict get $result input_offset] > $input_limit_v} {
+        error "null: $log: the inputs stand [dict get $result input_offset] V off the sources' common mode once settled"
+    }
 }
 
 # Least squares of the odd part of y(x) on x, x^3 and x^5. The rows must be
@@ -150,15 +177,13 @@ proc lesfa::null::ratios {kit corner sizing bias cells out counts} {
     set jobs {}
     foreach count $counts {
         lappend jobs [dict create folder [file join $out [dict get $corner name] r1_$count] \
-            deck [deck $kit $corner $sizing $bias $count $cells] expect output_offset]
+            deck [deck $kit $corner $sizing $bias $count $cells] expect {output_offset input_offset}]
     }
     set results [lesfa::ngspice::run $jobs]
     set ratios [dict create]
     foreach count $counts job $jobs result $results {
         set folder [dict get $job folder]
-        if {[dict get $result output_offset] > 1e-3} {
-            error "null: [file join $folder run.log]: the outputs stand [dict get $result output_offset] V off VDD once the hold is opened"
-        }
+        settled $result [file join $folder run.log]
         lassign [odd_fit [lesfa::ngspice::read_table [file join $folder transfer.txt] {v-sweep out}]] first third
         dict set ratios $count [expr {$third / $first}]
     }

@@ -3,16 +3,42 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 set benches [file join $::root benches lesfa_amp]
 
 # A bench with a stand-in of lesfa_amp in place of the stage, run alone at
-# 1.5 V. The stand-ins hold no device, so no models are read.
-proc standin_run {bench standin expect {temperature 27} {folder ""}} {
+# 1.5 V. The stand-ins hold no device, so no models are read. A stand-in for
+# csonly holds lesfa_amp_cs as well. Further parameters of the deck, such as
+# mc100's floor, are given as pairs of name and value.
+proc standin_run {bench standin expect {temperature 27} {folder ""} {parameters {}}} {
     if {$folder eq ""} {
         set folder [file join $::benches]
     }
     set header ".temp $temperature\n.param vdd=1.5\n"
+    foreach {name value} $parameters {
+        append header ".param $name=$value\n"
+    }
     set cells [lesfa::read_file [case $standin] "no stand-in $standin"]
-    set deck [lesfa::bench::compose [file join $folder $bench.sp] $header $cells {*operating*}]
+    set deck [lesfa::bench::compose [file join $folder $bench.sp] $header $cells {*operating* *lesfa_amp_cs.spice}]
     set run [file join [temporaryDirectory] bench [file rootname $standin]_$bench]
     lindex [lesfa::ngspice::run [list [dict create folder $run deck $deck expect $expect]]] 0
+}
+
+# A copy of benches/lesfa_amp with a patch of tests/faults applied. A patch
+# that no longer applies is an error of its own, apart from any verdict on
+# the fault.
+proc fault_copy {patch} {
+    set copy [file join [temporaryDirectory] fault_[file rootname $patch]]
+    file delete -force $copy
+    file mkdir [file join $copy benches]
+    file copy $::benches [file join $copy benches lesfa_amp]
+    set path [file join $::root tests faults $patch]
+    if {![file isfile $path]} {
+        error "fault patch $path is missing"
+    }
+    if {[catch {exec patch -p1 -f --fuzz=0 --no-backup-if-mismatch -d $copy < $path 2>@1} message options]} {
+        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+            return -options $options $message
+        }
+        error "fault patch tests/faults/$patch no longer applies to benches/lesfa_amp: [string trim $message]"
+    }
+    file join $copy benches lesfa_amp
 }
 
 proc near {value expected tolerance} {
@@ -91,29 +117,122 @@ test bench-im3-phase-expansive {an expansive cubic's products stand in the funda
     list [expr {abs([dict get $figures im3_lower_deg]) < 2.0}] [expr {abs([dict get $figures im3_upper_deg]) < 2.0}]
 } -result {1 1}
 
+# The cubic acts before the outputs' filter, whose admittance Y takes both
+# the products and the fundamentals. So IIP3 lower stands at the cubic's
+# intercept plus 10 log10(|Y(2 f1 - f2)| / |Y(f1)|), and the upper one with
+# 2 f2 - f1 and f2. The compression of the fundamentals is the same for both
+# tones and drops out of the gap between the two.
+proc output_gap {branch} {
+    set gap 0.0
+    foreach {product tone sign} {99e6 100e6 1 102e6 101e6 -1} {
+        set magnitude {}
+        foreach frequency [list $product $tone] {
+            set w [expr {2 * acos(-1) * $frequency}]
+            # the bench's 1 kohm load and 1 H feeds, and the stand-in's 1 kohm to VDD on each side
+            set real [expr {1.0 / 1000 + 1.0 / 2000}]
+            set imaginary [expr {-1.0 / ($w * 2.0)}]
+            switch -- $branch {
+                capacitor {set imaginary [expr {$imaginary + $w * 1.6e-12}]}
+                inductor {
+                    set denominator [expr {0.1 ** 2 + ($w * 1.6e-6) ** 2}]
+                    set real [expr {$real + 0.1 / $denominator}]
+                    set imaginary [expr {$imaginary - $w * 1.6e-6 / $denominator}]
+                }
+            }
+            lappend magnitude [expr {hypot($real, $imaginary)}]
+        }
+        set gap [expr {$gap + $sign * 10 * log10([lindex $magnitude 0] / [lindex $magnitude 1])}]
+    }
+    return $gap
+}
+
 test bench-iip3-worse-lower {the IIP3 is the lower product's where that one is worse} -body {
     set figures [standin_run twotone100 standin_cubic_lowpass.spice {iip3_dbm iip3_lower_dbm iip3_upper_dbm}]
     list [expr {[dict get $figures iip3_lower_dbm] < [dict get $figures iip3_upper_dbm] - 0.01}] \
-        [expr {[dict get $figures iip3_dbm] == [dict get $figures iip3_lower_dbm]}]
-} -result {1 1}
+        [expr {[dict get $figures iip3_dbm] == [dict get $figures iip3_lower_dbm]}] \
+        [near [expr {[dict get $figures iip3_lower_dbm] - [dict get $figures iip3_upper_dbm]}] [output_gap capacitor] 0.001]
+} -result {1 1 near}
 
 test bench-iip3-worse-upper {the IIP3 is the upper product's where that one is worse} -body {
     set figures [standin_run twotone100 standin_cubic_highpass.spice {iip3_dbm iip3_lower_dbm iip3_upper_dbm}]
     list [expr {[dict get $figures iip3_upper_dbm] < [dict get $figures iip3_lower_dbm] - 0.01}] \
-        [expr {[dict get $figures iip3_dbm] == [dict get $figures iip3_upper_dbm]}]
-} -result {1 1}
+        [expr {[dict get $figures iip3_dbm] == [dict get $figures iip3_upper_dbm]}] \
+        [near [expr {[dict get $figures iip3_lower_dbm] - [dict get $figures iip3_upper_dbm]}] [output_gap inductor] 0.001]
+} -result {1 1 near}
+
+test bench-fourier-patch-applies {the patch of the normalised fault still applies to the decks and changes them} -body {
+    set patched [fault_copy fourier_normalised.patch]
+    string equal [lesfa::read_file [file join $patched twotone.spice] ""] \
+        [lesfa::read_file [file join $::benches twotone.spice] "no twotone.spice"]
+} -result 0
 
 test bench-fourier-normalised {the IIP3 hand check misses when the products are taken over the bin at the tone spacing, as the normalised column takes them} -body {
-    set copy [file join [temporaryDirectory] normalised]
-    file delete -force $copy
-    file mkdir [file join $copy benches]
-    file copy $::benches [file join $copy benches lesfa_amp]
-    exec patch -s -p1 -d $copy < [file join $::root tests faults fourier_normalised.patch]
-    set figures [standin_run twotone100 standin_cubic.spice iip3_dbm 27 [file join $copy benches lesfa_amp]]
+    set patched [fault_copy fourier_normalised.patch]
+    set figures [standin_run twotone100 standin_cubic.spice iip3_dbm 27 $patched]
     set amplitude [expr {sqrt(4.0 * 0.01 / (3.0 * 0.0211))}]
     set expected [expr {10 * log10($amplitude ** 2 / 200.0 / 1e-3)}]
     expr {abs([dict get $figures iip3_dbm] - $expected) > 1.0}
 } -result 1
+
+# The line of the stand-in turns the fundamentals 7.2 degrees apart, so a
+# product taken against the other side's 2 phi - phi would stand 21.6 degrees
+# off opposition.
+test bench-im3-phase-delayed {a delayed compressive cubic's lower product opposes 2 phi1 - phi2 and its upper product 2 phi2 - phi1} -body {
+    set figures [standin_run twotone100 standin_cubic_delay.spice {im3_lower_deg im3_upper_deg}]
+    list [near [expr {abs([dict get $figures im3_lower_deg])}] 180.0 2.0] \
+        [near [expr {abs([dict get $figures im3_upper_deg])}] 180.0 2.0]
+} -result {near near}
+
+test bench-output-cm-equal {smallsig gives the common-mode impedance of two equal resistors to VDD as the pair in parallel} -body {
+    set impedance [dict get [standin_run smallsig standin_output_cm.spice output_cm_ohm] output_cm_ohm]
+    near $impedance 500.0 0.1
+} -result near
+
+# With 0.5 A into each output, the node equations of 1 kohm and 3 kohm to VDD
+# and the bench's 1 kohm across give 700 V at OUTP and 900 V at OUTN.
+test bench-output-cm-unequal {smallsig drives the outputs with equal currents, which unequal resistors to VDD show} -body {
+    set impedance [dict get [standin_run smallsig standin_output_cm_unequal.spice output_cm_ohm] output_cm_ohm]
+    near $impedance 800.0 0.1
+} -result near
+
+# Doubling a3 doubles both products of lesfa_amp_cs. Each tone's fundamental
+# is a1 A + 9/4 a3 A^3 at a differential amplitude A at the matched pins,
+# which equals the bench's open-circuit drive per side, sqrt(800 P) / 2. So
+# the stage stands 10 log10(2 (a1 + 9/4 a3 A^2) / (a1 + 9/2 a3 A^2)) over
+# lesfa_amp_cs, 3.02 dB, at both products.
+proc csonly_gain {} {
+    set amplitude [expr {sqrt(800 * 10 ** ((-25 - 30) / 10.0)) / 2}]
+    set stage [expr {0.01 - 2.25 * 0.0211 * $amplitude ** 2}]
+    set cs [expr {0.01 - 4.5 * 0.0211 * $amplitude ** 2}]
+    expr {10 * log10(2 * $stage / $cs)}
+}
+
+test bench-csonly-worse-lower {csonly takes the lower product of lesfa_amp_cs where that one is worse} -body {
+    set figures [standin_run csonly standin_csonly_lowpass.spice {iip3_lower_dbm iip3_upper_dbm iip3_cs_dbm iip3_gain_db}]
+    list [expr {[dict get $figures iip3_lower_dbm] < [dict get $figures iip3_upper_dbm] - 0.01}] \
+        [near [dict get $figures iip3_cs_dbm] [expr {[dict get $figures iip3_lower_dbm] - [csonly_gain]}] 0.001] \
+        [near [dict get $figures iip3_gain_db] [csonly_gain] 0.001]
+} -result {1 near near}
+
+test bench-csonly-worse-upper {csonly takes the upper product of lesfa_amp_cs where that one is worse} -body {
+    set figures [standin_run csonly standin_csonly_highpass.spice {iip3_lower_dbm iip3_upper_dbm iip3_cs_dbm iip3_gain_db}]
+    list [expr {[dict get $figures iip3_upper_dbm] < [dict get $figures iip3_lower_dbm] - 0.01}] \
+        [near [dict get $figures iip3_cs_dbm] [expr {[dict get $figures iip3_upper_dbm] - [csonly_gain]}] 0.001] \
+        [near [dict get $figures iip3_gain_db] [csonly_gain] 0.001]
+} -result {1 near near}
+
+# The floors lie 0.1 dB either side of the cubic's intercept of +5.00 dBm, the
+# tolerance of its hand check. The stand-in holds no device, so the deck runs
+# one sample of the cubic.
+test bench-mc100-floor-met {mc100 passes a sample whose IIP3 lies just over the floor} -body {
+    set figures [standin_run mc100 standin_cubic.spice {iip3_dbm iip3_ok} 27 "" {iip3_floor_dbm 4.9}]
+    list [expr {[dict get $figures iip3_dbm] > 4.9}] [dict get $figures iip3_ok]
+} -result {1 1.0}
+
+test bench-mc100-floor-missed {mc100 fails a sample whose IIP3 lies just under the floor} -body {
+    set figures [standin_run mc100 standin_cubic.spice {iip3_dbm iip3_ok} 27 "" {iip3_floor_dbm 5.1}]
+    list [expr {[dict get $figures iip3_dbm] < 5.1}] [dict get $figures iip3_ok]
+} -result {1 0.0}
 
 test bench-compose-drop {compose takes in includes and leaves out the dropped ones} -body {
     set deck [lesfa::bench::compose [file join $::benches smallsig.sp] "* header" "* cells" {*operating*}]
@@ -202,7 +321,7 @@ test bench-floor-stage {the floor and the settling of twotone100 lie 30 dB under
     set verdict
 } -result {1 1}
 
-foreach folder {floor normalised bench} {
+foreach folder {floor fault_fourier_normalised bench} {
     file delete -force [file join [temporaryDirectory] $folder]
 }
 cleanupTests

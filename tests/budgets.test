@@ -53,6 +53,10 @@ test budgets-current-within {a current 4.99% off its ratio keeps the budget} -bo
     budget_breaches [budget_logs within tt_27 {tt_27 {ratio_error_m4_pct -4.99}}] tt_27
 } -result {}
 
+test budgets-current-at-limit {a current 5% off its ratio keeps the budget} -body {
+    budget_breaches [budget_logs edge tt_27 {tt_27 {ratio_error_m2_pct -5.0}}] tt_27
+} -result {}
+
 test budgets-tightest-either-order {the tightest device is named whichever comes first} -body {
     set first [lesfa::stage::budgets [budget_logs order_a tt_27 {tt_27 {headroom_m1_mv 60 headroom_mshift_mv 70}}] tt_27]
     set second [lesfa::stage::budgets [budget_logs order_b tt_27 {tt_27 {headroom_m1_mv 70 headroom_mshift_mv 60}}] tt_27]
@@ -82,7 +86,53 @@ test budgets-absent-figure {a log without a device's figure fails} -body {
     budget_breaches $folder tt_27
 } -returnCodes error -match glob -result {ngspice: *run.log: no value of headroom_m5_mv}
 
-foreach folder {budgets} {
+# A folder of smallsig logs, one a corner of the limits file, each the log of
+# tests/cases/budgets_kept.log but the given corner's, which is the log given.
+proc budget_runs {name log corner} {
+    set folder [file join [temporaryDirectory] budget_runs $name]
+    file delete -force $folder
+    foreach entry [lesfa::limits::corners [file join $::root signoff lesfa_amp.limits.toml]] {
+        set path [file join $folder [dict get $entry name] run.log]
+        file mkdir [file dirname $path]
+        file copy [case [expr {[dict get $entry name] eq $corner ? $log : "budgets_kept.log"}]] $path
+    }
+    return $folder
+}
+
+# run bin/lesfa budgets on a folder of logs and return its exit status and
+# its last line
+proc budgets_command {folder} {
+    set status 0
+    if {[catch {exec tclsh [file join $::root bin lesfa] budgets -runs $folder 2>@1} output options]} {
+        lassign [dict get $options -errorcode] kind process status
+        if {$kind ne "CHILDSTATUS"} {
+            return -options $options $output
+        }
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    list $status [lindex [split [string trimright $output \n] \n] end]
+}
+
+# budgets_kept.log holds MPC at 50 mV over Vdsat and M4 at -4.99% of its ratio
+test budgets-command-kept {bin/lesfa budgets passes logs at the edge of both budgets} -body {
+    budgets_command [budget_runs kept budgets_kept.log tt_27]
+} -result {0 {lesfa: smallsig keeps the headroom and mirror budgets at every corner}}
+
+test budgets-command-headroom {bin/lesfa budgets fails a device 49.9 mV over Vdsat against the headroom budget} -body {
+    budgets_command [budget_runs headroom budgets_headroom_under.log ff_85]
+} -result {1 {lesfa: budget broken: MB3 keeps 49.9 mV over Vdsat at ff_85, under 50 mV}}
+
+test budgets-command-current {bin/lesfa budgets fails a current 5.01% over its ratio against the mirror budget} -body {
+    budgets_command [budget_runs current budgets_current_over.log ss_m40]
+} -result {1 {lesfa: budget broken: M1 stands +5.01% off its ratio to IBIAS at ss_m40, beyond 5%}}
+
+test budgets-command-missing {bin/lesfa budgets fails a folder without one corner's log} -body {
+    set folder [budget_runs missing budgets_kept.log tt_27]
+    file delete -force [file join $folder fs_85]
+    budgets_command $folder
+} -match glob -result {1 {lesfa: ngspice: no log *fs_85/run.log}}
+
+foreach folder {budgets budget_runs} {
     file delete -force [file join [temporaryDirectory] $folder]
 }
 cleanupTests

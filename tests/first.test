@@ -103,6 +103,65 @@ test first-targets-missing-file {a missing targets file fails} -body {
     lesfa::first::targets [case no_such_targets.tcl]
 } -returnCodes error -match glob -result {first cut: no file *}
 
+# headroom of every device at one corner, in volts, with the given changes
+proc room {args} {
+    dict merge {MB 0.1 M1 0.1 M4 0.1 M5 0.1 VC 0.2 cascode_gate 1.2} $args
+}
+
+test first-headroom-m5-only {a sizing where only M5 keeps 49 mV over Vdsat is refused} -body {
+    lesfa::first::check_headroom [lesfa::first::targets $targets_path] tt_27 1.5 [room M5 0.049]
+} -returnCodes error -result {first cut: the headroom budget is broken: M5 at tt_27 and 1.50 V keeps 49 mV over Vdsat, under 50 mV}
+
+test first-headroom-each-device {MB, M1 and M4 alone just under 50 mV are each refused by name} -body {
+    set targets [lesfa::first::targets $targets_path]
+    set named {}
+    foreach device {MB M1 M4} {
+        catch {lesfa::first::check_headroom $targets ss_85 1.5 [room $device 0.049]} message
+        lappend named [lindex [regexp -inline {broken: (\S+) at ss_85} $message] 1]
+    }
+    set named
+} -result {MB M1 M4}
+
+test first-headroom-cascode-gate {a cascode gate 149 mV under VDD is refused} -body {
+    lesfa::first::check_headroom [lesfa::first::targets $targets_path] tt_27 1.35 [room VC 0.149]
+} -returnCodes error -result {first cut: the headroom budget is broken: the cascode gate at tt_27 and 1.35 V stands 149 mV under VDD, under 150 mV}
+
+test first-headroom-at-limits {50 mV over Vdsat on every device and 150 mV above the cascode gate pass} -body {
+    lesfa::first::check_headroom [lesfa::first::targets $targets_path] tt_27 1.5 \
+        [room MB 0.05 M1 0.05 M4 0.05 M5 0.05 VC 0.15]
+} -result {}
+
+test first-headroom-missing {a corner whose headroom lacks M5 fails} -body {
+    lesfa::first::check_headroom [lesfa::first::targets $targets_path] tt_27 1.5 [dict remove [room] M5]
+} -returnCodes error -result {key "M5" not known in dictionary}
+
+test first-r1-drop-fewest {the R1 drop is the greatest ICS through the fewest units, whatever the order of the grids} -body {
+    list [format %.6f [lesfa::first::r1_drop {0.450 1.000 0.700} {27 34 42} 215.5]] \
+        [format %.6f [lesfa::first::r1_drop {1.000 0.700 0.450} {42 34 27} 215.5]]
+} -result {0.007981 0.007981}
+
+test first-null-two-at-a-corner {a corner with nulls at 10 and 30 units keeps 30 beside another corner's 20} -body {
+    list [lesfa::first::null_middle {tt_27 {10.0 30.0} ss_m40 20.0}] \
+        [lesfa::first::null_middle {tt_27 {30.0 10.0} ss_m40 20.0}]
+} -result {25.0 25.0}
+
+test first-null-spread {the middle lies between the least and the greatest corner, in either order} -body {
+    list [lesfa::first::null_middle {tt_27 40.0 ss_m40 20.0 ff_85 30.0}] \
+        [lesfa::first::null_middle {tt_27 20.0 ss_m40 40.0 ff_85 30.0}]
+} -result {30.0 30.0}
+
+test first-null-corner-without {a corner with no null is left out of the middle} -body {
+    lesfa::first::null_middle {tt_27 {} ss_m40 20.0 ff_85 30.0}
+} -result 25.0
+
+test first-null-none {no null at any corner fails} -body {
+    lesfa::first::null_middle {tt_27 {} ss_m40 {}}
+} -returnCodes error -result {first cut: the quasi-static core has no IM3 null at tt_27, ss_m40 between 1 and 64 units of R1}
+
+test first-null-garbled {a null that is not a number fails} -body {
+    lesfa::first::null_middle {tt_27 20.0 ss_m40 x}
+} -returnCodes error -match glob -result {expected floating-point number but got "x"}
+
 test first-fit-cubic {the odd fit returns a1 and a3 of a known cubic with an even part} -body {
     set rows {}
     for {set index -10} {$index <= 10} {incr index} {
@@ -129,4 +188,7 @@ test first-solve-singular {a singular fit fails} -body {
     lesfa::null::solve {{1 2} {2 4}} {1 2}
 } -returnCodes error -result {null: the fit is singular}
 
+foreach folder {first zin first_sizing.tcl} {
+    file delete -force [file join [temporaryDirectory] $folder]
+}
 cleanupTests

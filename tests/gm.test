@@ -7,6 +7,23 @@ proc row {corner path error} {
     dict create corner $corner path $path predicted 0.0 simulated 0.0 error_percent $error
 }
 
+# resistor units of a deck and the node pairs that they join
+proc resistor_units {deck} {
+    set count 0
+    set pairs {}
+    foreach line [split $deck \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words end] eq "lesfa_res_unit"} {
+            incr count
+            set pair [lrange $words 1 2]
+            if {$pair ni $pairs} {
+                lappend pairs $pair
+            }
+        }
+    }
+    list $count $pairs
+}
+
 test gm-common-source-hand {eq. (1) for 10 mS and 20 ohm gives 10/1.2 mS} -body {
     format %.4f [expr {1e3 * [lesfa::gm::common_source 10e-3 20.0]}]
 } -result 8.3333
@@ -14,6 +31,39 @@ test gm-common-source-hand {eq. (1) for 10 mS and 20 ohm gives 10/1.2 mS} -body 
 test gm-common-gate-hand {the common-gate path of 10 mS behind 20 ohm gives 1/120 S} -body {
     format %.4f [expr {1e3 * [lesfa::gm::common_gate 10e-3 20.0]}]
 } -result 8.3333
+
+test gm-error-over {a prediction of 11 mS against 10 mS simulated is 10% high} -body {
+    format %.3f [lesfa::gm::error_percent 11e-3 10e-3]
+} -result 10.000
+
+test gm-error-under {a prediction of 9 mS against 10 mS simulated is 10% low} -body {
+    format %.3f [lesfa::gm::error_percent 9e-3 10e-3]
+} -result -10.000
+
+test gm-error-zero {a path that simulates no Gm fails} -body {
+    lesfa::gm::error_percent 10e-3 0.0
+} -returnCodes error -result {gm: a simulated Gm of '0.0' S cannot be compared}
+
+test gm-error-garbled {a simulated Gm that is not a number fails} -body {
+    lesfa::gm::error_percent 10e-3 10mS
+} -returnCodes error -result {gm: a simulated Gm of '10mS' S cannot be compared}
+
+test gm-deck-common-source {the common-source deck holds the sizing's M1 units and its R1 units in parallel from source to sink} -body {
+    set sizing [design_sizing]
+    set corner [lesfa::limits::corner [lesfa::limits::corners $limits] tt_27]
+    set point [lesfa::gm::bias $tables tt_27 $sizing cs]
+    set deck [lesfa::gm::deck sky130A $corner $sizing $point cs [file join $root cells]]
+    list [regexp -all -line {^xm1_u\d+ d g s lesfa_lvt_unit$} $deck] [lesfa::sizing::units $sizing M1] \
+        {*}[resistor_units $deck] [dict get $sizing r1_units]
+} -result {6 6 35 {{s sink}} 35}
+
+test gm-deck-common-gate {the common-gate deck holds the sizing's R3 units in parallel from source to input} -body {
+    set sizing [design_sizing]
+    set corner [lesfa::limits::corner [lesfa::limits::corners $limits] tt_27]
+    set point [lesfa::gm::bias $tables tt_27 $sizing cg]
+    set deck [lesfa::gm::deck sky130A $corner $sizing $point cg [file join $root cells]]
+    list {*}[resistor_units $deck] [dict get $sizing r3_units]
+} -result {9 {{s in}} 9}
 
 test gm-acceptance {eq. (1) lies within 15% of .ac at tt 27 C, ss -40 C and ff 85 C} -body {
     set rows [lesfa::gm::compare sky130A $limits $tables [design_sizing] [file join $root cells] \
@@ -24,6 +74,22 @@ test gm-acceptance {eq. (1) lies within 15% of .ac at tt 27 C, ss -40 C and ff 8
         [dict get $verdict worst corner] [dict get $verdict worst path]]
     list [llength $rows] [dict get $verdict verdict]
 } -result {6 pass}
+
+test gm-limit-at {an error of exactly 15% passes} -body {
+    dict get [lesfa::gm::judge [list [row tt_27 cs 15.0]]] verdict
+} -result pass
+
+test gm-limit-at-negative {an error of exactly -15% passes} -body {
+    dict get [lesfa::gm::judge [list [row tt_27 cg -15.0]]] verdict
+} -result pass
+
+test gm-limit-just-over {an error of 15.001% fails} -body {
+    dict get [lesfa::gm::judge [list [row tt_27 cs 15.001]]] verdict
+} -result fail
+
+test gm-limit-just-over-negative {an error of -15.001% fails} -body {
+    dict get [lesfa::gm::judge [list [row tt_27 cg -15.001]]] verdict
+} -result fail
 
 test gm-limit-under {an error of 14.9% passes} -body {
     dict get [lesfa::gm::judge [list [row tt_27 cs 14.9]]] verdict
@@ -67,4 +133,10 @@ test gm-command-wrong-kit {bin/lesfa tables with a kit that is not there fails} 
     exec tclsh bin/lesfa tables -kit nokit -out [file join [temporaryDirectory] nokit_tables]
 } -returnCodes error -match glob -result {lesfa: ngspice: no kit nokit under *}
 
+test gm-command {bin/lesfa gm on the committed design passes and names its worst row} -body {
+    set code [catch {exec tclsh bin/lesfa gm} output]
+    list $code [lindex [split [string trimright $output \n] \n] end]
+} -result {0 {lesfa: eq. (1) pass: worst error -9.3% at ff_85 cg, limit 15%}}
+
+file delete -force [file join [temporaryDirectory] gm]
 cleanupTests

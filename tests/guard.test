@@ -110,5 +110,93 @@ test guard-vertical {a strip of horizontal fingers, listed top first, is judged 
     lesfa::guard::dummy_failures $fingers {{2 1 0}} {} {1 2}
 } -result {{the unit at (0.250, 0.015) um (the pocket at (0.250, 0.015) um) has no dummy finger at the bottom end of its diffusion} {the unit at (0.250, 0.215) um (the pocket at (0.250, 0.215) um) has no dummy finger at the top end of its diffusion}}
 
+# the layout mirrored about the line x = y
+proc transposed {layers devices instances} {
+    set swapped {}
+    dict for {layer rects} $layers {
+        dict set swapped $layer [lmap rect $rects {lassign $rect x1 y1 x2 y2; list $y1 $x1 $y2 $x2}]
+    }
+    set devices [lmap device $devices {dict replace $device x [dict get $device y] y [dict get $device x]}]
+    set boxes {}
+    dict for {name box} $instances {
+        lassign $box x1 y1 x2 y2
+        dict set boxes $name [list $y1 $x1 $y2 $x2]
+    }
+    list $swapped $devices $boxes
+}
+
+test guard-flood-edges {a flood through a gap at the right or the top of a wall on the window's border meets the edge, and one inside the whole wall does not} -body {
+    set sides {{0 0 100 10} {0 10 10 90}}
+    set whole [concat $sides {{0 90 100 100} {90 10 100 90}}]
+    set right_gap [concat $sides {{0 90 100 100} {90 10 100 40} {90 60 100 90}}]
+    set top_gap [concat $sides {{0 90 40 100} {60 90 100 100} {90 10 100 90}}]
+    lmap walls [list $whole $right_gap $top_gap] {
+        set grid [lesfa::guard::grid {0 0 100 100} [dict create nwell $walls]]
+        dict get [lesfa::guard::flood $grid [lesfa::guard::cell_at $grid 50 50] nwell] edge
+    }
+} -result {0 1 1}
+
+test guard-open-right {two pockets whose n-well rings open at the layout's right edge share one p-well} -body {
+    source [case guard_open_right.tcl]
+    set result [lesfa::guard::judge $layers $devices $instances {1 2}]
+    list [dict get $result failures] [dict get $result closed_rings]
+} -result {{{the n-well ring between M1 pocket 1 and M2 pocket 1 is open: one p-well holds them all}} 2}
+
+test guard-open-top {two pockets whose n-well rings open at the layout's top edge share one p-well} -body {
+    source [case guard_open_right.tcl]
+    set result [lesfa::guard::judge {*}[transposed $layers $devices $instances] {1 2}]
+    list [dict get $result failures] [dict get $result closed_rings]
+} -result {{{the n-well ring between M1 pocket 1 and M2 pocket 1 is open: one p-well holds them all}} 2}
+
+test guard-no-nwell {a pocket over the deep n-well with no n-well around it fails its n-well ring only} -body {
+    source [case guard_no_nwell.tcl]
+    set result [lesfa::guard::judge $layers $devices $instances {1 2}]
+    list [dict get $result failures] [dict get $result closed_rings]
+} -result {{{the n-well ring around M1 pocket 1 is open: its p-well reaches past the deep n-well}} 1}
+
+test guard-ring-edge {a cut p+ ring with no n-well beyond it fails, since the path from the finger meets the window's edge} -body {
+    source [case guard_no_nwell.tcl]
+    dict set layers psubdiff $cut_ring
+    set result [lesfa::guard::judge $layers $devices $instances {1 2}]
+    list [dict get $result failures] [dict get $result closed_rings]
+} -result {{{the n-well ring around M1 pocket 1 is open: its p-well reaches past the deep n-well} {the p+ ring of M1 pocket 1 is open}} 0}
+
+test guard-ring-nwell {a cut p+ ring fails when the path from the finger meets the n-well and then an outer p+ ring before the window's edge} -body {
+    source [case guard_thin_nwell.tcl]
+    set result [lesfa::guard::judge $layers $devices $instances {1 2}]
+    list [dict get $result failures] [dict get $result closed_rings]
+} -result {{{the p+ ring of M1 pocket 1 is open}} 0}
+
+test guard-filled-hole {a unit on n-well with no hole and no deep n-well fails both rings} -body {
+    source [case guard_filled_hole.tcl]
+    set result [lesfa::guard::judge $layers $devices $instances {1 2}]
+    list [dict get $result failures] [dict get $result closed_rings]
+} -result {{{the n-well ring around M1 pocket 1 is open: its p-well reaches past the deep n-well} {the p+ ring of M1 pocket 1 is open}} 0}
+
+proc reversed_units {units} {
+    set reversed {}
+    foreach name [lreverse [dict keys $units]] {
+        dict set reversed $name [dict get $units $name]
+    }
+    return $reversed
+}
+
+test guard-owner-edge {a point on the edge shared by two abutting units belongs to the unit right of it or above it, in either order} -body {
+    set beside {xm1_p1_u1 {0 0 448 470} xm1_p1_u2 {448 0 896 470}}
+    set above {xm2_p1_u1 {0 0 448 470} xm2_p2_u1 {0 470 448 940}}
+    lmap {point units} [list {448 235} $beside {448 235} [reversed_units $beside] \
+            {224 470} $above {224 470} [reversed_units $above]] {
+        lindex [lesfa::guard::owner $point $units {1 2}] 0
+    }
+} -result {xm1_p1_u2 xm1_p1_u2 xm2_p2_u1 xm2_p2_u1}
+
+test guard-attach-corner {a device at the corner where two fingers meet goes to the finger whose corner it is, in either order} -body {
+    set lower {rects {{0 0 10 10}} device ""}
+    set upper {rects {{10 10 20 20}} device ""}
+    set devices {{x 0 y 0 gate G1 nodes {D1 S1} dummy 0} {x 10 y 10 gate S1 nodes S1 dummy 1}}
+    list [lmap finger [lesfa::guard::attach_devices [list $lower $upper] $devices] {dict get $finger device x}] \
+        [lmap finger [lesfa::guard::attach_devices [list $upper $lower] $devices] {dict get $finger device x}]
+} -result {{0 10} {10 0}}
+
 file delete -force {*}[glob -nocomplain -directory [temporaryDirectory] guard_*] [file join [temporaryDirectory] guard_clean.tcl]
 cleanupTests

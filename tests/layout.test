@@ -187,17 +187,23 @@ test layout-finger-count {one finger more than the drawn unit is refused} -body 
     tile fingers [dict replace [plan_sizing] unit_fingers 5]
 } -returnCodes error -match glob -result {*tiler: error: the sizing does not fit the drawn unit cell: unit_fingers is 5 in the sizing but 4 in lesfa_lvt_unit*}
 
+# A missing sizing stops the tiler as well, so the two tests below check that
+# their garbled sizing is there and that the tiler stopped on its contents.
 test layout-no-array-after-failure {a refused sizing leaves no array behind} -body {
     set folder [file join [temporaryDirectory] leftover]
     file mkdir $folder
-    close [open [file join $folder lesfa_pair_array.mag] w]
-    catch {magic_script layout/tiler.tcl LESFA_SIZING=[case sizing_garbled.tcl] LESFA_LAYOUT=$folder}
-    file exists [file join $folder lesfa_pair_array.mag]
-} -result 0
+    set array [file join $folder lesfa_pair_array.mag]
+    close [open $array w]
+    set inputs [list [file isfile [case sizing_garbled.tcl]] [file isfile $array]]
+    catch {magic_script layout/tiler.tcl LESFA_SIZING=[case sizing_garbled.tcl] LESFA_LAYOUT=$folder} message
+    list $inputs [string match "*tiler: error: cannot read the sizing *sizing_garbled.tcl cannot be read: *" $message] [file exists $array]
+} -result {{1 1} 1 0}
 
 test layout-garbled-sizing {a sizing that cannot be read stops the tiler} -body {
-    magic_script layout/tiler.tcl LESFA_SIZING=[case sizing_garbled.tcl] LESFA_LAYOUT=[file join [temporaryDirectory] garbled]
-} -returnCodes error -match glob -result {*tiler: error: cannot read the sizing *}
+    set sizing [case sizing_garbled.tcl]
+    list [file isfile $sizing] [catch {magic_script layout/tiler.tcl LESFA_SIZING=$sizing LESFA_LAYOUT=[file join [temporaryDirectory] garbled]} message] \
+        [string match "*tiler: error: cannot read the sizing $sizing: sizing: $sizing cannot be read: *" $message]
+} -result {1 1 1}
 
 test layout-no-output {the tiler stops when no output folder is given} -body {
     magic_script layout/tiler.tcl LESFA_SIZING=designs/lesfa_amp/sizing.tcl

@@ -105,15 +105,17 @@ test netlist-unknown-cell {an unknown cell fails} -body {
 
 test netlist-write-five-fingers {a unit of five fingers fails and leaves no netlist, not even an old one} -body {
     set out [makeFile "* an old netlist" five_fingers.spice]
+    set old [file isfile $out]
     set code [catch {lesfa::netlist::write pair_array [case sizing_plan.tcl] $out [case unit_five_fingers.spice]} message]
-    list $code $message [file exists $out]
-} -result {1 {netlist: the sizing asks for unit_fingers 4 but lesfa_lvt_unit has 5} 0}
+    list $old $code $message [file exists $out]
+} -result {1 1 {netlist: the sizing asks for unit_fingers 4 but lesfa_lvt_unit has 5} 0}
 
 test netlist-write-wide-fingers {a unit of wider fingers fails and leaves no netlist, not even an old one} -body {
     set out [makeFile "* an old netlist" wide_fingers.spice]
+    set old [file isfile $out]
     set code [catch {lesfa::netlist::write pair_array [case sizing_plan.tcl] $out [case unit_wide_fingers.spice]} message]
-    list $code $message [file exists $out]
-} -result {1 {netlist: the sizing asks for finger_width_um 3.125 but lesfa_lvt_unit has 3.5} 0}
+    list $old $code $message [file exists $out]
+} -result {1 1 {netlist: the sizing asks for finger_width_um 3.125 but lesfa_lvt_unit has 3.5} 0}
 
 test netlist-write-folder {an output path that is a folder is refused and the folder is kept} -body {
     set out [file join [temporaryDirectory] netlist_folder]
@@ -136,9 +138,10 @@ test netlist-write-file-folder {the part-file writer refuses a folder rather tha
 test netlist-command-failure {the script the Makefile runs exits non-zero and leaves no old netlist when the unit does not fit} -body {
     set out [makeFile "* an old netlist" unfit.spice]
     set sizing [sizing_file five_fingers.tcl [dict replace [plan_sizing] unit_fingers 5]]
+    set inputs [list [file isfile $sizing] [file isfile $out]]
     set code [catch {exec tclsh lesfa/netlist.tcl pair_array $sizing $out} message]
-    list $code [file exists $out] $message
-} -result {1 0 {netlist: the sizing asks for unit_fingers 5 but lesfa_lvt_unit has 4}}
+    list $inputs $code [file exists $out] $message
+} -result {{1 1} 1 0 {netlist: the sizing asks for unit_fingers 5 but lesfa_lvt_unit has 4}}
 
 test netlist-command {bin/lesfa writes the pair array as the Makefile does} -body {
     set out [file join [temporaryDirectory] command.spice]

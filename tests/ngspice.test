@@ -13,6 +13,43 @@ proc limits_corners {} {
     lesfa::limits::corners [file join $::root signoff lesfa_amp.limits.toml]
 }
 
+# the keys of a corner as they are written in a limits file
+proc tt_corner {} {
+    dict create name {"tt_27"} process {"tt"} vdd 1.5 temp 27
+}
+
+# the message of a limits file holding one corner, with its path as FILE
+proc corner_message {name corner} {
+    set text "\[\[corner\]\]\n"
+    dict for {key value} $corner {
+        append text "$key = $value\n"
+    }
+    set path [makeFile $text $name]
+    catch {lesfa::limits::corners $path} message
+    string map [list $path FILE] $message
+}
+
+# names of the included files whose names match a pattern
+proc included {text pattern} {
+    set names {}
+    foreach {line path} [regexp -all -inline -line {^\.include (.*)$} $text] {
+        if {[string match $pattern [file tail $path]]} {
+            lappend names [file tail $path]
+        }
+    }
+    return $names
+}
+
+proc missing_includes {text} {
+    set missing {}
+    foreach {line path} [regexp -all -inline -line {^\.include (.*)$} $text] {
+        if {![file isfile $path]} {
+            lappend missing $path
+        }
+    }
+    return $missing
+}
+
 test ngspice-values {values named in expect are read from the log} -body {
     set result [lesfa::ngspice::run [list [deck_job ngspice_divider "" ratio]]]
     format %.4f [dict get [lindex $result 0] ratio]
@@ -52,6 +89,11 @@ test ngspice-no-model {a device whose model cannot be found stops the step} -bod
     lesfa::ngspice::run [list [deck_job ngspice_no_model "" current]]
 } -returnCodes error -match glob -result {ngspice: */ngspice_no_model/run.log: the run failed: *}
 
+test ngspice-header {the header of a corner sets its temperature and supply once each} -body {
+    set text [lesfa::ngspice::header sky130A [lesfa::limits::corner [limits_corners] ss_m40]]
+    list [regexp -all -line -inline {^\.temp .*$} $text] [regexp -all -line -inline {^\.param vdd=.*$} $text]
+} -result {{{.temp -40}} {{.param vdd=1.5}}}
+
 test ngspice-wrong-kit-header {a kit that is not under PDK_ROOT fails before any run} -body {
     lesfa::ngspice::header nokit [lesfa::limits::corner [limits_corners] tt_27]
 } -returnCodes error -match glob -result {ngspice: no kit nokit under *}
@@ -80,6 +122,36 @@ test ngspice-missing-log {a missing log fails} -body {
 test ngspice-status {a run that ended with a failing status fails even with a clean log} -body {
     lesfa::ngspice::read_log [case ngspice_garbled.log] {} 1
 } -returnCodes error -match glob -result {ngspice: *: ngspice ended with status 1}
+
+test ngspice-timestep {a log that ends in a timestep too small fails and names it} -body {
+    lesfa::ngspice::read_log [case ngspice_timestep.log] gain
+} -returnCodes error -result "ngspice: [case ngspice_timestep.log]: the run failed: TRAN:  Timestep too small; time = 1.5e-09, timestep = 1.25e-22: trouble with node \"out\""
+
+# Each line below is caught by one alternative of the failure pattern alone,
+# so that an alternative dropped from the pattern fails its own test.
+foreach {name line} {
+    error {Error on line 3 of the deck}
+    fatal {Fatal in the device setup}
+    error-colon {xres: error: the instance has no model}
+    aborted {tran simulation(s) aborted}
+    interrupted {Simulation interrupted due to error!}
+    no-simulations {No simulations run}
+    modelname {could not find a valid modelname}
+    cannot-find-model {xm1: can't find model nfet_wrong}
+    unknown-subckt {unknown subckt: x1 a b wrong_cell}
+    unable-to-open {Unable to open wrong.lib}
+    cannot-open {cannot open wrong.lib}
+    fatal-error {ngspice: fatal error in the matrix}
+    analyses {doAnalyses: iteration limit reached}
+    not-valid {vdd2 is not a valid parameter}
+    undefined-parameter {undefined parameter vdd2}
+} {
+    test ngspice-failure-$name "a log with the line '$line' after its values fails" -body {
+        set log [makeFile "\nCircuit: failure case\n\ngain = 2.000000e+00\n$line" failure_$name.log]
+        catch {lesfa::ngspice::read_log $log gain} message
+        string map [list $log LOG] $message
+    } -result "ngspice: LOG: the run failed: $line"
+}
 
 test ngspice-no-binary {a PATH without ngspice fails} -setup {
     set saved $::env(PATH)
@@ -130,6 +202,36 @@ test limits-swap {the models of ss_m40 load the high resistor corner and not the
     list [string match *parameters_res_high.spice* $text] [string match *res_nom* $text] [string match *parameters_fet_ss.spice* $text]
 } -result {1 0 1}
 
+test limits-high-passives {the models of ss_m40 load the kit's high resistor and capacitor files and no typical one} -body {
+    set text [lesfa::ngspice::models sky130A [lesfa::limits::corner [limits_corners] ss_m40]]
+    list [included $text parameters_res_*] [included $text parameters_cap_*] [included $text res_*__cap_*] \
+        [regexp {nom|typical} $text] [missing_includes $text]
+} -result {parameters_res_high.spice parameters_cap_high.spice {res_high__cap_high.spice res_high__cap_high__lin.spice} 0 {}}
+
+test limits-low-passives {the models of ff_m40 load the kit's low resistor and capacitor files and no typical one} -body {
+    set text [lesfa::ngspice::models sky130A [lesfa::limits::corner [limits_corners] ff_m40]]
+    list [included $text parameters_res_*] [included $text parameters_cap_*] [included $text res_*__cap_*] \
+        [regexp {nom|typical} $text] [missing_includes $text]
+} -result {parameters_res_low.spice parameters_cap_low.spice {res_low__cap_low.spice res_low__cap_low__lin.spice} 0 {}}
+
+test limits-typical-passives {the models of tt_27 load the kit's typical resistor and capacitor files} -body {
+    set text [lesfa::ngspice::models sky130A [lesfa::limits::corner [limits_corners] tt_27]]
+    list [included $text parameters_res_*] [included $text parameters_cap_*] [included $text res_*__cap_*] \
+        [missing_includes $text]
+} -result {parameters_res_nom.spice parameters_cap_nom.spice {res_typical__cap_typical.spice res_typical__cap_typical__lin.spice} {}}
+
+foreach key {vdd temp} {
+    test limits-text-$key "a corner whose $key is not a number fails and names $key" -body {
+        corner_message text_$key.toml [dict replace [tt_corner] $key {"high"}]
+    } -result "limits: the corner at FILE line 1 has a $key that is not a number"
+}
+
+foreach key {name process vdd temp} {
+    test limits-no-$key "a corner without $key fails and names $key" -body {
+        corner_message no_$key.toml [dict remove [tt_corner] $key]
+    } -result "limits: the corner at FILE line 1 has no $key"
+}
+
 test limits-garbled {a line that is not a key and value fails} -body {
     lesfa::limits::corners [makeFile "\[\[corner\]\]\nname = \"tt_27\"\nprocess tt\n" garbled_limits.toml]
 } -returnCodes error -match glob -result {limits: * line 3 is not understood: process tt}
@@ -150,4 +252,5 @@ test limits-bound {the gain row's least bound is read} -body {
     lesfa::limits::bound [file join $::root signoff lesfa_amp.limits.toml] gain min
 } -result 6.0
 
+file delete -force [file join [temporaryDirectory] ngspice]
 cleanupTests

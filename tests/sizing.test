@@ -155,6 +155,54 @@ test sizing-zero-pockets {zero pockets, one below the least count, fail} -body {
     lesfa::sizing::load [sizing_file zero.tcl $sizing]
 } -returnCodes error -match glob -result {sizing: pockets of M3 in * must be a whole number of at least 1, not '0'}
 
+test sizing-zero-device-counts {a count of 0 in any key of any device fails and names them} -body {
+    set messages {}
+    foreach device {M1 M2 M3 M4 M5 M6} {
+        foreach key {pockets units_per_pocket} {
+            set sizing [plan_sizing]
+            dict set sizing devices $device $key 0
+            set path [sizing_file zero_${device}_$key.tcl $sizing]
+            catch {lesfa::sizing::load $path} message
+            lappend messages [string map [list $path FILE] $message]
+        }
+    }
+    join $messages \n
+} -result {sizing: pockets of M1 in FILE must be a whole number of at least 1, not '0'
+sizing: units_per_pocket of M1 in FILE must be a whole number of at least 1, not '0'
+sizing: pockets of M2 in FILE must be a whole number of at least 1, not '0'
+sizing: units_per_pocket of M2 in FILE must be a whole number of at least 1, not '0'
+sizing: pockets of M3 in FILE must be a whole number of at least 1, not '0'
+sizing: units_per_pocket of M3 in FILE must be a whole number of at least 1, not '0'
+sizing: pockets of M4 in FILE must be a whole number of at least 1, not '0'
+sizing: units_per_pocket of M4 in FILE must be a whole number of at least 1, not '0'
+sizing: pockets of M5 in FILE must be a whole number of at least 1, not '0'
+sizing: units_per_pocket of M5 in FILE must be a whole number of at least 1, not '0'
+sizing: pockets of M6 in FILE must be a whole number of at least 1, not '0'
+sizing: units_per_pocket of M6 in FILE must be a whole number of at least 1, not '0'}
+
+test sizing-zero-first-search {a search grid that starts with a count of 0 fails} -body {
+    set path [sizing_file zero_first_search.tcl [dict replace [plan_sizing] search_r1_units {0 12}]]
+    catch {lesfa::sizing::load $path} message
+    string map [list $path FILE] $message
+} -result {sizing: search_r1_units in FILE must be a whole number of at least 1, not '0'}
+
+test sizing-negative-count {a count of -1 fails} -body {
+    set path [sizing_file negative_count.tcl [dict replace [plan_sizing] r3_units -1]]
+    catch {lesfa::sizing::load $path} message
+    string map [list $path FILE] $message
+} -result {sizing: r3_units in FILE must be a whole number of at least 1, not '-1'}
+
+test sizing-zero-search-numbers {a current or null centre of 0 in the optional lists fails and names the key} -body {
+    set messages {}
+    foreach {key value} {search_ics_ma {0 0.75} null_centre_units 0} {
+        set path [sizing_file zero_$key.tcl [dict replace [plan_sizing] $key $value]]
+        catch {lesfa::sizing::load $path} message
+        lappend messages [string map [list $path FILE] $message]
+    }
+    join $messages \n
+} -result {sizing: search_ics_ma in FILE must hold positive numbers, not '0'
+sizing: null_centre_units in FILE must hold positive numbers, not '0'}
+
 test sizing-one-pocket {one pocket, the least count, is read} -body {
     set sizing [plan_sizing]
     dict set sizing devices M3 pockets 1

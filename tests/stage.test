@@ -148,4 +148,64 @@ test stage-operating-names {the operating point names every device and the four 
         [regexp -line {^let ratio_m1 = @m\.xdut\.xm1\.msky130_fd_pr__nfet_01v8_lvt\[id\] / 5e-05$} $text]
 } -result {26 4 1}
 
+# smallsig at tt_27 with the given cells in place of the stage and the
+# operating-point prints that the code writes now, since build/ may hold
+# those of an earlier commit
+proc smallsig_operating {name cells {parameters ""}} {
+    set limits [file join $::root signoff lesfa_amp.limits.toml]
+    set corner [lesfa::limits::corner [lesfa::limits::corners $limits] tt_27]
+    set header "[lesfa::ngspice::header sky130A $corner]$parameters"
+    set cells "$cells\n[lesfa::stage::operating [design_sizing] sizing.tcl]"
+    set deck [lesfa::bench::compose [file join $::root benches lesfa_amp smallsig.sp] $header $cells {*operating*}]
+    set expect {input_cm_v headroom_least_mv}
+    foreach {device path} [lesfa::stage::devices] {
+        lappend expect headroom_${device}_mv
+    }
+    set run [file join [temporaryDirectory] operating $name]
+    lindex [lesfa::ngspice::run [list [dict create folder $run deck $deck expect $expect]]] 0
+}
+
+# the device of the least printed headroom, and whether headroom_least_mv is it
+proc least_headroom {figures} {
+    set least ""
+    foreach {device path} [lesfa::stage::devices] {
+        set value [dict get $figures headroom_${device}_mv]
+        if {$least eq "" || $value < $lowest} {
+            set least $device
+            set lowest $value
+        }
+    }
+    list $least [expr {[dict get $figures headroom_least_mv] == $lowest}]
+}
+
+proc stage_operating {} {
+    if {![info exists ::stage_operating]} {
+        set ::stage_operating [smallsig_operating stage [stage_text]]
+    }
+    return $::stage_operating
+}
+
+# The input level is set 15 mV over input_cm_v (doc/stage.rst), which a sign
+# error in the offset turns into 15 mV under.
+test stage-input-level {smallsig's input common mode at tt_27 stands within 5 mV of input_cm_v and the level's offset} -body {
+    set expected [expr {[dict get [design_sizing] input_cm_v] + 0.015}]
+    set measured [dict get [stage_operating] input_cm_v]
+    expr {abs($measured - $expected) <= 0.005 ? "near" : "$measured V is not within 5 mV of $expected V"}
+} -result near
+
+test stage-least-headroom {smallsig's least headroom on the stage is the least of every device's} -body {
+    lindex [least_headroom [stage_operating]] 1
+} -result 1
+
+test stage-least-headroom-first {the least headroom is the first device's where that one is least} -body {
+    least_headroom [smallsig_operating least_first [lesfa::read_file [case stage_operating.spice] "no stand-in"] \
+        ".param first_drain_v=0.45 last_drain_v=0.55\n"]
+} -result {m1 1}
+
+test stage-least-headroom-last {the least headroom is the last device's where that one is least} -body {
+    least_headroom [smallsig_operating least_last [lesfa::read_file [case stage_operating.spice] "no stand-in"] \
+        ".param first_drain_v=0.55 last_drain_v=0.45\n"]
+} -result {mshift 1}
+
+file delete -force [file join [temporaryDirectory] operating]
 cleanupTests

@@ -75,14 +75,41 @@ test tables-resistor-study {the unit at tt 27 C agrees with benches/studies/res_
     expr {abs([lesfa::tables::unit_ohm $tables tt_27] / $study - 1.0) < 0.001}
 } -result 1
 
-test tables-resistor-corners {the unit is highest at ss 85 C and lowest at ff -40 C} -body {
+# A tie keeps the listed order in lsort, which puts ff_m40 first and ss_85
+# last even when every corner is swept at one temperature, so the two ends are
+# also checked against their neighbours.
+test tables-resistor-corners {the unit is highest at ss 85 C and lowest at ff -40 C, each apart from the next} -body {
     set values {}
     foreach corner [lesfa::limits::corners [file join $root signoff lesfa_amp.limits.toml]] {
         lappend values [list [dict get $corner name] [lesfa::tables::unit_ohm $tables [dict get $corner name]]]
     }
     set sorted [lsort -real -index 1 $values]
-    list [lindex $sorted 0 0] [lindex $sorted end 0]
-} -result {ff_m40 ss_85}
+    list [lindex $sorted 0 0] [lindex $sorted end 0] \
+        [expr {[lindex $sorted 0 1] < [lindex $sorted 1 1]}] [expr {[lindex $sorted end-1 1] < [lindex $sorted end 1]}]
+} -result {ff_m40 ss_85 1 1}
+
+test tables-resistor-temperatures {the unit of each process rises from -40 C through 27 C to 85 C} -body {
+    set orders {}
+    foreach process {tt ss ff sf fs} {
+        set values {}
+        foreach temp {m40 27 85} {
+            lappend values [lesfa::tables::unit_ohm $tables ${process}_$temp]
+        }
+        lassign $values cold room hot
+        lappend orders [expr {$cold < $room && $room < $hot}]
+    }
+    set orders
+} -result {1 1 1 1 1}
+
+test tables-deck-temperatures {the deck of each corner is swept at the corner's temperature} -body {
+    set temps {}
+    foreach corner [lesfa::limits::corners [file join $root signoff lesfa_amp.limits.toml]] {
+        set deck [lesfa::tables::deck sky130A $corner 3.125 cells]
+        lappend temps [expr {[regexp -all -line {^\.temp } $deck] == 1
+            && [regexp -line {^\.temp (\S+)$} $deck -> temp] && $temp == [dict get $corner temp]}]
+    }
+    set temps
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 test tables-resistor-garbled {a resistor table line that is not a corner and a number fails} -body {
     set folder [file join [temporaryDirectory] garbled_resistor]
@@ -106,4 +133,7 @@ test tables-rows-counted {a sweep file with a row missing fails} -body {
     lesfa::tables::convert $path 0.15 3.125
 } -returnCodes error -match glob -result {tables: * has 1 rows, not 7230}
 
+foreach name {direct_op res_unit garbled_resistor short_sweep.txt} {
+    file delete -force [file join [temporaryDirectory] $name]
+}
 cleanupTests
