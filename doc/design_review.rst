@@ -332,3 +332,50 @@ Workshop simulation of the stage's output common mode
        not cancel over 20 to 48 units of R1, so the first cut's null
        estimate does not hold at 100 MHz (pending row
        lesfa:sizer:null_estimate).
+
+Review of the first cut, the guard check and the benches
+--------------------------------------------------------
+
+After the first cut and the stage's benches landed, 41 small code changes
+were applied one at a time to a copy of the project to see which the tests
+catch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Change
+     - Test or run
+   * - 21
+     - 26 of 41 code changes passed every test. They reached the failure
+       lines of the ngspice runner, the capacitor files of a passive corner,
+       a temperature that is not a number, the Gm judge at its limit and the
+       divisor of its error, the R1 units of the Gm deck, the headroom of
+       M5, the count at which the R1 drop is taken, the null of more units,
+       the settling of the null deck, the sign of the input level's offset,
+       the least headroom, the floor and settling figures and the fine
+       step, the worse floor row, the phase reference of the products, the
+       common-mode drive of the outputs, the worse product of csonly, the
+       edges of the guard check's window and boxes, the deep n-well, a
+       count of zero, the columns of doc/results.tcl and the order of the
+       limits of two commands. Several tests passed for the wrong reason,
+       with their input missing or their figures tied.
+     - high
+     - A test for each change, with tests/null.test, tests/floor.test and
+       tests/results.test new. The null deck now moves the sources onto the
+       pins until the two stand within 1 uV and refuses a run left more
+       than 10 uV off. Its six fixed passes, run again on a copy of commit
+       6e8e6a2, leave the pins 1.4 mV off from a start 50 mV under them. A fault patch that no longer applies stops
+       with an error of its own. doc/results.tcl takes a run folder and an
+       output file.
+     - Each change was applied once to a copy of commit 6e8e6a2, and at
+       least one of the new or changed tests failed on it, except two
+       variants of the window change. A p+ ring check whose window alone
+       loses its right or top margin passes every test, because the cells
+       past a cut window edge are the hole's own n-well and the flood finds
+       the same opening there. Only a layout with p+ drawn on the n-well at
+       the hole's edge tells them apart, and that layout breaks the kit's
+       tap spacing rule.

@@ -259,8 +259,12 @@ each of M1 to M4. tests/guard.test plants a deleted ring segment, an n-well
 ring opened to the outside, a unit without its left dummy and one without
 its right dummy, an empty layout, a garbled layout, a missing file and a
 unit whose cell has no file, and
-each must fail with its own message. Two cases on drawn rectangles cover one
-p-well that holds two pockets and a strip that runs vertically. The guard_cut fault of
+each must fail with its own message. Cases on drawn rectangles cover one
+p-well that holds two pockets, a strip that runs vertically, two pockets
+whose n-well rings open at the right or the top edge of the layout, a pocket
+without n-well over drawn deep n-well, a cut p+ ring that only the window's
+edge shows and one that only the n-well shows, a unit on n-well without a
+hole, and points on the shared edges of abutting units and fingers. The guard_cut fault of
 signoff/lesfa_amp.toml shifts one ring segment in the tiler and must fail
 `make check-guard`.
 

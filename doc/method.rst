@@ -235,14 +235,19 @@ bench's 50 ohm sources, the 1 kohm load and RCM. The bench's inductor feeds
 are open at the tone spacing and at the tones, so they are drawn as current
 sources that carry each cascode's quiescent current. A DC sweep of the
 differential source of plus and minus 20 mV gives the output's odd part,
-whose third-order coefficient over the first changes sign at the null. The
-sign is found at 1, 2, 4, 8, 16, 32 and 64 units and bisected on whole counts
+whose third-order coefficient over the first changes sign at the null.
+Before the sweep, the sources' common mode is moved onto the pins' own level
+pass by pass until the two stand within 1 uV, in at most 40 passes, and a
+run whose pins still stand more than 10 uV off is refused. Each pass leaves
+about half of the error, since the pins load the 50 ohm sources, and the
+prototype study below shows that some 57 uV left at the pins moves the null
+by 0.1 to 0.2 units. The sign is found at 1, 2, 4, 8, 16, 32 and 64 units and bisected on whole counts
 between any two of opposite sign. Where a corner has two nulls, the one with
 more units is kept. The objective of the search is the worst IIP3 over the
 four corners, so the grid is centred midway between the least and the
 greatest of their nulls.
 
-.. list-table:: Quasi-static null, from ``bin/lesfa size --first`` on commit aaf59af
+.. list-table:: Quasi-static null, from ``bin/lesfa size --first`` on commit aaf59af, and the same on commit 6e8e6a2 with the pins settled to 1 uV
    :header-rows: 1
 
    * - Corner
@@ -260,15 +265,18 @@ The 16 counts of the grid cannot hold all four nulls, which span 17 units,
 so the nulls of tt 27 C and ss -40 C fall just outside it.
 
 The model leaves out every capacitance, so it cannot show the phase of each
-path's product at 100 MHz. benches/studies/null_prototype.tcl ran it once, on
-commit aaf59af, on the workshop prototype that the LESFA architecture
-describes in its sections The stage and Sizing method: 75 um devices,
-0.75 mA each, R3 of 9 units, VB_CG = 0.99 V and VC = 1.2 V, at tt 27 C. It
-puts the null at 29.8 units with RCM of 5 units (930 ohm) and at 22.9 units
-with 4 units (744 ohm). The architecture places the prototype's null between
-24 and 32 units with RCM = 1 kohm, from two-tone runs that are not part of
-this project. The estimate at 930 ohm falls inside that range, and the one
-at 744 ohm just below it. The study also shows how strongly the null depends
+path's product at 100 MHz. benches/studies/null_prototype.tcl runs it on
+the workshop prototype that the LESFA architecture describes in its sections
+The stage and Sizing method: 75 um devices, 0.75 mA each, R3 of 9 units,
+VB_CG = 0.99 V and VC = 1.2 V, at tt 27 C. On commit 6e8e6a2 it puts the null
+at 29.6 units with RCM of 5 units (930 ohm) and at 22.8 units with 4 units
+(744 ohm). The earlier settling of six fixed passes, run again on commit
+1900906 with the pins' offset printed, leaves the pins 56 to 58 uV off and
+gives 29.8 and 22.9 units, the figures of the run on commit aaf59af. The
+architecture places the prototype's null between 24 and 32 units with
+RCM = 1 kohm, from two-tone runs that are not part of this project. The
+estimate at 930 ohm falls inside that range, and the one at 744 ohm just
+below it. The study also shows how strongly the null depends
 on the output load, since the output swing reaches M1 and M4 through the
 output conductance of the cascodes. twotone100 on the first-cut stage does
 not bear the estimate out: doc/stage.rst, section Output common mode, finds

@@ -6,9 +6,9 @@ namespace eval lesfa::null {
     variable passes 40
     variable settled_v 1e-6
     variable output_limit_v 1e-3
-    # A millivolt between the pins and the sources' common mode moves the
-    # null at tt 27 C by about two units of R1, so the pins are held within
-    # 10 uV.
+    # About 57 uV between the pins and the sources' common mode moved the
+    # prototype's null by 0.1 to 0.2 units of R1, so the pins are held
+    # within 10 uV.
     variable input_limit_v 1e-5
 }
 
@@ -62,11 +62,9 @@ proc lesfa::null::deck {kit corner sizing bias r1_units cells} {
     }
     append text "rload outp outn $load_ohm\n"
     append text ".control\nset wr_singlescale\nset wr_vecnames\n"
-    # Each pass moves the generators' level onto the pins' own. The pin's own
-    # impedance of about 100 ohm stands behind the 50 ohm source, so a pass
-    # leaves about two thirds of the error. The passes stop once the pins
-    # stand within settled_v of the sources, which takes about five from the
-    # first cut's level and 27 from 50 mV away.
+    # Each pass moves the generators' level onto the pins' own but leaves
+    # about half of the error, since the pins load the 50 ohm sources, so the
+    # passes go on until the pins stand within settled_v of the sources.
     append text "repeat $passes\nop\nlet gap = abs(v(inp) - v(cm))\nif gap lt $settled_v\nbreak\nend\n"
     append text "let pin = v(inp)\nalter vcm dc = \$&pin\nend\n"
     append text "op\nlet feed5 = -i(vm5)\nlet feed6 = -i(vm6)\n"
