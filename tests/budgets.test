@@ -102,14 +102,7 @@ proc budget_runs {name log corner} {
 # run bin/lesfa budgets on a folder of logs and return its exit status and
 # its last line
 proc budgets_command {folder} {
-    set status 0
-    if {[catch {exec tclsh [file join $::root bin lesfa] budgets -runs $folder 2>@1} output options]} {
-        lassign [dict get $options -errorcode] kind process status
-        if {$kind ne "CHILDSTATUS"} {
-            return -options $options $output
-        }
-        regsub {\n?child process exited abnormally$} $output {} output
-    }
+    lassign [lesfa_command budgets -runs $folder] status output
     list $status [lindex [split [string trimright $output \n] \n] end]
 }
 

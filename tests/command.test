@@ -1,18 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# run bin/lesfa and return its exit status and what it printed
-proc lesfa_command {args} {
-    set status 0
-    if {[catch {exec tclsh [file join $::root bin lesfa] {*}$args 2>@1} output options]} {
-        lassign [dict get $options -errorcode] kind process status
-        if {$kind ne "CHILDSTATUS"} {
-            return -options $options $output
-        }
-        regsub {\n?child process exited abnormally$} $output {} output
-    }
-    list $status $output
-}
-
 proc read_text {path} {
     set handle [open $path]
     set text [read $handle]

@@ -40,3 +40,20 @@ proc tile {name sizing} {
     magic_script layout/tiler.tcl LESFA_SIZING=$sizing_path LESFA_LAYOUT=$folder
     file join $folder lesfa_pair_array.mag
 }
+
+# run a program and return its exit status and what it printed
+proc run_program {args} {
+    set status 0
+    if {[catch {exec {*}$args 2>@1} output options]} {
+        lassign [dict get $options -errorcode] kind process status
+        if {$kind ne "CHILDSTATUS"} {
+            return -options $options $output
+        }
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    list $status $output
+}
+
+proc lesfa_command {args} {
+    run_program tclsh [file join $::root bin lesfa] {*}$args
+}

@@ -9,14 +9,7 @@ proc python {} {
 }
 
 proc count_cuts {path cell} {
-    set status 0
-    if {[catch {exec [python] layout/count_cuts.py $path $cell 2>@1} output options]} {
-        lassign [dict get $options -errorcode] kind - status
-        if {$kind ne "CHILDSTATUS"} {
-            return -options $options $output
-        }
-        regsub {\n?child process exited abnormally$} $output {} output
-    }
+    lassign [run_program [python] layout/count_cuts.py $path $cell] status output
     list $status [lsearch -all -inline [split $output \n] *via1*]
 }
 

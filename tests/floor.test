@@ -16,13 +16,7 @@ proc floor_rows {deck} {
 # and settling columns of each corner, and the verdict's words
 proc floor_command {standin} {
     set out [file join [temporaryDirectory] floor_command [file rootname $standin]]
-    set status 0
-    if {[catch {exec tclsh [file join $::root bin lesfa] floor -netlist [case $standin] -out $out 2>@1} output options]} {
-        lassign [dict get $options -errorcode] kind process status
-        if {$kind ne "CHILDSTATUS"} {
-            return -options $options $output
-        }
-    }
+    lassign [lesfa_command floor -netlist [case $standin] -out $out] status output
     set columns {}
     foreach corner {tt_27 ss_m40} {
         if {![regexp -line "^$corner\\s+\\S+\\s+\\S+\\s+(\\S+)\\s+\\S+\\s+(\\S+)\$" $output -> floor settling]} {

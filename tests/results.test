@@ -3,17 +3,8 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 set runs [case results_runs]
 set sample_folder tt_27_iip3_floor_dbm=-3.0_vdd=1.35_sample
 
-# run doc/results.tcl and return its exit status and what it printed
 proc results_script {args} {
-    set status 0
-    if {[catch {exec tclsh [file join $::root doc results.tcl] {*}$args 2>@1} output options]} {
-        lassign [dict get $options -errorcode] kind process status
-        if {$kind ne "CHILDSTATUS"} {
-            return -options $options $output
-        }
-        regsub {\n?child process exited abnormally$} $output {} output
-    }
-    list $status $output
+    run_program tclsh [file join $::root doc results.tcl] {*}$args
 }
 
 # the tables of a written file, by caption, each a list of rows of cells
@@ -123,7 +114,7 @@ test results-default-paths {without the run folder and the output the script rea
     file link -symbolic [file join $tree lesfa] [file join $::root lesfa]
     file link -symbolic [file join $tree signoff] [file join $::root signoff]
     file copy $runs [file join $tree build signoff lesfa_amp spec]
-    set status [catch {exec tclsh [file join $tree doc results.tcl] 1234abc 2>@1} message]
+    lassign [run_program tclsh [file join $tree doc results.tcl] 1234abc] status message
     set named [file join [temporaryDirectory] results named.rst]
     results_script 1234abc $runs $named
     list $status $message [expr {[lesfa::read_file [file join $tree doc results.rst] ""] eq [lesfa::read_file $named ""]}]
