@@ -2,7 +2,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZING = designs/lesfa_amp/sizing.tcl
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: all netlist layout tables gm size-first floor signoff check-guard check-cuts check-segment wiring test clean
+.PHONY: all netlist layout tables gm size-first floor floor-centre size sweep accept signoff check-guard check-cuts check-segment wiring test clean
 
 all: signoff
 
@@ -40,6 +40,18 @@ size-first: tables
 
 floor: netlist
 	bin/lesfa floor
+
+floor-centre: tables
+	bin/lesfa floor -centre lesfa_amp
+
+size: tables
+	bin/lesfa size
+
+sweep: tables
+	bin/lesfa sweep
+
+accept:
+	bin/lesfa accept
 
 signoff: netlist layout check-guard check-cuts
 	signoff run signoff/lesfa_amp.toml

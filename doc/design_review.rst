@@ -27,8 +27,11 @@ Findings of the first review
      - high
      - The R1 unit count is bisected on the sign of the total product
        projected on the common-gate phasor.
-     - The stand-in search test with g1 R below 1/4. Not built yet
-       (pending row lesfa:sizer:search).
+     - The stand-in cases of tests/search.test whose common-source product
+       falls with the unit count (standin-falling) and rises with it
+       (standin-rising), each reaching the stand-in's own null brackets from
+       every corner and face of the grid. On the stage the product rises
+       with the count (row 23).
    * - 2
      - The IM3 null is a valley. A four-axis grid is too large to sweep, it
        has many local optima, and a typical-only objective picks the point
@@ -37,8 +40,9 @@ Findings of the first review
      - The first cut fixes all but ICS and the R1 unit count. The objective is
        the worst IIP3 over tt 27 C, ss -40 C, fs -40 C and ff 85 C, with the
        same constraints and tie order in search and sweep.
-     - The acceptance test on the search and sweep records. Not built yet
-       (pending rows lesfa:sizer:search and lesfa:sizer:sweep).
+     - ``bin/lesfa accept`` on the committed search and sweep records, run
+       by test search-accept-committed (doc/method.rst, section IM3 search),
+       and the stand-in case of two nulls for one ICS (standin-two-nulls).
    * - 3
      - The search and sweep are tuned on the schematic but signed off on the
        extraction, and one ohm of wiring in half of R1 costs 3.4 to 3.8 dB.
@@ -99,9 +103,11 @@ Findings of the first review
      - Infeasible neighbours, a visited set, a cap at a third of the grid, a
        status at every end, and a fault start point where the two branches
        differ.
-     - Stand-in starts at every grid corner and face, and the phase-sign
-       fault entry. Not built yet (pending rows lesfa:sizer:search and
-       lesfa:fault:phase_inverted).
+     - Every stand-in case of tests/search.test starts at each grid corner,
+       each face and the centre, and test search-measure-refused refuses a
+       point off the grid on each side. The fault phase_inverted of
+       signoff/lesfa_amp.toml runs the stand-in cases on a copy whose phase
+       test is inverted.
    * - 9
      - A floor measured on a linear stand-in always passes, the normalised
        fourier columns are meaningless with an empty 1 MHz bin, and RB x CC
@@ -114,8 +120,9 @@ Findings of the first review
        1 dB off when a patch makes the decks read the normalised column, and
        the floor of twotone100 on the stage with CC and RB at tt_27 and
        ss_m40, with a third run of doubled settling time (test
-       bench-floor-stage and ``bin/lesfa floor``, doc/stage.rst). The
-       100 MHz decks settle for 3 us and the 10 MHz deck for 7 us.
+       bench-floor-stage and ``bin/lesfa floor``, doc/stage.rst). Every
+       two-tone deck settles for 7 us, over three times RB x CC at
+       ss -40 C.
    * - 10
      - CI does not fit 60 minutes on two cores once the phase fault runs the
        search twice.
@@ -216,10 +223,11 @@ Each was tested with the shortest run that could show it.
        g1 = 10 mS and 200 ohm units: 0.0082 at 1 unit, a peak of 0.0819 at
        8 units and 0.0694 at 16. It crosses 0.075 at 5.1 and 13.1 units,
        and both ends lie below 0.075. The case holds.
-     - Open. The search is not built. It must find the unit count where the
-       common-source product peaks, bisect each side on its own, compare both
-       nulls by the objective, and start each bias current from the previous
-       one's nulls to stay under its cap. Pending row lesfa:sizer:two_nulls.
+     - Closed. Each row's walk reads the far end of the side where the
+       common-source product rises from its first null and bisects a second
+       bracket there, both nulls are compared by the objective, and each ICS
+       starts from the previous one's null. Test standin-two-nulls, whose
+       better null lies beyond the peak, and search-standin-two-nulls-far.
 
 Review of the first cells
 -------------------------
@@ -333,6 +341,73 @@ Workshop simulation of the stage's output common mode
        estimate does not hold at 100 MHz (pending row
        lesfa:sizer:null_estimate).
 
+Review of the plan's changes after the first stage
+--------------------------------------------------
+
+The sizing method, the stage's two cells and the CI budget were changed after
+the first-cut stage was measured, and one review read the changed plan with
+the limits file and the built stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Change
+     - Test or run
+   * - 21
+     - At the null the products are small, and doubling the decks' settling
+       time from 3 us moved them by 23 dB under the least product, short of
+       the 30 dB that the floor requires.
+     - high
+     - The coupling study chose RB x CC from measured runs, the decks settle
+       for 7 us with steps of 50 ps at 100 MHz, and the floor and settling
+       are measured at the scan's centre and at the searched sizing.
+     - benches/studies/coupling.tcl, ``bin/lesfa floor -centre lesfa_amp``
+       and ``bin/lesfa floor`` on the searched stage (doc/stage.rst, sections
+       Coupling time constant and Numerical floor).
+   * - 22
+     - smallsig reads the operating point of named schematic devices, which
+       an extracted netlist renames, so signoff would void gain, IDD, NF and
+       S11 at every corner.
+     - high
+     - The device prints leave the judged bench for a run on the schematic
+       alone.
+     - smallsig through signoff on the first extracted stage. Not built yet
+       (pending row lesfa:bench:operating_extracted).
+   * - 23
+     - The phase test's direction rule does not hold on the stage, where the
+       common-source product rises with the unit count, and a search that
+       only brackets the sign change finds the same bracket with the sign
+       inverted, after which a climb repairs it and the fault passes.
+     - high
+     - The direction at each ICS comes from the products at two neighbouring
+       counts, and the stand-in tests check each row's null brackets before
+       the climb, the status and the climb's bound.
+     - The fault phase_inverted of signoff/lesfa_amp.toml, which runs the
+       stand-in cases on the inverted copy and expects the message of a row
+       whose null brackets differ from the stand-in's.
+   * - 24
+     - Along a flat valley a correct search misses "within one grid step",
+       since the deck's error exceeds the valley's slope.
+     - medium
+     - Search and sweep share one tie rule, with the error fixed from the
+       floor at the scan's centre before the sweep. The climb judges ties
+       against the best objective measured so far, so that it does not walk
+       down a slope of less than the error a step.
+     - Stand-in cases standin-valley, standin-valley-ripple (0.25 dB of
+       fixed ripple) and standin-valley-steeper, and tests search-best-tie-units,
+       search-best-tie-current and search-best-past-error.
+   * - 25
+     - A merged extraction that writes m without mult gives a group of
+       fingers the threshold spread of one finger.
+     - medium
+     - Merged groups carry m and mult, as the schematic writer does.
+     - mc100 samples on signoff's and the project's extraction. Not built yet
+       (pending row lesfa:amp:extraction).
+
 Review of the first cut, the guard check and the benches
 --------------------------------------------------------
 
@@ -349,7 +424,7 @@ catch.
      - Severity
      - Change
      - Test or run
-   * - 21
+   * - 26
      - 26 of 41 code changes passed every test. They reached the failure
        lines of the ngspice runner, the capacitor files of a passive corner,
        a temperature that is not a number, the Gm judge at its limit and the

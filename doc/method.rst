@@ -1,12 +1,12 @@
 Sizing method
 =============
 
-The sizer takes lesfa_amp from device tables to a sizing in steps. The first
-step, described here, builds the tables, checks the Gm prediction of eq. (1)
-of Lim and Long, "A Feedforward Compensated High-Linearity Amplifier", against
-ngspice, and makes the first cut that fixes everything but the two axes of the
-IM3 search. The search, the sweep, the report and the wiring step are not
-built yet and stand in signoff/pending.
+The sizer takes lesfa_amp from device tables to a sizing in steps. It builds
+the tables, checks the Gm prediction of eq. (1) of Lim and Long, "A
+Feedforward Compensated High-Linearity Amplifier", against ngspice, makes the
+first cut that fixes everything but the two axes of the IM3 search, and
+searches those two axes for the best worst-corner IIP3. The report and the
+wiring step are not built yet and stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -18,10 +18,21 @@ built yet and stand in signoff/pending.
    * - ``bin/lesfa gm``
      - eq. (1) against .ac of each path alone at tt 27 C, ss -40 C and ff 85 C
    * - ``bin/lesfa size --first``
-     - designs/lesfa_amp/sizing.tcl, from designs/lesfa_amp/targets.tcl and the tables
+     - designs/lesfa_amp/first_cut.tcl, from designs/lesfa_amp/targets.tcl and the tables
+   * - ``bin/lesfa floor -centre lesfa_amp``
+     - designs/lesfa_amp/floor.json, the decks' error at the search's start
+   * - ``bin/lesfa size``
+     - designs/lesfa_amp/sizing.tcl and designs/lesfa_amp/search.json, the search's optimum and record
+   * - ``bin/lesfa sweep``
+     - designs/lesfa_amp/sweep.json, every point of the same grid
+   * - ``bin/lesfa accept``
+     - the search's record against the sweep's
 
-``make tables``, ``make gm`` and ``make size-first`` run the same commands,
-and ``make test`` builds the tables before the tests.
+``make tables``, ``make gm``, ``make size-first``, ``make floor-centre``,
+``make size``, ``make sweep`` and ``make accept`` run the same commands, and
+``make test`` builds the tables before the tests. The search and the sweep
+run outside CI. Their records and the sizing are committed, and
+``make test`` runs the acceptance on them.
 
 Running ngspice
 ---------------
@@ -185,16 +196,18 @@ that names the budget.
        IM3 null of the four objective corners, rounded
      - 35 units, from nulls of 26.2 to 43.4 units
    * - search grid
-     - 12 values of ICS in mirror units and 16 R1 counts, centred on the first cut
-     - ICS 0.45 to 1.00 mA, R1 27 to 42 units
+     - 10 values of ICS in mirror units about the scan's crossing, and 12 R1
+       counts in steps of 3 units about the first cut's count (section IM3
+       search)
+     - ICS 0.15 to 0.60 mA, R1 17 to 50 units
 
 Headroom is held at every corner of the limits file at 1.5 V and at tt 27 C at
 1.35 V, not only at the plan's ss -40 C and tt 27 C 1.35 V, because the sinks'
 Vdsat rises with temperature. In the same run the sinks keep 82 mV at tt 27 C
 and 54 mV at tt 85 C. The 150 mV above the cascode gate is left for the
-PMOS leg that feeds the VC generator from VDD (doc/stage.rst). In the run of
-commit 4e085f3 the five ICS values from 0.80 mA up break the current budget
-and are infeasible points of the grid.
+PMOS leg that feeds the VC generator from VDD (doc/stage.rst). The headroom
+table of the first cut takes the R1 drop of the grid's greatest ICS through
+its fewest units.
 
 50 um was refused because Zin reaches 128.2 ohm at ss 85 C, and 25 um because
 M5 and the cascode gate leave no room for the summing node. At 75 um, the
@@ -261,8 +274,9 @@ greatest of their nulls.
    * - ff_85
      - 38.0
 
-The 16 counts of the grid cannot hold all four nulls, which span 17 units,
-so the nulls of tt 27 C and ss -40 C fall just outside it.
+The R1 axis of the search runs from 17 to 50 units and holds all four
+estimates. The estimate sets only the centre of that axis, since the
+two-tone scan of section IM3 search places the null on the ICS axis.
 
 The model leaves out every capacitance, so it cannot show the phase of each
 path's product at 100 MHz. benches/studies/null_prototype.tcl runs it on
@@ -282,3 +296,145 @@ output conductance of the cascodes. twotone100 on the first-cut stage does
 not bear the estimate out: doc/stage.rst, section Output common mode, finds
 no R1 count between 20 and 48 units where the two paths' products cancel at
 tt 27 C.
+
+IM3 search
+----------
+
+The search chooses ICS and the R1 unit count, the two axes that the first cut
+leaves open, for the best worst-corner IIP3 at 100/101 MHz. It runs on its
+own copy of the stage's netlist with a zero-volt source in the drain of each
+of M1 to M4, so that twotone100 at tt 27 C also reads the lower product of
+each path as a phasor from the drain currents of M1 and M4. The search and
+the brute-force sweep run outside CI, on all cores with one ngspice thread a
+run, and write their records to designs/lesfa_amp as JSON.
+
+Coupling and decks
+~~~~~~~~~~~~~~~~~~
+
+RB x CC sets how long every two-tone deck must settle. benches/studies/coupling.tcl
+measured four lengths of RB at the search's expected null, and the stage
+keeps RB of 44 um, 1.52 us with CC by hand, because the shorter lengths cost
+up to 3.1 dB of the 100 MHz IIP3 through the second-order current at the
+tone spacing. The decks therefore settle for 7 us with steps of 50 ps at
+100 MHz. doc/stage.rst, section Coupling time constant, gives the study and
+the choice.
+
+Grid and scan
+~~~~~~~~~~~~~
+
+At the first cut's 0.75 mA the common-gate product is about twice the
+common-source one, and R1 hardly moves either, so no R1 count nulls them.
+The common-source product grows as the pair's current density falls, so ICS
+is the axis that finds the null. The first cut therefore ends with a scan of
+both paths' lower products at tt 27 C on the probed stage, at the first cut's
+R1 count, from the highest ICS that the current budget allows down in steps
+of two mirror units to the lowest that holds the gain budget at every corner
+by the tables. smallsig at tt 27 C drops any point whose noise figure breaks
+the limit less noise_margin_db (1.5 dB). The 10-point ICS axis, in steps of
+one mirror unit, is centred where the ratio of the products crosses one,
+interpolated on its logarithm, and where the ratio crosses more than once the
+crossing of highest ICS is taken. A scan in which the ratio never crosses one
+centres the axis on the point nearest one and writes search_crossed 0 into
+the first cut. The 12-point R1 axis runs in steps of 3 units about the first
+cut's count.
+
+.. list-table:: Scan of the first cut at tt 27 C and 35 units of R1, from the run that wrote the committed designs/lesfa_amp/first_cut.tcl
+   :header-rows: 1
+
+   * - ICS (mA)
+     - Common-source product (uA)
+     - Common-gate product (uA)
+     - Ratio
+   * - 0.75
+     - 0.2528
+     - 0.5270
+     - 0.480
+   * - 0.65
+     - 0.3097
+     - 0.5281
+     - 0.586
+   * - 0.55
+     - 0.3750
+     - 0.5272
+     - 0.711
+   * - 0.45
+     - 0.4464
+     - 0.5212
+     - 0.856
+   * - 0.35
+     - 0.5150
+     - 0.5121
+     - 1.006
+   * - 0.25
+     - 0.5609
+     - 0.4943
+     - 1.135
+   * - 0.15
+     - 0.5324
+     - 0.4601
+     - 1.157
+   * - 0.05
+     - 0.2978
+     - 0.3929
+     - 0.758
+
+Every point holds the gain budget and the noise budget, the least noise
+figure being 8.32 dB at 0.05 mA. The ratio crosses one near 0.354 mA and again
+between 0.05 and 0.15 mA, where the common-source product falls with the
+device's gm. The axis runs from 0.15 to 0.60 mA and the R1 axis from 17 to 50
+units. The quasi-static estimate of section R1 count of the null stays in the
+first cut only to centre the R1 axis.
+
+Objective and budgets
+~~~~~~~~~~~~~~~~~~~~~
+
+The objective is the worst IIP3 of twotone100 over tt 27 C, ss -40 C,
+fs -40 C and ff 85 C. A point is infeasible when it breaks a budget of the
+first cut, computed from the tables without a run: the supply current, the
+gain with its margin at every corner, and the headroom of every signal device
+and sink at every headroom corner with the point's R1 drop. A point off the
+grid or of zero units is never asked for.
+
+Search and sweep share one tie rule. Points whose objectives lie within the
+decks' error of the best are ties, and fewer R1 units and then lower ICS
+decide among them. ``bin/lesfa floor -centre lesfa_amp`` fixes the error
+before either runs, from the floor and settling of twotone100 at the
+search's start, as -10 log10(1 - d) with d the larger change over the least
+product. Both records carry it.
+
+Search
+~~~~~~
+
+The search starts at the ICS nearest the scan's crossing and the first cut's
+R1 count. Its phase-test stage walks each ICS in turn, from the start outward
+in both directions, and each ICS starts at the null of the one before it.
+
+* The walk reads two neighbouring counts. The phase test, the sign of the
+  total product projected on the common-gate phasor, says which path's
+  product is the larger, and the two counts' common-source products say which
+  way that product moves with the count. The walk steps two counts at a time
+  toward the sign change and bisects the bracket down to two neighbouring
+  counts.
+* The common-source product can peak inside the grid and give a second null
+  beyond the peak, on the side where the product rises from the first. The
+  walk reads the far end of that side and bisects it too when its sign
+  differs. Both nulls are kept.
+* A row with no sign change gives the count of least total product that it
+  read.
+
+The objective is measured at each row's candidates, the member of each null's
+pair with the smaller total product. The best of them starts a climb, which
+moves to the best of the eight neighbours until none is better. Ties are
+judged against the best objective measured so far, and each neighbour is run
+corner by corner, its worst corner first, and dropped once it falls more than
+the tie error under that best. The climb is bounded to 12 moves, and the
+whole search is capped at a third of the grid's runs (160 of 480). It ends
+with a point and a status of converged, capped or infeasible.
+
+``bin/lesfa sweep`` runs every feasible point of the grid at the four
+corners and takes the best under the same tie rule. ``bin/lesfa accept`` and
+the test search-accept-committed pass when both records carry the digest of
+the present inputs (the targets, the first cut, lesfa/stage.tcl, the decks
+and every model file of the four corners), the same grid and the same tie
+error, and the search's optimum lies within one grid step of the sweep's on
+each axis and within 1 dB of its objective after at most a third of its runs.

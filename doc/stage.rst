@@ -79,7 +79,7 @@ n-well.
      - ICG
    * - CC
      - cap_mim_m3_1
-     - 4 units of 25 um by 25 um, 5.04 pF by the kit's area and edge figures
+     - 4 units of 25 um by 25 um, 5.08 pF by the kit's area and edge figures
      -
    * - RB
      - res_xhigh_po, w = 0.35 um
@@ -87,7 +87,12 @@ n-well.
      -
 
 RB x CC is 1.52 us at the typical corner by the kit's sheet, head and area
-figures (test stage-coupling-time), over the 1.4 us of the plan.
+figures (test stage-coupling-time), over the 1.4 us of the plan. The
+-3 dB frequency of the kit's models gives 1.64 us at tt_27, 2.12 us at
+ss_m40 and 1.23 us at ff_85. It is the slowest settling of every two-tone
+deck, and the decks settle for 7 us against it. A shorter RB settles sooner
+but lowers the IIP3 at 100 MHz, so the stage keeps 44 um (section Coupling
+time constant).
 
 Each group of equal fingers or units is written as one kit device with m and
 mult both set to the count. The kit divides its mismatch by the square root
@@ -221,14 +226,17 @@ Each input is driven from an ideal differential source through 50 ohm and a
 1 uF DC block, and the outputs are fed from VDD through 1 H and loaded with
 1 kohm. The available power per tone of the 2 x 50 ohm source sets the tone
 amplitude, sqrt(800 P) open-circuit across the pair, 25.15 mV per side at
--25 dBm. The two-tone decks run gear at reltol = 1e-6 for a settling time and
-two periods of the tone spacing, with steps of at most 20 ps at 100 MHz, 8 ps
-at 250 MHz and 200 ps at 10 MHz. The 100 and 250 MHz pairs settle for 3 us,
-longer than the plan's 0.5 us, because the coupling RB x CC still moves the
-products after 0.5 us (section Numerical floor). The 10 MHz pair settles for
-7 us, over three times the 1.5 us that the design review gives RB x CC at
-ss -40 C. The fourier command runs on a grid of 65,536
-points and 300 harmonics of the tone spacing. The decks read only the rows of
+-25 dBm. The two-tone decks run gear at reltol = 1e-6 for 7 us of settling
+and two periods of the tone spacing. The step is 50 ps at 100 MHz, 20 ps at
+250 MHz and 500 ps at 10 MHz, 200 steps a period of the tone. The csonly
+deck takes 25 ps, because its hand check on filtered cubics reads 0.003 dB
+off at 50 ps against a tolerance of 0.001 dB. The 7 us are 3.3 times the
+2.12 us of RB x CC at ss_m40. At the search's start point they keep the
+settling figure of twotone100, twotone250 and twotone10 30 dB under the
+least product, which 4 us did not for twotone100 (sections Numerical floor
+and Coupling time constant).
+A looser reltol of 1e-5 raised the floor to 11 dB under the least product.
+The fourier command runs on a grid of 65,536 points and 300 harmonics of the tone spacing. The decks read only the rows of
 raw magnitude and phase of the fourier vector, and take each product's phase
 against 2 phi1 - phi2 of the fundamentals, which does not depend on where the
 fourier window starts.
@@ -345,47 +353,301 @@ both orders.
 Numerical floor
 ---------------
 
-``bin/lesfa floor`` and the test bench-floor-stage run twotone100 on the
-stage at tt_27 and ss_m40, once as committed, once at reltol = 1e-7 with the
-step halved and once with the settling time doubled. The floor is the larger
-change of the two products between the first two runs, taken as phasors,
-over the least product, and the settling is the same figure between the
-first and the third. Both must lie 30 dB under the least product. With
-0.5 us of settling, the plan's figure, the settling read about 33 dB under
-the product at tt_27 in runs made while the decks were written, which led to
-the 3 us of the decks.
+``bin/lesfa floor`` and the test bench-floor-stage run a two-tone deck on
+the stage at tt_27 and ss_m40, once as committed, once at a tenth of the
+deck's reltol with the step halved and once with the settling time doubled.
+The deck is twotone100 unless ``-deck`` names another. The floor is the
+larger change of the two products between the first two runs, taken as
+phasors, over the least product, and the settling is the same figure
+between the first and the third. Both must lie 30 dB under the least
+product.
+
+``bin/lesfa floor -centre lesfa_amp`` writes the stage at the search's start
+point, the ICS of the first cut's grid nearest the crossing of its scan and
+the first cut's R1 count, into build/floor/centre/lesfa_amp.spice, runs the
+floor of twotone100 on it and records the rows in
+designs/lesfa_amp/floor.json. The worse of the four figures, F dB under the
+least product, gives the decks' error of -10 log10(1 - 10^(F/20)) dB of
+IIP3, which the search takes as its tie error.
 
 tests/floor.test runs the floor on two stand-in decks, one whose products
 move with the settling time and one whose products move with the step, so
 that the two figures cannot trade places. It checks on the deck text that
-the fine run halves the step at reltol = 1e-7 and changes nothing else. It
-also runs ``bin/lesfa floor`` on three stand-ins of the stage, with the
-worse figure just over the limit at the first corner, just over it at the
-second, and just under it at both.
+the fine run halves the step at a tenth of the deck's reltol, for decks at
+1e-6, 1e-5 and 2.5e-6, and changes nothing else, and that a deck with no
+reltol, two of them or a garbled one fails. It also runs ``bin/lesfa floor``
+on three stand-ins of the stage, with the worse figure just over the limit
+at the first corner, just over it at the second, and just under it at both,
+and with ``-deck`` on two stand-in decks and on a deck that does not exist.
+The stand-ins of the stage are tuned to twotone100's 50 ps and 7 us. At
+those settings the deck's own floor on a cubic stands only 60 dB under the
+product and moves their figures by up to 0.3 dB, so each stand-in counts it
+in and must be tuned again when the deck's step or settling time changes.
 
-.. list-table:: Floor and settling of twotone100, from ``bin/lesfa floor`` on commit dd22732
+The table is taken at the search's start point, ICS = 0.35 mA and 35 units
+of R1, on the working tree after commit ef25963 with the deck settings of
+section Benches and RB of 44 um. The rows of twotone100 are those of
+``bin/lesfa floor -centre lesfa_amp``. The others come from ``bin/lesfa
+floor -deck benches/lesfa_amp/twotone250.sp -netlist
+build/floor/centre/lesfa_amp.spice -out build/floor/centre250`` and the
+same for twotone10, on the netlist that the first command writes.
+
+.. list-table:: Floor and settling at the search's start point
    :header-rows: 1
 
-   * - Corner
+   * - Deck
+     - Corner
      - Least product (uV)
-     - Largest change, floor (uV)
+     - Floor change (uV)
      - Floor under the least product
-     - Largest change, settling (uV)
+     - Settling change (uV)
      - Settling under the least product
-   * - tt_27
-     - 165.74
+   * - twotone100
+     - tt_27
+     - 20.467
      - 0.0295
-     - 75.0 dB
-     - 1.84
-     - 39.1 dB
-   * - ss_m40
-     - 236.42
-     - 0.0210
-     - 81.0 dB
-     - 3.05
-     - 37.8 dB
+     - 56.8 dB
+     - 0.2189
+     - 39.3 dB
+   * - twotone100
+     - ss_m40
+     - 35.633
+     - 0.0423
+     - 58.5 dB
+     - 0.6534
+     - 34.6 dB
+   * - twotone250
+     - tt_27
+     - 10.682
+     - 0.0218
+     - 53.8 dB
+     - 0.2106
+     - 33.9 dB
+   * - twotone250
+     - ss_m40
+     - 22.744
+     - 0.0269
+     - 58.5 dB
+     - 0.6443
+     - 30.8 dB
+   * - twotone10
+     - tt_27
+     - 149.190
+     - 0.0933
+     - 64.1 dB
+     - 0.5387
+     - 48.8 dB
+   * - twotone10
+     - ss_m40
+     - 233.452
+     - 0.1330
+     - 64.9 dB
+     - 0.7770
+     - 49.6 dB
 
-All four lie more than 30 dB under the least product.
+Every figure lies more than 30 dB under the least product, and the decks'
+error from twotone100 is 0.082 dB of IIP3. The settling is the larger figure
+of every deck. The tightest is twotone250's settling at ss_m40, 0.8 dB
+inside the limit. Its settling changes stand within 0.01 uV of twotone100's
+at both corners, so the change follows the settling time and RB x CC rather
+than the tone frequency, and twotone250 reads worse in dB because its
+products are smaller. The figure reads worse in the same way wherever the
+products fall, as near a null.
+
+Coupling time constant
+----------------------
+
+``tclsh benches/studies/coupling.tcl`` runs the stage at the search's start
+point, ICS = 0.35 mA with ICG unchanged and 35 units of R1, with four
+lengths of RB and the committed CC, written through the netlist writer's
+coupling option. RB is the lever because CC also divides the signal at the
+gate against Cgs, so a smaller CC would lower the drive of the
+common-source path and a larger one costs area. RB x CC is taken from the
+-3 dB frequency of a deck that holds the stage's own CC and RB cards.
+twotone10 runs with 7 us of settling and steps of 200 ps, twotone100 at
+tt_27 with 6 us of settling, and the floor of twotone100 with 1 us of
+settling, steps of 20 ps and reltol = 1e-6. The study made 82 runs in
+777 s on eight cores, on commit ef25963 with the study's script.
+
+.. list-table:: RB lengths at ICS = 0.35 mA and 35 units, from benches/studies/coupling.tcl on commit ef25963
+   :header-rows: 1
+
+   * - RB length
+     - RB x CC, tt_27, ss_m40, ff_85 (us)
+     - 10 MHz IIP3, tt_27, ss_m40, ff_85 (dBm)
+     - 100 MHz products, lower and upper (uV)
+     - 100 MHz IIP3 (dBm)
+     - Floor, tt_27 and ss_m40 (dB)
+     - Settling at 1 us, tt_27 and ss_m40 (dB)
+     - Largest settling change (uV)
+   * - 9 um
+     - 0.335, 0.433, 0.251
+     - +5.19, +3.80, +8.28
+     - 56.04, 14.50
+     - +9.31
+     - -60.4, -47.1
+     - -36.6, -8.7
+     - 0.80
+   * - 18 um
+     - 0.671, 0.866, 0.504
+     - +4.80, +3.57, +7.92
+     - 39.76, 8.48
+     - +10.80
+     - -56.0, -64.5
+     - -14.5, -16.4
+     - 3.44
+   * - 29 um
+     - 1.081, 1.397, 0.812
+     - +4.74, +3.54, +7.97
+     - 32.29, 15.78
+     - +11.70
+     - -58.3, -63.0
+     - -16.0, -18.1
+     - 4.23
+   * - 44 um
+     - 1.641, 2.120, 1.232
+     - +4.75, +3.56, +8.09
+     - 27.60, 20.64
+     - +12.38
+     - -55.3, -57.8
+     - -17.7, -19.1
+     - 3.57
+
+RB x CC falls to 0.75 of its typical value at ff_85 and rises to 1.29 times
+it at ss_m40. The 10 MHz IIP3 stays within 0.44 dB of that at 44 um at every
+corner, so the common-source path's phase lead at 10 MHz, about 3.6 degrees
+at ff_85 with 9 um, costs that pair no cancellation.
+
+The 100 MHz IIP3 does move with RB x CC. As RB x CC falls from 1.64 to
+0.335 us, the lower product rises from 27.6 to 56.0 uV, the upper falls from
+20.6 to 14.5 uV, and IIP3 at tt_27 falls from +12.38 to +9.31 dBm. The
+second-order current at the 1 MHz tone spacing reaches the common-source
+gates through the high pass of RB and CC, which turns it by about 25 degrees
+at 9 um against 6 degrees at 44 um. That term enters the lower and the upper
+product with opposite signs of its phase, so the two products part as RB x CC
+falls, and no balance of the two paths' magnitudes cancels both.
+
+The issue's rule, the length that lets the decks settle soonest while the
+10 MHz pair keeps its cancellation, would have taken 9 um. Its largest
+change when 1 us of settling is doubled is 0.80 uV, against 3.4 to 4.2 uV
+for the longer lengths. The change is compared in uV, since the least
+product, against which the dB figure is taken, moves with RB x CC at a fixed
+point. The stage does not take 9 um, because the 100 MHz IIP3 is the
+objective of the IM3 search and 9 um costs 3.1 dB of it at this point, while
+the 10 MHz IIP3 hardly moves. Two runs on the working tree after commit
+ef25963 show the same away from the study's point. The first cut's scan
+(``bin/lesfa size --first``) read +9.31 dBm at tt_27 and 0.35 mA with 9 um,
+and +12.65 dBm with 44 um and the decks of that commit. twotone100 at the
+four corners of the objective with 9 um gave a worst corner of +7.58 dBm at
+0.35 mA and 35 units, +7.93 dBm at 0.30 mA and 35 units and +7.74 dBm at
+0.35 mA and 41 units. The stage
+keeps 44 um, the longest RB x CC of the study and the one whose 100 MHz IIP3
+is best, and the decks take the settling time that it needs. The study
+prints this choice beside the length that settles soonest.
+
+The study tries deck settings of twotone100 at the length that settles
+soonest.
+
+.. list-table:: Deck settings of twotone100 with RB of 9 um, from the same run
+   :header-rows: 1
+
+   * - Settling
+     - Step
+     - reltol
+     - Least product, tt_27 and ss_m40 (uV)
+     - Floor (dB)
+     - Settling (dB)
+   * - 1 us
+     - 20 ps
+     - 1e-6
+     - 14.32, 2.18
+     - -60.4, -47.1
+     - -36.6, -8.7
+   * - 1.5 us
+     - 20 ps
+     - 1e-6
+     - 14.65, 2.96
+     - -60.7, -50.2
+     - -34.4, -17.1
+   * - 2 us
+     - 40 ps
+     - 1e-6
+     - 14.48, 2.62
+     - -57.6, -40.0
+     - -55.5, -27.0
+   * - 2 us
+     - 20 ps
+     - 1e-5
+     - 13.77, 2.63
+     - -27.4, -11.1
+     - -55.0, -27.6
+   * - 2.5 us
+     - 50 ps
+     - 1e-6
+     - 14.63, 2.92
+     - -54.7, -37.1
+     - -35.1, -20.0
+   * - 3 us
+     - 50 ps
+     - 1e-6
+     - 14.49, 2.69
+     - -54.6, -36.4
+     - -58.7, -38.5
+
+Even at 9 um the decks needed 3 us, since the upper product at ss_m40 stands
+near a null of 2.2 to 3.0 uV there. reltol = 1e-5 raises the floor to 11 dB
+under the least product at ss_m40, so the decks keep 1e-6. Steps of 40 and
+50 ps keep the floor at least 36 dB under. The settling figure does not fall
+steadily with the settling time and reads worse at 1.5 and 2.5 us than at 1
+and 2 us.
+
+With 44 um the settling time was chosen from runs of ``bin/lesfa floor
+-deck`` on copies of twotone100 with the settling time changed, on the stage
+written with each RB through the coupling option, at the search's start
+point on the working tree after commit ef25963. The step is 50 ps and
+reltol = 1e-6 in every row, and the row of 7 us is that of the table in
+section Numerical floor.
+
+.. list-table:: Settling time of twotone100 at the search's start point
+   :header-rows: 1
+
+   * - RB length
+     - Settling
+     - Least product, tt_27 and ss_m40 (uV)
+     - Floor (dB)
+     - Settling (dB)
+   * - 29 um
+     - 4 us
+     - 16.05, 30.99
+     - -54.8, -57.4
+     - -32.9, -29.2
+   * - 44 um
+     - 4 us
+     - 21.38, 37.34
+     - -57.0, -58.8
+     - -25.9, -24.4
+   * - 44 um
+     - 6 us
+     - 20.62, 35.97
+     - -56.9, -58.6
+     - -34.9, -31.1
+   * - 44 um
+     - 7 us
+     - 20.47, 35.63
+     - -56.8, -58.5
+     - -39.3, -34.6
+   * - 88 um
+     - 6 us
+     - 22.00, 33.94
+     - -56.9, -57.6
+     - -24.9, -24.5
+
+With 44 um, 4 us falls short at both corners, 6 us holds ss_m40 only 1.1 dB
+inside the limit and 7 us holds it 4.6 dB inside, so the decks take 7 us.
+The settling follows the settling time over RB x CC. 29 um at 4 us and
+44 um at 6 us, both about 3.7 time constants at tt_27, change by 0.35 and
+0.36 uV at tt_27 and by 1.05 and 0.98 uV at ss_m40, and 88 um, about twice
+the RB x CC of 44 um, falls short at 6 us.
 
 Results
 -------

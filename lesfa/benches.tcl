@@ -46,8 +46,8 @@ proc lesfa::bench::replace {text from to} {
 }
 
 # The numerical floor of a two-tone deck: the change of each product between
-# reltol 1e-6 and reltol 1e-7 with the step halved, taken as phasors, over
-# the smallest product. A third run with the settling time doubled gives the
+# the deck's reltol and a tenth of it with the step halved, taken as phasors,
+# over the smallest product. A third run with the settling time doubled gives the
 # settling's share in the same way. Returns one row per corner.
 proc lesfa::bench::floor {kit limits deck netlist out corners} {
     set results [lesfa::ngspice::run [floor_jobs $kit $limits $deck $netlist $out $corners]]
@@ -76,7 +76,15 @@ proc lesfa::bench::floor_jobs {kit limits deck netlist out corners} {
         if {![regexp {step=([0-9.]+)p\y} $text -> step] || ![regexp {settle=([0-9.]+)u\y} $text -> settle]} {
             error "bench: $deck sets no step in ps or no settling time in us"
         }
-        set fine [replace $text "reltol=1e-6" "reltol=1e-7"]
+        set count [regexp -all {reltol=} $text]
+        if {$count != 1} {
+            error "bench: $deck sets reltol $count times, not once"
+        }
+        regexp {reltol=(\S*)} $text -> reltol
+        if {![string is double -strict $reltol] || $reltol <= 0} {
+            error "bench: $deck sets reltol to '$reltol', no positive number"
+        }
+        set fine [replace $text "reltol=$reltol" "reltol=[tenth $reltol]"]
         set fine [replace $fine "step=${step}p" "step=[expr {$step / 2.0}]p"]
         set long [replace $text "settle=${settle}u" "settle=[expr {$settle * 2.0}]u"]
         foreach {run deck_text} [list coarse $text fine $fine long $long] {
@@ -84,6 +92,11 @@ proc lesfa::bench::floor_jobs {kit limits deck netlist out corners} {
         }
     }
     return $jobs
+}
+
+# a tenth of a tolerance, written as 1e-7 rather than 1e-07
+proc lesfa::bench::tenth {value} {
+    regsub {e([-+])0*(\d)} [format %g [expr {$value / 10.0}]] {e\1\2}
 }
 
 # The larger change of the two products, in dB under the smaller product.

@@ -2,9 +2,9 @@ namespace eval lesfa::first {
     variable numbers {
         supply_budget_ma ibias_ua mirror_unit_ua s11_margin_db headroom_mv
         mirror_error_pct cascode_gate_v r3_ohm sink_length_um sink_width_um load_ohm source_ohm
-        common_mode_ohm gain_margin_db
+        common_mode_ohm gain_margin_db noise_margin_db
     }
-    variable counts {replica_branches pockets largest_units}
+    variable counts {replica_branches pockets largest_units scan_step_units r1_step_units}
     variable lists {zin_ohm headroom_corners objective_corners search_points}
 }
 
@@ -267,30 +267,8 @@ proc lesfa::first::cut {kit targets_path limits tables cells out} {
     }
     set middle [null_middle $nulls]
     set centre [expr {int(round($middle))}]
-    set half [expr {[dict get [dict get $targets search_points] r1] / 2}]
-    set first [expr {max(1, $centre - $half)}]
-    set r1_grid {}
-    for {set count $first} {[llength $r1_grid] < [dict get [dict get $targets search_points] r1]} {incr count} {
-        lappend r1_grid $count
-    }
-    set half [expr {[dict get [dict get $targets search_points] ics] / 2}]
-    set ics_grid {}
-    for {set index -$half} {[llength $ics_grid] < [dict get [dict get $targets search_points] ics]} {incr index} {
-        set value [expr {$signal + $index * $step}]
-        if {$value >= $step - 1e-12} {
-            lappend ics_grid [format %.3f [expr {1e3 * $value}]]
-        }
-    }
-    dict set design r1_drop [r1_drop $ics_grid $r1_grid $largest]
+    set r1_grid [r1_axis $centre [dict get $targets search_points r1] [dict get $targets r1_step_units]]
     dict set design r1_units $centre
-
-    # headroom
-    set room [dict create]
-    foreach {name vdd} [dict get $targets headroom_corners] {
-        set here [headroom $tables $targets $design $name $vdd]
-        dict set room "$name $vdd" $here
-        check_headroom $targets $name $vdd $here
-    }
 
     # gain and current
     set rows [dict create]
@@ -306,17 +284,218 @@ proc lesfa::first::cut {kit targets_path limits tables cells out} {
     if {$supply > $budget + 1e-12} {
         error [format "first cut: the current budget is broken: %.2f mA over %.2f mA" [expr {1e3 * $supply}] [expr {1e3 * $budget}]]
     }
+
+    # ICS axis from the scan of both paths' products
+    set base [sizing $design $resistor $unit $targets {} {} {}]
+    set scan [scan $kit $limits $targets $tables $design $base [file join $out scan]]
+    set crossing [crossing [dict get $scan points]]
+    set ics_grid [ics_axis [dict get $crossing ics_ma] [dict get $targets search_points ics] \
+        [dict get $targets mirror_unit_ua]]
+    dict set design r1_drop [r1_drop $ics_grid $r1_grid $largest]
+
+    # headroom
+    set room [dict create]
+    foreach {name vdd} [dict get $targets headroom_corners] {
+        set here [headroom $tables $targets $design $name $vdd]
+        dict set room "$name $vdd" $here
+        check_headroom $targets $name $vdd $here
+    }
     set over 0
     foreach value $ics_grid {
         if {2e-3 * $value + 2 * [dict get $design icg] + $bias > $budget + 1e-12} {
             incr over
         }
     }
-    dict create sizing [sizing $design $resistor $unit $targets $ics_grid $r1_grid $middle] \
+    set sizing [sizing $design $resistor $unit $targets $ics_grid $r1_grid $middle]
+    dict set sizing search_scan [dict get $scan points]
+    dict set sizing search_crossing_ma [format %.3f [dict get $crossing ics_ma]]
+    dict set sizing search_crossed [dict get $crossing crossed]
+    dict create sizing $sizing \
         rows $rows room $room nulls $nulls supply $supply over_budget $over \
         summing [list [dict get $design summing_low] [dict get $design summing_high]] \
-        refused $refused \
+        refused $refused scan $scan \
         match [list $zin_low $zin_high]
+}
+
+# Twelve counts of R1 in steps about the first cut's count, the first of them
+# at least one unit.
+proc lesfa::first::r1_axis {centre count step} {
+    set first [expr {max(1, $centre - ($count / 2) * $step)}]
+    set axis {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend axis [expr {$first + $index * $step}]
+    }
+    return $axis
+}
+
+# ICS in whole mirror units about the crossing of the products, none of them
+# under one unit.
+proc lesfa::first::ics_axis {centre_ma count unit_ua} {
+    set unit [expr {$unit_ua * 1e-3}]
+    set first [expr {max(1, int(round($centre_ma / $unit - ($count - 1) / 2.0)))}]
+    set axis {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend axis [format %.3f [expr {($first + $index) * $unit}]]
+    }
+    return $axis
+}
+
+# The lowest ICS that holds the gain budget at every corner, in whole mirror
+# units, from the tables.
+proc lesfa::first::gain_floor {tables targets design names gain_min} {
+    set step [expr {[dict get $targets mirror_unit_ua] * 1e-6}]
+    set held ""
+    for {set units [expr {int(round([dict get $design ics] / $step))}]} {$units >= 1} {incr units -1} {
+        set trial [dict replace $design ics [expr {$units * $step}]]
+        set holds 1
+        foreach name $names {
+            if {[catch {figures $tables $targets $trial $name} row] \
+                    || [dict get $row gain_db] < $gain_min + [dict get $targets gain_margin_db]} {
+                set holds 0
+                break
+            }
+        }
+        if {!$holds} {
+            break
+        }
+        set held $units
+    }
+    if {$held eq ""} {
+        error "first cut: no ICS holds the gain budget"
+    }
+    expr {$held * $step}
+}
+
+# The scan that places the ICS axis. twotone100 runs at tt_27 on the stage
+# with a zero-volt source in the drains of M1 and M4, from the highest ICS
+# that the current budget allows down in steps of scan_step_units mirror
+# units to the lowest that holds the gain budget, and smallsig at the same
+# points drops those that break the noise budget. Returns each point's ICS
+# and both paths' lower products in uA.
+proc lesfa::first::scan {kit limits targets tables design base out} {
+    set corners [lesfa::limits::corners $limits]
+    set names {}
+    foreach corner $corners {
+        lappend names [dict get $corner name]
+    }
+    set gain_min [lesfa::limits::bound $limits gain min]
+    set nf_max [expr {[lesfa::limits::bound $limits nf max] - [dict get $targets noise_margin_db]}]
+    set step [expr {[dict get $targets mirror_unit_ua] * 1e-6}]
+    set budget [expr {[dict get $targets supply_budget_ma] * 1e-3}]
+    set bias [expr {[dict get $targets ibias_ua] * 1e-6 * (1 + [dict get $targets replica_branches])}]
+    set top [expr {$step * floor(($budget - $bias - 2 * [dict get $design icg]) / 2.0 / $step + 1e-9)}]
+    set floor [gain_floor $tables $targets [dict replace $design ics $top] $names $gain_min]
+    set stride [expr {[dict get $targets scan_step_units] * $step}]
+    set currents {}
+    for {set value $top} {$value >= $floor - 1e-12} {set value [expr {$value - $stride}]} {
+        lappend currents [format %.3f [expr {1e3 * $value}]]
+    }
+    set corner [lesfa::limits::corner $corners tt_27]
+    set header [lesfa::ngspice::header $kit $corner]
+    set jobs {}
+    foreach current $currents {
+        set sizing [dict replace $base ics_ma $current]
+        set netlist [lesfa::stage::netlist $sizing "the first cut's scan" probes 1]
+        lappend jobs [lesfa::search::stage_job [file join $out ics_$current twotone100] $header $netlist 1]
+        set deck [lesfa::bench::compose [file join benches lesfa_amp smallsig.sp] $header $netlist \
+            {*lesfa_amp_operating.spice}]
+        lappend jobs [dict create folder [file join $out ics_$current smallsig] deck $deck expect nf_db]
+    }
+    set results [lesfa::ngspice::run $jobs]
+    set points {}
+    set noisy {}
+    foreach current $currents {two noise} $results {
+        if {[dict get $noise nf_db] > $nf_max} {
+            lappend noisy $current
+            continue
+        }
+        lappend points [list $current [format %.4f [expr {1e6 * [dict get $two cs_a]}]] \
+            [format %.4f [expr {1e6 * [dict get $two cg_a]}]]]
+    }
+    if {[llength $points] == 0} {
+        error "first cut: no ICS of the scan holds the noise budget of $nf_max dB at tt_27"
+    }
+    dict create points $points noisy $noisy gain_floor_ma [format %.3f [expr {1e3 * $floor}]] \
+        top_ma [format %.3f [expr {1e3 * $top}]]
+}
+
+# Where the ratio of the common-source product to the common-gate one crosses
+# one, interpolated on the logarithm of the ratio between two points of the
+# scan, the crossing of highest ICS where there are several. A scan that never
+# crosses gives the point whose ratio lies nearest one.
+proc lesfa::first::crossing {points} {
+    if {[llength $points] == 0} {
+        error "first cut: the scan holds no point"
+    }
+    set sorted [lsort -real -decreasing -index 0 $points]
+    set logs {}
+    foreach point $sorted {
+        lassign $point current cs cg
+        if {![string is double -strict $cs] || ![string is double -strict $cg] || $cs <= 0 || $cg <= 0} {
+            error "first cut: the scan point at $current mA has a product that is not positive"
+        }
+        lappend logs [expr {log($cs / $cg)}]
+    }
+    for {set index 0} {$index < [llength $sorted]} {incr index} {
+        set high [lindex $logs $index]
+        if {$high == 0.0} {
+            return [dict create ics_ma [lindex $sorted $index 0] crossed 1]
+        }
+        if {$index == [llength $sorted] - 1} {
+            break
+        }
+        set low [lindex $logs [expr {$index + 1}]]
+        if {$high * $low < 0} {
+            set upper [lindex $sorted $index 0]
+            set lower [lindex $sorted [expr {$index + 1}] 0]
+            set share [expr {$high / ($high - $low)}]
+            return [dict create ics_ma [expr {$upper + $share * ($lower - $upper)}] crossed 1]
+        }
+    }
+    set nearest 0
+    for {set index 1} {$index < [llength $sorted]} {incr index} {
+        if {abs([lindex $logs $index]) < abs([lindex $logs $nearest])} {
+            set nearest $index
+        }
+    }
+    dict create ics_ma [lindex $sorted $nearest 0] crossed 0
+}
+
+# The budgets of the first cut at one point of the search grid: the supply
+# current, the gain at every corner, and the headroom at every headroom corner
+# with the point's R1 drop. Returns the broken budget as a sentence, or
+# nothing.
+proc lesfa::first::point_budgets {tables targets limits sizing ics_ma r1_units} {
+    set corners [lesfa::limits::corners $limits]
+    set design [dict create length_um [dict get $sizing length_um] ics [expr {$ics_ma * 1e-3}] \
+        icg [expr {[dict get $sizing icg_ma] * 1e-3}] r1_units $r1_units \
+        r3_units [dict get $sizing r3_units] rcm_units [dict get $sizing rcm_units] \
+        width_um [lesfa::sizing::width $sizing M1] cascode_width_um [lesfa::sizing::width $sizing M5] \
+        summing [dict get $sizing summing_node_v] input_cm [dict get $sizing input_cm_v]]
+    set bias [expr {[dict get $targets ibias_ua] * 1e-6 * (1 + [dict get $targets replica_branches])}]
+    set supply [expr {2 * [dict get $design ics] + 2 * [dict get $design icg] + $bias}]
+    if {$supply > [dict get $targets supply_budget_ma] * 1e-3 + 1e-12} {
+        return [format "the current budget: %.2f mA over %s mA" [expr {1e3 * $supply}] [dict get $targets supply_budget_ma]]
+    }
+    set gain_min [lesfa::limits::bound $limits gain min]
+    set largest 0.0
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set largest [expr {max($largest, [lesfa::tables::unit_ohm $tables $name])}]
+        if {[catch {figures $tables $targets $design $name} row]} {
+            return "the tables: $row"
+        }
+        if {[dict get $row gain_db] < $gain_min + [dict get $targets gain_margin_db]} {
+            return [format "the gain budget: %.2f dB at %s" [dict get $row gain_db] $name]
+        }
+    }
+    dict set design r1_drop [expr {[dict get $design ics] * $largest / $r1_units}]
+    foreach {name vdd} [dict get $targets headroom_corners] {
+        if {[catch {check_headroom $targets $name $vdd [headroom $tables $targets $design $name $vdd]} message]} {
+            return [string range $message [string length "first cut: "] end]
+        }
+    }
+    return ""
 }
 
 # The objective is the worst corner, so the grid is centred midway between
@@ -404,8 +583,8 @@ proc lesfa::first::sizing {design resistor unit targets ics_grid r1_grid null} {
     return $sizing
 }
 
-proc lesfa::first::write {sizing path sources} {
-    set text "# Generated by bin/lesfa size --first from [join $sources {, }].\n"
+proc lesfa::first::write {sizing path sources {generator "bin/lesfa size --first"}} {
+    set text "# Generated by $generator from [join $sources {, }].\n"
     append text "# Run the generator again rather than edit this file.\n"
     append text "set sizing \{\n"
     foreach {key value} $sizing {

@@ -4,7 +4,7 @@ namespace eval lesfa::sizing {
         ics_ma icg_ma ibias_ua resistor_width_um resistor_length_um
         r1_units r3_units rcm_units input_cm_v summing_node_v
     }
-    variable optional {search_ics_ma search_r1_units null_centre_units}
+    variable optional {search_ics_ma search_r1_units null_centre_units search_scan search_crossing_ma search_crossed}
     variable devices {M1 M2 M3 M4 M5 M6}
     variable device_keys {pockets units_per_pocket}
     variable command_limit 5000
@@ -82,6 +82,27 @@ proc lesfa::sizing::check {sizing path} {
                 }
             }
         }
+    }
+    if {[dict exists $sizing search_scan]} {
+        foreach point [dict get $sizing search_scan] {
+            if {[catch {llength $point} size] || $size != 3} {
+                error "sizing: search_scan in $path must hold points of ICS and two products, not '$point'"
+            }
+            foreach value $point {
+                if {![string is double -strict $value] || $value <= 0} {
+                    error "sizing: search_scan in $path must hold positive numbers, not '$value'"
+                }
+            }
+        }
+    }
+    if {[dict exists $sizing search_crossing_ma]} {
+        set value [dict get $sizing search_crossing_ma]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "sizing: search_crossing_ma in $path must be a positive number, not '$value'"
+        }
+    }
+    if {[dict exists $sizing search_crossed] && [dict get $sizing search_crossed] ni {0 1}} {
+        error "sizing: search_crossed in $path must be 0 or 1, not '[dict get $sizing search_crossed]'"
     }
     if {[dict exists $sizing search_r1_units]} {
         foreach value [dict get $sizing search_r1_units] {

@@ -99,7 +99,13 @@ proc lesfa::stage::facts {sizing} {
     set shift_ma [expr {$ibias * [dict get $bias shift_sink_um] / [dict get $bias reference_width_um]}]
     set shift_fingers [expr {max(1, int(round($shift_ma / $finger_ma)))}]
     set replica_ratio [expr {$f1 / double([dict get $bias cs_replica_fingers])}]
+    # The common-gate replica's cascode carries ICG's share while M5 carries
+    # ICS + ICG, so its fingers grow as ICS falls under ICG, which keeps M3R
+    # over its headroom at ff 85 C. The common-source one keeps twice its
+    # replica's fingers, which holds M1 nearest its ratio.
+    set share_cg [expr {2.0 * $icg / ($ics + $icg)}]
     dict create sink_units $sink_units \
+        cg_cascode_fingers [expr {max(1, int(round(2 * [dict get $bias cg_replica_fingers] * $share_cg)))}] \
         sink_unit_um [format %.2f [expr {[dict get $bias sink_width_um] / double($sink_units)}]] \
         cg_fingers $cg_fingers cascode_fingers $cascode_fingers \
         cs_fingers [expr {$cs_fingers + $shift_fingers}] sink_fingers $sink_fingers \
@@ -109,6 +115,30 @@ proc lesfa::stage::facts {sizing} {
         summing_level_um [level_length [expr {[dict get $sizing summing_node_v] - [dict get $bias cascode_offset_v]}] \
             [expr {$cascode_fingers * $finger_ma}]] \
         bias_ma [expr {2 * $ibias + ($cg_fingers + $cascode_fingers + $cs_fingers + $shift_fingers + $sink_fingers) * $finger_ma}]
+}
+
+# The entries of CC and RB in bias, with those that a study replaces.
+proc lesfa::stage::coupling {replacements} {
+    variable bias
+    set keys {coupling_units coupling_side_um rb_width_um rb_length_um}
+    if {[catch {dict size $replacements}]} {
+        error "stage: the coupling option is no dict: $replacements"
+    }
+    set entries [dict create]
+    foreach key $keys {
+        dict set entries $key [dict get $bias $key]
+    }
+    dict for {key value} $replacements {
+        if {$key ni $keys} {
+            error "stage: the coupling option has no entry $key, only [join $keys {, }]"
+        }
+        if {![string is double -strict $value] || $value <= 0
+                || ($key eq "coupling_units" && ![string is entier -strict $value])} {
+            error "stage: the coupling option's $key is no positive [expr {$key eq "coupling_units" ? "count" : "number"}]: $value"
+        }
+        dict set entries $key $value
+    }
+    return $entries
 }
 
 # One kit device standing for count equal devices in parallel. The kit
@@ -124,15 +154,16 @@ proc lesfa::stage::group {name count nodes device parameters} {
 # The whole stage, or with common_gate "removed" the stage whose M3 and M4
 # deliver their current to VDD instead of the summing nodes. Options for
 # studies: probes puts a zero-volt source in the drain of each of M1 to M4,
-# rcm 0 leaves out the common-mode resistors and sinks ideal draws ICG from
-# the common-gate sources through ideal current sources. None is ever
-# signed off.
+# rcm 0 leaves out the common-mode resistors, sinks ideal draws ICG from
+# the common-gate sources through ideal current sources and coupling
+# replaces entries of CC and RB in bias. None is ever signed off.
 proc lesfa::stage::netlist {sizing source args} {
     variable ports
     variable nfet
     variable pfet
     variable bias
-    set options [dict merge {name lesfa_amp common_gate kept probes 0 rcm 1 sinks kit} $args]
+    set options [dict merge {name lesfa_amp common_gate kept probes 0 rcm 1 sinks kit coupling {}} $args]
+    set coupling [coupling [dict get $options coupling]]
     set facts [facts $sizing]
     set lvt "L=[dict get $sizing length_um] W=[dict get $sizing finger_width_um]"
     set pmos "L=[dict get $bias pmos_length_um] W=[dict get $bias pmos_width_um]"
@@ -176,11 +207,11 @@ proc lesfa::stage::netlist {sizing source args} {
     }
 
     # coupling to the common-source gates
-    set side [dict get $bias coupling_side_um]
+    set side [dict get $coupling coupling_side_um]
     set mim sky130_fd_pr__cap_mim_m3_1
-    append text [group xcc1 [dict get $bias coupling_units] "G1 INP" $mim "w=$side l=$side"]
-    append text [group xcc2 [dict get $bias coupling_units] "G2 INN" $mim "w=$side l=$side"]
-    set rb "sky130_fd_pr__res_xhigh_po w=[dict get $bias rb_width_um] l=[dict get $bias rb_length_um]"
+    append text [group xcc1 [dict get $coupling coupling_units] "G1 INP" $mim "w=$side l=$side"]
+    append text [group xcc2 [dict get $coupling coupling_units] "G2 INN" $mim "w=$side l=$side"]
+    set rb "sky130_fd_pr__res_xhigh_po w=[dict get $coupling rb_width_um] l=[dict get $coupling rb_length_um]"
     append text "xrb1 VBCS G1 VSS $rb\nxrb2 VBCS G2 VSS $rb\n"
 
     # output common mode
@@ -200,15 +231,16 @@ proc lesfa::stage::netlist {sizing source args} {
     append text [group xmcp $wide "PG IBIAS NDP NDP" $nfet $lvt]
     append text [group xmp0 [dict get $bias pmos_fingers] "PG PG VDD VDD" $pfet $pmos]
 
-    # Each cascode replica has twice the fingers of the replica under it, so
-    # that at its low Vds it stands at the Vgs of the cascode it copies.
+    # Each cascode replica has about twice the fingers of the replica under
+    # it, so that at its low Vds it stands at the Vgs of the cascode it
+    # copies.
     set cg [dict get $bias cg_replica_fingers]
     set cs [dict get $bias cs_replica_fingers]
     set sinks [dict get $bias sink_replica_fingers]
 
     # common-gate bias
     append text [group xmpcg [dict get $facts cg_fingers] "VBCG PG VDD VDD" $pfet $pmos]
-    append text [group xm5cg [expr {2 * $cg}] "VBCG VC AY AY" $nfet $lvt]
+    append text [group xm5cg [dict get $facts cg_cascode_fingers] "VBCG VC AY AY" $nfet $lvt]
     append text [group xm3r $cg "AY VBCG SR SR" $nfet $lvt]
     set level "$res w=[dict get $bias level_width_um]"
     append text "xrlevel_cg SR VSS VSS $level l=[dict get $facts input_level_um]\n"

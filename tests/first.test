@@ -17,15 +17,24 @@ proc cut {targets_path} {
         [file join [temporaryDirectory] first]
 }
 
-test first-committed {the committed sizing is what lesfa size --first writes from the tables} -body {
+test first-committed {the committed first cut is what lesfa size --first writes from the tables} -body {
     set out [file join [temporaryDirectory] first_sizing.tcl]
     exec tclsh bin/lesfa size --first -out $out
     set fresh [open $out]
-    set committed [open [file join $root designs lesfa_amp sizing.tcl]]
+    set committed [open [file join $root designs lesfa_amp first_cut.tcl]]
     set same [expr {[lrange [split [read $fresh] \n] 2 end] eq [lrange [split [read $committed] \n] 2 end]}]
     close $fresh
     close $committed
     set same
+} -result 1
+
+test first-searched {the committed sizing is the first cut at the optimum of the committed search record} -body {
+    set first [lesfa::sizing::load [file join $root designs lesfa_amp first_cut.tcl]]
+    set record [lesfa::search::read_record [file join $root designs lesfa_amp search.json]]
+    set optimum [dict get $record optimum]
+    set expected [dict replace $first status searched ics_ma [dict get $optimum ics_ma] r1_units [dict get $optimum r1_units]]
+    set committed [design_sizing]
+    expr {[lsort -stride 2 -index 0 $committed] eq [lsort -stride 2 -index 0 $expected]}
 } -result 1
 
 test first-budgets-hold {the committed sizing sets W5 and W6 to W1 + W4 and puts R1 on its search grid} -body {
@@ -187,6 +196,110 @@ test first-fit-short {a transfer of five rows fails} -body {
 test first-solve-singular {a singular fit fails} -body {
     lesfa::null::solve {{1 2} {2 4}} {1 2}
 } -returnCodes error -result {null: the fit is singular}
+
+test first-r1-axis {twelve counts in steps of 3 about 35 run from 17 to 50} -body {
+    lesfa::first::r1_axis 35 12 3
+} -result {17 20 23 26 29 32 35 38 41 44 47 50}
+
+test first-r1-axis-low {a centre near one keeps the first count at 1, and one unit more moves it} -body {
+    list [lesfa::first::r1_axis 1 12 3] [lesfa::first::r1_axis 19 12 3] [lesfa::first::r1_axis 20 12 3]
+} -result {{1 4 7 10 13 16 19 22 25 28 31 34} {1 4 7 10 13 16 19 22 25 28 31 34} {2 5 8 11 14 17 20 23 26 29 32 35}}
+
+test first-ics-axis {ten points about 0.352 mA in units of 0.05 mA} -body {
+    lesfa::first::ics_axis 0.352 10 50
+} -result {0.150 0.200 0.250 0.300 0.350 0.400 0.450 0.500 0.550 0.600}
+
+test first-ics-axis-low {an axis about a low crossing starts at one mirror unit, never under} -body {
+    list [lesfa::first::ics_axis 0.1 10 50] [lesfa::first::ics_axis 0.01 10 50]
+} -result {{0.050 0.100 0.150 0.200 0.250 0.300 0.350 0.400 0.450 0.500} {0.050 0.100 0.150 0.200 0.250 0.300 0.350 0.400 0.450 0.500}}
+
+# Products of 0.4 and 0.6 uA against 0.5 uA: the log ratio runs from
+# ln 0.8 to ln 1.2, so it crosses zero 0.5503 of the way.
+test first-crossing-hand {a crossing between two points is interpolated on the log ratio, in either order} -body {
+    list [format %.4f [dict get [lesfa::first::crossing {{0.40 0.4 0.5} {0.30 0.6 0.5}}] ics_ma]] \
+        [format %.4f [dict get [lesfa::first::crossing {{0.30 0.6 0.5} {0.40 0.4 0.5}}] ics_ma]] \
+        [dict get [lesfa::first::crossing {{0.40 0.4 0.5} {0.30 0.6 0.5}}] crossed]
+} -result {0.3450 0.3450 1}
+
+test first-crossing-highest {of two crossings the one of highest ICS is taken, in any order} -body {
+    set points {{0.6 0.4 0.5} {0.5 0.6 0.5} {0.4 0.6 0.5} {0.3 0.4 0.5}}
+    list [format %.4f [dict get [lesfa::first::crossing $points] ics_ma]] \
+        [format %.4f [dict get [lesfa::first::crossing [lreverse $points]] ics_ma]] \
+        [format %.4f [dict get [lesfa::first::crossing {{0.4 0.6 0.5} {0.6 0.4 0.5} {0.3 0.4 0.5} {0.5 0.6 0.5}}] ics_ma]]
+} -result {0.5450 0.5450 0.5450}
+
+test first-crossing-none {a scan that never crosses gives the point nearest one, with crossed 0, in either order} -body {
+    set points {{0.6 0.2 0.5} {0.5 0.3 0.5} {0.4 0.45 0.5}}
+    list [lesfa::first::crossing $points] [lesfa::first::crossing [lreverse $points]] \
+        [lesfa::first::crossing {{0.6 0.45 0.5} {0.5 0.3 0.5} {0.4 0.2 0.5}}]
+} -result {{ics_ma 0.4 crossed 0} {ics_ma 0.4 crossed 0} {ics_ma 0.6 crossed 0}}
+
+test first-crossing-at-point {products equal at a point of the scan cross there, whichever end it lies at} -body {
+    list [lesfa::first::crossing {{0.6 0.4 0.5} {0.5 0.5 0.5} {0.4 0.6 0.5}}] \
+        [lesfa::first::crossing {{0.6 0.5 0.5} {0.5 0.4 0.5}}] \
+        [lesfa::first::crossing {{0.6 0.4 0.5} {0.5 0.5 0.5}}]
+} -result {{ics_ma 0.5 crossed 1} {ics_ma 0.6 crossed 1} {ics_ma 0.5 crossed 1}}
+
+test first-crossing-zero {a product of zero fails} -body {
+    lesfa::first::crossing {{0.6 0.4 0.5} {0.5 0 0.5}}
+} -returnCodes error -result {first cut: the scan point at 0.5 mA has a product that is not positive}
+
+test first-crossing-garbled {a point without its common-gate product or with a word for a product fails} -body {
+    set messages {}
+    foreach points {{{0.6 0.4 0.5} {0.5 0.6}} {{0.6 0.4 0.5} {0.5 high 0.5}}} {
+        catch {lesfa::first::crossing $points} message
+        lappend messages $message
+    }
+    join $messages \n
+} -result {first cut: the scan point at 0.5 mA has a product that is not positive
+first cut: the scan point at 0.5 mA has a product that is not positive}
+
+test first-crossing-garbled-current {a point whose current is a word fails} -body {
+    lesfa::first::crossing {{0.6 0.4 0.5} {low 0.6 0.5}}
+} -returnCodes error -match glob -result {*expected floating-point number but got "low"*}
+
+test first-crossing-empty {a scan of no points fails} -body {
+    lesfa::first::crossing {}
+} -returnCodes error -result {first cut: the scan holds no point}
+
+proc point_budgets {ics_ma r1_units {folder ""}} {
+    if {$folder eq ""} {
+        set folder $::tables
+    }
+    lesfa::first::point_budgets $folder [lesfa::first::targets $::targets_path] $::limits \
+        [lesfa::sizing::load [case search_first_cut.tcl]] $ics_ma $r1_units
+}
+
+test first-point-current {0.75 mA keeps 3.30 mA of supply and 0.76 mA breaks the current budget} -body {
+    list [point_budgets 0.75 35] [point_budgets 0.76 35]
+} -result {{} {the current budget: 3.32 mA over 3.3 mA}}
+
+test first-point-gain {0.01 mA breaks the gain budget and 0.02 mA keeps it} -body {
+    list [point_budgets 0.01 35] [point_budgets 0.02 35]
+} -result {{the gain budget: 8.95 dB at tt_85} {}}
+
+# The stage's own resistor unit leaves M1 room to spare at any count, so the
+# drop is raised by a resistor table of twice the unit beside the device tables.
+test first-point-headroom {one unit of twice the resistance at 0.75 mA breaks the headroom of M1 and two units keep it} -setup {
+    set folder [file join [temporaryDirectory] doubled_tables]
+    file delete -force $folder
+    file mkdir $folder
+    file link -symbolic [file join $folder nfet_01v8_lvt] [file join $tables nfet_01v8_lvt]
+    set lines [split [string trim [lesfa::read_file [file join $tables res_high_po.tbl] "no resistor table"]] \n]
+    set text "[lindex $lines 0]\n"
+    foreach line [lrange $lines 1 end] {
+        append text "[lindex $line 0] [expr {2.0 * [lindex $line 1]}]\n"
+    }
+    lesfa::write_file [file join $folder res_high_po.tbl] $text
+} -body {
+    list [point_budgets 0.75 1 $folder] [point_budgets 0.75 2 $folder] [point_budgets 0.75 1]
+} -cleanup {
+    file delete -force $folder
+} -result {{the headroom budget is broken: M1 at tt_85 and 1.50 V keeps 26 mV over Vdsat, under 50 mV} {} {}}
+
+test first-point-good {the first cut's own point keeps every budget} -body {
+    point_budgets 0.35 35
+} -result {}
 
 foreach folder {first zin first_sizing.tcl} {
     file delete -force [file join [temporaryDirectory] $folder]

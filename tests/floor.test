@@ -31,11 +31,11 @@ proc floor_command {standin} {
     list $status $columns $verdict [column $worst] $what $corner $limit
 }
 
-# The stand-ins set their figures in half dB, which the cubic's own floor,
-# some 77 dB under the product, moves by up to 0.1 dB. Their own settling and
-# floor print as under.
+# The stand-ins set their figures in half dB with the cubic's own floor and
+# settling on the deck counted in, and are read to the half dB. The own
+# figures, 60 and 70 dB under the product at 50 ps and 7 us, print as under.
 proc column {value} {
-    if {$value < -60} {
+    if {$value < -50} {
         return under
     }
     format %.1f [expr {round(2.0 * $value) / 2.0}]
@@ -49,21 +49,67 @@ test floor-fine-deck {a deck whose products move most with the fine run gives th
     floor_rows floor_fine.sp
 } -result {-20.00 -60.00 0.0001}
 
-test floor-jobs {the fine run halves the step at reltol 1e-7, the long run doubles the settling time, and nothing else changes} -body {
-    set jobs [lesfa::bench::floor_jobs sky130A $::limits [file join $::root benches lesfa_amp twotone100.sp] \
+# The settings of each run of the floor, and the number of distinct decks
+# once the settings are put back as the deck has them.
+proc floor_settings {deck} {
+    set jobs [lesfa::bench::floor_jobs sky130A $::limits $deck \
         [case standin_divider.spice] [file join [temporaryDirectory] floor_jobs] tt_27]
     set settings {}
     set decks {}
     foreach job $jobs {
-        set deck [dict get $job deck]
-        regexp {step=([0-9.]+)p\y} $deck -> step
-        regexp {settle=([0-9.]+)u\y} $deck -> settle
-        regexp {reltol=(\S+)} $deck -> reltol
+        set text [dict get $job deck]
+        regexp {step=([0-9.]+)p\y} $text -> step
+        regexp {settle=([0-9.]+)u\y} $text -> settle
+        regexp {reltol=(\S+)} $text -> reltol
         lappend settings [file tail [dict get $job folder]] [format %g $step] [format %g $settle] $reltol
-        lappend decks [string map [list step=${step}p step=20p settle=${settle}u settle=3u reltol=$reltol reltol=1e-6] $deck]
+        if {[file tail [dict get $job folder]] eq "coarse"} {
+            set coarse [list $step $settle $reltol]
+        }
+        lappend decks [list $step $settle $reltol $text]
     }
-    list $settings [llength [lsort -unique $decks]]
+    lassign $coarse step settle reltol
+    set restored {}
+    foreach entry $decks {
+        lassign $entry run_step run_settle run_reltol text
+        lappend restored [string map [list step=${run_step}p step=${step}p settle=${run_settle}u settle=${settle}u \
+            reltol=$run_reltol reltol=$reltol] $text]
+    }
+    list $settings [llength [lsort -unique $restored]]
+}
+
+# a copy of floor_settling.sp with its tolerance line replaced
+proc tolerance_deck {name line} {
+    set text [lesfa::read_file [case floor_settling.sp] "no floor_settling.sp"]
+    makeFile [string map [list ".options reltol=1e-6" $line] $text] $name
+}
+
+test floor-jobs {on twotone100 the fine run takes a tenth of the deck's reltol and halves the step, the long run doubles the settling time, and nothing else changes} -body {
+    floor_settings [file join $::root benches lesfa_amp twotone100.sp]
+} -result {{coarse 50 7 1e-6 fine 25 7 1e-7 long 50 14 1e-6} 1}
+
+test floor-jobs-tight {a deck at reltol 1e-6 gets 1e-7 in its fine run} -body {
+    floor_settings [case floor_settling.sp]
 } -result {{coarse 20 3 1e-6 fine 10 3 1e-7 long 20 6 1e-6} 1}
+
+test floor-jobs-loose {a deck at reltol 1e-5 gets 1e-6 in its fine run} -body {
+    floor_settings [tolerance_deck floor_loose.sp ".options reltol=1e-5"]
+} -result {{coarse 20 3 1e-5 fine 10 3 1e-6 long 20 6 1e-5} 1}
+
+test floor-jobs-mantissa {a deck at reltol 2.5e-6 gets 2.5e-7 in its fine run} -body {
+    lindex [floor_settings [tolerance_deck floor_mantissa.sp ".options reltol=2.5e-6"]] 0
+} -result {coarse 20 3 2.5e-6 fine 10 3 2.5e-7 long 20 6 2.5e-6}
+
+test floor-jobs-no-tolerance {a deck that sets no reltol fails} -body {
+    floor_settings [tolerance_deck floor_no_tolerance.sp ".options method=gear"]
+} -returnCodes error -match glob -result {bench: *floor_no_tolerance.sp sets reltol 0 times, not once}
+
+test floor-jobs-two-tolerances {a deck that sets reltol twice fails} -body {
+    floor_settings [tolerance_deck floor_two_tolerances.sp ".options reltol=1e-6\n.options reltol=1e-5"]
+} -returnCodes error -match glob -result {bench: *floor_two_tolerances.sp sets reltol 2 times, not once}
+
+test floor-jobs-garbled-tolerance {a deck whose reltol is no number fails} -body {
+    floor_settings [tolerance_deck floor_garbled_tolerance.sp ".options reltol=1e-6x"]
+} -returnCodes error -match glob -result {bench: *floor_garbled_tolerance.sp sets reltol to '1e-6x', no positive number}
 
 test floor-command-first-worse {bin/lesfa floor fails on the first corner's floor just over the limit, the second corner within} -body {
     floor_command floor_fine_tt.spice
@@ -77,6 +123,28 @@ test floor-command-within {bin/lesfa floor passes a floor and a settling just un
     floor_command floor_within.spice
 } -result {0 {tt_27 -30.5 under ss_m40 under -31.5} pass -30.5 {numerical floor} tt_27 -30}
 
+# bin/lesfa floor on another deck, with the stand-in decks that run an
+# operating point only
+proc floor_deck {deck} {
+    set out [file join [temporaryDirectory] floor_command deck_[file rootname [file tail $deck]]]
+    lassign [lesfa_command floor -deck $deck -netlist [case standin_divider.spice] -out $out] status output
+    if {![regexp -line {^lesfa: floor of (\S+) (\w+): worst (\S+) dB, the (.+) at (\S+), limit} $output -> path verdict worst what corner]} {
+        return [list $status $output]
+    }
+    list $status [file tail $path] $verdict [column $worst] $what $corner
+}
+
+test floor-command-deck {bin/lesfa floor -deck runs the deck it is given} -body {
+    list [floor_deck [case floor_fine.sp]] [floor_deck [case floor_settling.sp]]
+} -result {{1 floor_fine.sp fail -20.0 {numerical floor} tt_27} {1 floor_settling.sp fail -20.0 settling tt_27}}
+
+test floor-command-deck-missing {bin/lesfa floor -deck fails on a deck that does not exist} -body {
+    floor_deck [file join [temporaryDirectory] nodeck.sp]
+} -returnCodes ok -match glob -result {1 {lesfa: bench: no deck *nodeck.sp*}}
+
+foreach name {floor_loose.sp floor_mantissa.sp floor_no_tolerance.sp floor_two_tolerances.sp floor_garbled_tolerance.sp} {
+    removeFile $name
+}
 foreach folder {floor_rows floor_command floor_jobs} {
     file delete -force [file join [temporaryDirectory] $folder]
 }

@@ -97,6 +97,59 @@ test sizing-optional-keys {the search grids and the null centre may be given} -b
     dict get [lesfa::sizing::load [sizing_file optional.tcl $sizing]] search_r1_units
 } -result {11 12 13}
 
+test sizing-scan-keys {the scan's points, its crossing and whether it crossed may be given} -body {
+    set sizing [dict replace [plan_sizing] search_scan {{0.750 0.2529 0.5271} {0.650 0.3098 0.5283}} \
+        search_crossing_ma 0.550 search_crossed 0]
+    set loaded [lesfa::sizing::load [sizing_file scan.tcl $sizing]]
+    list [llength [dict get $loaded search_scan]] [dict get $loaded search_crossing_ma] [dict get $loaded search_crossed]
+} -result {2 0.550 0}
+
+test sizing-scan-garbled {a scan point of two values, a word, a zero or an unclosed brace fails and names the key} -body {
+    set messages {}
+    foreach value {{{0.750 0.2529}} {{0.750 high 0.5271}} {{0.750 0 0.5271}} {{0.750 -0.25 0.5271}} {{0.750 0.2529 0.5271} {0.650 0.3098 0.5283 0.1}}} {
+        set path [sizing_file garbled_scan.tcl [dict replace [plan_sizing] search_scan $value]]
+        catch {lesfa::sizing::load $path} message
+        lappend messages [string map [list $path FILE] $message]
+    }
+    join $messages \n
+} -result {sizing: search_scan in FILE must hold points of ICS and two products, not '0.750 0.2529'
+sizing: search_scan in FILE must hold positive numbers, not 'high'
+sizing: search_scan in FILE must hold positive numbers, not '0'
+sizing: search_scan in FILE must hold positive numbers, not '-0.25'
+sizing: search_scan in FILE must hold points of ICS and two products, not '0.650 0.3098 0.5283 0.1'}
+
+test sizing-scan-unparsed {a scan point that is not a list fails} -body {
+    set path [makeFile "set sizing {[plan_sizing] search_scan {{0.750 \"0.2529 0.5271}}}" unparsed_scan.tcl]
+    catch {lesfa::sizing::load $path} message
+    string map [list $path FILE] $message
+} -result {sizing: search_scan in FILE must hold points of ICS and two products, not '0.750 "0.2529 0.5271'}
+
+test sizing-crossing-garbled {a crossing that is a word, zero or negative fails} -body {
+    set messages {}
+    foreach value {high 0 -0.1 {0.5 0.6}} {
+        set path [sizing_file garbled_crossing.tcl [dict replace [plan_sizing] search_crossing_ma $value]]
+        catch {lesfa::sizing::load $path} message
+        lappend messages [string map [list $path FILE] $message]
+    }
+    join $messages \n
+} -result {sizing: search_crossing_ma in FILE must be a positive number, not 'high'
+sizing: search_crossing_ma in FILE must be a positive number, not '0'
+sizing: search_crossing_ma in FILE must be a positive number, not '-0.1'
+sizing: search_crossing_ma in FILE must be a positive number, not '0.5 0.6'}
+
+test sizing-crossed-garbled {crossed other than 0 or 1 fails} -body {
+    set messages {}
+    foreach value {2 yes -1 {}} {
+        set path [sizing_file garbled_crossed.tcl [dict replace [plan_sizing] search_crossed $value]]
+        catch {lesfa::sizing::load $path} message
+        lappend messages [string map [list $path FILE] $message]
+    }
+    join $messages \n
+} -result {sizing: search_crossed in FILE must be 0 or 1, not '2'
+sizing: search_crossed in FILE must be 0 or 1, not 'yes'
+sizing: search_crossed in FILE must be 0 or 1, not '-1'
+sizing: search_crossed in FILE must be 0 or 1, not ''}
+
 test sizing-odd {a sizing that is not a list of keys and values fails} -body {
     lesfa::sizing::load [case sizing_odd.tcl]
 } -returnCodes error -result "sizing: [case sizing_odd.tcl] is not a list of keys and values"

@@ -48,7 +48,7 @@ test stage-signal-fingers {each signal device, CC and R1 has the sizing's count,
         lappend counts $m $mult
     }
     set counts
-} -result {24 24 24 24 24 24 24 24 48 48 48 48 4 4 35 35}
+} -result {24 24 24 24 24 24 24 24 48 48 48 48 4 4 29 29}
 
 test stage-paths {M1 and M4 meet at A, M2 and M3 at B, and the cascodes lift them to the outputs} -body {
     set cards [cards [stage_text]]
@@ -101,6 +101,36 @@ test stage-probes {a study copy puts a zero-volt source in the drain of each of 
     list [dict get $cards vprobe1] [dict get $cards vprobe4] [lindex [dict get $cards xm1] 0] [dict exists [cards [stage_text]] vprobe1]
 } -result {{A D1 0} {A D4 0} D1 0}
 
+test stage-coupling-option {a study copy may replace the length of RB, which changes RB's cards alone} -body {
+    set before [cards [stage_text]]
+    set after [cards [stage_text coupling {rb_length_um 9}]]
+    set changed {}
+    dict for {name rest} $before {
+        if {[dict get $after $name] ne $rest} {
+            lappend changed $name [lindex [dict get $after $name] end]
+        }
+    }
+    set changed
+} -result {xrb1 l=9 xrb2 l=9}
+
+test stage-coupling-option-units {a study copy may replace the count and side of CC} -body {
+    set cards [cards [stage_text coupling {coupling_units 2 coupling_side_um 20}]]
+    lrange [dict get $cards xcc1] 3 end
+} -result {w=20 l=20 m=2 mult=2}
+
+test stage-coupling-option-unknown {a key that is not one of CC and RB fails} -body {
+    stage_text coupling {rb_length_um 44 pmos_fingers 12}
+} -returnCodes error -result {stage: the coupling option has no entry pmos_fingers, only coupling_units, coupling_side_um, rb_width_um, rb_length_um}
+
+test stage-coupling-option-garbled {a coupling option of an odd number of words fails} -body {
+    stage_text coupling {rb_length_um}
+} -returnCodes error -result {stage: the coupling option is no dict: rb_length_um}
+
+test stage-coupling-option-value {a length of zero and a fraction of a CC unit fail} -body {
+    list [catch {stage_text coupling {rb_length_um 0}} first] $first \
+        [catch {stage_text coupling {coupling_units 2.5}} second] $second
+} -result {1 {stage: the coupling option's rb_length_um is no positive number: 0} 1 {stage: the coupling option's coupling_units is no positive count: 2.5}}
+
 # Hand figures of the kit's typical models: xhigh_po of 2000 ohm a square,
 # 0.056 um narrower and 0.0592 um shorter than drawn, with a head of
 # 188.2 / (w - 0.056 - 0.0672 (0.69 - w) + 1.41) ohm at each end, and MIM of
@@ -121,7 +151,21 @@ test stage-branches {the PMOS legs copy IBIAS in 24ths to feed replicas at their
     list [dict get $facts sink_units] [dict get $facts sink_unit_um] [dict get $facts cg_fingers] \
         [dict get $facts cascode_fingers] [dict get $facts cs_fingers] [dict get $facts sink_fingers] \
         [dict get $facts r1_replica_units] [format %.4f [dict get $facts bias_ma]]
-} -result {24 4.17 15 15 32 15 3 0.2604}
+} -result {24 4.17 15 11 14 15 2 0.2146}
+
+# By hand, twice one replica finger times 2 ICG / (ICS + ICG): 2 at equal
+# currents, 2.86 at 0.30 and 0.75 mA, 2.22 at 0.60 and 0.75 mA.
+test stage-cascode-replica {the common-gate replica's cascode grows as ICS falls under ICG, the common-source one stays at twice its replica} -body {
+    set counts {}
+    foreach current {0.750 0.300 0.600} {
+        set sizing [dict replace [design_sizing] ics_ma $current icg_ma 0.750]
+        set cards [cards [lesfa::stage::netlist $sizing sizing.tcl]]
+        regexp {m=(\d+)} [dict get $cards xm5cg] -> common_gate
+        regexp {m=(\d+)} [dict get $cards xm5cs] -> common_source
+        lappend counts $common_gate $common_source
+    }
+    set counts
+} -result {2 4 3 4 2 4}
 
 test stage-sink-units {a sink replica that does not divide M4's fingers fails} -body {
     set saved $lesfa::stage::bias

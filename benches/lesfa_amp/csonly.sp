@@ -2,7 +2,7 @@ csonly: IIP3 of lesfa_amp over lesfa_amp_cs, tones at 100 and 101 MHz, -25 dBm e
 .include ../../build/lesfa_amp_cs.spice
 xdut inp inn outp outn ibias vdd 0 lesfa_amp
 .include conditions.spice
-.param f1=100meg f2=101meg settle=3u step=20p
+.param f1=100meg f2=101meg settle=7u step=25p
 
 * saved before the shared block runs its transient, which then holds both stages
 .control

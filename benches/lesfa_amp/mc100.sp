@@ -1,7 +1,7 @@
 mc100: lesfa_amp IIP3 at 100 and 101 MHz against iip3_floor_dbm, for mismatch samples at {vdd} V
 xdut inp inn outp outn ibias vdd 0 lesfa_amp
 .include conditions.spice
-.param f1=100meg f2=101meg settle=3u step=20p
+.param f1=100meg f2=101meg settle=7u step=50p
 .include twotone.spice
 .csparam iip3_floor_dbm={iip3_floor_dbm}
 .control

@@ -24,8 +24,11 @@ set targets {
     source_ohm         50
     common_mode_ohm    500
     gain_margin_db     3
+    noise_margin_db    1.5
     pockets            2
     largest_units      12
     objective_corners  {tt_27 ss_m40 fs_m40 ff_85}
-    search_points      {ics 12 r1 16}
+    search_points      {ics 10 r1 12}
+    scan_step_units    2
+    r1_step_units      3
 }

@@ -1,0 +1,73 @@
+# Writes the records_*.json cases of tests/search.test, each a search or
+# sweep record of the 10 by 12 grid that differs from the sweep's in one
+# field. Run from the project's root as tclsh tests/cases/records_write.tcl
+package require json::write
+json::write indented 1
+set out [file dirname [file normalize [info script]]]
+
+proc numbers {values} {
+    json::write array {*}$values
+}
+
+proc strings {values} {
+    set items {}
+    foreach value $values {
+        lappend items [json::write string $value]
+    }
+    json::write array {*}$items
+}
+
+# A record as a dict of fields already in JSON, in the writer's order.
+proc record {command ics r1 objective runs args} {
+    set fields [dict create \
+        command [json::write string $command] status [json::write string converged] \
+        optimum [json::write object ics_ma $ics r1_units $r1 objective_dbm $objective] \
+        runs $runs wall_s 0 digest [json::write string d1] inputs [strings {designs/lesfa_amp/targets.tcl}] \
+        error_db 0.3000 \
+        grid [json::write object \
+            ics_ma [numbers {0.150 0.200 0.250 0.300 0.350 0.400 0.450 0.500 0.550 0.600}] \
+            r1_units [numbers {17 20 23 26 29 32 35 38 41 44 47 50}] \
+            corners [strings {tt_27 ss_m40 fs_m40 ff_85}] cap 160] \
+        scan [json::write array] \
+        points [json::write array [json::write object ics_ma $ics r1_units $r1 objective_dbm $objective]] \
+        refused [json::write array]]
+    foreach {key value} $args {
+        if {$value eq "-"} {
+            dict unset fields $key
+        } else {
+            dict set fields $key $value
+        }
+    }
+    json::write object {*}$fields
+}
+
+proc write {name text} {
+    set handle [open [file join $::out records_$name.json] w]
+    puts $handle $text
+    close $handle
+}
+
+write sweep [record "lesfa sweep" 0.350 35 20.0000 480 grid [json::write object \
+    ics_ma [numbers {0.150 0.200 0.250 0.300 0.350 0.400 0.450 0.500 0.550 0.600}] \
+    r1_units [numbers {17 20 23 26 29 32 35 38 41 44 47 50}] \
+    corners [strings {tt_27 ss_m40 fs_m40 ff_85}] cap null]]
+write search_one_step [record "lesfa size" 0.400 38 19.5000 160]
+write search_two_steps_ics [record "lesfa size" 0.450 35 19.5000 120]
+write search_two_steps_r1 [record "lesfa size" 0.350 41 19.5000 120]
+write search_under_101 [record "lesfa size" 0.350 35 18.9900 120]
+write search_under_099 [record "lesfa size" 0.350 35 19.0100 120]
+write search_runs [record "lesfa size" 0.350 35 20.0000 161]
+write search_stale [record "lesfa size" 0.350 35 20.0000 120 digest [json::write string d2]]
+write search_grid [record "lesfa size" 0.350 35 20.0000 120 grid [json::write object \
+    ics_ma [numbers {0.150 0.200 0.250 0.300 0.350 0.400 0.450 0.500 0.550 0.600}] \
+    r1_units [numbers {18 21 24 27 30 33 35 39 42 45 48 51}] \
+    corners [strings {tt_27 ss_m40 fs_m40 ff_85}] cap 160]]
+write search_error [record "lesfa size" 0.350 35 20.0000 120 error_db 0.2000]
+write search_infeasible [record "lesfa size" 0.350 35 20.0000 120 status [json::write string infeasible] optimum null]
+write search_no_digest [record "lesfa size" 0.350 35 20.0000 120 digest -]
+write search_no_corners [record "lesfa size" 0.350 35 20.0000 120 grid [json::write object \
+    ics_ma [numbers {0.150 0.200 0.250 0.300 0.350 0.400 0.450 0.500 0.550 0.600}] \
+    r1_units [numbers {17 20 23 26 29 32 35 38 41 44 47 50}] cap 160]]
+write search_text_objective [record "lesfa size" 0.350 35 [json::write string high] 120]
+set whole [record "lesfa size" 0.350 35 20.0000 120]
+write search_garbled [string range $whole 0 [expr {[string length $whole] / 2}]]

@@ -2,7 +2,7 @@
 
 LESFA sizes a feedforward-compensated IF gain stage on SKY130 and proves each sizing on a real layout. The stage follows Lim and Long, "A Feedforward Compensated High-Linearity Amplifier", section II: a degenerated common-source pair and a degenerated common-gate pair drive the same summing nodes, so that their third-order products cancel. The tool is written in Tcl. It writes the netlist of each cell from the sizing in `designs/NAME/sizing.tcl`, tiles the layout in Magic from the same file, and hands both to `signoff`.
 
-The first cells stand now: the three leaf cells and the M1 to M4 pocket array, tiled from the first cut of the sizer as two mirrored rows in the pattern ACDB over BDCA. The sizer's first step builds gm/ID and resistor tables from the kit's models, checks the Gm of each path against ngspice and writes the first-cut sizing, as `doc/method.rst` describes. The whole stage, lesfa_amp, is written at schematic level with its bias generator, and the six benches of the limits file judge every row on that schematic (`doc/stage.rst`, `doc/results.rst`). The IM3 search, the rest of the stage's layout and the VGA unit are not built yet. Everything that is not built or not met is listed in `signoff/pending`.
+The first cells stand now: the three leaf cells and the M1 to M4 pocket array, tiled from the first cut of the sizer as two mirrored rows in the pattern ACDB over BDCA. The sizer builds gm/ID and resistor tables from the kit's models, checks the Gm of each path against ngspice, writes the first cut, and searches its bias current and R1 unit count for the IM3 null with the best worst-corner IIP3, against a brute-force sweep of the same grid, as `doc/method.rst` describes. The whole stage, lesfa_amp, is written at schematic level with its bias generator from the searched sizing, and the six benches of the limits file judge every row on that schematic (`doc/stage.rst`, `doc/results.rst`). The rest of the stage's layout, the IM3 report and the VGA unit are not built yet. Everything that is not built or not met is listed in `signoff/pending`.
 
 ## Commands
 
@@ -11,7 +11,7 @@ The first cells stand now: the three leaf cells and the M1 to M4 pocket array, t
 | `make` | the main job on the default design, lesfa_amp: writes the netlists of the pocket array and the stage, tiles the array's layout and runs `signoff run signoff/lesfa_amp.toml` |
 | `make test` | every test of the project, with a closing line of passed and failed counts |
 
-`make netlist` and `make layout` run the two build steps alone. `make netlist` writes `build/lesfa_amp.spice`, the stage without its common-gate path in `build/lesfa_amp_cs.spice`, and the operating-point prints of smallsig in `build/lesfa_amp_operating.spice`. `make floor` runs `bin/lesfa floor`, which measures the numerical floor and the settling of twotone100 on the stage at tt_27 and ss_m40. `make` runs `bin/lesfa budgets` after signoff, which fails when smallsig's operating point breaks the headroom or mirror budget of the targets at any corner. `make tables` runs `bin/lesfa tables`, which sweeps nfet_01v8_lvt and the resistor unit at the 15 corners of the limits file into `build/tables/`. `make gm` compares the Gm of eq. (1) with ngspice at three corners, and `make size-first` writes `designs/lesfa_amp/sizing.tcl` anew from `designs/lesfa_amp/targets.tcl` and the tables. The sizing is generated and committed, and a test fails when it differs from what the first cut writes. `make check-guard` fails when a unit of the pair array lacks a dummy finger at either end or a pocket's p+ ring or n-well ring is open, and `make check-cuts` fails when a via of the array holds fewer than two cuts. `make` runs both before signoff. After signoff it runs `bin/lesfa wiring lesfa_pair_array` (also `make wiring`), which prints the resistance from each port of M1 to M4 to each of its pockets from signoff's rc extraction and fails when the two halves of a pair differ by more than 0.05 ohm. `make check-segment` compares the guard segment's extracted ports with its schematic. `bin/lesfa netlist pair_array` writes the same netlist as `make netlist`. Built files go to `build/`, which is never committed.
+`make netlist` and `make layout` run the two build steps alone. `make netlist` writes `build/lesfa_amp.spice`, the stage without its common-gate path in `build/lesfa_amp_cs.spice`, and the operating-point prints of smallsig in `build/lesfa_amp_operating.spice`. `make floor` runs `bin/lesfa floor`, which measures the numerical floor and the settling of twotone100 on the stage at tt_27 and ss_m40. `make` runs `bin/lesfa budgets` after signoff, which fails when smallsig's operating point breaks the headroom or mirror budget of the targets at any corner. `make tables` runs `bin/lesfa tables`, which sweeps nfet_01v8_lvt and the resistor unit at the 15 corners of the limits file into `build/tables/`. `make gm` compares the Gm of eq. (1) with ngspice at three corners, and `make size-first` writes the first cut, `designs/lesfa_amp/first_cut.tcl`, anew from `designs/lesfa_amp/targets.tcl`, the tables and a two-tone scan. `make floor-centre` fixes the decks' error at the search's start in `designs/lesfa_amp/floor.json`. `make size` runs the IM3 search and writes `designs/lesfa_amp/sizing.tcl` with its record `search.json`, and `make sweep` runs every point of the same grid into `sweep.json`. Both run outside CI on all cores. `make accept` compares the two records. The first cut, the sizing and the records are generated and committed, and tests fail when the first cut differs from what `make size-first` writes, when the sizing is not the search record's optimum, or when the records are stale or fail the acceptance. `make check-guard` fails when a unit of the pair array lacks a dummy finger at either end or a pocket's p+ ring or n-well ring is open, and `make check-cuts` fails when a via of the array holds fewer than two cuts. `make` runs both before signoff. After signoff it runs `bin/lesfa wiring lesfa_pair_array` (also `make wiring`), which prints the resistance from each port of M1 to M4 to each of its pockets from signoff's rc extraction and fails when the two halves of a pair differ by more than 0.05 ohm. `make check-segment` compares the guard segment's extracted ports with its schematic. `bin/lesfa netlist pair_array` writes the same netlist as `make netlist`. Built files go to `build/`, which is never committed.
 
 ## Tools
 
@@ -31,7 +31,7 @@ The project needs these on the PATH: ngspice, Magic, Netgen, KLayout, xschem, Op
 | `signoff/` | the configuration, the locked limits copies and the pending list |
 | `tests/` | tcltest suites, with inputs written here in `tests/cases/` and planted faults in `tests/faults/` |
 | `benches/lesfa_amp/` | the benches that signoff runs on lesfa_amp, and the test conditions they share |
-| `benches/studies/` | short studies of the design review's cases, of the first cut's null estimate and of the stage's output common mode, the M3-halved fault, the crossings of the corners, the off load switch of the VGA unit at two corners and the gate resistance of M1 and M2 |
+| `benches/studies/` | short studies of the design review's cases, of the first cut's null estimate and of the stage's output common mode, the M3-halved fault, the crossings of the corners, the off load switch of the VGA unit at two corners, the gate resistance of M1 and M2 and the coupling RB x CC against the 100 MHz and 10 MHz IIP3 and the decks' settling |
 | `doc/` | the design review table, the sizing method, the stage and its measured results, and the layout reference |
 
 ## Run times
