@@ -438,3 +438,57 @@ the present inputs (the targets, the first cut, lesfa/stage.tcl, the decks
 and every model file of the four corners), the same grid and the same tie
 error, and the search's optimum lies within one grid step of the sweep's on
 each axis and within 1 dB of its objective after at most a third of its runs.
+
+Search against sweep
+~~~~~~~~~~~~~~~~~~~~
+
+The committed designs/lesfa_amp/search.json and sweep.json hold the runs
+below, both made by ``bin/lesfa size`` and ``bin/lesfa sweep`` on commit
+0f5c418's inputs with a tie error of 0.081 dB from designs/lesfa_amp/floor.json.
+The search ran on 8 cores while the sweep shared them for most of its time,
+so its wall time is longer than it would be alone.
+
+.. list-table:: Search and sweep of the 10 by 12 grid at four corners
+   :header-rows: 1
+
+   * - Record
+     - ICS (mA)
+     - R1 (units)
+     - Worst IIP3 (dBm)
+     - Worst corner
+     - Runs
+     - Wall time
+   * - search.json, status converged
+     - 0.30
+     - 29
+     - +9.66
+     - ff 85 C
+     - 90
+     - 2333 s
+   * - sweep.json, status converged
+     - 0.35
+     - 50
+     - +9.78
+     - ff 85 C
+     - 480
+     - 5267 s
+
+The search misses the acceptance. Its optimum lies 0.13 dB under the
+sweep's, within 1 dB, after 90 of the sweep's 480 runs, but 7 R1 steps away
+from it. The valley has two lobes, one at 0.30 mA and 29 units and one at
+0.35 mA on the grid's edge of 50 units, 0.12 dB apart, more than the tie
+error, and the climb stops on the lower. Test search-accept-committed is
+kept as a listed miss, and signoff/pending holds row lesfa:sizer:acceptance.
+The committed records were written before the record writer kept six digits
+of the path products and named model files from PDK_ROOT, so their cs_a and
+cg_a fields read 0.0000 (the sweep's) and their inputs name whole paths.
+
+The phase-test stage found one null at each of 0.25, 0.30 and 0.35 mA,
+between 17 and 20, 23 and 26 and 32 and 35 units, and none at the other
+currents of the axis, where the common-source product stays under the
+common-gate one from 0.40 mA up and over it at 0.15 and 0.20 mA. The climb
+moved from 26 to 29 units at 0.30 mA, where the worst corner changes from
+ff 85 C, which gains with more units, to ss -40 C, which loses. Over all 15
+corners the signoff run of commit 0f5c418 reads a least IIP3 of +9.10 dBm at
+ff -40 C, which is not one of the objective's corners, against +4.15 dBm on
+the first cut (doc/stage.rst, section Results).

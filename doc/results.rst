@@ -2,7 +2,7 @@ Measured results
 ================
 
 The tables are written by doc/results.tcl from the run folders of
-``signoff run signoff/lesfa_amp.toml`` on commit dd22732. Every figure is
+``signoff run signoff/lesfa_amp.toml`` on commit 0f5c418. Every figure is
 judged on the schematic, since lesfa_amp has no layout yet. Run the
 script again rather than edit this file.
 
@@ -16,95 +16,95 @@ script again rather than edit this file.
      - NF (dB)
      - S11 (dB)
    * - tt_m40
-     - 16.23
-     - 4.63
-     - 3.238
-     - 5.51
-     - -10.09
+     - 13.76
+     - 10.93
+     - 2.299
+     - 6.07
+     - -10.25
    * - tt_27
-     - 15.05
-     - 5.67
-     - 3.256
-     - 6.69
-     - -8.64
+     - 12.49
+     - 11.74
+     - 2.311
+     - 7.35
+     - -8.78
    * - tt_85
-     - 14.09
-     - 6.21
-     - 3.269
-     - 7.62
-     - -7.63
+     - 11.49
+     - 13.25
+     - 2.320
+     - 8.36
+     - -7.76
    * - ss_m40
-     - 16.49
-     - 4.73
-     - 3.215
-     - 5.50
-     - -9.61
+     - 14.01
+     - 9.99
+     - 2.295
+     - 6.10
+     - -9.72
    * - ss_27
-     - 15.37
-     - 5.82
-     - 3.238
-     - 6.69
-     - -8.30
+     - 12.81
+     - 10.32
+     - 2.310
+     - 7.38
+     - -8.40
    * - ss_85
-     - 14.44
-     - 6.47
-     - 3.253
-     - 7.62
-     - -7.37
+     - 11.84
+     - 11.70
+     - 2.320
+     - 8.38
+     - -7.46
    * - ff_m40
-     - 15.70
-     - 4.15
-     - 3.301
-     - 5.58
-     - -10.43
+     - 13.30
+     - 9.10
+     - 2.318
+     - 6.09
+     - -10.71
    * - ff_27
-     - 14.47
-     - 4.95
-     - 3.310
-     - 6.76
-     - -8.89
+     - 11.98
+     - 9.90
+     - 2.325
+     - 7.37
+     - -9.11
    * - ff_85
-     - 13.48
-     - 5.32
-     - 3.319
-     - 7.70
-     - -7.84
+     - 10.94
+     - 9.66
+     - 2.332
+     - 8.39
+     - -8.03
    * - sf_m40
-     - 16.12
-     - 4.77
-     - 3.196
-     - 5.56
-     - -10.02
+     - 13.61
+     - 10.44
+     - 2.265
+     - 6.14
+     - -10.18
    * - sf_27
-     - 14.95
-     - 5.78
-     - 3.221
-     - 6.75
-     - -8.58
+     - 12.36
+     - 11.47
+     - 2.282
+     - 7.42
+     - -8.72
    * - sf_85
-     - 13.99
-     - 6.30
-     - 3.237
-     - 7.69
-     - -7.58
+     - 11.36
+     - 13.20
+     - 2.293
+     - 8.44
+     - -7.70
    * - fs_m40
-     - 16.32
-     - 4.48
-     - 3.277
-     - 5.47
-     - -10.14
+     - 13.89
+     - 11.23
+     - 2.331
+     - 6.02
+     - -10.30
    * - fs_27
-     - 15.14
-     - 5.50
-     - 3.292
-     - 6.64
-     - -8.68
+     - 12.61
+     - 12.01
+     - 2.340
+     - 7.28
+     - -8.82
    * - fs_85
-     - 14.19
-     - 6.05
-     - 3.308
-     - 7.55
-     - -7.67
+     - 11.61
+     - 13.22
+     - 2.351
+     - 8.28
+     - -7.81
    * - limit
      - at least 6.0
      - at least 0.0
@@ -120,25 +120,25 @@ script again rather than edit this file.
      - IIP3 10 MHz (dBm)
      - IIP3 over lesfa_amp_cs (dB)
    * - tt_27
-     - 5.73
-     - 9.15
-     - 3.50
+     - 13.03
+     - 4.56
+     - 14.82
    * - ss_m40
-     - 4.79
-     - 8.72
-     - 1.96
+     - 10.77
+     - 3.24
+     - 13.35
    * - ss_85
-     - 6.55
-     - 10.09
-     - 3.66
+     - 12.37
+     - 4.90
+     - 14.16
    * - ff_m40
-     - 4.21
-     - 7.02
-     - 2.13
+     - 9.66
+     - 5.59
+     - 12.32
    * - ff_85
-     - 5.37
-     - 8.20
-     - 2.61
+     - 9.92
+     - 7.97
+     - 11.82
    * - limit
      - at least 0.0
      - none
@@ -153,8 +153,8 @@ script again rather than edit this file.
      - mean IIP3 (dBm)
    * - 40
      - 1.000
-     - 4.49
-     - 5.25
+     - 9.60
+     - 11.61
 
 .. list-table:: Operating point of smallsig at 1.5 V
    :header-rows: 1
@@ -167,92 +167,92 @@ script again rather than edit this file.
      - output common mode at 1 MHz (ohm)
    * - tt_m40
      - 0.250
-     - 357
+     - 370
      - 107, MNP
-     - -0.9, M3
-     - 334
+     - -0.8, M3
+     - 344
    * - tt_27
      - 0.259
-     - 374
+     - 391
      - 101, MB3
-     - -0.2, M1
-     - 344
+     - -0.4, M1
+     - 353
    * - tt_85
      - 0.268
-     - 384
+     - 403
      - 82, MB3
      - +0.5, M3
-     - 353
+     - 362
    * - ss_m40
      - 0.276
-     - 264
+     - 278
      - 73, MNP
-     - -1.5, M1
-     - 390
+     - -1.3, M3
+     - 397
    * - ss_27
      - 0.286
-     - 279
+     - 295
      - 85, MNP
-     - -0.9, M1
-     - 400
+     - +0.5, M1
+     - 406
    * - ss_85
      - 0.297
-     - 287
-     - 82, MPC
-     - -0.6, M1
-     - 409
+     - 304
+     - 95, MREF
+     - +0.6, M1
+     - 416
    * - ff_m40
      - 0.222
-     - 469
-     - 97, M3R
-     - +3.4, M1
-     - 270
+     - 482
+     - 98, MB3
+     - +2.4, M1
+     - 284
    * - ff_27
      - 0.230
-     - 490
+     - 506
      - 73, MB3
-     - +3.2, M1
-     - 280
+     - +1.4, M1
+     - 293
    * - ff_85
      - 0.238
-     - 502
+     - 520
      - 53, MB3
-     - +3.2, M1
-     - 289
+     - +1.0, M1
+     - 301
    * - sf_m40
      - 0.249
-     - 413
-     - 118, M3R
-     - -2.8, M1
-     - 335
+     - 427
+     - 121, M3R
+     - -4.7, M1
+     - 345
    * - sf_27
      - 0.258
-     - 430
+     - 446
      - 100, MB3
-     - -2.0, M1
-     - 344
+     - -4.2, M1
+     - 353
    * - sf_85
      - 0.268
-     - 438
+     - 458
      - 82, MB3
-     - -1.6, M1
-     - 354
+     - -3.9, M1
+     - 362
    * - fs_m40
      - 0.251
-     - 302
+     - 315
      - 88, MREF
-     - +1.6, M1
-     - 334
+     - +3.8, M1
+     - 343
    * - fs_27
      - 0.260
-     - 321
+     - 336
      - 96, MREF
-     - +1.7, M1
-     - 343
+     - +3.1, M1
+     - 352
    * - fs_85
      - 0.270
-     - 331
+     - 348
      - 83, MB3
-     - +1.9, M1
-     - 352
+     - +2.9, M1
+     - 361
 

@@ -46,7 +46,7 @@ xhigh_po resistors RB. Every nfet_01v8_lvt of the stage and of its replicas
 has its body tied to its source, as it will in its own p-well over deep
 n-well.
 
-.. list-table:: Signal devices of the first-cut sizing
+.. list-table:: Signal devices of the searched sizing
    :header-rows: 1
 
    * - Device
@@ -56,14 +56,14 @@ n-well.
    * - M1 to M4
      - nfet_01v8_lvt
      - 24 fingers of 3.125 um at L = 0.15 um, 75 um
-     - ICS or ICG, 0.75 mA
+     - ICS of 0.30 mA in M1 and M2, ICG of 0.75 mA in M3 and M4
    * - M5, M6
      - nfet_01v8_lvt
      - 48 fingers, 150 um
      - ICS + ICG
    * - R1, R2
      - res_high_po, w = 5.73 um, l = 2.0 um
-     - 35 units in parallel
+     - 29 units in parallel
      -
    * - R3, R4
      - res_high_po
@@ -118,11 +118,20 @@ into the reference.
 
 Each replica is one or two fingers of the device it copies, run at that
 device's current density. Each replica's drain is held by a cascode replica
-of twice its fingers on VC, so that it stands near the summing node as the
-drain of the device it copies does. At L = 0.15 um the drain current moves
-strongly with Vds, and the design review found that a plain diode replica
-gives M1 only 80 to 89% of its ratio. The cascode replica has twice the fingers because it stands at a
-lower Vds than M5 and would otherwise need a larger Vgs.
+on VC, so that it stands near the summing node as the drain of the device it
+copies does. At L = 0.15 um the drain current moves strongly with Vds, and
+the design review found that a plain diode replica gives M1 only 80 to 89%
+of its ratio. The common-source replica's cascode has twice the fingers of
+the replica under it, because it stands at a lower Vds than M5 and would
+otherwise need a larger Vgs. The common-gate replica's cascode has twice its
+replica's fingers times 2 ICG / (ICS + ICG), rounded, since it carries ICG's
+share while M5 carries ICS + ICG. At the searched ICS of 0.30 mA that gives
+3 fingers. With 2 fingers M3R kept 49.1 mV over Vdsat at ff 85 C, under the
+50 mV budget, in the signoff run of the searched sizing made before the
+change, and the rule that the common-source cascode would take by the same
+argument, 2 fingers, left M1 3.9% over its ratio at tt 27 C against 0.4%
+under it with 4 (smallsig at the 15 corners on the working tree after commit
+ef25963, test stage-cascode-replica).
 
 .. list-table:: Branches of the bias generator
    :header-rows: 1
@@ -140,7 +149,7 @@ lower Vds than M5 and would otherwise need a larger Vgs.
      - IBIAS
      - the PMOS gate PG
    * - common-gate bias
-     - 15 PMOS fingers, cascode replica of 2 fingers, M3 replica of 1
+     - 15 PMOS fingers, cascode replica of 3 fingers, M3 replica of 1
        finger, level resistor to VSS
      - 31.25 uA
      - VB_CG, from a level of 0.255 V under the M3 replica
@@ -149,14 +158,14 @@ lower Vds than M5 and would otherwise need a larger Vgs.
      - 31.25 uA
      - NS, with the reference's drain at the input common mode
    * - cascode gate
-     - 15 PMOS fingers, M5 replica of 1 finger as a diode, level resistor to
+     - 11 PMOS fingers, M5 replica of 1 finger as a diode, level resistor to
        VSS
-     - 31.25 uA
+     - 22.9 uA
      - VC, from a level of 0.45 V under the M5 replica
    * - common-source bias
-     - 32 PMOS fingers, cascode replica of 4 fingers, M1 replica of 2 fingers
-       over 3 units of R1, shift resistor and sink
-     - 66.7 uA
+     - 14 PMOS fingers, cascode replica of 4 fingers, M1 replica of 2 fingers
+       over 2 units of R1, shift resistor and sink
+     - 29.2 uA
      - VB_CS
 
 The sinks copy a reference of their own, one sink unit whose drain an M3
@@ -177,8 +186,8 @@ with slow transistors. The common-source replica's cascode drain is lifted by
 an xhigh_po resistor, 68 kohm by the kit's sheet figure, that a sink of
 about IBIAS / 12 draws on, so that the cascode replica stays saturated at the fast corners, where VB_CS is
 lowest. Its PMOS leg has two fingers more to feed that sink. The M1 replica's
-degeneration is the number of R1 units nearest R1 x 12, 3 units against 2.9.
-The generator draws 0.26 mA with IBIAS (test stage-branches). The first
+degeneration is the number of R1 units nearest R1 x 12, 2 units against 2.4.
+The generator draws 0.21 mA with IBIAS at the searched sizing (test stage-branches). The first
 cut's targets bound it by six branches of IBIAS, 0.3 mA.
 
 lesfa_amp_cs
@@ -385,12 +394,14 @@ product and moves their figures by up to 0.3 dB, so each stand-in counts it
 in and must be tuned again when the deck's step or settling time changes.
 
 The table is taken at the search's start point, ICS = 0.35 mA and 35 units
-of R1, on the working tree after commit ef25963 with the deck settings of
-section Benches and RB of 44 um. The rows of twotone100 are those of
-``bin/lesfa floor -centre lesfa_amp``. The others come from ``bin/lesfa
-floor -deck benches/lesfa_amp/twotone250.sp -netlist
-build/floor/centre/lesfa_amp.spice -out build/floor/centre250`` and the
-same for twotone10, on the netlist that the first command writes.
+of R1, with the deck settings of section Benches and RB of 44 um. The rows
+of twotone100 are those of the committed designs/lesfa_amp/floor.json,
+written by ``bin/lesfa floor -centre lesfa_amp`` on the inputs of commit
+0f5c418. The others come from ``bin/lesfa floor -deck
+benches/lesfa_amp/twotone250.sp -netlist build/floor/centre/lesfa_amp.spice
+-out build/floor/centre250`` and the same for twotone10, run on the working
+tree after commit ef25963 before the common-gate replica's cascode took its
+third finger (section Bias generator).
 
 .. list-table:: Floor and settling at the search's start point
    :header-rows: 1
@@ -404,18 +415,18 @@ same for twotone10, on the netlist that the first command writes.
      - Settling under the least product
    * - twotone100
      - tt_27
-     - 20.467
-     - 0.0295
-     - 56.8 dB
-     - 0.2189
-     - 39.3 dB
+     - 20.588
+     - 0.0293
+     - 56.9 dB
+     - 0.2193
+     - 39.4 dB
    * - twotone100
      - ss_m40
-     - 35.633
-     - 0.0423
-     - 58.5 dB
-     - 0.6534
-     - 34.6 dB
+     - 35.878
+     - 0.0418
+     - 58.7 dB
+     - 0.6540
+     - 34.7 dB
    * - twotone250
      - tt_27
      - 10.682
@@ -446,13 +457,72 @@ same for twotone10, on the netlist that the first command writes.
      - 49.6 dB
 
 Every figure lies more than 30 dB under the least product, and the decks'
-error from twotone100 is 0.082 dB of IIP3. The settling is the larger figure
+error from twotone100 is 0.081 dB of IIP3. The settling is the larger figure
 of every deck. The tightest is twotone250's settling at ss_m40, 0.8 dB
 inside the limit. Its settling changes stand within 0.01 uV of twotone100's
 at both corners, so the change follows the settling time and RB x CC rather
 than the tone frequency, and twotone250 reads worse in dB because its
 products are smaller. The figure reads worse in the same way wherever the
 products fall, as near a null.
+
+At the searched sizing, ICS = 0.30 mA and 29 units, ``bin/lesfa floor`` with
+the default deck and with ``-deck`` twotone250 and twotone10 on the netlist
+of commit 0f5c418 gave the figures below. Every one lies more than 30 dB
+under the least product, the tightest being twotone250's settling at
+ss_m40, 6.7 dB inside the limit.
+
+.. list-table:: Floor and settling at the searched sizing
+   :header-rows: 1
+
+   * - Deck
+     - Corner
+     - Least product (uV)
+     - Floor change (uV)
+     - Floor under the least product
+     - Settling change (uV)
+     - Settling under the least product
+   * - twotone100
+     - tt_27
+     - 24.263
+     - 0.0277
+     - 58.9 dB
+     - 0.2078
+     - 41.3 dB
+   * - twotone100
+     - ss_m40
+     - 49.090
+     - 0.0417
+     - 61.4 dB
+     - 0.6199
+     - 37.9 dB
+   * - twotone250
+     - tt_27
+     - 17.737
+     - 0.0185
+     - 59.7 dB
+     - 0.2000
+     - 38.9 dB
+   * - twotone250
+     - ss_m40
+     - 41.769
+     - 0.0279
+     - 63.5 dB
+     - 0.6109
+     - 36.7 dB
+   * - twotone10
+     - tt_27
+     - 150.681
+     - 0.0836
+     - 65.1 dB
+     - 0.5894
+     - 48.2 dB
+   * - twotone10
+     - ss_m40
+     - 242.139
+     - 0.1212
+     - 66.0 dB
+     - 0.8033
+     - 49.6 dB
 
 Coupling time constant
 ----------------------
@@ -654,20 +724,20 @@ Results
 
 doc/results.rst holds every row of the limits file at every corner on the
 schematic, the operating point of smallsig and the mismatch samples, written
-from one signoff run. Every binding row is met on the schematic at every
-corner. The IIP3 at 100 MHz lies between +4.15 dBm at ff -40 C and
-+6.47 dBm at ss 85 C, and is +5.67 dBm at tt 27 C, near the +4 dBm that the
-first cut was expected to reach before any IM3 search. All 40 mismatch
-samples at tt 27 C and 1.35 V reach -3 dBm, the least at +4.49 dBm. Every
-signal current stands within 3.4% of its ratio to IBIAS, and every device
-keeps at least 53 mV over Vdsat at 1.5 V.
+from the signoff run of commit 0f5c418 on the searched sizing, ICS of 0.30 mA
+and 29 units of R1. Every binding row is met on the schematic at every
+corner. The IIP3 at 100 MHz lies between +9.10 dBm at ff -40 C and
++13.25 dBm at tt 85 C, and is +11.74 dBm at tt 27 C. The worst corner stands
+4.95 dB over the +4.15 dBm of the first cut in the signoff run of commit
+dd22732. All 40 mismatch samples at tt 27 C and 1.35 V reach -3 dBm, the
+least at +9.60 dBm. The stage draws at most 2.351 mA, at fs 85 C, inside the
+plan's 3.3 mA. Every signal current stands within 4.7% of its ratio to
+IBIAS, and every device keeps at least 53 mV over Vdsat at 1.5 V
+(``bin/lesfa budgets`` in the same run).
 
-Two figures are missed on the schematic and stand in signoff/pending. The
-stage draws up to 3.319 mA at ff 85 C against the plan's 3.3 mA, inside the
-limit of 3.5 mA. The signal currents stand 3.2% over their ratio there, and
-the bias generator draws 0.26 mA with IBIAS. The stage's IIP3 stands only 2.0 to 3.7 dB over that of
-lesfa_amp_cs, against the 10 dB of the row that gates nothing, since the
-first cut holds no null (section Output common mode).
+The stage's IIP3 now stands 11.8 to 14.8 dB over that of lesfa_amp_cs at the
+five corners of the row that gates nothing, over its 10 dB, where the first
+cut stood only 2.0 to 3.7 dB over it.
 
 Output common mode
 ------------------
@@ -750,7 +820,7 @@ benches/studies/crossings.tcl runs smallsig at the crossings of the ranges
 that the limits file leaves out: ss at -40 C and ff at 85 C at 1.35 V, tt at
 27 C at 1.35 V, and each process corner against the opposite passives.
 
-.. list-table:: smallsig at the crossings, from benches/studies/crossings.tcl on commit dd22732
+.. list-table:: smallsig at the crossings on the searched sizing, from benches/studies/crossings.tcl on commit 0f5c418
    :header-rows: 1
 
    * - Crossing
@@ -761,47 +831,47 @@ that the limits file leaves out: ss at -40 C and ff at 85 C at 1.35 V, tt at
      - least Vds - Vdsat (mV)
      - VDD - VC (mV)
    * - ss, -40 C, 1.35 V
-     - 3.153
-     - 16.31
-     - 5.52
-     - -9.36
-     - 8, MPC
-     - 156
+     - 2.257
+     - 13.85
+     - 6.12
+     - -9.52
+     - 17, MPC
+     - 164
    * - ff, 85 C, 1.35 V
-     - 3.256
-     - 13.32
-     - 7.73
-     - -7.73
+     - 2.296
+     - 10.78
+     - 8.42
+     - -7.93
      - 50
-     - 359
+     - 377
    * - tt, 27 C, 1.35 V
-     - 3.201
-     - 14.90
-     - 6.71
-     - -8.49
-     - 53
-     - 243
+     - 2.278
+     - 12.35
+     - 7.37
+     - -8.65
+     - 67
+     - 256
    * - ss, -40 C, low passives
-     - 3.215
-     - 15.70
-     - 5.49
-     - -10.26
+     - 2.288
+     - 13.27
+     - 6.04
+     - -10.40
      - 73
-     - 378
+     - 393
    * - ff, 85 C, high passives
-     - 3.309
-     - 14.25
-     - 7.73
-     - -7.38
-     - 115
-     - 370
+     - 2.337
+     - 11.69
+     - 8.45
+     - -7.54
+     - 122
+     - 388
 
 Every row of the limits file is met at the crossings. At ss, -40 C and
-1.35 V the PMOS leg that feeds VC keeps only 8 mV over Vdsat, under the
+1.35 V the PMOS leg that feeds VC keeps only 17 mV over Vdsat, under the
 50 mV of the plan, which asks for it at ss -40 C at 1.5 V and at tt 27 C at
-1.35 V only. VC then stands 156 mV under VDD, and every finger of the PMOS
-mirror has the same Vdsat, so only a wider mirror lowers it. Doubling the
-width of every PMOS finger raised that margin to 35 mV in one run on the
-generator of commit a12f011 and was not kept, since it doubles the mirror's
-area. The miss stands
-in signoff/pending as lesfa:corners:crossings.
+1.35 V only. VC then stands 164 mV under VDD, and every finger of the PMOS
+mirror has the same Vdsat, so only a wider mirror lowers it. On the first
+cut the same leg kept 8 mV. Doubling the width of every PMOS finger raised
+that margin to 35 mV in one run on the generator of commit a12f011 and was
+not kept, since it doubles the mirror's area. The miss stands in
+signoff/pending as lesfa:corners:crossings.

@@ -241,7 +241,7 @@ proc lesfa::search::walk {row start} {
     variable stride
     set open [columns $row]
     if {[llength $open] == 0} {
-        return [dict create row $row nulls {} candidates {} visited {}]
+        return [dict create row $row nulls {} candidates {}]
     }
     # positions in the list of open columns
     set here 0
@@ -252,7 +252,9 @@ proc lesfa::search::walk {row start} {
     }
     set visited [list $here]
     set brackets {}
-    if {[llength $open] > 1} {
+    if {[llength $open] == 1} {
+        need $row $open
+    } else {
         set other [expr {$here + 1 < [llength $open] ? $here + 1 : $here - 1}]
         lappend visited $other
         need $row [list [lindex $open $here] [lindex $open $other]]
@@ -302,10 +304,9 @@ proc lesfa::search::walk {row start} {
     set candidates {}
     foreach pair $nulls {
         lassign $pair low high
-        set points [list [list $row [lindex $open $low]] [list $row [lindex $open $high]]]
-        lappend candidates [lindex [lsort -real -command [list apply {{a b} {
-            expr {[lesfa::search::total $a] < [lesfa::search::total $b] ? -1 : 1}
-        }}] $points] 0]
+        set below [list $row [lindex $open $low]]
+        set above [list $row [lindex $open $high]]
+        lappend candidates [expr {[total $above] < [total $below] ? $above : $below}]
     }
     if {[llength $nulls] == 0} {
         set least ""
@@ -719,7 +720,7 @@ proc lesfa::search::record {command result grid sizing inputs digest wall} {
         set phase [lindex $corners 0]
         if {[dict exists $figures $phase cs_a]} {
             foreach key {cs_a cs_deg cg_a cg_deg} {
-                lappend fields $key [number [dict get $figures $phase $key]]
+                lappend fields $key [format %.6g [dict get $figures $phase $key]]
             }
         }
         lappend points [json::write object {*}$fields]
@@ -743,7 +744,7 @@ proc lesfa::search::record {command result grid sizing inputs digest wall} {
     }
     set fields [list command [json::write string $command] status [json::write string [dict get $result status]] \
         optimum $optimum runs [dict get $result runs] wall_s [format %.0f $wall] \
-        digest [json::write string $digest] inputs [strings $inputs] \
+        digest [json::write string $digest] inputs [strings [kit_relative $inputs]] \
         error_db [number [dict get $grid error_db]] \
         grid [json::write object ics_ma [json::write array {*}$ics] r1_units [json::write array {*}$r1] \
             corners [strings $corners] cap [expr {[dict get $grid cap] eq "Inf" ? "null" : [dict get $grid cap]}]] \
@@ -761,6 +762,20 @@ proc lesfa::search::record {command result grid sizing inputs digest wall} {
     }
     lappend fields points [json::write array {*}$points] refused [json::write array {*}$refused]
     return "[json::write object {*}$fields]\n"
+}
+
+# Model files are named from PDK_ROOT, so that a record reads the same on
+# every machine.
+proc lesfa::search::kit_relative {paths} {
+    set named {}
+    set root [expr {[info exists ::env(PDK_ROOT)] ? [file normalize $::env(PDK_ROOT)] : ""}]
+    foreach path $paths {
+        if {$root ne "" && [string first $root/ $path] == 0} {
+            set path "\$PDK_ROOT[string range $path [string length $root] end]"
+        }
+        lappend named $path
+    }
+    return $named
 }
 
 proc lesfa::search::best_value {result corners} {

@@ -55,7 +55,7 @@ test gm-deck-common-source {the common-source deck holds the sizing's M1 units a
     set deck [lesfa::gm::deck sky130A $corner $sizing $point cs [file join $root cells]]
     list [regexp -all -line {^xm1_u\d+ d g s lesfa_lvt_unit$} $deck] [lesfa::sizing::units $sizing M1] \
         {*}[resistor_units $deck] [dict get $sizing r1_units]
-} -result {6 6 35 {{s sink}} 35}
+} -result {6 6 29 {{s sink}} 29}
 
 test gm-deck-common-gate {the common-gate deck holds the sizing's R3 units in parallel from source to input} -body {
     set sizing [design_sizing]

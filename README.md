@@ -36,12 +36,12 @@ The project needs these on the PATH: ngspice, Magic, Netgen, KLayout, xschem, Op
 
 ## Run times
 
-The times below were measured on commit edb866f, in a fresh clone with an empty home folder, on a machine with 8 cores and with the run held to two of them by `taskset -c 0,1`. The signoff run simulates every bench on the stage's schematic at every corner of the limits file, 40 mismatch samples included.
+The times below were measured on commit 0f5c418, in a fresh clone with an empty home folder, on a machine with 8 cores and with the run held to two of them by `taskset -c 0,1`, while the other six cores ran the IM3 sweep and search of the same commit. The signoff run simulates every bench on the stage's schematic at every corner of the limits file, 40 mismatch samples included. On that commit the committed records still lacked the sweep, so two tests failed, the acceptance and a test that followed the new sizing; neither changes the time.
 
 | Command | Wall time |
 |---|---|
-| `bash .ci/run` | 39 min 39 s |
-| `make`, as `.ci/run` printed it | 32 min 17 s |
-| the rest of `.ci/run`, which builds the tables and runs `make test`, by difference | about 7 min 22 s |
+| `bash .ci/run` | 49 min 45 s |
+| `make`, as `.ci/run` printed it | 35 min 15 s |
+| the rest of `.ci/run`, which builds the tables and runs `make test`, by difference | about 14 min 30 s |
 
 The first signoff run on an extracted stage will take far longer, and its time will be added here when it exists.
