@@ -2,7 +2,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZING = designs/lesfa_amp/sizing.tcl
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: all netlist layout tables gm size-first floor floor-centre size sweep accept signoff check-guard check-cuts check-segment wiring test clean
+.PHONY: all netlist layout tables gm size-first floor floor-centre screen size sweep accept signoff check-guard check-cuts check-segment wiring test clean
 
 all: signoff
 
@@ -43,6 +43,9 @@ floor: netlist
 
 floor-centre: tables
 	bin/lesfa floor -centre lesfa_amp
+
+screen: tables
+	bin/lesfa screen
 
 size: tables
 	bin/lesfa size

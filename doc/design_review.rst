@@ -408,12 +408,14 @@ the limits file and the built stage.
      - mc100 samples on signoff's and the project's extraction. Not built yet
        (pending row lesfa:amp:extraction).
 
-Review of the first cut, the guard check and the benches
---------------------------------------------------------
+Review of the searched sizing
+-----------------------------
 
-After the first cut and the stage's benches landed, 41 small code changes
-were applied one at a time to a copy of the project to see which the tests
-catch.
+The plan's review of the searched sizing read the search and sweep records
+of commit 6d5c55b, replayed the search's rules on the sweep's table, ran the
+committed sizing and the sweep's optimum again at every corner, and ran the
+whole CI on two cores in a clean environment. Its rows keep the plan's
+numbers.
 
 .. list-table::
    :header-rows: 1
@@ -425,6 +427,103 @@ catch.
      - Change
      - Test or run
    * - 26
+     - The objective's four corners leave out ff -40 C, the least of the 15
+       corners at the searched sizing (+9.10 dBm) and at the sweep's optimum
+       (+9.02 dBm), so the sweep's optimum is worse over the specification's
+       corners than the point it beat.
+     - high
+     - ``bin/lesfa screen`` fixes the objective's corners before the search
+       and the sweep, from a run of all 15 corners at the scan's centre and
+       at the better end of every null bracket. Both commands run their
+       optimum at all 15 corners, and a least corner outside the set gives
+       the status corners open, which fails the acceptance.
+     - Tests search-screen-within, search-screen-phase, standin-lobes-screen,
+       search-check-least, search-check-tie and search-accept-corners-open.
+       The screen, search and sweep records of doc/method.rst, section
+       Search against sweep.
+   * - 27
+     - The valley has two lobes, and the climb from the best null stops on
+       the lower one, 7 R1 steps from the sweep's optimum.
+     - high
+     - From both ends of every null bracket a line search steps along R1
+       while the objective rises by more than the tie error, each next count
+       run corner by corner with the worst corner first, and the climb
+       starts from the best point the lines reached.
+     - Tests standin-lobes-hand, standin-lobes and standin-lobes-sweep on a
+       stand-in of two lobes whose better lobe is not the best null's,
+       search-lazy-one-run, search-lazy-worst-moves, search-lazy-at-error,
+       search-lazy-edge and search-lazy-contenders with their runs counted by
+       hand, and search-replay on the committed records.
+   * - 28
+     - The sweep's optimum lies on the R1 edge of the grid at 50 units, where
+       ff 85 C is still rising.
+     - medium
+     - The targets extend the R1 axis by three steps to 59 units
+       (grid_extension). Each record names the limit at every edge, and a
+       sweep optimum on an open edge fails the acceptance.
+     - Tests search-edges, search-edges-axis-end, search-grid-extension,
+       search-accept-open-edge and search-accept-budget-edge, and the edges
+       of the committed sweep record.
+   * - 29
+     - The sweep record's path products read 0.0, so the sweep alone cannot
+       be replayed.
+     - medium
+     - The sweep ran again with the present writer, which keeps six digits.
+     - Test search-replay reads only the committed sweep record, and
+       search-replay-missing and search-replay-corner stop on a point or a
+       corner that it lacks.
+   * - 30
+     - With PYTHONUNBUFFERED unset the via counter's summary on stdout came
+       after its error on stderr, so test cuts-one failed in a clean
+       environment.
+     - high
+     - layout/count_cuts.py sets its stdout to line buffering.
+     - ``bash .ci/run`` under ``env -i`` with PATH, HOME, PDK_ROOT and
+       PYTHON_EXE only, as the README gives it.
+   * - 31
+     - The acceptance's listed miss was skipped by a constraint, so CI never
+       ran it, and ``bin/lesfa accept`` exiting 0 on a failed verdict passed
+       every test.
+     - medium
+     - A listed miss runs. Its test passes only while the check fails with
+       the failure that its pending row quotes, and fails once the check
+       passes and the row stands.
+     - Tests search-listed-miss, search-listed-miss-unquoted,
+       search-accept-committed and search-accept-command-fails.
+   * - 32
+     - At the null the products rise at 2.80 to 3.20 dB per dB, so IIP3
+       moves by up to 0.7 dB with the level.
+     - medium
+     - The report and the datasheet give IIP3 at -30, -25 and -20 dBm and
+       the slope.
+     - Not built yet. The report is the work of a later issue (pending row
+       lesfa:sizer:report).
+   * - 33
+     - CI took 54 min 41 s on two cores in a clean environment, 91% of the
+       budget before any extracted run.
+     - high
+     - The tests run fewer simulations for the same checks.
+     - Not built yet. The cut of the tests' simulations is the work of a
+       later issue, and the README gives the present run times.
+
+Review of the first cut, the guard check and the benches
+--------------------------------------------------------
+
+After the first cut and the stage's benches landed, 41 small code changes
+were applied one at a time to a copy of the project to see which the tests
+catch. This review is the project's own, so its row is numbered apart from
+the plan's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Change
+     - Test or run
+   * - P1
      - 26 of 41 code changes passed every test. They reached the failure
        lines of the ngspice runner, the capacitor files of a passive corner,
        a temperature that is not a number, the Gm judge at its limit and the

@@ -21,6 +21,8 @@ wiring step are not built yet and stand in signoff/pending.
      - designs/lesfa_amp/first_cut.tcl, from designs/lesfa_amp/targets.tcl and the tables
    * - ``bin/lesfa floor -centre lesfa_amp``
      - designs/lesfa_amp/floor.json, the decks' error at the search's start
+   * - ``bin/lesfa screen``
+     - designs/lesfa_amp/screen.json, the objective's corners from a run of all 15 corners
    * - ``bin/lesfa size``
      - designs/lesfa_amp/sizing.tcl and designs/lesfa_amp/search.json, the search's optimum and record
    * - ``bin/lesfa sweep``
@@ -29,10 +31,13 @@ wiring step are not built yet and stand in signoff/pending.
      - the search's record against the sweep's
 
 ``make tables``, ``make gm``, ``make size-first``, ``make floor-centre``,
-``make size``, ``make sweep`` and ``make accept`` run the same commands, and
-``make test`` builds the tables before the tests. The search and the sweep
-run outside CI. Their records and the sizing are committed, and
-``make test`` runs the acceptance on them.
+``make screen``, ``make size``, ``make sweep`` and ``make accept`` run the
+same commands, in that order, and ``make test`` builds the tables before the
+tests. The screen, the search and the sweep run outside CI on all cores, and
+each prints a line after every batch of runs with the runs so far, the stage,
+the best point measured at every corner and the time. Their records and the
+sizing are committed, and ``make test`` runs the acceptance on them and
+replays the search on the sweep's record.
 
 Running ngspice
 ---------------

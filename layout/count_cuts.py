@@ -11,6 +11,10 @@ VIAS = {
 }
 LEAST_CUTS = 2
 
+# Line buffering keeps the summary on stdout ahead of an error on stderr,
+# which a block-buffered pipe would otherwise reorder.
+sys.stdout.reconfigure(line_buffering=True)
+
 
 def fail(message):
     print(f"count_cuts: error: {message}", file=sys.stderr)

@@ -5,13 +5,15 @@ namespace eval lesfa::first {
         common_mode_ohm gain_margin_db noise_margin_db
     }
     variable counts {replica_branches pockets largest_units scan_step_units r1_step_units}
-    variable lists {zin_ohm headroom_corners objective_corners search_points}
+    variable lists {zin_ohm headroom_corners objective_corners search_points grid_extension}
+    variable extensions {ics_below ics_above r1_below r1_above}
 }
 
 proc lesfa::first::targets {path} {
     variable numbers
     variable counts
     variable lists
+    variable extensions
     set targets [lesfa::sizing::read_safe $path targets "first cut"]
     if {[catch {dict size $targets}]} {
         error "first cut: $path is not a list of keys and values"
@@ -45,6 +47,23 @@ proc lesfa::first::targets {path} {
     if {[llength [dict get $targets zin_ohm]] != 2 || ![string is double -strict $low] \
             || ![string is double -strict $high] || $low <= 0 || $high <= $low} {
         error "first cut: zin_ohm in $path must be a low and a high bound"
+    }
+    set extension [dict get $targets grid_extension]
+    if {[catch {dict size $extension}]} {
+        error "first cut: grid_extension in $path is not a list of sides and steps"
+    }
+    foreach side $extensions {
+        if {![dict exists $extension $side]} {
+            error "first cut: grid_extension in $path has no $side"
+        }
+    }
+    dict for {side steps} $extension {
+        if {$side ni $extensions} {
+            error "first cut: grid_extension in $path names an unknown side $side"
+        }
+        if {![string is entier -strict $steps] || $steps < 0} {
+            error "first cut: $side of grid_extension in $path must be a whole number of steps, not '$steps'"
+        }
     }
     return $targets
 }

@@ -7,7 +7,8 @@ namespace eval lesfa::search {
 
 # A search over the grid of ICS by R1 unit counts. The grid dict holds the
 # axes ics and r1, the corners of the objective (the first of them is the
-# phase corner), the tie error in dB and the cap on runs. The evaluate
+# phase corner), the tie error in dB and the cap on runs, and may hold a
+# progress command, which is called after every batch of runs. The evaluate
 # command takes a list of requests {row column corner} and returns a dict of
 # figures for each: iip3_dbm at every corner, and at the phase corner also
 # each path's product phasor cs_a, cs_deg, cg_a and cg_deg. feasible takes a
@@ -27,8 +28,9 @@ proc lesfa::search::begin {grid evaluate feasible} {
             error "search: the R1 axis holds '$count', not a count of at least 1"
         }
     }
+    set progress [expr {[dict exists $grid progress] ? [dict get $grid progress] : ""}]
     set state [dict create grid $grid evaluate $evaluate results {} runs 0 budgets {} nulls {} \
-        candidates {} climb {}]
+        candidates {} starts {} reached {} climb {} sequence {} stage "" progress $progress]
     set rows [llength [dict get $grid ics]]
     set columns [llength [dict get $grid r1]]
     for {set row 0} {$row < $rows} {incr row} {
@@ -54,16 +56,26 @@ proc lesfa::search::phase_corner {} {
 # Run what the requests need and is not yet known. Every request lies on
 # the grid and inside the budgets, and the runs never pass the cap.
 proc lesfa::search::measure {points corners} {
+    set pairs {}
+    foreach point $points {
+        foreach corner $corners {
+            lappend pairs [list $point $corner]
+        }
+    }
+    measure_pairs $pairs
+}
+
+# The same for a list of {point corner} pairs, each point with its own corner.
+proc lesfa::search::measure_pairs {pairs} {
     variable state
     set requests {}
-    foreach point $points {
+    foreach pair $pairs {
+        lassign $pair point corner
         if {![feasible $point]} {
             error "search: asked for point $point, which is off the grid or breaks a budget"
         }
-        foreach corner $corners {
-            if {![dict exists $state results $point $corner] && [list {*}$point $corner] ni $requests} {
-                lappend requests [list {*}$point $corner]
-            }
+        if {![dict exists $state results $point $corner] && [list {*}$point $corner] ni $requests} {
+            lappend requests [list {*}$point $corner]
         }
     }
     if {[llength $requests] == 0} {
@@ -82,6 +94,44 @@ proc lesfa::search::measure {points corners} {
         dict set state results "$row $column" $corner $answer
     }
     dict incr state runs [llength $requests]
+    dict set state sequence [concat [dict get $state sequence] $requests]
+    report
+}
+
+# Hand the progress command the runs so far, the stage and the best point
+# measured at every corner.
+proc lesfa::search::report {} {
+    variable state
+    if {[dict get $state progress] eq ""} {
+        return
+    }
+    set best {}
+    set points [complete]
+    if {[llength $points]} {
+        set point [best_of $points]
+        set best [list $point [objective $point]]
+    }
+    uplevel #0 [list {*}[dict get $state progress] [dict create runs [dict get $state runs] \
+        cap [dict get $state grid cap] stage [dict get $state stage] best $best]]
+}
+
+# the points measured at every corner of the objective
+proc lesfa::search::complete {} {
+    variable state
+    set points {}
+    dict for {point corners} [dict get $state results] {
+        set whole 1
+        foreach corner [dict get $state grid corners] {
+            if {![dict exists $corners $corner]} {
+                set whole 0
+                break
+            }
+        }
+        if {$whole} {
+            lappend points $point
+        }
+    }
+    return $points
 }
 
 # The phase test: the total product projected on the common-gate path's
@@ -173,14 +223,19 @@ proc lesfa::search::best_of {points {top ""}} {
 
 # the greatest objective of the points measured at every corner
 proc lesfa::search::top {} {
-    variable state
     set top -Inf
-    dict for {point corners} [dict get $state results] {
-        if {[llength [dict keys $corners]] == [llength [dict get $state grid corners]]} {
-            set top [expr {max($top, [objective $point])}]
-        }
+    foreach point [complete] {
+        set top [expr {max($top, [objective $point])}]
     }
     return $top
+}
+
+# the corners of the objective, worst first at a point measured at all of them
+proc lesfa::search::worst_first {point} {
+    variable state
+    lsort -command [list apply {{figures a b} {
+        expr {[dict get $figures $a iip3_dbm] < [dict get $figures $b iip3_dbm] ? -1 : 1}
+    }} [dict get $state results $point]] [dict get $state grid corners]
 }
 
 # Points measured corner by corner, the given point's worst corner first. A
@@ -188,13 +243,9 @@ proc lesfa::search::top {} {
 # objective measured cannot be chosen, so its other corners are not run.
 proc lesfa::search::contenders {points reference} {
     variable state
-    set corners [lsort -command [list apply {{reference a b} {
-        set figures [dict get $lesfa::search::state results $reference]
-        expr {[dict get $figures $a iip3_dbm] < [dict get $figures $b iip3_dbm] ? -1 : 1}
-    }} $reference] [dict get $state grid corners]]
     set floor [expr {[top] - [dict get $state grid error_db]}]
     set live $points
-    foreach corner $corners {
+    foreach corner [worst_first $reference] {
         measure $live [list $corner]
         set kept {}
         foreach point $live {
@@ -205,6 +256,77 @@ proc lesfa::search::contenders {points reference} {
         set live $kept
     }
     return $live
+}
+
+# Line searches of the objective along R1, run in lockstep. Each line is a
+# point measured at every corner and a direction. The next count is measured
+# corner by corner, the point's worst corner first, and the line ends as soon
+# as a corner there lies no more than the tie error over the point's
+# objective, or where the next count is off the grid or breaks a budget.
+# Otherwise the line steps on. Returns every point that a line reached.
+proc lesfa::search::line_search {lines} {
+    variable state
+    set reached {}
+    set live {}
+    foreach line $lines {
+        lassign $line point direction
+        if {$point ni $reached} {
+            lappend reached $point
+        }
+        lappend live {*}[line_next $point $direction]
+    }
+    while {[llength $live]} {
+        set pairs {}
+        set still {}
+        foreach line $live {
+            lassign $line point direction next order
+            set verdict [line_judge $point $next $order]
+            switch -- [lindex $verdict 0] {
+                stop {}
+                rise {
+                    if {$next ni $reached} {
+                        lappend reached $next
+                    }
+                    lappend still {*}[line_next $next $direction]
+                }
+                need {
+                    lappend still [lreplace $line 3 3 [lindex $verdict 1]]
+                    lappend pairs [list $next [lindex $verdict 1 0]]
+                }
+            }
+        }
+        measure_pairs $pairs
+        set live $still
+    }
+    return $reached
+}
+
+# the next count of a line, with its corners to run, or nothing at an end
+proc lesfa::search::line_next {point direction} {
+    lassign $point row column
+    set next [list $row [expr {$column + $direction}]]
+    if {![feasible $next]} {
+        return {}
+    }
+    list [list $point $direction $next [worst_first $point]]
+}
+
+# Whether a line ends at its next count (stop), steps on (rise) or needs a
+# run at the first of its remaining corners (need, with those corners).
+proc lesfa::search::line_judge {point next order} {
+    variable state
+    set floor [expr {[objective $point] + [dict get $state grid error_db]}]
+    while {[llength $order]} {
+        set corner [lindex $order 0]
+        if {![dict exists $state results $next $corner]} {
+            return [list need $order]
+        }
+        if {[dict get $state results $next $corner iip3_dbm] <= $floor} {
+            return [list stop {}]
+        }
+        set order [lrange $order 1 end]
+    }
+    list rise {}
 }
 
 # The feasible columns of a row, in order.
@@ -410,61 +532,207 @@ proc lesfa::search::rows {rows start_column} {
     return [list done $found]
 }
 
-# The whole search from one start point. Returns the optimum, the status
-# (converged, capped or infeasible), the nulls of each row, the candidates,
-# the climb and the runs.
+# The phase-test stage: the start row first, then the rows above and below
+# it, each walk starting at the first null of the row before it. Returns each
+# row's nulls and candidates, in row order.
+proc lesfa::search::phase_stage {start} {
+    variable state
+    dict set state stage "phase test"
+    lassign $start start_row start_column
+    set rows [llength [dict get $state grid ics]]
+    set first [drive [list [list [namespace current]::rows [list $start_row] $start_column]]]
+    set results [lindex $first 0 1]
+    set next_column $start_column
+    set row_result [lindex $results 0]
+    if {[llength [dict get $row_result nulls]]} {
+        set next_column [lindex [dict get $row_result nulls] 0 0]
+    } elseif {[llength [dict get $row_result candidates]]} {
+        set next_column [lindex [dict get $row_result candidates] 0 1]
+    }
+    set up {}
+    for {set row [expr {$start_row + 1}]} {$row < $rows} {incr row} {
+        lappend up $row
+    }
+    set down {}
+    for {set row [expr {$start_row - 1}]} {$row >= 0} {incr row -1} {
+        lappend down $row
+    }
+    set walks {}
+    foreach side [list $up $down] {
+        if {[llength $side]} {
+            lappend walks [list [namespace current]::rows $side $next_column]
+        }
+    }
+    foreach answer [drive $walks] {
+        lappend results {*}[lindex $answer 1]
+    }
+    set sorted [lsort -command [list apply {{a b} {
+        expr {[dict get $a row] - [dict get $b row]}
+    }}] $results]
+    set candidates {}
+    foreach result $sorted {
+        dict set state nulls [dict get $result row] [dict get $result nulls]
+        lappend candidates {*}[dict get $result candidates]
+    }
+    dict set state candidates $candidates
+    return $sorted
+}
+
+# The corner screen. After the phase-test stage, the start point, which is
+# the scan's centre, and the better end of every null bracket run at every
+# corner given. The objective's corners are then the phase corner and each
+# corner that is least, or within the tie error of the least, at any of those
+# points, in the order given. The grid's own corners name the phase corner.
+proc lesfa::search::screen {grid evaluate feasible start corners} {
+    variable state
+    set phase [lindex [dict get $grid corners] 0]
+    if {$phase ni $corners} {
+        error "search: the phase corner $phase is not among the corners of the screen"
+    }
+    dict set grid corners [list $phase]
+    dict set grid cap Inf
+    begin $grid $evaluate $feasible
+    set points [list $start]
+    foreach result [phase_stage $start] {
+        if {[llength [dict get $result nulls]]} {
+            foreach point [dict get $result candidates] {
+                if {$point ni $points} {
+                    lappend points $point
+                }
+            }
+        }
+    }
+    dict set state stage screen
+    set before [dict get $state runs]
+    measure $points $corners
+    set figures {}
+    foreach point $points {
+        set row {}
+        foreach corner $corners {
+            dict set row $corner [dict get $state results $point $corner iip3_dbm]
+        }
+        lappend figures $row
+    }
+    lassign [corner_set $phase $corners $figures [dict get $grid error_db]] set least
+    dict create corners $set points $points least $least results [dict get $state results] \
+        nulls [dict get $state nulls] phase_runs $before runs [dict get $state runs] budgets [dict get $state budgets]
+}
+
+# The screen's rule. figures holds one dict of corners and IIP3 a point.
+# Returns the set, the phase corner first and the others in the order given,
+# and each point's least corner.
+proc lesfa::search::corner_set {phase corners figures error_db} {
+    set chosen [list $phase]
+    set least {}
+    foreach row $figures {
+        set entries {}
+        foreach corner $corners {
+            lappend entries [dict create corner $corner iip3_dbm [dict get $row $corner]]
+        }
+        set worst [lesfa::ngspice::extreme least $entries iip3_dbm]
+        lappend least [dict get $worst corner]
+        foreach entry $entries {
+            if {[dict get $entry iip3_dbm] <= [dict get $worst iip3_dbm] + $error_db} {
+                lappend chosen [dict get $entry corner]
+            }
+        }
+    }
+    set set [list $phase]
+    foreach corner $corners {
+        if {$corner in $chosen && $corner ne $phase} {
+            lappend set $corner
+        }
+    }
+    list $set $least
+}
+
+# A screen grown by the optimum of a record whose check opened the corners.
+# The optimum's figures at every corner come from that check, so the screen
+# grows without a run, and the set is taken again over all its points. A
+# point that the screen already holds leaves it as it is.
+proc lesfa::search::grow_screen {record opened corners} {
+    set points [dict get $record screen points]
+    foreach point $points {
+        if {[dict get $point ics_ma] == [dict get $opened check ics_ma] && [dict get $point r1_units] == [dict get $opened check r1_units]} {
+            return $record
+        }
+    }
+    foreach corner $corners {
+        if {![dict exists $opened check iip3_dbm $corner]} {
+            error "search: the check of [dict get $opened command] has no figure at $corner"
+        }
+    }
+    lappend points [dict create ics_ma [dict get $opened check ics_ma] r1_units [dict get $opened check r1_units] \
+        least_corner [dict get $opened check least_corner] iip3_dbm [dict get $opened check iip3_dbm] \
+        source "the check of [dict get $opened command]"]
+    set figures {}
+    foreach point $points {
+        lappend figures [dict get $point iip3_dbm]
+    }
+    set phase [lindex [dict get $record screen corners] 0]
+    lassign [corner_set $phase $corners $figures [dict get $record error_db]] set least
+    set updated {}
+    foreach point $points corner $least {
+        lappend updated [dict replace $point least_corner $corner]
+    }
+    dict set record screen corners $set
+    dict set record screen points $updated
+    return $record
+}
+
+# The whole search from one start point. After the phase-test stage, a line
+# search of the objective runs along R1 from both ends of every null bracket,
+# and the climb starts from the best point that the lines reached. A row
+# without a bracket gives its candidate, which runs lazily against the best
+# so far and starts lines of its own only where it stays in contention.
+# Returns the optimum, the status (converged, capped or infeasible), the
+# nulls of each row, the candidates, the line starts, the points the lines
+# reached, the climb, the runs and every request in the order it ran.
 proc lesfa::search::run {grid evaluate feasible start} {
     variable state
     variable moves
     begin $grid $evaluate $feasible
-    lassign $start start_row start_column
-    set rows [llength [dict get $grid ics]]
     set status converged
     set optimum $start
     try {
-        # phase-test stage
-        set first [drive [list [list [namespace current]::rows [list $start_row] $start_column]]]
-        set results [lindex $first 0 1]
-        set next_column $start_column
-        set row_result [lindex $results 0]
-        if {[llength [dict get $row_result nulls]]} {
-            set next_column [lindex [dict get $row_result nulls] 0 0]
-        } elseif {[llength [dict get $row_result candidates]]} {
-            set next_column [lindex [dict get $row_result candidates] 0 1]
-        }
-        set up {}
-        for {set row [expr {$start_row + 1}]} {$row < $rows} {incr row} {
-            lappend up $row
-        }
-        set down {}
-        for {set row [expr {$start_row - 1}]} {$row >= 0} {incr row -1} {
-            lappend down $row
-        }
-        set walks {}
-        foreach side [list $up $down] {
-            if {[llength $side]} {
-                lappend walks [list [namespace current]::rows $side $next_column]
+        set starts {}
+        set others {}
+        foreach result [phase_stage $start] {
+            set row [dict get $result row]
+            if {[llength [dict get $result nulls]]} {
+                foreach pair [dict get $result nulls] {
+                    foreach column $pair {
+                        if {[list $row $column] ni $starts} {
+                            lappend starts [list $row $column]
+                        }
+                    }
+                }
+            } else {
+                lappend others {*}[dict get $result candidates]
             }
         }
-        foreach answer [drive $walks] {
-            lappend results {*}[lindex $answer 1]
-        }
-        set candidates {}
-        foreach result [lsort -command [list apply {{a b} {
-            expr {[dict get $a row] - [dict get $b row]}
-        }}] $results] {
-            dict set state nulls [dict get $result row] [dict get $result nulls]
-            lappend candidates {*}[dict get $result candidates]
-        }
-        dict set state candidates $candidates
-        if {[llength $candidates] == 0} {
+        if {[llength $starts] + [llength $others] == 0} {
             set status infeasible
         } else {
-            # objective at each row's candidates
-            measure $candidates [dict get $grid corners]
-            set current [best_of $candidates]
+            dict set state stage "line search"
+            if {[llength $starts]} {
+                measure $starts [dict get $grid corners]
+                set others [contenders $others [best_of $starts]]
+            } else {
+                measure $others [dict get $grid corners]
+            }
+            set starts [concat $starts $others]
+            dict set state starts $starts
+            set lines {}
+            foreach point $starts {
+                lappend lines [list $point -1] [list $point 1]
+            }
+            set reached [line_search $lines]
+            dict set state reached $reached
+            set current [best_of $reached]
             set optimum $current
             # climb over the eight neighbours
+            dict set state stage climb
             set status capped
             for {set move 0} {$move <= $moves} {incr move} {
                 set around [contenders [neighbours $current] $current]
@@ -486,19 +754,14 @@ proc lesfa::search::run {grid evaluate feasible start} {
         set optimum [best_measured $optimum]
     }
     dict create optimum $optimum status $status runs [dict get $state runs] \
-        nulls [dict get $state nulls] candidates [dict get $state candidates] climb [dict get $state climb] \
+        nulls [dict get $state nulls] candidates [dict get $state candidates] starts [dict get $state starts] \
+        reached [dict get $state reached] climb [dict get $state climb] sequence [dict get $state sequence] \
         results [dict get $state results] budgets [dict get $state budgets]
 }
 
 # the best point with every corner measured, or the given one if none is
 proc lesfa::search::best_measured {fallback} {
-    variable state
-    set points {}
-    dict for {point corners} [dict get $state results] {
-        if {[llength [dict keys $corners]] == [llength [dict get $state grid corners]]} {
-            lappend points $point
-        }
-    }
+    set points [complete]
     if {[llength $points] == 0} {
         return $fallback
     }
@@ -535,14 +798,106 @@ proc lesfa::search::sweep {grid evaluate feasible} {
     }
     set status converged
     set optimum ""
+    dict set state stage sweep
     if {[llength $points] == 0} {
         set status infeasible
     } else {
-        measure $points [dict get $grid corners]
+        # one batch a row, so that progress is told row by row
+        for {set row 0} {$row < [llength [dict get $grid ics]]} {incr row} {
+            set batch {}
+            foreach point $points {
+                if {[lindex $point 0] == $row} {
+                    lappend batch $point
+                }
+            }
+            measure $batch [dict get $grid corners]
+        }
         set optimum [best_of $points]
     }
     dict create optimum $optimum status $status runs [dict get $state runs] \
         results [dict get $state results] budgets [dict get $state budgets]
+}
+
+# The optimum of a search or sweep run at every corner given. The least
+# corner must lie in the objective's set, or the status becomes corners
+# open. The check's runs are counted apart from the result's.
+proc lesfa::search::check {result grid evaluate corners} {
+    if {[dict get $result status] eq "infeasible"} {
+        return $result
+    }
+    set point [dict get $result optimum]
+    set known [dict get $result results $point]
+    set requests {}
+    foreach corner $corners {
+        if {![dict exists $known $corner]} {
+            lappend requests [list {*}$point $corner]
+        }
+    }
+    set answers {}
+    if {[llength $requests]} {
+        set answers [uplevel #0 [list {*}$evaluate $requests]]
+    }
+    if {[llength $answers] != [llength $requests]} {
+        error "search: [llength $requests] runs asked for and [llength $answers] answered"
+    }
+    foreach request $requests answer $answers {
+        dict set known [lindex $request 2] $answer
+    }
+    # the objective's corners first, so that an equal figure outside the set does not open it
+    set entries {}
+    foreach corner [concat [dict get $grid corners] $corners] {
+        if {[dict exists $known $corner]} {
+            lappend entries [dict create corner $corner iip3_dbm [dict get $known $corner iip3_dbm]]
+        }
+    }
+    set least [lesfa::ngspice::extreme least $entries iip3_dbm]
+    set figures {}
+    foreach corner $corners {
+        dict set figures $corner [dict get $known $corner iip3_dbm]
+    }
+    if {[dict get $least corner] ni [dict get $grid corners] && [dict get $result status] eq "converged"} {
+        dict set result status "corners open"
+    }
+    dict set result check [dict create point $point figures $figures least_corner [dict get $least corner] \
+        least_dbm [dict get $least iip3_dbm] runs [llength $requests]]
+    return $result
+}
+
+# The limit at each edge of the grid: what one step past it breaks, or
+# nothing where the axis could go on. beyond takes an ICS and an R1 count
+# off the grid and returns the broken budget or nothing. An edge is a limit
+# where every point one step past it breaks a budget.
+proc lesfa::search::edges {grid ics_step r1_step beyond} {
+    set ics [dict get $grid ics]
+    set r1 [dict get $grid r1]
+    set found [dict create]
+    foreach {edge axis value} [list \
+            ics_low ics [format %.3f [expr {[lindex $ics 0] - $ics_step}]] \
+            ics_high ics [format %.3f [expr {[lindex $ics end] + $ics_step}]] \
+            r1_low r1 [expr {[lindex $r1 0] - $r1_step}] \
+            r1_high r1 [expr {[lindex $r1 end] + $r1_step}]] {
+        if {$axis eq "ics" && $value <= 0} {
+            dict set found $edge "ICS cannot fall to $value mA"
+            continue
+        }
+        if {$axis eq "r1" && $value < 1} {
+            dict set found $edge "R1 cannot fall under one unit"
+            continue
+        }
+        set limit ""
+        foreach other [expr {$axis eq "ics" ? $r1 : $ics}] {
+            set broken [uplevel #0 [list {*}$beyond {*}[expr {$axis eq "ics" ? [list $value $other] : [list $other $value]}]]]
+            if {$broken eq ""} {
+                set limit ""
+                break
+            }
+            if {$limit eq ""} {
+                set limit $broken
+            }
+        }
+        dict set found $edge $limit
+    }
+    return $found
 }
 
 # The lower product of each path is read from the drain currents of M1 and
@@ -597,17 +952,36 @@ proc lesfa::search::stage_evaluator {kit limits sizing source grid out requests}
     lesfa::ngspice::run $jobs
 }
 
-# The grid of a first-cut sizing, for the search and the sweep.
-proc lesfa::search::grid {sizing targets error_db} {
+# The grid of a first-cut sizing, for the search and the sweep, with the
+# targets' extension of each axis in whole steps, on the given corners.
+proc lesfa::search::grid {sizing targets error_db corners} {
     foreach key {search_ics_ma search_r1_units} {
         if {![dict exists $sizing $key]} {
             error "search: the sizing has no $key, so no grid"
         }
     }
-    set points [expr {[llength [dict get $sizing search_ics_ma]] * [llength [dict get $sizing search_r1_units]]}]
-    set corners [dict get $targets objective_corners]
-    dict create ics [dict get $sizing search_ics_ma] r1 [dict get $sizing search_r1_units] \
-        corners $corners error_db $error_db cap [expr {$points * [llength $corners] / 3}]
+    set extension [dict get $targets grid_extension]
+    set ics [dict get $sizing search_ics_ma]
+    set unit [expr {[dict get $targets mirror_unit_ua] * 1e-3}]
+    for {set step 1} {$step <= [dict get $extension ics_below]} {incr step} {
+        set ics [linsert $ics 0 [format %.3f [expr {[lindex $ics 0] - $unit}]]]
+    }
+    for {set step 1} {$step <= [dict get $extension ics_above]} {incr step} {
+        lappend ics [format %.3f [expr {[lindex $ics end] + $unit}]]
+    }
+    set r1 [dict get $sizing search_r1_units]
+    set stride [dict get $targets r1_step_units]
+    for {set step 1} {$step <= [dict get $extension r1_below]} {incr step} {
+        set r1 [linsert $r1 0 [expr {[lindex $r1 0] - $stride}]]
+    }
+    for {set step 1} {$step <= [dict get $extension r1_above]} {incr step} {
+        lappend r1 [expr {[lindex $r1 end] + $stride}]
+    }
+    if {[lindex $ics 0] <= 0 || [lindex $r1 0] < 1} {
+        error "search: the grid's extension reaches ICS [lindex $ics 0] mA or [lindex $r1 0] units of R1"
+    }
+    set points [expr {[llength $ics] * [llength $r1]}]
+    dict create ics $ics r1 $r1 corners $corners error_db $error_db cap [expr {$points * [llength $corners] / 3}]
 }
 
 # The start of the search: the ICS nearest the scan's crossing and the first
@@ -645,7 +1019,8 @@ proc lesfa::search::tie_error {rows} {
 }
 
 # Files whose contents the records digest: the targets, the first cut, the
-# stage's writer, the decks and every model file of the objective's corners.
+# stage's writer, the decks and every model file of the given corners, which
+# are every corner of the limits, since the screen and the check run at all.
 proc lesfa::search::inputs {kit limits targets_path first_path corners} {
     set files [list $targets_path $first_path [file join lesfa stage.tcl] \
         [file join benches lesfa_amp twotone100.sp] [file join benches lesfa_amp twotone.spice] \
@@ -688,8 +1063,10 @@ proc lesfa::search::digest {files} {
 }
 
 # A record of a search or sweep as JSON: every point run, the optimum, the
-# runs, the wall time and the digest of the inputs.
-proc lesfa::search::record {command result grid sizing inputs digest wall} {
+# runs, the wall time and the digest of the inputs, with the screen that
+# fixed the objective's corners, the limit at each edge of the grid and the
+# optimum's check at every corner where they are given.
+proc lesfa::search::record {command result grid sizing inputs digest wall {screen {}} {edges {}}} {
     package require json::write
     json::write indented 1
     set ics [dict get $grid ics]
@@ -760,8 +1137,158 @@ proc lesfa::search::record {command result grid sizing inputs digest wall} {
         }
         lappend fields nulls [json::write array {*}$rows] climb [point_list [dict get $result climb] $grid]
     }
+    if {[dict exists $result starts]} {
+        set requests {}
+        foreach request [dict get $result sequence] {
+            lassign $request row column corner
+            lappend requests [json::write array [lindex $ics $row] [lindex $r1 $column] [json::write string $corner]]
+        }
+        lappend fields starts [point_list [dict get $result starts] $grid] \
+            reached [point_list [dict get $result reached] $grid] sequence [json::write array {*}$requests]
+    }
+    if {[dict size $edges]} {
+        set items {}
+        dict for {edge limit} $edges {
+            lappend items $edge [json::write string [expr {$limit eq "" ? "open" : $limit}]]
+        }
+        lappend fields edges [json::write object {*}$items]
+    }
+    if {[dict size $screen]} {
+        lappend fields screen [screen_json $screen]
+    }
+    if {[dict exists $result check]} {
+        set check [dict get $result check]
+        lassign [dict get $check point] row column
+        set figures {}
+        dict for {corner value} [dict get $check figures] {
+            lappend figures $corner [number $value]
+        }
+        lappend fields check [json::write object ics_ma [lindex $ics $row] r1_units [lindex $r1 $column] \
+            least_corner [json::write string [dict get $check least_corner]] \
+            least_dbm [number [dict get $check least_dbm]] runs [dict get $check runs] \
+            iip3_dbm [json::write object {*}$figures]]
+    }
     lappend fields points [json::write array {*}$points] refused [json::write array {*}$refused]
     return "[json::write object {*}$fields]\n"
+}
+
+# A screen as JSON: the objective's corners it fixed, and each point's
+# figures at every corner with its least corner. The screen dict holds
+# corners, and points as dicts of ics_ma, r1_units, least_corner and
+# iip3_dbm, the last a dict of corners and figures.
+proc lesfa::search::screen_json {screen} {
+    set points {}
+    foreach point [dict get $screen points] {
+        set figures {}
+        dict for {corner value} [dict get $point iip3_dbm] {
+            lappend figures $corner [number $value]
+        }
+        set fields [list ics_ma [dict get $point ics_ma] r1_units [dict get $point r1_units] \
+            least_corner [json::write string [dict get $point least_corner]] iip3_dbm [json::write object {*}$figures]]
+        if {[dict exists $point source]} {
+            lappend fields source [json::write string [dict get $point source]]
+        }
+        lappend points [json::write object {*}$fields]
+    }
+    json::write object corners [strings [dict get $screen corners]] points [json::write array {*}$points]
+}
+
+# The screen dict of a result of lesfa::search::screen, on the given grid.
+proc lesfa::search::screen_summary {result grid corners} {
+    set points {}
+    foreach point [dict get $result points] least [dict get $result least] {
+        lassign $point row column
+        set figures {}
+        foreach corner $corners {
+            dict set figures $corner [dict get $result results $point $corner iip3_dbm]
+        }
+        lappend points [dict create ics_ma [lindex [dict get $grid ics] $row] \
+            r1_units [lindex [dict get $grid r1] $column] least_corner $least iip3_dbm $figures]
+    }
+    dict create corners [dict get $result corners] points $points
+}
+
+# The record of a screen: the screen itself, the phase-test stage's nulls,
+# its runs, the tie error and the digest of the inputs.
+proc lesfa::search::screen_record {result grid corners inputs digest wall} {
+    set nulls {}
+    dict for {row pairs} [dict get $result nulls] {
+        set brackets {}
+        foreach pair $pairs {
+            lappend brackets [list [lindex [dict get $grid r1] [lindex $pair 0]] [lindex [dict get $grid r1] [lindex $pair 1]]]
+        }
+        lappend nulls [dict create ics_ma [lindex [dict get $grid ics] $row] brackets $brackets]
+    }
+    screen_text [dict create command "lesfa screen" phase_runs [dict get $result phase_runs] \
+        runs [dict get $result runs] wall_s [format %.0f $wall] digest $digest inputs [kit_relative $inputs] \
+        error_db [dict get $grid error_db] \
+        grid [dict create ics_ma [dict get $grid ics] r1_units [dict get $grid r1] phase_corner [lindex [dict get $grid corners] 0]] \
+        nulls $nulls screen [screen_summary $result $grid $corners]]
+}
+
+# A screen record as JSON, from the dict that read_screen gives.
+proc lesfa::search::screen_text {record} {
+    package require json::write
+    json::write indented 1
+    set rows {}
+    foreach row [dict get $record nulls] {
+        set brackets {}
+        foreach pair [dict get $row brackets] {
+            lappend brackets [json::write array {*}$pair]
+        }
+        lappend rows [json::write object ics_ma [dict get $row ics_ma] brackets [json::write array {*}$brackets]]
+    }
+    set text [json::write object command [json::write string [dict get $record command]] \
+        phase_runs [dict get $record phase_runs] runs [dict get $record runs] wall_s [dict get $record wall_s] \
+        digest [json::write string [dict get $record digest]] inputs [strings [dict get $record inputs]] \
+        error_db [number [dict get $record error_db]] \
+        grid [json::write object ics_ma [json::write array {*}[dict get $record grid ics_ma]] \
+            r1_units [json::write array {*}[dict get $record grid r1_units]] \
+            phase_corner [json::write string [dict get $record grid phase_corner]]] \
+        nulls [json::write array {*}$rows] \
+        screen [screen_json [dict get $record screen]]]
+    return "$text\n"
+}
+
+# A screen record read back: its corners must be a list of corners with the
+# phase corner first, and each point must hold a figure at every corner.
+proc lesfa::search::read_screen {path} {
+    package require json
+    set text [lesfa::read_file $path "search: no screen record $path: run lesfa screen first"]
+    if {[catch {json::json2dict $text} record]} {
+        error "search: $path is not JSON: $record"
+    }
+    foreach key {command phase_runs runs wall_s digest inputs error_db grid nulls screen} {
+        if {![dict exists $record $key]} {
+            error "search: $path has no $key"
+        }
+    }
+    foreach key {ics_ma r1_units phase_corner} {
+        if {![dict exists $record grid $key]} {
+            error "search: $path has no grid $key"
+        }
+    }
+    foreach key {corners points} {
+        if {![dict exists $record screen $key]} {
+            error "search: $path has no screen $key"
+        }
+    }
+    if {[llength [dict get $record screen corners]] == 0} {
+        error "search: the screen of $path names no corner"
+    }
+    foreach point [dict get $record screen points] {
+        foreach key {ics_ma r1_units least_corner iip3_dbm} {
+            if {![dict exists $point $key]} {
+                error "search: a point of the screen of $path has no $key"
+            }
+        }
+        dict for {corner value} [dict get $point iip3_dbm] {
+            if {![string is double -strict $value]} {
+                error "search: the screen of $path gives '$value' at $corner, not a figure in dBm"
+            }
+        }
+    }
+    return $record
 }
 
 # Model files are named from PDK_ROOT, so that a record reads the same on
@@ -839,9 +1366,12 @@ proc lesfa::search::read_record {path} {
 }
 
 # The acceptance of the search against the sweep. Both records must carry
-# the current digest, the same grid and the same tie error. The search's
-# optimum must lie within one grid step of the sweep's on each axis and
-# within 1 dB of its objective, after at most a third of its runs.
+# the current digest, the same grid and the same tie error, and both must
+# have converged with the least corner of their optimum's check inside the
+# objective's corners. The sweep's optimum must not lie on an edge of the
+# grid that its record names open. The search's optimum must lie within one
+# grid step of the sweep's on each axis and within 1 dB of its objective,
+# after at most a third of its runs.
 proc lesfa::search::accept {search sweep digest} {
     set failures {}
     foreach {name record} [list search $search sweep $sweep] {
@@ -850,6 +1380,26 @@ proc lesfa::search::accept {search sweep digest} {
         }
         if {[dict get $record optimum] in {null {}}} {
             lappend failures "the $name record has no optimum"
+            continue
+        }
+        if {[dict get $record status] ni {converged {corners open}}} {
+            lappend failures "the $name record ended with status [dict get $record status]"
+        }
+        if {![dict exists $record check least_corner]} {
+            lappend failures "the $name record has no check of its optimum at every corner"
+        } elseif {[dict get $record check least_corner] ni [dict get $record grid corners]} {
+            lappend failures [format "the %s optimum's least corner %s (%+.2f dBm) lies outside the objective's corners" \
+                $name [dict get $record check least_corner] [dict get $record check least_dbm]]
+        }
+    }
+    if {![dict exists $sweep edges]} {
+        lappend failures "the sweep record names no limit at the grid's edges"
+    } elseif {[dict get $sweep optimum] ni {null {}}} {
+        set best [dict get $sweep optimum]
+        foreach {edge axis key end} {ics_low ics_ma ics_ma 0 ics_high ics_ma ics_ma end r1_low r1_units r1_units 0 r1_high r1_units r1_units end} {
+            if {[dict get $best $key] == [lindex [dict get $sweep grid $axis] $end] && [dict get $sweep edges $edge] eq "open"} {
+                lappend failures "the sweep's optimum lies on the grid's $edge edge at [dict get $best $key], which no budget or drawing limit sets"
+            }
         }
     }
     if {[dict get $search grid ics_ma] ne [dict get $sweep grid ics_ma] || [dict get $search grid r1_units] ne [dict get $sweep grid r1_units] \

@@ -57,3 +57,32 @@ proc run_program {args} {
 proc lesfa_command {args} {
     run_program tclsh [file join $::root bin lesfa] {*}$args
 }
+
+# A listed miss runs. While its row stands in the pending list, the check
+# must fail, and its output must hold the failure that the row quotes between
+# double quotes. Once the row is gone, the check must pass. Returns what is
+# wrong, or nothing.
+proc listed_miss {pending row status output} {
+    set reason ""
+    foreach line [split [lesfa::read_file $pending "no pending list $pending"] \n] {
+        if {[lindex [split [string trim $line]] 0] eq $row} {
+            set reason [string trim [string range [string trim $line] [string length $row] end]]
+        }
+    }
+    if {$reason eq ""} {
+        if {$status != 0} {
+            return "the check fails with no row $row in the pending list: $output"
+        }
+        return ""
+    }
+    if {![regexp {"([^"]+)"} $reason -> quoted]} {
+        return "the row $row quotes no failure"
+    }
+    if {$status == 0} {
+        return "the check passes while the row $row still stands"
+    }
+    if {[string first $quoted $output] < 0} {
+        return "the check fails otherwise than the row $row quotes: $output"
+    }
+    return ""
+}

@@ -108,6 +108,29 @@ test first-targets-garbled {a targets file that is not Tcl fails} -body {
     lesfa::first::targets [case sizing_garbled.tcl]
 } -returnCodes error -match glob -result {first cut: * cannot be read: *}
 
+test first-targets-extension {a grid extension without a side, with an unknown side, or with a step count under zero or as a word fails} -body {
+    set messages {}
+    foreach {name extension} {
+        extension_no_side.tcl {ics_below 0 ics_above 0 r1_below 0}
+        extension_unknown.tcl {ics_below 0 ics_above 0 r1_below 0 r1_above 0 r2_above 1}
+        extension_negative.tcl {ics_below 0 ics_above 0 r1_below -1 r1_above 0}
+        extension_word.tcl {ics_below 0 ics_above two r1_below 0 r1_above 0}
+        extension_odd.tcl {ics_below 0 ics_above}
+    } {
+        catch {lesfa::first::targets [targets_with $name grid_extension $extension]} message
+        lappend messages [regsub {in \S+ } $message {}]
+    }
+    join $messages \n
+} -result {first cut: grid_extension has no r1_above
+first cut: grid_extension names an unknown side r2_above
+first cut: r1_below of grid_extension must be a whole number of steps, not '-1'
+first cut: ics_above of grid_extension must be a whole number of steps, not 'two'
+first cut: grid_extension is not a list of sides and steps}
+
+test first-targets-extension-kept {the committed targets extend the R1 axis by three steps above} -body {
+    dict get [lesfa::first::targets $targets_path] grid_extension
+} -result {ics_below 0 ics_above 0 r1_below 0 r1_above 3}
+
 test first-targets-missing-file {a missing targets file fails} -body {
     lesfa::first::targets [case no_such_targets.tcl]
 } -returnCodes error -match glob -result {first cut: no file *}

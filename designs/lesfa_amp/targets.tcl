@@ -1,7 +1,9 @@
 # Headroom is held at every corner at 1.5 V and at tt_27 at 1.35 V, which is
 # more than the plan asks, for the reason that doc/method.rst gives. The bias
 # generator of lesfa/stage.tcl draws IBIAS in its reference and about 0.21 mA
-# in its other branches, which five branches of IBIAS bound.
+# in its other branches, which five branches of IBIAS bound. The R1 axis is
+# extended by three steps above the first cut's grid, because the sweep of
+# that grid found its optimum on the 50-unit edge (doc/method.rst).
 set targets {
     supply_budget_ma   3.3
     ibias_ua           50
@@ -31,4 +33,5 @@ set targets {
     search_points      {ics 10 r1 12}
     scan_step_units    2
     r1_step_units      3
+    grid_extension     {ics_below 0 ics_above 0 r1_below 0 r1_above 3}
 }

@@ -17,6 +17,11 @@ proc strings {values} {
     json::write array {*}$items
 }
 
+proc edges {ics_low ics_high r1_low r1_high} {
+    json::write object ics_low [json::write string $ics_low] ics_high [json::write string $ics_high] \
+        r1_low [json::write string $r1_low] r1_high [json::write string $r1_high]
+}
+
 # A record as a dict of fields already in JSON, in the writer's order.
 proc record {command ics r1 objective runs args} {
     set fields [dict create \
@@ -30,7 +35,10 @@ proc record {command ics r1 objective runs args} {
             corners [strings {tt_27 ss_m40 fs_m40 ff_85}] cap 160] \
         scan [json::write array] \
         points [json::write array [json::write object ics_ma $ics r1_units $r1 objective_dbm $objective]] \
-        refused [json::write array]]
+        refused [json::write array] \
+        edges [edges open open open open] \
+        check [json::write object ics_ma $ics r1_units $r1 least_corner [json::write string ss_m40] \
+            least_dbm $objective runs 11 iip3_dbm [json::write object ss_m40 $objective]]]
     foreach {key value} $args {
         if {$value eq "-"} {
             dict unset fields $key
@@ -71,3 +79,14 @@ write search_no_corners [record "lesfa size" 0.350 35 20.0000 120 grid [json::wr
 write search_text_objective [record "lesfa size" 0.350 35 [json::write string high] 120]
 set whole [record "lesfa size" 0.350 35 20.0000 120]
 write search_garbled [string range $whole 0 [expr {[string length $whole] / 2}]]
+write search_capped [record "lesfa size" 0.350 35 20.0000 120 status [json::write string capped]]
+write search_corners_open [record "lesfa size" 0.350 35 20.0000 120 status [json::write string "corners open"] \
+    check [json::write object ics_ma 0.350 r1_units 35 least_corner [json::write string ss_85] \
+        least_dbm 19.0000 runs 11 iip3_dbm [json::write object ss_85 19.0000]]]
+write search_no_check [record "lesfa size" 0.350 35 20.0000 120 check -]
+write sweep_no_edges [record "lesfa sweep" 0.350 35 20.0000 480 edges -]
+write sweep_edge_open [record "lesfa sweep" 0.350 50 20.0000 480]
+write search_beside_edge [record "lesfa size" 0.350 47 20.0000 120]
+write sweep_edge_budget [record "lesfa sweep" 0.600 35 20.0000 480 \
+    edges [edges open "the current budget: 3.40 mA over 3.3 mA" open open]]
+write search_below_edge [record "lesfa size" 0.550 35 20.0000 120]

@@ -19,7 +19,7 @@ namespace eval standin {
         cs_spread {tt_27 1.0 ss_m40 1.15 fs_m40 1.06 ff_85 0.88}
         null_ma 0.35 power 1.5 shape rise exponent 0.5 peak_units 35 peak_width 8 peak_base 0.6
         spread_taper 0.0 mismatch_deg 4.0 mismatch_slope 0.0 iip3_dbm 10.0 ripple_db 0.0
-        error_db 0.1 current_ma Inf drop 0 none 0
+        error_db 0.1 current_ma Inf drop 0 none 0 lobes {} lobe_split 10
     }
 
     # the cases of tests/search.test
@@ -47,6 +47,10 @@ namespace eval standin {
             cs_spread {tt_27 1.0 ss_m40 1.05 fs_m40 1.02 ff_85 0.96}
         }
         infeasible {none 1}
+        lobes {
+            null_ma 0.3194 iip3_dbm 14.0
+            lobes {{3 4 9.6 0.4 0.2} {4 11 9.8 0.6 0.25}}
+        }
     }
 }
 
@@ -157,10 +161,38 @@ proc standin::ripple {row column corner} {
     expr {[dict get $case ripple_db] * (($seed * 7919) % 101) / 100.0}
 }
 
+# In the lobes case every corner but the phase corner follows two cones,
+# each falling by a set slope a step of ICS and of R1 from its peak, and takes
+# the greater. The slow cold corner binds up to lobe_split columns and the
+# fast hot corner past them, so the worst corner moves across the grid.
 proc standin::iip3 {row column corner} {
     variable case
+    variable corners
+    if {[llength [dict get $case lobes]] && $corner ne [lindex $corners 0]} {
+        return [expr {[lobe_figure $row $column] + [lobe_offset $column $corner]}]
+    }
     expr {[dict get $case iip3_dbm] - 10.0 * log10([magnitude [paths $row $column $corner]]) \
         + [ripple $row $column $corner]}
+}
+
+proc standin::lobe_figure {row column} {
+    variable case
+    set best -Inf
+    foreach lobe [dict get $case lobes] {
+        lassign $lobe peak_row peak_column peak row_slope column_slope
+        set best [expr {max($best, $peak - $row_slope * abs($row - $peak_row) - $column_slope * abs($column - $peak_column))}]
+    }
+    return $best
+}
+
+proc standin::lobe_offset {column corner} {
+    variable case
+    set past [expr {$column > [dict get $case lobe_split]}]
+    switch -- $corner {
+        ss_m40 {expr {$past ? 0.5 : 0.0}}
+        ff_85 {expr {$past ? 0.0 : 0.5}}
+        default {expr {1.0}}
+    }
 }
 
 # The evaluator. A request off the grid, of a count under one or of a point
