@@ -393,12 +393,36 @@ first cut only to centre the R1 axis.
 Objective and budgets
 ~~~~~~~~~~~~~~~~~~~~~
 
-The objective is the worst IIP3 of twotone100 over tt 27 C, ss -40 C,
-fs -40 C and ff 85 C. A point is infeasible when it breaks a budget of the
-first cut, computed from the tables without a run: the supply current, the
-gain with its margin at every corner, and the headroom of every signal device
-and sink at every headroom corner with the point's R1 drop. A point off the
-grid or of zero units is never asked for.
+The objective is the worst IIP3 of twotone100 over a set of corners that
+``bin/lesfa screen`` fixes before the search and the sweep run. The screen
+runs the search's phase-test stage at tt 27 C, the phase corner, and then runs
+all 15 corners of the limits file at the search's start, which is the scan's
+centre, and at the better end of every null bracket that the stage found. The
+set holds the phase corner and every corner that is least at one of those
+points, or within the tie error of its least, in the order of the limits
+file. designs/lesfa_amp/screen.json keeps the points, their figures and the
+set, and the search and sweep records copy them.
+
+After the search, and after the sweep, the optimum runs at all 15 corners.
+Where the least of them lies outside the set, the record's status is corners
+open and the acceptance fails, because the objective missed the corner that
+binds there. ``bin/lesfa screen`` run again then grows the screen by that
+optimum, with the figures of its check and no new run, and takes the set again
+over all its points, so that the search and the sweep run again on the larger
+set.
+
+A point is infeasible when it breaks a budget of the first cut, computed from
+the tables without a run: the supply current, the gain with its margin at
+every corner, and the headroom of every signal device and sink at every
+headroom corner with the point's R1 drop. A point off the grid or of zero
+units is never asked for.
+
+The grid is the first cut's, with each axis extended by the grid_extension of
+the targets in whole steps, one mirror unit of ICS or r1_step_units of R1.
+Every record names the limit at each edge of the grid, the budget that every
+point one step past the edge breaks, or open where a point there keeps them
+all. A sweep whose optimum lies on an open edge fails the acceptance, since
+the axis must then be extended further.
 
 Search and sweep share one tie rule. Points whose objectives lie within the
 decks' error of the best are ties, and fewer R1 units and then lower ICS
@@ -425,24 +449,43 @@ in both directions, and each ICS starts at the null of the one before it.
   walk reads the far end of that side and bisects it too when its sign
   differs. Both nulls are kept.
 * A row with no sign change gives the count of least total product that it
-  read.
+  read as its candidate.
 
-The objective is measured at each row's candidates, the member of each null's
-pair with the smaller total product. The best of them starts a climb, which
-moves to the best of the eight neighbours until none is better. Ties are
-judged against the best objective measured so far, and each neighbour is run
-corner by corner, its worst corner first, and dropped once it falls more than
-the tie error under that best. The climb is bounded to 12 moves, and the
-whole search is capped at a third of the grid's runs (160 of 480). It ends
-with a point and a status of converged, capped or infeasible.
+The valley of the objective has more than one lobe, and the best null need
+not lie on the better one, so the search then works on the objective itself.
+Both ends of every null bracket run at every corner of the set. Each row
+without a bracket gives its candidate, which runs corner by corner and is
+dropped once it falls more than the tie error under the best objective so
+far. From every point kept, a line search steps along R1 in both directions
+while the objective rises by more than the tie error. The next count runs
+corner by corner, the current point's worst corner first, and the line ends
+as soon as one corner there lies no more than the tie error over the current
+objective, so that a line that ends mostly costs one run. The lines run in
+lockstep and share the cores.
 
-``bin/lesfa sweep`` runs every feasible point of the grid at the four
-corners and takes the best under the same tie rule. ``bin/lesfa accept`` and
-the test search-accept-committed pass when both records carry the digest of
-the present inputs (the targets, the first cut, lesfa/stage.tcl, the decks
-and every model file of the four corners), the same grid and the same tie
-error, and the search's optimum lies within one grid step of the sweep's on
-each axis and within 1 dB of its objective after at most a third of its runs.
+The best point that the lines reached starts a climb, which moves to the
+best of the eight neighbours until none is better. Ties are judged against
+the best objective measured so far, and each neighbour runs corner by corner,
+its worst corner first, and is dropped once it falls more than the tie error
+under that best. The climb is bounded to 12 moves, and the whole search is
+capped at a third of the grid's runs at the set's corners. The screen and the
+check at all 15 corners are counted apart. The search ends with a point and a
+status of converged, capped, infeasible or corners open. Its record keeps
+every request in the order it ran, the line starts, the points the lines
+reached and the climb.
+
+``bin/lesfa sweep`` runs every feasible point of the grid at the set's
+corners, one ICS row a batch, and takes the best under the same tie rule.
+``bin/lesfa accept`` and the test search-accept-committed pass when both
+records carry the digest of the present inputs (the targets, the first cut,
+lesfa/stage.tcl, the decks and every model file of the 15 corners), the same
+grid, set and tie error, both ended converged with the least corner of their
+check inside the set, the sweep's optimum lies on no open edge, and the
+search's optimum lies within one grid step of the sweep's on each axis and
+within 1 dB of its objective after at most a third of its runs. The test
+search-replay runs the search again on an evaluator that answers every
+request from the committed sweep record alone and must run the committed
+search's requests in the same order and end at its optimum.
 
 Search against sweep
 ~~~~~~~~~~~~~~~~~~~~

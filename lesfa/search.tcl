@@ -1253,11 +1253,7 @@ proc lesfa::search::screen_text {record} {
 # A screen record read back: its corners must be a list of corners with the
 # phase corner first, and each point must hold a figure at every corner.
 proc lesfa::search::read_screen {path} {
-    package require json
-    set text [lesfa::read_file $path "search: no screen record $path: run lesfa screen first"]
-    if {[catch {json::json2dict $text} record]} {
-        error "search: $path is not JSON: $record"
-    }
+    set record [read_json $path "search: no screen record $path: run lesfa screen first"]
     foreach key {command phase_runs runs wall_s digest inputs error_db grid nulls screen} {
         if {![dict exists $record $key]} {
             error "search: $path has no $key"
@@ -1345,13 +1341,19 @@ proc lesfa::search::scan_points {sizing} {
     json::write array {*}$items
 }
 
-# A record read back, failing on a missing file or a missing field.
-proc lesfa::search::read_record {path} {
+# A JSON record as a dict, failing on a missing file or one that is not JSON.
+proc lesfa::search::read_json {path missing} {
     package require json
-    set text [lesfa::read_file $path "search: no record $path"]
+    set text [lesfa::read_file $path $missing]
     if {[catch {json::json2dict $text} record]} {
         error "search: $path is not JSON: $record"
     }
+    return $record
+}
+
+# A record read back, failing on a missing file or a missing field.
+proc lesfa::search::read_record {path} {
+    set record [read_json $path "search: no record $path"]
     foreach key {command status optimum runs digest error_db grid points} {
         if {![dict exists $record $key]} {
             error "search: $path has no $key"
@@ -1475,11 +1477,7 @@ proc lesfa::search::floor_record {floor digest} {
 }
 
 proc lesfa::search::read_floor {path} {
-    package require json
-    set text [lesfa::read_file $path "search: no floor record $path: run lesfa floor -centre first"]
-    if {[catch {json::json2dict $text} record]} {
-        error "search: $path is not JSON: $record"
-    }
+    set record [read_json $path "search: no floor record $path: run lesfa floor -centre first"]
     foreach key {error_db digest} {
         if {![dict exists $record $key]} {
             error "search: $path has no $key"
