@@ -141,6 +141,40 @@ proc lesfa::ngspice::run {jobs {parallel ""}} {
     return $results
 }
 
+# The same as run, except that a job whose folder already holds a deck of
+# the same text and a log that reads without fault is read back and not run
+# again. The screen, search and sweep use it, so that a run again on a larger
+# set of corners runs only the decks that are new. Returns the values of each
+# job in order and the number of jobs read back.
+proc lesfa::ngspice::run_reusing {jobs {parallel ""}} {
+    set kept [dict create]
+    set fresh {}
+    set index 0
+    foreach job $jobs {
+        set folder [file normalize [dict get $job folder]]
+        set deck [file join $folder deck.sp]
+        set log [file join $folder run.log]
+        if {[file isfile $deck] && [file isfile $log] && [lesfa::read_file $deck ""] eq [dict get $job deck]
+                && ![catch {read_log $log [dict get $job expect]} values]} {
+            dict set kept $index $values
+        } else {
+            lappend fresh $job
+        }
+        incr index
+    }
+    set ran [run $fresh $parallel]
+    set results {}
+    for {set index 0} {$index < [llength $jobs]} {incr index} {
+        if {[dict exists $kept $index]} {
+            lappend results [dict get $kept $index]
+        } else {
+            set ran [lassign $ran values]
+            lappend results $values
+        }
+    }
+    list $results [dict size $kept]
+}
+
 # ngspice reads .spiceinit from SPICE_USERINIT_DIR, so the run folder's own
 # file is found and one in HOME is not.
 proc lesfa::ngspice::start {program folder token} {

@@ -3,6 +3,8 @@ namespace eval lesfa::search {
     # columns of the R1 axis that one step of the walk passes over
     variable stride 2
     variable moves 12
+    # runs that the stage's evaluator read back from an unchanged run folder
+    variable reused 0
 }
 
 # A search over the grid of ICS by R1 unit counts. The grid dict holds the
@@ -949,7 +951,10 @@ proc lesfa::search::stage_evaluator {kit limits sizing source grid out requests}
         lappend jobs [stage_job [file join $out ics_${current}_r1_$units $name] $header $netlist \
             [expr {$name eq [lindex [dict get $grid corners] 0]}]]
     }
-    lesfa::ngspice::run $jobs
+    lassign [lesfa::ngspice::run_reusing $jobs] results kept
+    variable reused
+    incr reused $kept
+    return $results
 }
 
 # The grid of a first-cut sizing, for the search and the sweep, with the
@@ -1120,7 +1125,8 @@ proc lesfa::search::record {command result grid sizing inputs digest wall {scree
         set optimum [json::write object ics_ma [lindex $ics $row] r1_units [lindex $r1 $column] objective_dbm $value]
     }
     set fields [list command [json::write string $command] status [json::write string [dict get $result status]] \
-        optimum $optimum runs [dict get $result runs] wall_s [format %.0f $wall] \
+        optimum $optimum runs [dict get $result runs] \
+        reused [expr {[dict exists $result reused] ? [dict get $result reused] : 0}] wall_s [format %.0f $wall] \
         digest [json::write string $digest] inputs [strings [kit_relative $inputs]] \
         error_db [number [dict get $grid error_db]] \
         grid [json::write object ics_ma [json::write array {*}$ics] r1_units [json::write array {*}$r1] \

@@ -55,6 +55,29 @@ test ngspice-values {values named in expect are read from the log} -body {
     format %.4f [dict get [lindex $result 0] ratio]
 } -result 0.2500
 
+test ngspice-reuse {a job whose folder holds the same deck and a good log is read back, and a changed deck runs again} -body {
+    set jobs {}
+    foreach ratio {3 1} {
+        set deck "divider $ratio\nv1 a 0 1\nr1 a b ${ratio}k\nr2 b 0 1k\n.control\nop\nlet ratio = v(b)\nprint ratio\n.endc\n.end\n"
+        lappend jobs [deck_job reuse_$ratio $deck ratio]
+    }
+    lassign [lesfa::ngspice::run_reusing $jobs] first first_kept
+    set log [file join [dict get [lindex $jobs 0] folder] run.log]
+    lesfa::write_file $log "[lesfa::read_file $log ""]\nratio = 0.5\n"
+    set changed [deck_job reuse_1 [string map {"r1 a b 1k" "r1 a b 7k"} [dict get [lindex $jobs 1] deck]] ratio]
+    lassign [lesfa::ngspice::run_reusing [list [lindex $jobs 0] $changed]] second second_kept
+    list $first_kept [format %.4f [dict get [lindex $first 0] ratio]] [format %.4f [dict get [lindex $first 1] ratio]] \
+        $second_kept [format %.4f [dict get [lindex $second 0] ratio]] [format %.4f [dict get [lindex $second 1] ratio]]
+} -result {0 0.2500 0.5000 1 0.5000 0.1250}
+
+test ngspice-reuse-bad-log {a kept log that fails to read runs again} -body {
+    set job [deck_job reuse_bad "divider\nv1 a 0 1\nr1 a b 3k\nr2 b 0 1k\n.control\nop\nlet ratio = v(b)\nprint ratio\n.endc\n.end\n" ratio]
+    lesfa::ngspice::run_reusing [list $job]
+    lesfa::write_file [file join [dict get $job folder] run.log] "Error: the run failed\n"
+    lassign [lesfa::ngspice::run_reusing [list $job]] values kept
+    list $kept [format %.4f [dict get [lindex $values 0] ratio]]
+} -result {0 0.2500}
+
 test ngspice-order {parallel jobs come back in the order they were given} -body {
     set jobs {}
     foreach ratio {3 1 7} {
