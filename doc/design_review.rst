@@ -436,11 +436,15 @@ numbers.
        and the sweep, from a run of all 15 corners at the scan's centre and
        at the better end of every null bracket. Both commands run their
        optimum at all 15 corners, and a least corner outside the set gives
-       the status corners open, which fails the acceptance.
+       the status corners open, which fails the acceptance. The screen then
+       grows by that optimum, with its check's figures.
      - Tests search-screen-within, search-screen-phase, standin-lobes-screen,
-       search-check-least, search-check-tie and search-accept-corners-open.
-       The screen, search and sweep records of doc/method.rst, section
-       Search against sweep.
+       search-screen-grow, search-screen-grow-within, search-check-least,
+       search-check-tie and search-accept-corners-open. On the stage the
+       first screen gave tt 27 C and ff -40 C, and two searches opened the
+       corners before the set of tt 27 C, ss -40 C, ff -40 C and ff 85 C
+       closed at 0.25 mA and 20 units with +9.29 dBm at ff 85 C over all 15
+       corners (doc/method.rst, section Search against sweep).
    * - 27
      - The valley has two lobes, and the climb from the best null stops on
        the lower one, 7 R1 steps from the sweep's optimum.

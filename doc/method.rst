@@ -490,53 +490,96 @@ search's requests in the same order and end at its optimum.
 Search against sweep
 ~~~~~~~~~~~~~~~~~~~~
 
-The committed designs/lesfa_amp/search.json and sweep.json hold the runs
-below, both made by ``bin/lesfa size`` and ``bin/lesfa sweep`` on commit
-0f5c418's inputs with a tie error of 0.081 dB from designs/lesfa_amp/floor.json.
-The search ran on 8 cores while the sweep shared them for most of its time,
-so its wall time is longer than it would be alone.
+The committed records were made on the inputs of commit 68faa98 with a tie
+error of 0.081 dB from designs/lesfa_amp/floor.json. The targets extend the
+first cut's R1 axis of 17 to 50 units by three steps to 59 units, because the
+sweep of commit 6d5c55b found its optimum on the 50-unit edge, so the grid
+holds 10 ICS by 15 counts.
 
-.. list-table:: Search and sweep of the 10 by 12 grid at four corners
+The first screen ran 36 runs of the phase-test stage at tt 27 C and 70 at
+the 15 corners, in 1117 s on 8 cores. The stage found null brackets at 0.25,
+0.30, 0.35 and 0.40 mA, between 17 and 20, 23 and 26, 32 and 35 and 53 and
+56 units, and none at the other currents. At the scan's centre and at the
+better end of each bracket ff -40 C was the least corner, from +7.76 dBm at
+0.40 mA and 53 units to +8.39 dBm at 0.25 mA and 17 units, and no other
+corner came within the tie error of it, so the set was tt 27 C and
+ff -40 C. The search on that set opened the corners twice, and each time the
+screen grew by the search's optimum.
+
+.. list-table:: Rounds of the screen and the search, each search from ``bin/lesfa size``
+   :header-rows: 1
+
+   * - Objective's corners
+     - Search optimum
+     - Objective (dBm)
+     - Least of 15 corners (dBm)
+     - Status
+     - Runs and check
+     - Wall time
+   * - tt 27 C, ff -40 C
+     - 0.15 mA, 17 units
+     - +11.25
+     - +6.98 at ss -40 C
+     - corners open
+     - 85 and 13
+     - 1639 s on 8 cores
+   * - tt 27 C, ss -40 C, ff -40 C
+     - 0.25 mA, 20 units
+     - +9.43
+     - +9.29 at ff 85 C
+     - corners open
+     - 98 and 12
+     - 2884 s on 2 cores
+   * - tt 27 C, ss -40 C, ff -40 C, ff 85 C
+     - 0.25 mA, 20 units
+     - +9.29
+     - +9.29 at ff 85 C
+     - converged
+     - 119 and 11
+     - 819 s on 2 cores
+
+A sweep on the three corners of the second round ran alongside that search
+and was stopped after 8 of its 10 rows, once the search had opened the
+corners again. Its best point by then was also 0.25 mA and 20 units at
++9.43 dBm. The last search and the sweep below read back every run whose deck
+had not changed since the earlier rounds, 104 of the search's runs and 405 of
+the sweep's, so their wall times are those of the new runs alone.
+
+.. list-table:: Committed search and sweep records on the screen's four corners
    :header-rows: 1
 
    * - Record
      - ICS (mA)
      - R1 (units)
      - Worst IIP3 (dBm)
-     - Worst corner
+     - Least of 15 corners (dBm)
      - Runs
      - Wall time
    * - search.json, status converged
-     - 0.30
-     - 29
-     - +9.66
-     - ff 85 C
-     - 90
-     - 2333 s
+     - 0.25
+     - 20
+     - +9.29
+     - +9.29 at ff 85 C
+     - 119 of the cap of 200
+     - 819 s
    * - sweep.json, status converged
-     - 0.35
-     - 50
-     - +9.78
-     - ff 85 C
-     - 480
-     - 5267 s
+     - 0.25
+     - 20
+     - +9.29
+     - +9.29 at ff 85 C
+     - 600
+     - 1583 s
 
-The search misses the acceptance. Its optimum lies 0.13 dB under the
-sweep's, within 1 dB, after 90 of the sweep's 480 runs, but 7 R1 steps away
-from it. The valley has two lobes, one at 0.30 mA and 29 units and one at
-0.35 mA on the grid's edge of 50 units, 0.12 dB apart, more than the tie
-error, and the climb stops on the lower. Test search-accept-committed is
-kept as a listed miss, and signoff/pending holds row lesfa:sizer:acceptance.
-The committed records were written before the record writer kept six digits
-of the path products and named model files from PDK_ROOT, so their cs_a and
-cg_a fields read 0.0000 (the sweep's) and their inputs name whole paths.
+``bin/lesfa accept`` passes. The search lands on the sweep's optimum after
+119 of its 600 runs, a fifth, under the cap of a third and the goal of a
+quarter. Both optima lie inside the grid on both axes, and every edge of the
+grid is open. The line searches reached 16 points, among them the upper lobe
+along 0.35 mA from 35 to 56 units, and the climb from the best of them made
+no move. The upper lobe stands within the tie error of the optimum there, so
+the tie rule gives the point of fewer units. The test search-replay runs the
+search again on the committed sweep record alone and runs the same 119
+requests in the same order to the same optimum.
 
-The phase-test stage found one null at each of 0.25, 0.30 and 0.35 mA,
-between 17 and 20, 23 and 26 and 32 and 35 units, and none at the other
-currents of the axis, where the common-source product stays under the
-common-gate one from 0.40 mA up and over it at 0.15 and 0.20 mA. The climb
-moved from 26 to 29 units at 0.30 mA, where the worst corner changes from
-ff 85 C, which gains with more units, to ss -40 C, which loses. Over all 15
-corners the signoff run of commit 0f5c418 reads a least IIP3 of +9.10 dBm at
-ff -40 C, which is not one of the objective's corners, against +4.15 dBm on
-the first cut (doc/stage.rst, section Results).
+The committed sizing of 0.25 mA and 20 units gives at ff 85 C, its least
+corner, +9.29 dBm, 0.19 dB over the +9.10 dBm that the sizing of commit
+6d5c55b gave at ff -40 C over the 15 corners.

@@ -957,6 +957,36 @@ proc lesfa::search::stage_evaluator {kit limits sizing source grid out requests}
     return $results
 }
 
+# The budgets that only a run shows. smallsig runs at every corner of the
+# limits on the stage at the point, with its own operating-point prints, and
+# the point fails where a device keeps less headroom or a signal current
+# stands farther from its ratio to IBIAS than the targets allow, as
+# bin/lesfa budgets asks of the signed-off stage. Returns the first breach,
+# or nothing.
+proc lesfa::search::operating_budgets {kit limits sizing source targets out ics_ma r1_units} {
+    set point [dict replace $sizing ics_ma $ics_ma r1_units $r1_units]
+    set cells "[lesfa::stage::netlist $point $source][lesfa::stage::operating $point $source]"
+    set folder [file join $out ics_${ics_ma}_r1_$r1_units]
+    set expect {}
+    foreach {name path} [lesfa::stage::devices] {
+        lappend expect headroom_${name}_mv
+    }
+    foreach index {1 2 3 4} {
+        lappend expect ratio_error_m${index}_pct
+    }
+    set jobs {}
+    set names {}
+    foreach corner [lesfa::limits::corners $limits] {
+        set deck [lesfa::bench::compose [file join benches lesfa_amp smallsig.sp] [lesfa::ngspice::header $kit $corner] \
+            $cells {*lesfa_amp_operating.spice}]
+        lappend jobs [dict create folder [file join $folder [dict get $corner name]] deck $deck expect $expect]
+        lappend names [dict get $corner name]
+    }
+    lesfa::ngspice::run_reusing $jobs
+    set rows [lesfa::stage::budgets $folder $names]
+    lindex [lesfa::stage::breaches $rows [dict get $targets headroom_mv] [dict get $targets mirror_error_pct]] 0
+}
+
 # The grid of a first-cut sizing, for the search and the sweep, with the
 # targets' extension of each axis in whole steps, on the given corners.
 proc lesfa::search::grid {sizing targets error_db corners} {
