@@ -35,10 +35,20 @@ proc lesfa::search::begin {grid evaluate feasible} {
         candidates {} starts {} reached {} climb {} sequence {} stage "" progress $progress]
     set rows [llength [dict get $grid ics]]
     set columns [llength [dict get $grid r1]]
+    set open 0
     for {set row 0} {$row < $rows} {incr row} {
         for {set column 0} {$column < $columns} {incr column} {
-            dict set state budgets "$row $column" [uplevel #0 [list {*}$feasible $row $column]]
+            set broken [uplevel #0 [list {*}$feasible $row $column]]
+            dict set state budgets "$row $column" $broken
+            if {$broken eq ""} {
+                incr open
+            }
         }
+    }
+    # A cap of third is a third of the runs that the sweep makes, which are
+    # those of the feasible points alone.
+    if {[dict get $grid cap] eq "third"} {
+        dict set state grid cap [expr {$open * [llength [dict get $grid corners]] / 3}]
     }
 }
 
@@ -755,7 +765,7 @@ proc lesfa::search::run {grid evaluate feasible start} {
         set status capped
         set optimum [best_measured $optimum]
     }
-    dict create optimum $optimum status $status runs [dict get $state runs] \
+    dict create optimum $optimum status $status runs [dict get $state runs] cap [dict get $state grid cap] \
         nulls [dict get $state nulls] candidates [dict get $state candidates] starts [dict get $state starts] \
         reached [dict get $state reached] climb [dict get $state climb] sequence [dict get $state sequence] \
         results [dict get $state results] budgets [dict get $state budgets]
@@ -1015,8 +1025,7 @@ proc lesfa::search::grid {sizing targets error_db corners} {
     if {[lindex $ics 0] <= 0 || [lindex $r1 0] < 1} {
         error "search: the grid's extension reaches ICS [lindex $ics 0] mA or [lindex $r1 0] units of R1"
     }
-    set points [expr {[llength $ics] * [llength $r1]}]
-    dict create ics $ics r1 $r1 corners $corners error_db $error_db cap [expr {$points * [llength $corners] / 3}]
+    dict create ics $ics r1 $r1 corners $corners error_db $error_db cap third
 }
 
 # The start of the search: the ICS nearest the scan's crossing and the first
@@ -1160,7 +1169,7 @@ proc lesfa::search::record {command result grid sizing inputs digest wall {scree
         digest [json::write string $digest] inputs [strings [kit_relative $inputs]] \
         error_db [number [dict get $grid error_db]] \
         grid [json::write object ics_ma [json::write array {*}$ics] r1_units [json::write array {*}$r1] \
-            corners [strings $corners] cap [expr {[dict get $grid cap] eq "Inf" ? "null" : [dict get $grid cap]}]] \
+            corners [strings $corners] cap [record_cap $result $grid]] \
         scan [scan_points $sizing]]
     if {[dict exists $result nulls]} {
         set rows {}
@@ -1321,6 +1330,12 @@ proc lesfa::search::read_screen {path} {
         }
     }
     return $record
+}
+
+# the cap that the search ran under, or null for a sweep
+proc lesfa::search::record_cap {result grid} {
+    set cap [expr {[dict exists $result cap] ? [dict get $result cap] : [dict get $grid cap]}]
+    expr {[string is entier -strict $cap] ? $cap : "null"}
 }
 
 # Model files are named from PDK_ROOT, so that a record reads the same on

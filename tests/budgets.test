@@ -128,4 +128,19 @@ test budgets-command-missing {bin/lesfa budgets fails a folder without one corne
 foreach folder {budgets budget_runs} {
     file delete -force [file join [temporaryDirectory] $folder]
 }
+# The signoff run of the committed sizing of 0.25 mA and 20 units found M1
+# 7.25% under its ratio at sf_m40 in bin/lesfa budgets, and the run of
+# commit 0f5c418 held every current within 4.7% at 0.30 mA and 29 units.
+test budgets-search-point {the search's run budgets refuse 0.25 mA and 20 units on M1's ratio and keep 0.30 mA and 29 units} -body {
+    set first_path [file join $root designs lesfa_amp first_cut.tcl]
+    set first [lesfa::sizing::load $first_path]
+    set targets [lesfa::first::targets [file join $root designs lesfa_amp targets.tcl]]
+    set out [file join [temporaryDirectory] operating]
+    set limits [file join $root signoff lesfa_amp.limits.toml]
+    list [lesfa::search::operating_budgets sky130A $limits $first $first_path $targets $out 0.250 20] \
+        [lesfa::search::operating_budgets sky130A $limits $first $first_path $targets $out 0.300 29]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] operating]
+} -result {{M1 stands -7.25% off its ratio to IBIAS at sf_m40, beyond 5%} {}}
+
 cleanupTests

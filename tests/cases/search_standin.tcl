@@ -79,7 +79,7 @@ proc standin::grid {{cap ""}} {
     variable corners
     variable case
     if {$cap eq ""} {
-        set cap [expr {[llength $ics] * [llength $r1] * [llength $corners] / 3}]
+        set cap third
     }
     dict create ics $ics r1 $r1 corners $corners error_db [dict get $case error_db] cap $cap
 }
