@@ -13,12 +13,12 @@ set sizing {
         M5 {pockets 4 units_per_pocket 3}
         M6 {pockets 4 units_per_pocket 3}
     }
-    ics_ma             0.250
+    ics_ma             0.300
     icg_ma             0.750
     ibias_ua           50
     resistor_width_um  5.73
     resistor_length_um 2.0
-    r1_units           20
+    r1_units           29
     r3_units           9
     rcm_units          4
     input_cm_v         0.24
