@@ -441,10 +441,11 @@ numbers.
      - Tests search-screen-within, search-screen-phase, standin-lobes-screen,
        search-screen-grow, search-screen-grow-within, search-check-least,
        search-check-tie and search-accept-corners-open. On the stage the
-       first screen gave tt 27 C and ff -40 C, and two searches opened the
-       corners before the set of tt 27 C, ss -40 C, ff -40 C and ff 85 C
-       closed at 0.25 mA and 20 units with +9.29 dBm at ff 85 C over all 15
-       corners (doc/method.rst, section Search against sweep).
+       screen gave tt 27 C and ff -40 C, the sweep on that set opened the
+       corners at ss -40 C, and on tt 27 C, ss -40 C and ff -40 C the search
+       and the sweep closed at 0.30 mA and 29 units with +9.10 dBm at
+       ff -40 C over all 15 corners (doc/method.rst, section Search against
+       sweep).
    * - 27
      - The valley has two lobes, and the climb from the best null stops on
        the lower one, 7 R1 steps from the sweep's optimum.
@@ -516,7 +517,7 @@ Review of the first cut, the guard check and the benches
 After the first cut and the stage's benches landed, 41 small code changes
 were applied one at a time to a copy of the project to see which the tests
 catch. This review is the project's own, so its row is numbered apart from
-the plan's.
+the plan's, as is the row of the next section.
 
 .. list-table::
    :header-rows: 1
@@ -557,3 +558,31 @@ the plan's.
        the same opening there. Only a layout with p+ drawn on the n-well at
        the hole's edge tells them apart, and that layout breaks the kit's
        tap spacing rule.
+
+Signoff run of the completed search
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Change
+     - Test or run
+   * - P2
+     - The search's budgets were those of the tables alone. With the screen
+       and the line search in place, the search and the sweep agreed on
+       0.25 mA and 20 units, and the signoff run of that sizing broke the
+       plan's mirror budget, M1 7.25% under its ratio to IBIAS at sf -40 C,
+       because the M1 replica's degeneration is rounded to whole units.
+     - high
+     - Each point of the grid runs smallsig at every corner with its own
+       operating-point prints before it counts as feasible, and fails on the
+       headroom and mirror budgets of the targets as ``bin/lesfa budgets``
+       does. The rounding of the replica is not changed, so no ICS under
+       0.30 mA is feasible on this generator.
+     - Test budgets-search-point, and the committed records, which refuse 72
+       of the grid's 150 points (doc/method.rst, section Before the run
+       budgets).

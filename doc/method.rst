@@ -411,11 +411,16 @@ optimum, with the figures of its check and no new run, and takes the set again
 over all its points, so that the search and the sweep run again on the larger
 set.
 
-A point is infeasible when it breaks a budget of the first cut, computed from
-the tables without a run: the supply current, the gain with its margin at
-every corner, and the headroom of every signal device and sink at every
-headroom corner with the point's R1 drop. A point off the grid or of zero
-units is never asked for.
+A point is infeasible when it breaks a budget. The budgets of the first cut
+come from the tables without a run: the supply current, the gain with its
+margin at every corner, and the headroom of every signal device and sink at
+every headroom corner with the point's R1 drop. A point that keeps them then
+runs smallsig at every corner with its own operating-point prints, about a
+second in all, and is infeasible where a device keeps less than headroom_mv
+over Vdsat or a signal current stands more than mirror_error_pct from its
+ratio to IBIAS, the check that ``bin/lesfa budgets`` makes of the signed-off
+stage. These runs go to build/operating and are not counted among the
+search's. A point off the grid or of zero units is never asked for.
 
 The grid is the first cut's, with each axis extended by the grid_extension of
 the targets in whole steps, one mirror unit of ICS or r1_step_units of R1.
@@ -490,23 +495,83 @@ search's requests in the same order and end at its optimum.
 Search against sweep
 ~~~~~~~~~~~~~~~~~~~~
 
-The committed records were made on the inputs of commit 68faa98 with a tie
+The committed records were made on the inputs of commit 2cc9e5a with a tie
 error of 0.081 dB from designs/lesfa_amp/floor.json. The targets extend the
 first cut's R1 axis of 17 to 50 units by three steps to 59 units, because the
 sweep of commit 6d5c55b found its optimum on the 50-unit edge, so the grid
-holds 10 ICS by 15 counts.
+holds 10 ICS by 15 counts. Of its 150 points 78 keep every budget. The run
+budgets refuse the other 72, among them every point under 0.30 mA, where the
+M1 replica's degeneration, rounded to whole units, leaves M1 more than 5%
+off its ratio to IBIAS at the sf corners.
 
-The first screen ran 36 runs of the phase-test stage at tt 27 C and 70 at
-the 15 corners, in 1117 s on 8 cores. The stage found null brackets at 0.25,
-0.30, 0.35 and 0.40 mA, between 17 and 20, 23 and 26, 32 and 35 and 53 and
-56 units, and none at the other currents. At the scan's centre and at the
-better end of each bracket ff -40 C was the least corner, from +7.76 dBm at
-0.40 mA and 53 units to +8.39 dBm at 0.25 mA and 17 units, and no other
-corner came within the tie error of it, so the set was tt 27 C and
-ff -40 C. The search on that set opened the corners twice, and each time the
-screen grew by the search's optimum.
+The screen under these budgets ran 23 runs of the phase-test stage and 28 at
+the 15 corners, in 410 s on 8 cores with runs read back from earlier rounds.
+It found null brackets at 0.35 mA, between 29 and 35 units, and at 0.40 mA,
+between 53 and 56 units. At the scan's centre and at the better end of each
+bracket ff -40 C was the least corner, at +8.18 and +7.76 dBm, so the set was
+tt 27 C and ff -40 C. The search on that set ended converged at 0.30 mA and
+29 units, with ff -40 C least of all 15 corners at +9.10 dBm, after 38 runs
+and 13 at the check. The sweep on the same set opened the corners. Its
+optimum lay on the open R1 edge at 0.35 mA and 59 units, +9.38 dBm at
+ff -40 C, where ss -40 C stood at +9.14 dBm. ``bin/lesfa screen`` then grew
+the screen by that point, and the set became tt 27 C, ss -40 C and ff -40 C.
 
-.. list-table:: Rounds of the screen and the search, each search from ``bin/lesfa size``
+.. list-table:: Committed search and sweep records on the screen's three corners
+   :header-rows: 1
+
+   * - Record
+     - ICS (mA)
+     - R1 (units)
+     - Worst IIP3 (dBm)
+     - Least of 15 corners (dBm)
+     - Runs
+     - Read back
+     - Wall time
+   * - search.json, status converged
+     - 0.30
+     - 29
+     - +9.10
+     - +9.10 at ff -40 C
+     - 45 of the cap of 78, and 12 at the check
+     - 56
+     - 67 s
+   * - sweep.json, status converged
+     - 0.30
+     - 29
+     - +9.10
+     - +9.10 at ff -40 C
+     - 234, and 12 at the check
+     - 235
+     - 123 s
+
+``bin/lesfa accept`` passes. The search lands on the sweep's optimum after
+45 of its 234 runs, under the cap of a third and the goal of a quarter. Both
+runs read back the runs whose decks had not changed since the earlier rounds,
+so their wall times are those of the new runs alone. The optimum is set by the
+tie rule. 0.35 mA stands at +9.14 dBm at 59 units and +9.13 dBm at 53 units,
+within the tie error of the +9.10 dBm at 0.30 mA and 29 units, and the point
+of fewer units wins. Every edge of the grid is open, and the optimum lies
+inside it on both axes. The line searches started from both ends of the two
+brackets and from 0.30 mA and 29 units, the one feasible count of its row,
+and reached 0.35 mA and 41 units, and the climb made no move. The test
+search-replay runs the search again on the committed sweep record alone and
+runs the same 45 requests in the same order to the same optimum.
+
+The sizing is the one that commit 6d5c55b committed, so the signoff figures of
+doc/results.rst and the studies of doc/stage.rst on the searched sizing stand
+for it. Its least IIP3 over the 15 corners is +9.10 dBm at ff -40 C.
+
+Before the run budgets
+~~~~~~~~~~~~~~~~~~~~~~
+
+The first rounds ran on the inputs of commit 68faa98, when a point's budgets
+were those of the tables alone. The first screen ran 36 runs of the
+phase-test stage and 70 at the 15 corners, in 1117 s on 8 cores, found null
+brackets at 0.25, 0.30, 0.35 and 0.40 mA, and gave the set tt 27 C and
+ff -40 C. The searches opened the corners twice, and the screen grew by each
+optimum.
+
+.. list-table:: Rounds of the screen and the search before the run budgets, each search from ``bin/lesfa size``
    :header-rows: 1
 
    * - Objective's corners
@@ -538,48 +603,12 @@ screen grew by the search's optimum.
      - 119 and 11
      - 819 s on 2 cores
 
-A sweep on the three corners of the second round ran alongside that search
-and was stopped after 8 of its 10 rows, once the search had opened the
-corners again. Its best point by then was also 0.25 mA and 20 units at
-+9.43 dBm. The last search and the sweep below read back every run whose deck
-had not changed since the earlier rounds, 104 of the search's runs and 405 of
-the sweep's, so their wall times are those of the new runs alone.
-
-.. list-table:: Committed search and sweep records on the screen's four corners
-   :header-rows: 1
-
-   * - Record
-     - ICS (mA)
-     - R1 (units)
-     - Worst IIP3 (dBm)
-     - Least of 15 corners (dBm)
-     - Runs
-     - Wall time
-   * - search.json, status converged
-     - 0.25
-     - 20
-     - +9.29
-     - +9.29 at ff 85 C
-     - 119 of the cap of 200
-     - 819 s
-   * - sweep.json, status converged
-     - 0.25
-     - 20
-     - +9.29
-     - +9.29 at ff 85 C
-     - 600
-     - 1583 s
-
-``bin/lesfa accept`` passes. The search lands on the sweep's optimum after
-119 of its 600 runs, a fifth, under the cap of a third and the goal of a
-quarter. Both optima lie inside the grid on both axes, and every edge of the
-grid is open. The line searches reached 16 points, among them the upper lobe
-along 0.35 mA from 35 to 56 units, and the climb from the best of them made
-no move. The upper lobe stands within the tie error of the optimum there, so
-the tie rule gives the point of fewer units. The test search-replay runs the
-search again on the committed sweep record alone and runs the same 119
-requests in the same order to the same optimum.
-
-The committed sizing of 0.25 mA and 20 units gives at ff 85 C, its least
-corner, +9.29 dBm, 0.19 dB over the +9.10 dBm that the sizing of commit
-6d5c55b gave at ff -40 C over the 15 corners.
+The sweep on the four corners also ended at 0.25 mA and 20 units after 600
+runs, and the acceptance passed. The signoff run of that sizing then failed
+``bin/lesfa budgets``: M1 stood 7.25% under its ratio to IBIAS at sf -40 C,
+6.47% at sf 27 C and 5.99% at sf 85 C. The plan makes every budget a hard
+constraint of the search, and the mirror budget can only be read from a run,
+so the search now runs smallsig at every corner at each point before it is
+feasible, about a second a point. The test budgets-search-point holds the
+refusal of 0.25 mA and 20 units and the acceptance of 0.30 mA and 29 units.
+The records of these rounds were written over by the rounds above.

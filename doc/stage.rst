@@ -46,7 +46,7 @@ xhigh_po resistors RB. Every nfet_01v8_lvt of the stage and of its replicas
 has its body tied to its source, as it will in its own p-well over deep
 n-well.
 
-.. list-table:: Signal devices of the searched sizing, designs/lesfa_amp/sizing.tcl
+.. list-table:: Signal devices of the searched sizing
    :header-rows: 1
 
    * - Device
@@ -56,14 +56,14 @@ n-well.
    * - M1 to M4
      - nfet_01v8_lvt
      - 24 fingers of 3.125 um at L = 0.15 um, 75 um
-     - ICS of 0.25 mA in M1 and M2, ICG of 0.75 mA in M3 and M4
+     - ICS of 0.30 mA in M1 and M2, ICG of 0.75 mA in M3 and M4
    * - M5, M6
      - nfet_01v8_lvt
      - 48 fingers, 150 um
      - ICS + ICG
    * - R1, R2
      - res_high_po, w = 5.73 um, l = 2.0 um
-     - 20 units in parallel
+     - 29 units in parallel
      -
    * - R3, R4
      - res_high_po
@@ -125,8 +125,8 @@ of its ratio. The common-source replica's cascode has twice the fingers of
 the replica under it, because it stands at a lower Vds than M5 and would
 otherwise need a larger Vgs. The common-gate replica's cascode has twice its
 replica's fingers times 2 ICG / (ICS + ICG), rounded, since it carries ICG's
-share while M5 carries ICS + ICG. At the searched ICS of 0.25 mA that gives
-3 fingers, as it did at 0.30 mA. With 2 fingers M3R kept 49.1 mV over Vdsat at ff 85 C, under the
+share while M5 carries ICS + ICG. At the searched ICS of 0.30 mA that gives
+3 fingers. With 2 fingers M3R kept 49.1 mV over Vdsat at ff 85 C, under the
 50 mV budget, in the signoff run of the searched sizing made before the
 change, and the rule that the common-source cascode would take by the same
 argument, 2 fingers, left M1 3.9% over its ratio at tt 27 C against 0.4%
@@ -186,8 +186,7 @@ with slow transistors. The common-source replica's cascode drain is lifted by
 an xhigh_po resistor, 68 kohm by the kit's sheet figure, that a sink of
 about IBIAS / 12 draws on, so that the cascode replica stays saturated at the fast corners, where VB_CS is
 lowest. Its PMOS leg has two fingers more to feed that sink. The M1 replica's
-degeneration is the number of R1 units nearest R1 x 12, 2 units against 1.7
-at 20 units.
+degeneration is the number of R1 units nearest R1 x 12, 2 units against 2.4.
 The generator draws 0.21 mA with IBIAS at the searched sizing (test stage-branches). The first
 cut's targets bound it by six branches of IBIAS, 0.3 mA.
 
@@ -821,7 +820,7 @@ benches/studies/crossings.tcl runs smallsig at the crossings of the ranges
 that the limits file leaves out: ss at -40 C and ff at 85 C at 1.35 V, tt at
 27 C at 1.35 V, and each process corner against the opposite passives.
 
-.. list-table:: smallsig at the crossings on the searched sizing of 0.25 mA and 20 units, from benches/studies/crossings.tcl on the tree of this sizing
+.. list-table:: smallsig at the crossings on the searched sizing, from benches/studies/crossings.tcl on commit 0f5c418
    :header-rows: 1
 
    * - Crossing
@@ -832,48 +831,47 @@ that the limits file leaves out: ss at -40 C and ff at 85 C at 1.35 V, tt at
      - least Vds - Vdsat (mV)
      - VDD - VC (mV)
    * - ss, -40 C, 1.35 V
-     - 2.146
-     - 13.32
-     - 6.25
-     - -9.55
-     - 19, MPC
-     - 167
+     - 2.257
+     - 13.85
+     - 6.12
+     - -9.52
+     - 17, MPC
+     - 164
    * - ff, 85 C, 1.35 V
-     - 2.181
-     - 10.30
-     - 8.56
-     - -7.95
-     - 50, MB3
-     - 383
+     - 2.296
+     - 10.78
+     - 8.42
+     - -7.93
+     - 50
+     - 377
    * - tt, 27 C, 1.35 V
-     - 2.166
-     - 11.84
-     - 7.51
-     - -8.68
-     - 71, MPC
-     - 261
+     - 2.278
+     - 12.35
+     - 7.37
+     - -8.65
+     - 67
+     - 256
    * - ss, -40 C, low passives
-     - 2.175
-     - 12.76
-     - 6.16
-     - -10.41
+     - 2.288
+     - 13.27
+     - 6.04
+     - -10.40
      - 73
-     - 397
-   * - ff, 85 C, high passives
-     - 2.219
-     - 11.18
-     - 8.60
-     - -7.57
-     - 117
      - 393
+   * - ff, 85 C, high passives
+     - 2.337
+     - 11.69
+     - 8.45
+     - -7.54
+     - 122
+     - 388
 
 Every row of the limits file is met at the crossings. At ss, -40 C and
-1.35 V the PMOS leg MPC that feeds VC keeps only 19 mV over Vdsat, under the
+1.35 V the PMOS leg that feeds VC keeps only 17 mV over Vdsat, under the
 50 mV of the plan, which asks for it at ss -40 C at 1.5 V and at tt 27 C at
-1.35 V only. VC then stands 167 mV under VDD, and every finger of the PMOS
-mirror has the same Vdsat, so only a wider mirror lowers it. The same leg
-kept 8 mV on the first cut and 17 mV on the sizing of commit 0f5c418, 0.30 mA
-and 29 units. Doubling the width of every PMOS finger raised that margin to
-35 mV in one run on the generator of commit a12f011 and was not kept, since
-it doubles the mirror's area. The miss stands in
+1.35 V only. VC then stands 164 mV under VDD, and every finger of the PMOS
+mirror has the same Vdsat, so only a wider mirror lowers it. On the first
+cut the same leg kept 8 mV. Doubling the width of every PMOS finger raised
+that margin to 35 mV in one run on the generator of commit a12f011 and was
+not kept, since it doubles the mirror's area. The miss stands in
 signoff/pending as lesfa:corners:crossings.
