@@ -2,7 +2,7 @@ Measured results
 ================
 
 The tables are written by doc/results.tcl from the run folders of
-``signoff run signoff/lesfa_amp.toml`` on commit 0f5c418. Every figure is
+``signoff run signoff/lesfa_amp.toml`` on commit 2cc9e5a. Every figure is
 judged on the schematic, since lesfa_amp has no layout yet. Run the
 script again rather than edit this file.
 
