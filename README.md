@@ -42,12 +42,12 @@ which passes only the four variables that the project reads, so that nothing of 
 
 ## Run times
 
-The times below were measured on commit 0f5c418, in a fresh clone with an empty home folder, on a machine with 8 cores and with the run held to two of them by `taskset -c 0,1`, while the other six cores ran the IM3 sweep and search of the same commit. The signoff run simulates every bench on the stage's schematic at every corner of the limits file, 40 mismatch samples included. On that commit the committed records still lacked the sweep, so two tests failed, the acceptance and a test that followed the new sizing; neither changes the time.
+The times below were measured on commit a63d637 in a fresh clone, started as the env -i command above with an empty home folder, on a machine with 8 cores and with the run held to two of them by `taskset -c 0,1` while the other cores were idle. The signoff run simulates every bench on the stage's schematic at every corner of the limits file, 40 mismatch samples included. The run ended with 536 passed and 0 failed.
 
 | Command | Wall time |
 |---|---|
-| `bash .ci/run` | 49 min 45 s |
-| `make`, as `.ci/run` printed it | 35 min 15 s |
-| the rest of `.ci/run`, which builds the tables and runs `make test`, by difference | about 14 min 30 s |
+| `bash .ci/run` | 54 min 58 s |
+| `make`, as `.ci/run` printed it | 39 min 14 s |
+| `make test`, from its own start and end lines | 15 min 29 s |
 
 The first signoff run on an extracted stage will take far longer, and its time will be added here when it exists.
