@@ -424,9 +424,11 @@ search's. A point off the grid or of zero units is never asked for.
 
 The grid is the first cut's, with each axis extended by the grid_extension of
 the targets in whole steps, one mirror unit of ICS or r1_step_units of R1.
-Every record names the limit at each edge of the grid, the budget that every
-point one step past the edge breaks, or open where a point there keeps them
-all. A sweep whose optimum lies on an open edge fails the acceptance, since
+Every record names the limit at each edge of the grid, the table budget that
+every point one step past the edge breaks, or open where a point there keeps
+them all. The run budgets of smallsig are not run past the edges, so an edge
+that only they would close reads open, and a sweep optimum on it fails the
+acceptance rather than passes. A sweep whose optimum lies on an open edge fails the acceptance, since
 the axis must then be extended further.
 
 Search and sweep share one tie rule. Points whose objectives lie within the
