@@ -39,7 +39,7 @@ size-first: tables
 	bin/lesfa size --first
 
 floor: netlist
-	bin/lesfa floor
+	bin/lesfa floor -record designs/lesfa_amp/floor_stage.json
 
 floor-centre: tables
 	bin/lesfa floor -centre lesfa_amp

@@ -119,17 +119,20 @@ Findings of the first review
      - Test bench-fourier-normalised, which holds the cubic's IIP3 more than
        1 dB off when a patch makes the decks read the normalised column, and
        the floor of twotone100 on the stage with CC and RB at tt_27 and
-       ss_m40, with a third run of doubled settling time (test
-       bench-floor-stage and ``bin/lesfa floor``, doc/stage.rst). Every
-       two-tone deck settles for 7 us, over three times RB x CC at
+       ss_m40, with a third run of doubled settling time (``make floor``,
+       doc/stage.rst). The test bench-floor-stage judges the record that
+       ``make floor`` writes, designs/lesfa_amp/floor_stage.json, and fails
+       when its digest is not that of the present netlist, decks and models.
+       Every two-tone deck settles for 7 us, over three times RB x CC at
        ss -40 C.
    * - 10
      - CI does not fit 60 minutes on two cores once the phase fault runs the
        search twice.
      - high
-     - Search and sweep run outside CI with digested records. CI runs a
-       stand-in and a short real search, the mismatch row at tt_27 only, and
-       the rows that gate nothing at five corners.
+     - Search and sweep run outside CI with digested records. CI runs the
+       search on stand-ins and replays it on the committed sweep record, runs
+       the stage's evaluator once at the sweep's optimum, the mismatch row at
+       tt_27 only, and the rows that gate nothing at five corners.
      - The first extracted signoff run is timed and kept in the README. Not
        built yet (pending row lesfa:ci:extracted_timing). The README gives the
        time of the present CI run.

@@ -18,7 +18,8 @@ wiring step are not built yet and stand in signoff/pending.
    * - ``bin/lesfa gm``
      - eq. (1) against .ac of each path alone at tt 27 C, ss -40 C and ff 85 C
    * - ``bin/lesfa size --first``
-     - designs/lesfa_amp/first_cut.tcl, from designs/lesfa_amp/targets.tcl and the tables
+     - designs/lesfa_amp/first_cut.tcl, from designs/lesfa_amp/targets.tcl and the tables,
+       and designs/lesfa_amp/scan.json, the figures of the scan's runs
    * - ``bin/lesfa floor -centre lesfa_amp``
      - designs/lesfa_amp/floor.json, the decks' error at the search's start
    * - ``bin/lesfa screen``
@@ -343,6 +344,16 @@ centres the axis on the point nearest one and writes search_crossed 0 into
 the first cut. The 12-point R1 axis runs in steps of 3 units about the first
 cut's count.
 
+The scan's 16 runs take about 7 CPU minutes, so ``bin/lesfa size --first``
+writes their figures to designs/lesfa_amp/scan.json with a digest of their
+decks and of the tt 27 C model files. The test first-committed makes the
+first cut again with the scan's runs read back from that record, its null
+runs run as they are, and compares the result with the committed first cut
+line by line. A record whose decks differ from those that the present
+targets, tables and stage give is refused as stale. The test first-scan-run
+runs one smallsig deck of the scan again and must read the record's noise
+figure within 0.01 dB.
+
 .. list-table:: Scan of the first cut at tt 27 C and 35 units of R1, from the run that wrote the committed designs/lesfa_amp/first_cut.tcl
    :header-rows: 1
 
@@ -474,7 +485,10 @@ The best point that the lines reached starts a climb, which moves to the
 best of the eight neighbours until none is better. Ties are judged against
 the best objective measured so far, and each neighbour runs corner by corner,
 its worst corner first, and is dropped once it falls more than the tie error
-under that best. The climb is bounded to 12 moves, and the whole search is
+under that best. On a grid of one corner the phase-test stage measures
+points in full that no line reached, and where every point about the climb
+lies more than the tie error under such a point, the climb takes the best
+point about it instead. The climb is bounded to 12 moves, and the whole search is
 capped at a third of the grid's runs at the set's corners. The screen and the
 check at all 15 corners are counted apart. The search ends with a point and a
 status of converged, capped, infeasible or corners open. Its record keeps
@@ -493,6 +507,28 @@ within 1 dB of its objective after at most a third of its runs. The test
 search-replay runs the search again on an evaluator that answers every
 request from the committed sweep record alone and must run the committed
 search's requests in the same order and end at its optimum.
+
+A record is read back only when every field that the writer gives is
+present and of its kind: the status, the runs, the grid, every point's
+figures, the objective of each point measured at every corner as the least
+of its figures, the optimum as such a point with the same objective, the
+edges, the screen, the check at the optimum and, in a search record, the
+nulls, the line starts, the points reached, the climb and the sequence. A
+missing or garbled field is refused with a message that names it. The
+digest hashes each input with sha256sum, which takes about 0.1 s for the 184
+model files of the 15 corners, where tcllib's own hash took 11.6 s. The test
+search-digest-second checks it against tcllib's hash of two files.
+
+The screen, the search, the sweep and the floor at the start are procedures
+of lesfa/sizer.tcl, which take the stage's evaluator and budgets as command
+prefixes. ``bin/lesfa`` hands them the probed stage and its run budgets, and
+tests/sizer.test hands them the stand-in of tests/cases/search_standin.tcl
+on a copy of the first cut in tests/cases/sizer_design, so that the files
+that each command writes, the sizing's header and values, the stale records
+and the exit code of ``bin/lesfa accept`` are checked without a run of the
+stage. ``bin/lesfa floor -centre`` takes ``-deck`` and ``-out``, and the test
+sizer-floor-centre runs it on an operating-point deck whose floor and
+settling are known.
 
 Search against sweep
 ~~~~~~~~~~~~~~~~~~~~

@@ -362,14 +362,24 @@ both orders.
 Numerical floor
 ---------------
 
-``bin/lesfa floor`` and the test bench-floor-stage run a two-tone deck on
-the stage at tt_27 and ss_m40, once as committed, once at a tenth of the
-deck's reltol with the step halved and once with the settling time doubled.
-The deck is twotone100 unless ``-deck`` names another. The floor is the
-larger change of the two products between the first two runs, taken as
-phasors, over the least product, and the settling is the same figure
-between the first and the third. Both must lie 30 dB under the least
-product.
+``bin/lesfa floor`` runs a two-tone deck on the stage at tt_27 and ss_m40,
+once as committed, once at a tenth of the deck's reltol with the step halved
+and once with the settling time doubled. The deck is twotone100 unless
+``-deck`` names another. The floor is the larger change of the two products
+between the first two runs, taken as phasors, over the least product, and
+the settling is the same figure between the first and the third. Both must
+lie 30 dB under the least product.
+
+``make floor`` runs ``bin/lesfa floor -record
+designs/lesfa_amp/floor_stage.json`` on the signed-off stage,
+build/lesfa_amp.spice. With ``-record``, the command writes its rows to the
+named JSON file with the command itself and a digest of its inputs: the
+netlist, the deck with every file it includes and the model files of both
+corners. The record is committed, and the test bench-floor-stage judges its
+rows instead of running the six decks. The test fails when the record is
+missing or garbled, when it lacks a corner, or when its digest differs from
+that of the present inputs, in which case the message names the command to
+run again.
 
 ``bin/lesfa floor -centre lesfa_amp`` writes the stage at the search's start
 point, the ICS of the first cut's grid nearest the crossing of its scan and

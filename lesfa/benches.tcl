@@ -129,3 +129,105 @@ proc lesfa::bench::farthest {entries key} {
     set high [lesfa::ngspice::extreme greatest $entries $key]
     expr {abs([dict get $low $key]) > abs([dict get $high $key]) ? $low : $high}
 }
+
+# A floor record digests the stage's netlist, the deck with every file it
+# includes, and the model files of the corners.
+proc lesfa::bench::floor_inputs {kit limits deck netlist corners} {
+    concat [list $netlist] [deck_files $deck] [lesfa::search::model_files $kit $limits $corners]
+}
+
+proc lesfa::bench::deck_files {path} {
+    set files [list $path]
+    foreach line [split [lesfa::read_file $path "bench: no deck $path"] \n] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> name]} {
+            foreach file [deck_files [file join [file dirname $path] $name]] {
+                if {$file ni $files} {
+                    lappend files $file
+                }
+            }
+        }
+    }
+    return $files
+}
+
+# The floor's rows as JSON, with the command that ran them and the digest
+# of their inputs. Inputs are named from the current folder, which bin/lesfa
+# sets to the root, and from PDK_ROOT, so that the record reads the same on
+# every machine.
+proc lesfa::bench::floor_record {command rows inputs digest} {
+    package require json::write
+    json::write indented 1
+    set root [pwd]/
+    set named {}
+    foreach path [lesfa::search::kit_relative [lmap path $inputs {file normalize $path}]] {
+        if {[string first $root $path] == 0} {
+            set path [string range $path [string length $root] end]
+        }
+        lappend named [json::write string $path]
+    }
+    set items {}
+    foreach row $rows {
+        set fields [list corner [json::write string [dict get $row corner]]]
+        foreach key {smallest_v change_v floor_db settling_v settling_db} {
+            lappend fields $key [format %.6g [dict get $row $key]]
+        }
+        lappend items [json::write object {*}$fields]
+    }
+    set text [json::write object command [json::write string $command] digest [json::write string $digest] \
+        inputs [json::write array {*}$named] rows [json::write array {*}$items]]
+    return "$text\n"
+}
+
+# A floor record read back. It must be JSON with a command, a digest and one
+# row of figures at each of the corners, and its digest must be that of the
+# present inputs.
+proc lesfa::bench::read_floor_record {path digest corners} {
+    package require json
+    set text [lesfa::read_file $path "bench: no floor record $path: run lesfa floor -record $path"]
+    if {[catch {json::json2dict $text} record] || [catch {dict size $record}]} {
+        error "bench: the floor record $path is not JSON"
+    }
+    foreach key {command digest rows} {
+        if {![dict exists $record $key] || [dict get $record $key] eq ""} {
+            error "bench: the floor record $path has no $key"
+        }
+    }
+    set found {}
+    foreach row [dict get $record rows] {
+        if {[catch {dict get $row corner} corner]} {
+            error "bench: a row of the floor record $path has no corner"
+        }
+        foreach key {smallest_v change_v floor_db settling_v settling_db} {
+            if {![dict exists $row $key]} {
+                error "bench: the row of $corner in the floor record $path has no $key"
+            }
+            if {![string is double -strict [dict get $row $key]]} {
+                error "bench: $key of $corner in the floor record $path is '[dict get $row $key]', not a number"
+            }
+        }
+        lappend found $corner
+    }
+    if {[lsort $found] ne [lsort $corners]} {
+        error "bench: the floor record $path holds the corners {$found}, not {$corners}"
+    }
+    if {[dict get $record digest] ne $digest} {
+        error "bench: the floor record $path is stale: run [dict get $record command] again"
+    }
+    return $record
+}
+
+# The worst of the floor and settling figures over the rows, which fails
+# where it lies over the limit in dB under the least product.
+proc lesfa::bench::judge_floor {rows limit} {
+    set entries {}
+    foreach row $rows {
+        lappend entries [dict create corner [dict get $row corner] what "numerical floor" db [dict get $row floor_db]]
+        lappend entries [dict create corner [dict get $row corner] what settling db [dict get $row settling_db]]
+    }
+    set worst [lesfa::ngspice::extreme greatest $entries db]
+    if {[dict get $worst db] > $limit} {
+        error [format "bench: the %s at %s lies %.2f dB under the least product, short of the limit of %g dB" \
+            [dict get $worst what] [dict get $worst corner] [expr {-[dict get $worst db]}] [expr {-$limit}]]
+    }
+    return $worst
+}

@@ -187,7 +187,7 @@ proc lesfa::first::match_band {targets s11_max} {
 }
 
 # The first cut. Returns the sizing and the figures that the report prints.
-proc lesfa::first::cut {kit targets_path limits tables cells out} {
+proc lesfa::first::cut {kit targets_path limits tables cells out {runner lesfa::ngspice::run}} {
     set targets [targets $targets_path]
     set cells [file normalize $cells]
     set corners [lesfa::limits::corners $limits]
@@ -306,7 +306,7 @@ proc lesfa::first::cut {kit targets_path limits tables cells out} {
 
     # ICS axis from the scan of both paths' products
     set base [sizing $design $resistor $unit $targets {} {} {}]
-    set scan [scan $kit $limits $targets $tables $design $base [file join $out scan]]
+    set scan [scan $kit $limits $targets $tables $design $base [file join $out scan] $runner]
     set crossing [crossing [dict get $scan points]]
     set ics_grid [ics_axis [dict get $crossing ics_ma] [dict get $targets search_points ics] \
         [dict get $targets mirror_unit_ua]]
@@ -325,15 +325,21 @@ proc lesfa::first::cut {kit targets_path limits tables cells out} {
             incr over
         }
     }
-    set sizing [sizing $design $resistor $unit $targets $ics_grid $r1_grid $middle]
-    dict set sizing search_scan [dict get $scan points]
-    dict set sizing search_crossing_ma [format %.3f [dict get $crossing ics_ma]]
-    dict set sizing search_crossed [dict get $crossing crossed]
+    set sizing [with_scan [sizing $design $resistor $unit $targets $ics_grid $r1_grid $middle] \
+        [dict get $scan points] $crossing]
     dict create sizing $sizing \
         rows $rows room $room nulls $nulls supply $supply over_budget $over \
         summing [list [dict get $design summing_low] [dict get $design summing_high]] \
         refused $refused scan $scan \
         match [list $zin_low $zin_high]
+}
+
+# The scan's keys of a sizing: its points, the crossing of the products and
+# whether they crossed at all.
+proc lesfa::first::with_scan {sizing points crossing} {
+    dict set sizing search_scan $points
+    dict set sizing search_crossing_ma [format %.3f [dict get $crossing ics_ma]]
+    dict set sizing search_crossed [dict get $crossing crossed]
 }
 
 # Twelve counts of R1 in steps about the first cut's count, the first of them
@@ -391,7 +397,7 @@ proc lesfa::first::gain_floor {tables targets design names gain_min} {
 # units to the lowest that holds the gain budget, and smallsig at the same
 # points drops those that break the noise budget. Returns each point's ICS
 # and both paths' lower products in uA.
-proc lesfa::first::scan {kit limits targets tables design base out} {
+proc lesfa::first::scan {kit limits targets tables design base out {runner lesfa::ngspice::run}} {
     set corners [lesfa::limits::corners $limits]
     set names {}
     foreach corner $corners {
@@ -420,7 +426,7 @@ proc lesfa::first::scan {kit limits targets tables design base out} {
             {*lesfa_amp_operating.spice}]
         lappend jobs [dict create folder [file join $out ics_$current smallsig] deck $deck expect nf_db]
     }
-    set results [lesfa::ngspice::run $jobs]
+    set results [{*}$runner $jobs]
     set points {}
     set noisy {}
     foreach current $currents {two noise} $results {
@@ -436,6 +442,74 @@ proc lesfa::first::scan {kit limits targets tables design base out} {
     }
     dict create points $points noisy $noisy gain_floor_ma [format %.3f [expr {1e3 * $floor}]] \
         top_ma [format %.3f [expr {1e3 * $top}]]
+}
+
+# The digest of a scan's decks, named from PDK_ROOT, and of the model files
+# of tt_27, which tells whether a scan record still holds for them.
+proc lesfa::first::scan_digest {kit limits jobs} {
+    package require sha256
+    set root [file normalize $::env(PDK_ROOT)]
+    set texts {}
+    foreach job $jobs {
+        lappend texts [string map [list $root {$PDK_ROOT}] [dict get $job deck]]
+    }
+    sha2::sha256 -hex "[sha2::sha256 -hex [join $texts \n]] [lesfa::search::digest [lesfa::search::model_files $kit $limits tt_27]]"
+}
+
+proc lesfa::first::run_name {job} {
+    file join {*}[lrange [file split [dict get $job folder]] end-1 end]
+}
+
+# A runner of the scan that runs its decks and writes their figures to a
+# record, so that the scan can be read back without a run.
+proc lesfa::first::recording_runner {kit limits path jobs} {
+    package require json::write
+    json::write indented 1
+    set results [lesfa::ngspice::run $jobs]
+    set runs {}
+    foreach job $jobs result $results {
+        set values {}
+        dict for {name value} $result {
+            lappend values $name [format %.8g $value]
+        }
+        lappend runs [json::write object run [json::write string [run_name $job]] values [json::write object {*}$values]]
+    }
+    lesfa::write_file $path "[json::write object command [json::write string "lesfa size --first"] \
+        digest [json::write string [scan_digest $kit $limits $jobs]] runs [json::write array {*}$runs]]\n"
+    return $results
+}
+
+# A runner of the scan that answers from a scan record. The record must hold
+# the same decks, run by run, and a figure for every value each run expects.
+proc lesfa::first::recorded_runner {kit limits path jobs} {
+    set record [lesfa::search::read_json $path "first cut: no scan record $path: run lesfa size --first"]
+    foreach key {command digest runs} {
+        if {![dict exists $record $key]} {
+            error "first cut: the scan record $path has no $key"
+        }
+    }
+    if {[dict get $record digest] ne [scan_digest $kit $limits $jobs]} {
+        error "first cut: the scan record $path is stale: its decks or models differ, so run lesfa size --first again"
+    }
+    set runs [dict get $record runs]
+    if {[llength $runs] != [llength $jobs]} {
+        error "first cut: the scan record $path holds [llength $runs] runs for [llength $jobs] decks"
+    }
+    set results {}
+    foreach job $jobs run $runs {
+        if {![dict exists $run run] || [dict get $run run] ne [run_name $job]} {
+            error "first cut: the scan record $path holds no run [run_name $job] in its place"
+        }
+        set values {}
+        foreach name [dict get $job expect] {
+            if {![dict exists $run values $name] || ![string is double -strict [dict get $run values $name]]} {
+                error "first cut: the run [run_name $job] of $path gives no figure for $name"
+            }
+            dict set values $name [dict get $run values $name]
+        }
+        lappend results $values
+    }
+    return $results
 }
 
 # Where the ratio of the common-source product to the common-gate one crosses

@@ -702,7 +702,6 @@ proc lesfa::search::grow_screen {record opened corners} {
 # reached, the climb, the runs and every request in the order it ran.
 proc lesfa::search::run {grid evaluate feasible start} {
     variable state
-    variable moves
     begin $grid $evaluate $feasible
     set status converged
     set optimum $start
@@ -741,25 +740,9 @@ proc lesfa::search::run {grid evaluate feasible start} {
             }
             set reached [line_search $lines]
             dict set state reached $reached
-            set current [best_of $reached]
-            set optimum $current
-            # climb over the eight neighbours
+            set optimum [best_of $reached]
             dict set state stage climb
-            set status capped
-            for {set move 0} {$move <= $moves} {incr move} {
-                set around [contenders [neighbours $current] $current]
-                set chosen [best_of [concat [list $current] $around] [top]]
-                if {$chosen eq $current} {
-                    set status converged
-                    break
-                }
-                if {$move == $moves} {
-                    break
-                }
-                dict lappend state climb $chosen
-                set current $chosen
-                set optimum $current
-            }
+            lassign [climb $optimum] optimum status
         }
     } trap {LESFA SEARCH CAPPED} {} {
         set status capped
@@ -769,6 +752,36 @@ proc lesfa::search::run {grid evaluate feasible start} {
         nulls [dict get $state nulls] candidates [dict get $state candidates] starts [dict get $state starts] \
         reached [dict get $state reached] climb [dict get $state climb] sequence [dict get $state sequence] \
         results [dict get $state results] budgets [dict get $state budgets]
+}
+
+# The climb over the eight neighbours from a point measured at every corner.
+# A neighbour runs lazily and counts only while it stays in contention with
+# the best objective measured, and the tie rule against that objective picks
+# among the point and those neighbours. Returns where the climb ends and its
+# status: converged where the point itself is picked, capped where the bound
+# of moves is spent first.
+proc lesfa::search::climb {current} {
+    variable state
+    variable moves
+    for {set move 0} {$move <= $moves} {incr move} {
+        set local [concat [list $current] [contenders [neighbours $current] $current]]
+        set chosen [best_of $local [top]]
+        # On a grid of one corner the phase-test stage measures points in full
+        # that no line reached, and one of them can lie more than the tie
+        # error over every point here. The climb then takes the best point
+        # here under its own tie rule.
+        if {$chosen eq ""} {
+            set chosen [best_of $local]
+        }
+        if {$chosen eq $current} {
+            return [list $current converged]
+        }
+        if {$move == $moves} {
+            return [list $current capped]
+        }
+        dict lappend state climb $chosen
+        set current $chosen
+    }
 }
 
 # the best point with every corner measured, or the given one if none is
@@ -1054,7 +1067,15 @@ proc lesfa::search::tie_error {rows} {
     }
     set worst -Inf
     foreach row $rows {
-        set worst [expr {max($worst, [dict get $row floor_db], [dict get $row settling_db])}]
+        foreach key {floor_db settling_db} {
+            if {![dict exists $row $key]} {
+                error "search: a floor row has no $key"
+            }
+            if {![string is double -strict [dict get $row $key]]} {
+                error "search: a floor row gives $key '[dict get $row $key]', not a figure in dB"
+            }
+            set worst [expr {max($worst, [dict get $row $key])}]
+        }
     }
     if {$worst >= 0} {
         error "search: the deck's error is as large as the product"
@@ -1069,6 +1090,12 @@ proc lesfa::search::inputs {kit limits targets_path first_path corners} {
     set files [list $targets_path $first_path [file join lesfa stage.tcl] \
         [file join benches lesfa_amp twotone100.sp] [file join benches lesfa_amp twotone.spice] \
         [file join benches lesfa_amp conditions.spice]]
+    concat $files [model_files $kit $limits $corners]
+}
+
+# Every model file that the given corners read, with those that the files
+# include, sorted.
+proc lesfa::search::model_files {kit limits corners} {
     set known [lesfa::limits::corners $limits]
     set models {}
     foreach name $corners {
@@ -1091,17 +1118,32 @@ proc lesfa::search::inputs {kit limits targets_path first_path corners} {
             }
         }
     }
-    concat $files [lsort $seen]
+    lsort $seen
 }
 
 proc lesfa::search::digest {files} {
     package require sha256
-    set lines {}
+    if {[llength $files] == 0} {
+        error "search: no inputs to digest"
+    }
     foreach path $files {
         if {![file isfile $path]} {
             error "search: no input $path to digest"
         }
-        lappend lines "[sha2::sha256 -hex -filename $path] [file tail $path]"
+    }
+    if {[catch {exec sha256sum -- {*}$files} output]} {
+        error "search: sha256sum failed on the inputs: $output"
+    }
+    set found [split [string trim $output] \n]
+    if {[llength $found] != [llength $files]} {
+        error "search: sha256sum gave [llength $found] lines for [llength $files] inputs"
+    }
+    set lines {}
+    foreach path $files line $found {
+        if {![regexp {^([0-9a-f]{64}) [ *](.*)$} $line -> hash named] || $named ne $path} {
+            error "search: sha256sum line '$line' does not hash $path"
+        }
+        lappend lines "$hash [file tail $path]"
     }
     sha2::sha256 -hex [join $lines \n]
 }
@@ -1402,20 +1444,202 @@ proc lesfa::search::read_json {path missing} {
     return $record
 }
 
-# A record read back, failing on a missing file or a missing field.
+# A record read back. A missing file, a missing field or a garbled one
+# fails with a message of its own.
 proc lesfa::search::read_record {path} {
-    set record [read_json $path "search: no record $path"]
-    foreach key {command status optimum runs digest error_db grid points} {
-        if {![dict exists $record $key]} {
-            error "search: $path has no $key"
+    check_record [read_json $path "search: no record $path"] $path
+}
+
+# The fields that the writer gives a record, each checked for its kind. A
+# point measured at every corner of the grid must carry its objective, the
+# least of its figures, and the optimum must be such a point with the same
+# objective. A search record also carries its nulls, its line starts, the
+# points its lines reached, its climb and every request in order.
+proc lesfa::search::check_record {record path} {
+    set command [field $record $path command name]
+    if {$command ni {{lesfa size} {lesfa sweep}}} {
+        error "search: the command of $path is '$command', not lesfa size or lesfa sweep"
+    }
+    set status [field $record $path status name]
+    if {$status ni {converged capped infeasible {corners open}}} {
+        error "search: the status of $path is '$status', not converged, capped, infeasible or corners open"
+    }
+    foreach key {runs reused} {
+        field $record $path $key count
+    }
+    field $record $path wall_s seconds
+    field $record $path digest name
+    field $record $path inputs list
+    field $record $path error_db decibels
+    set ics [field $record $path {grid ics_ma} currents]
+    set r1 [field $record $path {grid r1_units} counts]
+    set corners [field $record $path {grid corners} names]
+    if {[field $record $path {grid cap} any] ne "null"} {
+        field $record $path {grid cap} count
+    }
+    field $record $path scan list
+    set objectives [dict create]
+    foreach point [field $record $path points list] {
+        set where [point_on $point $path "a point" $ics $r1]
+        foreach corner [dict keys [field $point $path iip3_dbm list]] {
+            if {$corner ni $corners} {
+                error "search: the point $where of $path gives a figure at $corner, outside the grid's corners"
+            }
+            field $point $path [list iip3_dbm $corner] figure
+        }
+        set whole 1
+        set least Inf
+        foreach corner $corners {
+            if {![dict exists $point iip3_dbm $corner]} {
+                set whole 0
+                break
+            }
+            set least [expr {min($least, [dict get $point iip3_dbm $corner])}]
+        }
+        if {$whole} {
+            if {![dict exists $point objective_dbm]} {
+                error "search: the point $where of $path is measured at every corner and has no objective_dbm"
+            }
+            set objective [field $point $path objective_dbm figure]
+            if {abs($objective - $least) > 1e-4} {
+                error "search: the point $where of $path has the objective $objective dBm, not its least figure $least dBm"
+            }
+            dict set objectives $where $objective
         }
     }
-    foreach key {ics_ma r1_units corners} {
-        if {![dict exists $record grid $key]} {
-            error "search: $path has no grid $key"
+    foreach point [field $record $path refused list] {
+        point_on $point $path "a refused point" $ics $r1
+        field $point $path budget name
+    }
+    field $record $path edges list
+    foreach edge {ics_low ics_high r1_low r1_high} {
+        field $record $path [list edges $edge] name
+    }
+    field $record $path screen list
+    field $record $path {screen corners} names
+    field $record $path {screen points} list
+    set optimum [field $record $path optimum any]
+    if {$optimum eq "null"} {
+        if {$status ne "infeasible"} {
+            error "search: $path has no optimum with status $status"
+        }
+    } else {
+        set where [point_on $optimum $path "the optimum" $ics $r1]
+        set objective [field $record $path {optimum objective_dbm} any]
+        if {$objective eq "null"} {
+            if {$status ne "capped"} {
+                error "search: the optimum of $path has no objective with status $status"
+            }
+        } elseif {![dict exists $objectives $where]} {
+            error "search: the optimum $where of $path is not a point measured at every corner"
+        } elseif {abs([field $record $path {optimum objective_dbm} figure] - [dict get $objectives $where]) > 1e-4} {
+            error "search: the optimum of $path has the objective $objective dBm, not that of its point, [dict get $objectives $where] dBm"
+        }
+        field $record $path check any
+        if {[point_on [dict get $record check] $path "the check" $ics $r1] ne $where} {
+            error "search: the check of $path ran at another point than the optimum"
+        }
+        field $record $path {check least_corner} name
+        field $record $path {check least_dbm} figure
+        field $record $path {check runs} count
+        dict for {corner value} [field $record $path {check iip3_dbm} list] {
+            field $record $path [list check iip3_dbm $corner] figure
+        }
+    }
+    if {$command eq "lesfa size"} {
+        foreach row [field $record $path nulls list] {
+            field $row $path ics_ma current
+            foreach pair [field $row $path brackets list] {
+                if {[llength $pair] != 2 || ![string is entier -strict [lindex $pair 0]] || ![string is entier -strict [lindex $pair 1]]} {
+                    error "search: a null bracket of $path is '$pair', not two counts of R1"
+                }
+            }
+        }
+        foreach key {climb starts reached} {
+            foreach pair [field $record $path $key list] {
+                if {[llength $pair] != 2 || ![string is double -strict [lindex $pair 0]] || ![string is entier -strict [lindex $pair 1]]} {
+                    error "search: the $key of $path hold '$pair', not an ICS and a count of R1"
+                }
+            }
+        }
+        foreach request [field $record $path sequence list] {
+            if {[llength $request] != 3 || ![string is double -strict [lindex $request 0]]
+                    || ![string is entier -strict [lindex $request 1]] || [lindex $request 2] ni $corners} {
+                error "search: the sequence of $path holds '$request', not an ICS, a count of R1 and a corner of the grid"
+            }
         }
     }
     return $record
+}
+
+# One field of a record, which must exist and be of its kind.
+proc lesfa::search::field {record path keys kind} {
+    if {![dict exists $record {*}$keys]} {
+        error "search: $path has no [join $keys { }]"
+    }
+    set value [dict get $record {*}$keys]
+    set number [string is double -strict $value]
+    switch -- $kind {
+        any {
+            set good 1
+        }
+        name {
+            lassign [list [expr {$value ne ""}] "a name"] good what
+        }
+        list {
+            lassign [list [string is list $value] "a list"] good what
+        }
+        names {
+            lassign [list [expr {[string is list $value] && [llength $value] > 0}] "a list of names"] good what
+        }
+        count {
+            lassign [list [expr {[string is entier -strict $value] && $value >= 0}] "a count"] good what
+        }
+        seconds {
+            lassign [list [expr {$number && $value >= 0}] "a time in s"] good what
+        }
+        decibels {
+            lassign [list [expr {$number && $value >= 0}] "a figure of at least 0 dB"] good what
+        }
+        figure {
+            lassign [list $number "a figure in dBm"] good what
+        }
+        number {
+            lassign [list $number "a number"] good what
+        }
+        current {
+            lassign [list [expr {$number && $value > 0}] "a current in mA"] good what
+        }
+        currents - counts {
+            set good [expr {[string is list $value] && [llength $value] > 0}]
+            foreach item [expr {$good ? $value : {}}] {
+                if {$kind eq "currents" && (![string is double -strict $item] || $item <= 0)} {
+                    set good 0
+                }
+                if {$kind eq "counts" && (![string is entier -strict $item] || $item < 1)} {
+                    set good 0
+                }
+            }
+            set what [expr {$kind eq "currents" ? "a list of currents in mA" : "a list of counts of at least 1"}]
+        }
+        default {
+            error "search: no kind of field $kind"
+        }
+    }
+    if {!$good} {
+        error "search: [join $keys { }] of $path is '$value', not $what"
+    }
+    return $value
+}
+
+# A point of a record that must lie on the grid, named as {ICS count}.
+proc lesfa::search::point_on {point path what ics r1} {
+    set current [field $point $path ics_ma current]
+    set units [field $point $path r1_units count]
+    if {[lsearch -exact -real $ics $current] < 0 || [lsearch -exact -integer $r1 $units] < 0} {
+        error "search: $what of $path, at $current mA and $units units, lies off the grid"
+    }
+    list $current $units
 }
 
 # The acceptance of the search against the sweep. Both records must carry
@@ -1497,15 +1721,15 @@ proc lesfa::search::axis_index {axis value} {
     return $index
 }
 
-# The floor and settling of twotone100 at the search's start, the point of
-# the grid nearest the scan's crossing, which fix the tie error.
-proc lesfa::search::centre_floor {kit limits sizing source grid out} {
+# The floor and settling of a two-tone deck at the search's start, the point
+# of the grid nearest the scan's crossing, which fix the tie error.
+proc lesfa::search::centre_floor {kit limits sizing source grid deck out} {
     lassign [start $sizing $grid] row column
     set point [dict replace $sizing ics_ma [lindex [dict get $grid ics] $row] \
         r1_units [lindex [dict get $grid r1] $column]]
     set netlist [file join $out lesfa_amp.spice]
     lesfa::write_file $netlist [lesfa::stage::netlist $point $source]
-    set rows [lesfa::bench::floor $kit $limits [file join benches lesfa_amp twotone100.sp] $netlist $out {tt_27 ss_m40}]
+    set rows [lesfa::bench::floor $kit $limits $deck $netlist $out {tt_27 ss_m40}]
     dict create rows $rows error_db [tie_error $rows] ics_ma [dict get $point ics_ma] r1_units [dict get $point r1_units]
 }
 
@@ -1529,13 +1753,21 @@ proc lesfa::search::floor_record {floor digest} {
 
 proc lesfa::search::read_floor {path} {
     set record [read_json $path "search: no floor record $path: run lesfa floor -centre first"]
-    foreach key {error_db digest} {
-        if {![dict exists $record $key]} {
-            error "search: $path has no $key"
+    field $record $path command name
+    field $record $path ics_ma current
+    field $record $path r1_units count
+    set error_db [field $record $path error_db decibels]
+    field $record $path digest name
+    set rows [field $record $path rows names]
+    foreach row $rows {
+        field $row $path corner name
+        foreach key {smallest_v change_v floor_db settling_v settling_db} {
+            field $row $path $key number
         }
     }
-    if {![string is double -strict [dict get $record error_db]] || [dict get $record error_db] < 0} {
-        error "search: the tie error of $path is not a number of dB"
+    set rows_error [tie_error $rows]
+    if {abs($rows_error - $error_db) > 1e-4} {
+        error [format "search: the tie error of %s is %s dB, not the %.4f dB that its rows give" $path $error_db $rows_error]
     }
     return $record
 }

@@ -305,23 +305,99 @@ test bench-farthest-empty {no entries fail} -body {
     lesfa::bench::farthest {} value
 } -returnCodes error -result {bench: no entries to pick the farthest value from}
 
-# Needs the stage's netlist of make netlist. The floor is printed with the
-# test's output.
-test bench-floor-stage {the floor and the settling of twotone100 lie 30 dB under its least product at tt_27 and ss_m40} -body {
-    set rows [lesfa::bench::floor sky130A [file join $::root signoff lesfa_amp.limits.toml] \
-        [file join $::benches twotone100.sp] [file join $::root build lesfa_amp.spice] \
-        [file join [temporaryDirectory] floor] {tt_27 ss_m40}]
-    set verdict {}
-    foreach row $rows {
+# Two rows of a floor record, each figure in dB under the least product.
+proc record_rows {tt_floor tt_settling ss_floor ss_settling} {
+    list [dict create corner tt_27 smallest_v 2e-6 change_v 1e-9 floor_db $tt_floor settling_v 1e-8 settling_db $tt_settling] \
+        [dict create corner ss_m40 smallest_v 3e-6 change_v 1e-9 floor_db $ss_floor settling_v 1e-8 settling_db $ss_settling]
+}
+
+# A record as lesfa floor writes it, of two small input files, and the
+# digest of those inputs.
+proc floor_record_file {name rows} {
+    set inputs [list [makeFile "* netlist" ${name}_netlist.spice] [makeFile "deck\n.end" ${name}_deck.sp]]
+    set digest [lesfa::search::digest $inputs]
+    set path [makeFile "" $name.json]
+    lesfa::write_file $path [lesfa::bench::floor_record "lesfa floor -record $name.json" $rows $inputs $digest]
+    list $path $digest
+}
+
+test bench-floor-record-read {a floor record reads back with its command and its rows to six digits} -body {
+    lassign [floor_record_file floor_read [record_rows -56.94561 -39.37061 -58.6758 -34.6513]] path digest
+    set record [lesfa::bench::read_floor_record $path $digest {tt_27 ss_m40}]
+    list [dict get $record command] [lmap row [dict get $record rows] {list [dict get $row corner] \
+        [dict get $row floor_db] [dict get $row settling_db]}]
+} -result {{lesfa floor -record floor_read.json} {{tt_27 -56.9456 -39.3706} {ss_m40 -58.6758 -34.6513}}}
+
+test bench-floor-record-missing {a missing floor record fails and names the command that writes it} -body {
+    lesfa::bench::read_floor_record [file join [temporaryDirectory] floor_none.json] "" {tt_27 ss_m40}
+} -returnCodes error -match glob -result {bench: no floor record */floor_none.json: run lesfa floor -record */floor_none.json}
+
+test bench-floor-record-garbled {a floor record that is not JSON fails} -body {
+    set path [makeFile "\{\"command\" : \"lesfa floor\", \"rows\" : \[" floor_garbled.json]
+    lesfa::bench::read_floor_record $path "" {tt_27 ss_m40}
+} -returnCodes error -match glob -result {bench: the floor record */floor_garbled.json is not JSON}
+
+test bench-floor-record-text {a floor record whose settling is no number fails} -body {
+    lassign [floor_record_file floor_text [record_rows -56.9 -39.4 -58.7 -34.7]] path digest
+    set text [string map {-34.7 {"low"}} [lesfa::read_file $path "no record"]]
+    lesfa::write_file $path $text
+    lesfa::bench::read_floor_record $path $digest {tt_27 ss_m40}
+} -returnCodes error -match glob -result {bench: settling_db of ss_m40 in the floor record */floor_text.json is 'low', not a number}
+
+test bench-floor-record-corner {a floor record that lacks a corner fails} -body {
+    lassign [floor_record_file floor_corner [lrange [record_rows -56.9 -39.4 -58.7 -34.7] 0 0]] path digest
+    lesfa::bench::read_floor_record $path $digest {tt_27 ss_m40}
+} -returnCodes error -match glob -result {bench: the floor record */floor_corner.json holds the corners {tt_27}, not {tt_27 ss_m40}}
+
+test bench-floor-record-stale {a floor record whose input has changed since is stale} -body {
+    lassign [floor_record_file floor_stale [record_rows -56.9 -39.4 -58.7 -34.7]] path digest
+    set inputs [list [makeFile "* netlist with R1 at 30 units" floor_stale_netlist.spice] \
+        [file join [temporaryDirectory] floor_stale_deck.sp]]
+    lesfa::bench::read_floor_record $path [lesfa::search::digest $inputs] {tt_27 ss_m40}
+} -returnCodes error -match glob -result {bench: the floor record */floor_stale.json is stale: run lesfa floor -record floor_stale.json again}
+
+test bench-floor-judge-within {the worst of four figures within the limit is taken} -body {
+    lesfa::bench::judge_floor [record_rows -56.9 -39.4 -58.7 -34.7] -30.0
+} -result {corner ss_m40 what settling db -34.7}
+
+test bench-floor-judge-limit {a figure at the limit passes} -body {
+    lesfa::bench::judge_floor [record_rows -30.0 -39.4 -58.7 -34.7] -30.0
+} -result {corner tt_27 what {numerical floor} db -30.0}
+
+test bench-floor-judge-floor-first {a floor just past the limit in the first row fails, the second row within} -body {
+    lesfa::bench::judge_floor [record_rows -29.99 -39.4 -31.5 -34.7] -30.0
+} -returnCodes error -result {bench: the numerical floor at tt_27 lies 29.99 dB under the least product, short of the limit of 30 dB}
+
+test bench-floor-judge-floor-second {a floor just past the limit in the second row fails, the first row within} -body {
+    lesfa::bench::judge_floor [lreverse [record_rows -29.99 -39.4 -31.5 -34.7]] -30.0
+} -returnCodes error -result {bench: the numerical floor at tt_27 lies 29.99 dB under the least product, short of the limit of 30 dB}
+
+test bench-floor-judge-settling-first {a settling just past the limit in the first row fails, the second row within} -body {
+    lesfa::bench::judge_floor [record_rows -56.9 -31.5 -58.7 -29.99] -30.0
+} -returnCodes error -result {bench: the settling at ss_m40 lies 29.99 dB under the least product, short of the limit of 30 dB}
+
+test bench-floor-judge-settling-second {a settling just past the limit in the second row fails, the first row within} -body {
+    lesfa::bench::judge_floor [lreverse [record_rows -56.9 -31.5 -58.7 -29.99]] -30.0
+} -returnCodes error -result {bench: the settling at ss_m40 lies 29.99 dB under the least product, short of the limit of 30 dB}
+
+# Reads the record of make floor, and needs the stage's netlist of make
+# netlist for the digest. The rows are printed with the test's output.
+test bench-floor-stage {the recorded floor and settling of twotone100 on the stage lie 30 dB under its least product at tt_27 and ss_m40} -body {
+    set corners {tt_27 ss_m40}
+    set inputs [lesfa::bench::floor_inputs sky130A [file join $::root signoff lesfa_amp.limits.toml] \
+        [file join $::benches twotone100.sp] [file join $::root build lesfa_amp.spice] $corners]
+    set record [lesfa::bench::read_floor_record [file join $::root designs lesfa_amp floor_stage.json] \
+        [lesfa::search::digest $inputs] $corners]
+    foreach row [dict get $record rows] {
         puts [format "twotone100 at %s: numerical floor %.1f dB and settling %.1f dB under the least product of %.3f uV" \
             [dict get $row corner] [expr {-[dict get $row floor_db]}] [expr {-[dict get $row settling_db]}] \
             [expr {1e6 * [dict get $row smallest_v]}]]
-        lappend verdict [expr {[dict get $row floor_db] <= -30.0 && [dict get $row settling_db] <= -30.0}]
     }
-    set verdict
-} -result {1 1}
+    lesfa::bench::judge_floor [dict get $record rows] -30.0
+    lmap row [dict get $record rows] {dict get $row corner}
+} -result {tt_27 ss_m40}
 
-foreach folder {floor fault_fourier_normalised bench} {
+foreach folder {fault_fourier_normalised bench} {
     file delete -force [file join [temporaryDirectory] $folder]
 }
 cleanupTests

@@ -17,16 +17,100 @@ proc cut {targets_path} {
         [file join [temporaryDirectory] first]
 }
 
-test first-committed {the committed first cut is what lesfa size --first writes from the tables} -body {
+# The scan's runs are read back from the committed scan record, which must
+# hold the decks that the present targets, tables and stage give. The runs
+# of the null run as they do in lesfa size --first.
+proc recorded_cut {} {
+    set ::scan_jobs {}
+    lesfa::first::cut sky130A [file join designs lesfa_amp targets.tcl] [file join signoff lesfa_amp.limits.toml] \
+        [file join build tables] cells [file join [temporaryDirectory] first] [list apply {{jobs} {
+            set ::scan_jobs $jobs
+            lesfa::first::recorded_runner sky130A [file join signoff lesfa_amp.limits.toml] \
+                [file join designs lesfa_amp scan.json] $jobs
+        }}]
+}
+
+test first-committed {the committed first cut is what lesfa size --first writes from the tables and the committed scan record} -body {
     set out [file join [temporaryDirectory] first_sizing.tcl]
-    exec tclsh bin/lesfa size --first -out $out
-    set fresh [open $out]
-    set committed [open [file join $root designs lesfa_amp first_cut.tcl]]
-    set same [expr {[lrange [split [read $fresh] \n] 2 end] eq [lrange [split [read $committed] \n] 2 end]}]
-    close $fresh
-    close $committed
-    set same
+    lesfa::first::write [dict get [recorded_cut] sizing] $out \
+        [list [file join designs lesfa_amp targets.tcl] "the tables of [file join build tables]" [file join signoff lesfa_amp.limits.toml]]
+    expr {[lesfa::read_file $out "no fresh first cut"] eq [lesfa::read_file [file join $root designs lesfa_amp first_cut.tcl] "no first cut"]}
 } -result 1
+
+# One smallsig run of the scan at the scan's first current, run again, must
+# give the noise figure of the committed record, which checks the plumbing
+# of the record. The twotone100 runs of the scan are of the kind that
+# stage_search.test runs.
+test first-scan-run {a smallsig run of the scan gives the noise figure that the committed scan record holds} -body {
+    set job [lindex $::scan_jobs 1]
+    set recorded [lindex [lesfa::first::recorded_runner sky130A $limits [file join $root designs lesfa_amp scan.json] $::scan_jobs] 1]
+    set fresh [lindex [lesfa::ngspice::run [list [dict replace $job folder [file join [temporaryDirectory] scan_run]]]] 0]
+    list [lesfa::first::run_name $job] [expr {abs([dict get $fresh nf_db] - [dict get $recorded nf_db]) < 0.01}]
+} -result {ics_0.750/smallsig 1}
+
+# two runs of the divider deck, with the ratio each one expects
+proc divider_jobs {values} {
+    set deck [lesfa::read_file [case ngspice_divider.sp] "no divider deck"]
+    set jobs {}
+    foreach {name value} $values {
+        lappend jobs [dict create folder [file join [temporaryDirectory] scan_record $name smallsig] \
+            deck [string map [list "r2 b 0 1k" "r2 b 0 $value"] $deck] expect ratio]
+    }
+    return $jobs
+}
+
+test first-scan-record-round-trip {a scan record written by its runner is read back with the same figures} -body {
+    set path [file join [temporaryDirectory] scan_record.json]
+    set jobs [divider_jobs {ics_0.300 1k ics_0.350 3k}]
+    set ran [lesfa::first::recording_runner sky130A $limits $path $jobs]
+    set read [lesfa::first::recorded_runner sky130A $limits $path $jobs]
+    list [lmap result $read {dict get $result ratio}] [expr {$ran eq $read}]
+} -result {{0.25 0.5} 1}
+
+# a scan record dict written back as JSON
+proc scan_record_text {record} {
+    package require json::write
+    set runs {}
+    foreach run [dict get $record runs] {
+        set values {}
+        dict for {name value} [dict get $run values] {
+            lappend values $name $value
+        }
+        lappend runs [json::write object run [json::write string [dict get $run run]] values [json::write object {*}$values]]
+    }
+    set fields {}
+    dict for {key value} $record {
+        lappend fields $key [expr {$key eq "runs" ? [json::write array {*}$runs] : [json::write string $value]}]
+    }
+    json::write object {*}$fields
+}
+
+test first-scan-record-refused {a scan record of other decks, with a run less, with its runs swapped, without a figure or its digest, or missing, is refused} -body {
+    set path [file join [temporaryDirectory] scan_record.json]
+    set jobs [divider_jobs {ics_0.300 1k ics_0.350 3k}]
+    lesfa::first::recording_runner sky130A $limits $path $jobs
+    set record [lesfa::search::read_json $path ""]
+    set runs [dict get $record runs]
+    set broken [file join [temporaryDirectory] scan_broken.json]
+    set messages {}
+    catch {lesfa::first::recorded_runner sky130A $limits $path [divider_jobs {ics_0.300 1k ics_0.350 2k}]} message
+    lappend messages $message
+    foreach change [list [dict replace $record runs [lrange $runs 0 0]] [dict replace $record runs [lreverse $runs]] \
+            [dict replace $record runs [list [lindex $runs 0] [dict replace [lindex $runs 1] values {share 0.5}]]] \
+            [dict remove $record digest]] {
+        lesfa::write_file $broken [scan_record_text $change]
+        catch {lesfa::first::recorded_runner sky130A $limits $broken $jobs} message
+        lappend messages $message
+    }
+    catch {lesfa::first::recorded_runner sky130A $limits [file join [temporaryDirectory] no_scan.json] $jobs} message
+    lappend messages $message
+    join [lmap message $messages {string map [list [temporaryDirectory]/ {}] $message}] \n
+} -result {first cut: the scan record scan_record.json is stale: its decks or models differ, so run lesfa size --first again
+first cut: the scan record scan_broken.json holds 1 runs for 2 decks
+first cut: the scan record scan_broken.json holds no run ics_0.300/smallsig in its place
+first cut: the run ics_0.350/smallsig of scan_broken.json gives no figure for ratio
+first cut: the scan record scan_broken.json has no digest
+first cut: no scan record no_scan.json: run lesfa size --first}
 
 test first-searched {the committed sizing is the first cut at the optimum of the committed search record} -body {
     set first [lesfa::sizing::load [file join $root designs lesfa_amp first_cut.tcl]]
@@ -263,6 +347,17 @@ test first-crossing-at-point {products equal at a point of the scan cross there,
         [lesfa::first::crossing {{0.6 0.4 0.5} {0.5 0.5 0.5}}]
 } -result {{ics_ma 0.5 crossed 1} {ics_ma 0.6 crossed 1} {ics_ma 0.5 crossed 1}}
 
+test first-crossing-none-tie {of two points that lie equally near one without a crossing, the one of higher ICS is taken, in either order} -body {
+    list [lesfa::first::crossing {{0.6 0.4 0.5} {0.5 0.4 0.5}}] [lesfa::first::crossing {{0.5 0.4 0.5} {0.6 0.4 0.5}}]
+} -result {{ics_ma 0.6 crossed 0} {ics_ma 0.6 crossed 0}}
+
+test first-with-scan {the scan's keys of a sizing keep the points, the crossing and whether the products crossed} -body {
+    set crossing {{0.40 0.4 0.5} {0.30 0.6 0.5}}
+    set apart {{0.6 0.2 0.5} {0.5 0.3 0.5}}
+    list [lesfa::first::with_scan {status first_cut} $crossing [lesfa::first::crossing $crossing]] \
+        [lesfa::first::with_scan {status first_cut} $apart [lesfa::first::crossing $apart]]
+} -result {{status first_cut search_scan {{0.40 0.4 0.5} {0.30 0.6 0.5}} search_crossing_ma 0.345 search_crossed 1} {status first_cut search_scan {{0.6 0.2 0.5} {0.5 0.3 0.5}} search_crossing_ma 0.500 search_crossed 0}}
+
 test first-crossing-zero {a product of zero fails} -body {
     lesfa::first::crossing {{0.6 0.4 0.5} {0.5 0 0.5}}
 } -returnCodes error -result {first cut: the scan point at 0.5 mA has a product that is not positive}
@@ -324,7 +419,7 @@ test first-point-good {the first cut's own point keeps every budget} -body {
     point_budgets 0.35 35
 } -result {}
 
-foreach folder {first zin first_sizing.tcl} {
+foreach folder {first zin first_sizing.tcl scan_run scan_record scan_record.json scan_broken.json} {
     file delete -force [file join [temporaryDirectory] $folder]
 }
 cleanupTests

@@ -2,67 +2,130 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set limits [file join $root signoff lesfa_amp.limits.toml]
 set first_path [file join $root designs lesfa_amp first_cut.tcl]
+set sweep [lesfa::search::read_record [file join $root designs lesfa_amp sweep.json]]
 
-# Two currents by three counts of R1 about the null of the scan, at tt_27
-# alone, so that every point costs one twotone100 run.
-proc short_grid {} {
-    dict create ics {0.300 0.350} r1 {29 35 41} corners tt_27 error_db 0.2 cap 6
-}
+# The record gives each figure to six digits, which a run on the same inputs
+# repeats. A tolerance of 1% and 1 degree leaves room for another build of
+# ngspice, while every other point of the record lies farther off in the
+# magnitude of at least one path, as test stage-evaluator-unique checks.
+set magnitude_tolerance 0.01
+set angle_tolerance 1.0
+
+# A short real search on a row of two counts of the committed grid at the
+# phase corner, 0.35 mA and 26 and 29 units, both of which keep the budgets
+# and whose two runs share one batch. It is made once for all tests, in a
+# cleared run folder, so that no earlier run is read back. A failed search is
+# kept as well, so that each test fails on it without running it again.
+set short_grid [dict create ics {0.350} r1 {26 29} corners [lrange [dict get $sweep grid corners] 0 0] \
+    error_db [dict get $sweep error_db] cap 2]
 
 proc short_search {} {
-    set first [lesfa::sizing::load $::first_path]
-    set targets [lesfa::first::targets [file join $::root designs lesfa_amp targets.tcl]]
-    set grid [short_grid]
-    set evaluate [list lesfa::search::stage_evaluator sky130A $::limits $first $::first_path $grid \
-        [file join [temporaryDirectory] short_search]]
-    set feasible [list apply {{targets limits sizing grid row column} {
-        lesfa::first::point_budgets [file join $::root build tables] $targets $limits $sizing \
-            [lindex [dict get $grid ics] $row] [lindex [dict get $grid r1] $column]
-    }} $targets $::limits $first $grid]
-    lesfa::search::run $grid $evaluate $feasible {1 1}
+    if {![info exists ::short_search]} {
+        set code [catch {
+            set out [file join [temporaryDirectory] stage_search]
+            file delete -force $out
+            set evaluate [list lesfa::search::stage_evaluator sky130A $::limits [lesfa::sizing::load $::first_path] \
+                $::first_path $::short_grid $out]
+            lesfa::search::run $::short_grid $evaluate [list apply {{row column} {}}] {0 1}
+        } result]
+        set ::short_search [list $code $result]
+    }
+    lassign $::short_search code result
+    if {$code} {
+        error $result
+    }
+    return $result
 }
 
-set short [short_search]
+# the figures of the short search's run at a column of its row
+proc short_run {column} {
+    dict get [short_search] results "0 $column" [lindex [dict get $::short_grid corners] 0]
+}
 
-test stage-search-status {the short search on the stage converges within its six runs} -body {
-    list [dict get $short status] [expr {[dict get $short runs] <= 6}]
-} -result {converged 1}
-
-# Each row's null lies where the phase test of the points read changes sign
-# between two neighbouring counts, and nowhere else among them.
-test stage-search-nulls {the nulls that the phase-test stage finds agree with the signs of the points it read} -body {
-    set wrong {}
-    dict for {row pairs} [dict get $short nulls] {
-        set read {}
-        foreach column {0 1 2} {
-            if {[dict exists $short results "$row $column" tt_27]} {
-                lappend read $column
-            }
-        }
-        set changes {}
-        foreach low [lrange $read 0 end-1] high [lrange $read 1 end] {
-            set state [dict get $short results]
-            set one [lesfa::search::signed_projection [dict get $state "$row $low" tt_27]]
-            set two [lesfa::search::signed_projection [dict get $state "$row $high" tt_27]]
-            if {($one > 0) != ($two > 0) && $high - $low == 1} {
-                lappend changes [list $low $high]
-            }
-        }
-        if {$changes ne $pairs} {
-            lappend wrong "row $row: found {$pairs}, signs give {$changes}"
+proc recorded {ics units} {
+    foreach point [dict get $::sweep points] {
+        if {[dict get $point ics_ma] == $ics && [dict get $point r1_units] == $units} {
+            return $point
         }
     }
-    set wrong
+    error "the sweep record has no point at $ics mA and $units units"
+}
+
+# what of the path figures lies outside the tolerance, or nothing
+proc path_misses {figures point} {
+    set misses {}
+    foreach path {cs cg} {
+        if {![dict exists $figures ${path}_a] || ![dict exists $figures ${path}_deg]} {
+            lappend misses "no figures of the $path path"
+            continue
+        }
+        set run [dict get $figures ${path}_a]
+        set kept [dict get $point ${path}_a]
+        if {abs($run - $kept) > $::magnitude_tolerance * abs($kept)} {
+            lappend misses [format "%s_a %.6g against %.6g" $path $run $kept]
+        }
+        set angle [expr {[dict get $figures ${path}_deg] - [dict get $point ${path}_deg]}]
+        set angle [expr {$angle - 360.0 * floor(($angle + 180.0) / 360.0)}]
+        if {abs($angle) > $::angle_tolerance} {
+            lappend misses [format "%s_deg %.6g against %.6g" $path [dict get $figures ${path}_deg] \
+                [dict get $point ${path}_deg]]
+        }
+    }
+    return $misses
+}
+
+test stage-search-short {the short search on the stage ends converged at 29 units, the better of its two points by the sweep record, in two runs} -body {
+    set result [short_search]
+    set phase [lindex [dict get $short_grid corners] 0]
+    set better [expr {[dict get [recorded 0.350 29] iip3_dbm $phase] > [dict get [recorded 0.350 26] iip3_dbm $phase] ? 1 : 0}]
+    list [dict get $result status] [dict get $result optimum] [dict get $result runs] $better
+} -result {converged {0 1} 2 1}
+
+test stage-evaluator-iip3 {each run of the short search gives the record's IIP3 at the phase corner within the record's error} -body {
+    set phase [lindex [dict get $short_grid corners] 0]
+    set misses {}
+    foreach column {0 1} units {26 29} {
+        set run [dict get [short_run $column] iip3_dbm]
+        set kept [dict get [recorded 0.350 $units] iip3_dbm $phase]
+        puts [format "stage evaluator at 0.35 mA, %d units and %s: IIP3 %.4f dBm, the sweep record %.4f dBm" $units $phase $run $kept]
+        if {abs($run - $kept) > [dict get $sweep error_db]} {
+            lappend misses "$units units: $run dBm against $kept dBm"
+        }
+    }
+    set misses
 } -result {}
 
-test stage-search-optimum {the short search ends at the best point it read under the tie rule} -body {
-    set points {}
-    set values {}
-    dict for {point corners} [dict get $short results] {
-        lappend points $point
-        lappend values [dict get $corners tt_27 iip3_dbm]
-    }
-    expr {[lesfa::search::best [short_grid] $points $values] eq [dict get $short optimum]}
-} -result 1
+test stage-evaluator-paths {each run gives the record's products of both paths within the path tolerance} -body {
+    concat [path_misses [short_run 0] [recorded 0.350 26]] [path_misses [short_run 1] [recorded 0.350 29]]
+} -result {}
 
+# A run at a neighbouring point or at another corner would match the record
+# elsewhere, or nowhere. Path figures are kept at the phase corner alone, so
+# a point's other corners are matched on IIP3.
+test stage-evaluator-unique {each run matches the record at its own point and the phase corner and at no other point or corner} -body {
+    set phase [lindex [dict get $sweep grid corners] 0]
+    set error_db [dict get $sweep error_db]
+    set found {}
+    foreach column {0 1} units {26 29} {
+        set figures [short_run $column]
+        set matches {}
+        foreach point [dict get $sweep points] {
+            if {abs([dict get $figures iip3_dbm] - [dict get $point iip3_dbm $phase]) <= $error_db
+                    && [path_misses $figures $point] eq ""} {
+                lappend matches [list [format %.3f [dict get $point ics_ma]] [dict get $point r1_units] $phase]
+            }
+            if {[dict get $point ics_ma] == 0.35 && [dict get $point r1_units] == $units} {
+                foreach corner [lrange [dict get $sweep grid corners] 1 end] {
+                    if {abs([dict get $figures iip3_dbm] - [dict get $point iip3_dbm $corner]) <= $error_db} {
+                        lappend matches [list 0.350 $units $corner]
+                    }
+                }
+            }
+        }
+        lappend found $matches
+    }
+    set found
+} -result {{{0.350 26 tt_27}} {{0.350 29 tt_27}}}
+
+file delete -force [file join [temporaryDirectory] stage_search]
 cleanupTests

@@ -52,6 +52,26 @@ namespace eval standin {
             lobes {{3 4 9.6 0.4 0.2} {4 11 9.8 0.6 0.25}}
         }
     }
+
+    # The optimum of each case, as row and column, and its objective in dBm.
+    # They were found by a brute force over the formulas below written apart
+    # from this file, and standin::optimum finds them again with its own tie
+    # rule. In the interior case ss_m40 binds at the null: 0.575 uA of the
+    # common-source product at 184 degrees to 0.505 uA leave 0.0795 uA, and
+    # 10 dBm less 10 log10 of that is 20.998 dBm.
+    variable optima {
+        interior       {{4 6} 20.9982}
+        valley         {{5 6} 18.6894}
+        valley_ripple  {{5 9} 18.8797}
+        valley_steeper {{5 8} 18.9194}
+        edge           {{9 5} 20.7940}
+        budget         {{5 7} 20.6118}
+        falling        {{4 6} 20.9982}
+        rising         {{4 6} 20.9982}
+        two_nulls      {{3 7} 22.0412}
+        infeasible     {{} {}}
+        lobes          {{4 11} 9.8000}
+    }
 }
 
 # Start a case with fresh counts. Extra keys and values change the case.
@@ -269,25 +289,49 @@ proc standin::objective {row column} {
     return $worst
 }
 
-# The stand-in's own optimum, by brute force under the search's tie rule,
-# with its objective and the runs that a sweep takes.
+# The stand-in's own optimum by brute force, with its objective and the
+# runs that a sweep takes. The tie rule is written out here rather than
+# taken from the search: of the points within the tie error of the greatest
+# objective, the one of fewest R1 units, and then of least ICS.
 proc standin::optimum {} {
     variable ics
     variable r1
     variable corners
-    set points {}
-    set values {}
+    variable case
+    set values [dict create]
     for {set row 0} {$row < [llength $ics]} {incr row} {
         for {set column 0} {$column < [llength $r1]} {incr column} {
             if {[feasible $row $column] eq ""} {
-                lappend points [list $row $column]
-                lappend values [objective $row $column]
+                dict set values [list $row $column] [objective $row $column]
             }
         }
     }
-    if {[llength $points] == 0} {
+    if {[dict size $values] == 0} {
         return [dict create point "" objective_dbm -Inf runs 0]
     }
-    set point [lesfa::search::best [grid] $points $values]
-    dict create point $point objective_dbm [objective {*}$point] runs [expr {[llength $points] * [llength $corners]}]
+    set top [tcl::mathfunc::max {*}[dict values $values]]
+    set point ""
+    dict for {candidate value} $values {
+        if {$value < $top - [dict get $case error_db]} {
+            continue
+        }
+        lassign $candidate row column
+        if {$point eq ""} {
+            set point $candidate
+            continue
+        }
+        lassign $point best_row best_column
+        if {[lindex $r1 $column] < [lindex $r1 $best_column]
+                || ([lindex $r1 $column] == [lindex $r1 $best_column] && [lindex $ics $row] < [lindex $ics $best_row])} {
+            set point $candidate
+        }
+    }
+    dict create point $point objective_dbm [dict get $values $point] runs [expr {[dict size $values] * [llength $corners]}]
+}
+
+# the optimum that the case names
+proc standin::named {name} {
+    variable optima
+    lassign [dict get $optima $name] point value
+    dict create point $point objective_dbm $value
 }

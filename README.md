@@ -11,7 +11,7 @@ The first cells stand now: the three leaf cells and the M1 to M4 pocket array, t
 | `make` | the main job on the default design, lesfa_amp: writes the netlists of the pocket array and the stage, tiles the array's layout and runs `signoff run signoff/lesfa_amp.toml` |
 | `make test` | every test of the project, with a closing line of passed and failed counts |
 
-`make netlist` and `make layout` run the two build steps alone. `make netlist` writes `build/lesfa_amp.spice`, the stage without its common-gate path in `build/lesfa_amp_cs.spice`, and the operating-point prints of smallsig in `build/lesfa_amp_operating.spice`. `make floor` runs `bin/lesfa floor`, which measures the numerical floor and the settling of twotone100 on the stage at tt_27 and ss_m40. `make` runs `bin/lesfa budgets` after signoff, which fails when smallsig's operating point breaks the headroom or mirror budget of the targets at any corner. `make tables` runs `bin/lesfa tables`, which sweeps nfet_01v8_lvt and the resistor unit at the 15 corners of the limits file into `build/tables/`. `make gm` compares the Gm of eq. (1) with ngspice at three corners, and `make size-first` writes the first cut, `designs/lesfa_amp/first_cut.tcl`, anew from `designs/lesfa_amp/targets.tcl`, the tables and a two-tone scan. `make floor-centre` fixes the decks' error at the search's start in `designs/lesfa_amp/floor.json`. `make screen` runs all 15 corners at the scan's centre and at the null brackets of the search's phase test, and writes the objective's corners to `designs/lesfa_amp/screen.json`. `make size` then runs the IM3 search and writes `designs/lesfa_amp/sizing.tcl` with its record `search.json`, and `make sweep` runs every point of the same grid into `sweep.json`. The three run outside CI on all cores and print a line after every batch of runs. `make accept` compares the two records. The first cut, the sizing and the records are generated and committed, and tests fail when the first cut differs from what `make size-first` writes, when the sizing is not the search record's optimum, or when the records are stale or fail the acceptance. `make check-guard` fails when a unit of the pair array lacks a dummy finger at either end or a pocket's p+ ring or n-well ring is open, and `make check-cuts` fails when a via of the array holds fewer than two cuts. `make` runs both before signoff. After signoff it runs `bin/lesfa wiring lesfa_pair_array` (also `make wiring`), which prints the resistance from each port of M1 to M4 to each of its pockets from signoff's rc extraction and fails when the two halves of a pair differ by more than 0.05 ohm. `make check-segment` compares the guard segment's extracted ports with its schematic. `bin/lesfa netlist pair_array` writes the same netlist as `make netlist`. Built files go to `build/`, which is never committed.
+`make netlist` and `make layout` run the two build steps alone. `make netlist` writes `build/lesfa_amp.spice`, the stage without its common-gate path in `build/lesfa_amp_cs.spice`, and the operating-point prints of smallsig in `build/lesfa_amp_operating.spice`. `make floor` runs `bin/lesfa floor`, which measures the numerical floor and the settling of twotone100 on the stage at tt_27 and ss_m40, and records them in `designs/lesfa_amp/floor_stage.json`. That record is committed, and a test judges it in place of the runs and fails when it is stale. `make` runs `bin/lesfa budgets` after signoff, which fails when smallsig's operating point breaks the headroom or mirror budget of the targets at any corner. `make tables` runs `bin/lesfa tables`, which sweeps nfet_01v8_lvt and the resistor unit at the 15 corners of the limits file into `build/tables/`. `make gm` compares the Gm of eq. (1) with ngspice at three corners, and `make size-first` writes the first cut, `designs/lesfa_amp/first_cut.tcl`, anew from `designs/lesfa_amp/targets.tcl`, the tables and a two-tone scan, whose runs it records in `designs/lesfa_amp/scan.json`. `make floor-centre` fixes the decks' error at the search's start in `designs/lesfa_amp/floor.json`. `make screen` runs all 15 corners at the scan's centre and at the null brackets of the search's phase test, and writes the objective's corners to `designs/lesfa_amp/screen.json`. `make size` then runs the IM3 search and writes `designs/lesfa_amp/sizing.tcl` with its record `search.json`, and `make sweep` runs every point of the same grid into `sweep.json`. The three run outside CI on all cores and print a line after every batch of runs. `make accept` compares the two records. The first cut, the sizing and the records are generated and committed, and tests fail when the first cut differs from what `make size-first` writes from the tables and the scan record, when the sizing is not the search record's optimum, or when the records are stale or fail the acceptance. `make check-guard` fails when a unit of the pair array lacks a dummy finger at either end or a pocket's p+ ring or n-well ring is open, and `make check-cuts` fails when a via of the array holds fewer than two cuts. `make` runs both before signoff. After signoff it runs `bin/lesfa wiring lesfa_pair_array` (also `make wiring`), which prints the resistance from each port of M1 to M4 to each of its pockets from signoff's rc extraction and fails when the two halves of a pair differ by more than 0.05 ohm. `make check-segment` compares the guard segment's extracted ports with its schematic. `bin/lesfa netlist pair_array` writes the same netlist as `make netlist`. Built files go to `build/`, which is never committed.
 
 ## Tools
 
@@ -29,9 +29,9 @@ which passes only the four variables that the project reads, so that nothing of 
 
 | Path | Content |
 |---|---|
-| `lesfa/` | the Tcl package: ngspice runner, tables, first cut, sizing reader, netlist writer, the geometry of the guard and dummy check, and the route table of an rc extraction |
+| `lesfa/` | the Tcl package: ngspice runner, tables, first cut, IM3 search and the sizer's commands, sizing reader, netlist writer, the geometry of the guard and dummy check, and the route table of an rc extraction |
 | `bin/lesfa` | the command |
-| `designs/lesfa_amp/` | the design targets and the first-cut sizing, which the netlist writer and the tiler read |
+| `designs/lesfa_amp/` | the design targets, the first cut, the searched sizing that the netlist writer and the tiler read, and the records of the scan, the floors, the screen, the search and the sweep |
 | `cells/` | the leaf cells, drawn in Magic, with their schematics |
 | `layout/` | the tiler, which builds the pocket array from the sizing in Magic Tcl, the guard and dummy check, and the via cut count in KLayout Python |
 | `signoff/` | the configuration, the locked limits copies and the pending list |
