@@ -510,9 +510,132 @@ numbers.
      - CI took 54 min 41 s on two cores in a clean environment, 91% of the
        budget before any extracted run.
      - high
-     - The tests run fewer simulations for the same checks.
-     - Not built yet. The cut of the tests' simulations is the work of a
-       later issue, and the README gives the present run times.
+     - The tests read committed records where a run checked logic alone:
+       the first cut's scan (designs/lesfa_amp/scan.json, test
+       first-committed) and the floor of twotone100 on the stage
+       (designs/lesfa_amp/floor_stage.json, test bench-floor-stage). Each
+       record carries a digest of its decks and models and is refused when
+       stale. The search's logic is checked on stand-ins and by the replay
+       of the committed sweep record, in place of a short search of six
+       runs. The real runs that stay check the plumbing: the first cut's
+       null runs, one smallsig run of the scan (first-scan-run) and a search
+       of two twotone100 points of the committed grid, which must repeat
+       the sweep record within its tie error (stage-search-short and the
+       stage-evaluator tests). The digest hashes the inputs with sha256sum,
+       and tests/all.tcl prints each suite's time.
+     - The README's run times, section Run times, with each suite's time on
+       two cores.
+   * - 34
+     - 33 of 73 code changes in the search passed every suite that was run:
+       the walk's steps, the cap and the move bound at their limits, the
+       1 dB rule at exactly 1 dB, the capped and infeasible endings, record
+       fields written but never read back, the floor record, and the size,
+       sweep and accept handling of ``bin/lesfa``. The stand-ins' reference
+       optimum was computed by the code under test.
+     - high
+     - A test for each change, named in the table below. Each stand-in case
+       names its optimum, found by a brute force over its formulas written
+       apart from the project, and standin::optimum applies the tie rule on
+       its own. The record readers check every field that the writers give.
+       The climb is a procedure of its own, and the screen, the search, the
+       sweep and the floor at the start are procedures of lesfa/sizer.tcl
+       that take the stage as command prefixes, so that tests/sizer.test
+       runs them on the stand-in. The writing of the scan's keys is
+       lesfa::first::with_scan. The weak tests beside the changes now match
+       their messages (search-record-garbled-objective and
+       search-tie-error-garbled), search-standin-sweep reads the status, and
+       search-records-current leaves no failure of the acceptance out.
+     - Each change was applied once to a copy of commit ddf7bbd and fails the
+       tests that the table names. No change passed, so none stands as a
+       listed miss.
+
+A reading of the climb for these tests found one fault that no committed
+run met. On a grid of one corner the phase-test stage measures points in
+full that no line reaches, and where every point about the climb lay more
+than the tie error under such a point, the tie rule picked nothing and the
+climb stopped with an error. It now takes the best point about it under
+its own tie rule (test search-climb-under-top).
+
+.. list-table:: Changes of the probe of the search and the tests that fail on them, on commit ddf7bbd
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Change
+     - Failing tests
+   * - the phase test's sign ``> 0`` made ``>= 0``
+     - search-sign-zero
+   * - the walk's step started from the other end of the pair
+     - search-walk-path-one, -two and -rows, search-standin-paths,
+       search-screen-grow, search-replay
+   * - the stride of 2 made 4
+     - search-walk-path-one, -two and -rows, search-standin-paths,
+       search-screen-grow, search-replay
+   * - the bisection's middle rounded up
+     - search-walk-path-two, search-standin-paths
+   * - the start column set to the middle of the axis
+     - search-start, search-start-off-axis, search-replay
+   * - the start row farthest from the crossing
+     - search-start, search-replay, sizer-floor-centre
+   * - the cap's ``>`` made ``>=``
+     - search-measure-cap-exact, search-cap-exact
+   * - the climb's ``move <= moves`` made ``<``
+     - search-climb-bound
+   * - the 1 dB rule's ``>`` made ``>=``
+     - search-accept-under
+   * - the no-crossing rule's ``<`` made ``<=``
+     - first-crossing-none-tie
+   * - a capped search that keeps its start in place of its best point
+       measured at every corner
+     - search-cap-best-measured
+   * - a sweep with nothing feasible that says converged
+     - search-standin-sweep, search-sweep-infeasible
+   * - a cap of a half in place of a third, now in lesfa::search::begin
+     - search-cap-feasible, search-record-round-trip, search-progress
+   * - the climb's top taken from the local set
+     - search-climb-top
+   * - the record's wall time in ms
+     - search-record-round-trip, sizer-wall-time
+   * - a point's objective_dbm not written
+     - search-record-round-trip, search-record-fields,
+       search-record-sweep-fields and six tests of tests/sizer.test
+   * - the nulls written without their brackets
+     - search-record-round-trip, search-record-fields and four tests of
+       tests/sizer.test
+   * - the climb written empty
+     - search-record-round-trip
+   * - the optimum's objective taken from the phase corner alone
+     - search-record-round-trip, search-record-fields,
+       search-record-sweep-fields and five tests of tests/sizer.test
+   * - a missing input of the digest not refused by name
+     - search-digest-missing
+   * - read_record no longer needing runs
+     - search-record-fields
+   * - the grid check ignoring the ICS axis
+     - search-accept-grid
+   * - the grid check ignoring the corners
+     - search-accept-grid
+   * - search_crossed always 1, now in lesfa::first::with_scan
+     - first-with-scan
+   * - a negative tie error accepted by read_floor
+     - sizer-floor-record-limits
+   * - the centre's floor taken at tt_27 alone
+     - sizer-floor-centre
+   * - the centre's floor run at grid point 0 0
+     - sizer-floor-centre
+   * - the size writer keeping the first cut's R1 count, now in
+       lesfa/sizer.tcl
+     - sizer-size-sizing
+   * - the generator named as ``bin/lesfa size --first``
+     - sizer-size-sizing
+   * - the sizer's wall time in ms
+     - sizer-wall-time
+   * - a stale floor record accepted
+     - sizer-stale-floor
+   * - ``bin/lesfa accept`` exiting 0 on a failed verdict
+     - search-accept-command-fails, sizer-accept-command
+   * - size and sweep writing each other's record
+     - sizer-size, sizer-size-sizing, sizer-sweep and four more tests of
+       tests/sizer.test
 
 Review of the first cut, the guard check and the benches
 --------------------------------------------------------

@@ -216,15 +216,21 @@ proc lesfa::bench::read_floor_record {path digest corners} {
     return $record
 }
 
-# The worst of the floor and settling figures over the rows, which fails
-# where it lies over the limit in dB under the least product.
-proc lesfa::bench::judge_floor {rows limit} {
+# The worst of the floor and settling figures over the rows, with its
+# corner and what it is.
+proc lesfa::bench::worst_floor {rows} {
     set entries {}
     foreach row $rows {
         lappend entries [dict create corner [dict get $row corner] what "numerical floor" db [dict get $row floor_db]]
         lappend entries [dict create corner [dict get $row corner] what settling db [dict get $row settling_db]]
     }
-    set worst [lesfa::ngspice::extreme greatest $entries db]
+    lesfa::ngspice::extreme greatest $entries db
+}
+
+# The worst figure over the rows, which fails where it lies over the limit
+# in dB under the least product.
+proc lesfa::bench::judge_floor {rows limit} {
+    set worst [worst_floor $rows]
     if {[dict get $worst db] > $limit} {
         error [format "bench: the %s at %s lies %.2f dB under the least product, short of the limit of %g dB" \
             [dict get $worst what] [dict get $worst corner] [expr {-[dict get $worst db]}] [expr {-$limit}]]

@@ -448,6 +448,9 @@ proc lesfa::first::scan {kit limits targets tables design base out {runner lesfa
 # of tt_27, which tells whether a scan record still holds for them.
 proc lesfa::first::scan_digest {kit limits jobs} {
     package require sha256
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "first cut: PDK_ROOT is not set, so the scan's decks cannot be named from it"
+    }
     set root [file normalize $::env(PDK_ROOT)]
     set texts {}
     foreach job $jobs {

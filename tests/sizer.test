@@ -163,6 +163,42 @@ test sizer-screen {lesfa screen writes a screen record of the design's digest, w
         [dict get $screen error_db]
 } -output {*lesfa: wrote */screen/screen.json*} -match glob -result {1 tt_27 0.1000}
 
+# In the lobes case the set of tt_27 and ss_m40 leaves out ff_85, which is
+# least at the search's optimum, row 4 and column 11 (test
+# standin-lobes-screen), so the search's check opens the corners. The
+# screen here holds no point of its own, so the set is taken again over the
+# grown point alone, where ss_m40 stands 0.5 dB over ff_85.
+test sizer-screen-grow {lesfa screen grows a screen that a search record opened by its optimum, with no run} -body {
+    standin::use lobes
+    set folder [standin_design grow]
+    set screen [lesfa::search::read_screen [file join $folder screen.json]]
+    dict set screen screen corners {tt_27 ss_m40}
+    lesfa::write_file [file join $folder screen.json] [lesfa::search::screen_text $screen]
+    set status [dict get [lesfa::search::read_record [sizer_run size $folder]] status]
+    set runs $standin::runs
+    set design [lesfa::sizer::design sky130A $::limits $folder $::all_corners]
+    lesfa::sizer::screen $design $standin::corners [standin_stage]
+    set grown [lesfa::search::read_screen [file join $folder screen.json]]
+    set point [lindex [dict get $grown screen points] end]
+    list $status [dict get $grown screen corners] [dict get $point ics_ma] [dict get $point r1_units] \
+        [dict get $point source] [expr {$standin::runs - $runs}]
+} -output {*lesfa: screen: search.json opened the corners at ICS 0.350 mA and 50 units, where ff_85 is least*with no new run*} \
+    -match glob -result {{corners open} {tt_27 ff_85} 0.350 50 {the check of lesfa size} 0}
+
+test sizer-screen-stale-record {a search record of other inputs does not grow the screen, which runs afresh} -body {
+    standin::use lobes
+    set folder [standin_design grow_stale]
+    set screen [lesfa::search::read_screen [file join $folder screen.json]]
+    dict set screen screen corners {tt_27 ss_m40}
+    lesfa::write_file [file join $folder screen.json] [lesfa::search::screen_text $screen]
+    set record [sizer_run size $folder]
+    lesfa::write_file $record [string map [list [dict get $screen digest] d1] [lesfa::read_file $record ""]]
+    set runs $standin::runs
+    set design [lesfa::sizer::design sky130A $::limits $folder $::all_corners]
+    lesfa::sizer::screen $design $standin::corners [standin_stage]
+    expr {$standin::runs > $runs}
+} -output {*from * runs in *} -match glob -result 1
+
 # bin/lesfa accept on the stand-in's records in a design folder given by its
 # path, which bin/lesfa joins to designs as it stands.
 test sizer-accept-command {bin/lesfa accept exits 0 on the stand-in's search and sweep, and 1 on a sweep record given as the search} -body {
@@ -239,7 +275,7 @@ test sizer-floor-record-missing {a missing floor record is refused with the comm
 } -returnCodes error -match glob -result {search: no floor record */no_floor.json: run lesfa floor -centre first}
 
 foreach folder {size sweep wall edges stale_floor stale_screen screen_error infeasible screen accept settling_within settling_over
-        no_design centre_runs} {
+        no_design centre_runs grow grow_stale} {
     file delete -force [file join [temporaryDirectory] $folder]
 }
 file delete -force [file join [temporaryDirectory] floor_case.json]
