@@ -1121,6 +1121,9 @@ proc lesfa::search::model_files {kit limits corners} {
     lsort $seen
 }
 
+# Each file is hashed by sha256sum, since tcllib's own hash takes about 100
+# times as long over the model files, and the digest is that of the lines of
+# hash and file name.
 proc lesfa::search::digest {files} {
     package require sha256
     if {[llength $files] == 0} {
