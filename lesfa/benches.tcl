@@ -165,6 +165,14 @@ proc lesfa::bench::floor_record {command rows inputs digest} {
         }
         lappend named [json::write string $path]
     }
+    set text [json::write object command [json::write string $command] digest [json::write string $digest] \
+        inputs [json::write array {*}$named] rows [rows_json $rows]]
+    return "$text\n"
+}
+
+# The rows of a floor as a JSON array, which both floor records hold.
+proc lesfa::bench::rows_json {rows} {
+    package require json::write
     set items {}
     foreach row $rows {
         set fields [list corner [json::write string [dict get $row corner]]]
@@ -173,9 +181,7 @@ proc lesfa::bench::floor_record {command rows inputs digest} {
         }
         lappend items [json::write object {*}$fields]
     }
-    set text [json::write object command [json::write string $command] digest [json::write string $digest] \
-        inputs [json::write array {*}$named] rows [json::write array {*}$items]]
-    return "$text\n"
+    json::write array {*}$items
 }
 
 # A floor record read back. It must be JSON with a command, a digest and one

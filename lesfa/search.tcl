@@ -1739,18 +1739,10 @@ proc lesfa::search::centre_floor {kit limits sizing source grid deck out} {
 proc lesfa::search::floor_record {floor digest} {
     package require json::write
     json::write indented 1
-    set rows {}
-    foreach row [dict get $floor rows] {
-        set fields [list corner [json::write string [dict get $row corner]]]
-        foreach key {smallest_v change_v floor_db settling_v settling_db} {
-            lappend fields $key [format %.6g [dict get $row $key]]
-        }
-        lappend rows [json::write object {*}$fields]
-    }
     set text [json::write object command [json::write string "lesfa floor -centre"] \
         ics_ma [dict get $floor ics_ma] r1_units [dict get $floor r1_units] \
         error_db [number [dict get $floor error_db]] digest [json::write string $digest] \
-        rows [json::write array {*}$rows]]
+        rows [lesfa::bench::rows_json [dict get $floor rows]]]
     return "$text\n"
 }
 
