@@ -344,7 +344,8 @@ centres the axis on the point nearest one and writes search_crossed 0 into
 the first cut. The 12-point R1 axis runs in steps of 3 units about the first
 cut's count.
 
-The scan's 16 runs take about 7 CPU minutes, so ``bin/lesfa size --first``
+The scan's 16 runs took 7 min 10 s of CPU in the run that wrote the
+committed record, on the tree of commit ddf7bbd, so ``bin/lesfa size --first``
 writes their figures to designs/lesfa_amp/scan.json with a digest of their
 decks and of the tt 27 C model files. The test first-committed makes the
 first cut again with the scan's runs read back from that record, its null
@@ -515,8 +516,9 @@ of its figures, the optimum as such a point with the same objective, the
 edges, the screen, the check at the optimum and, in a search record, the
 nulls, the line starts, the points reached, the climb and the sequence. A
 missing or garbled field is refused with a message that names it. The
-digest hashes each input with sha256sum, which takes about 0.1 s for the 184
-model files of the 15 corners, where tcllib's own hash took 11.6 s. The test
+digest hashes each input with sha256sum, which took 0.1 s for the 184
+model files of the 15 corners on the tree of commit ddf7bbd, where tcllib's
+own hash took 11.6 s. The test
 search-digest-second checks it against tcllib's hash of two files.
 
 The screen, the search, the sweep and the floor at the start are procedures
