@@ -183,6 +183,54 @@ test bench-im3-phase-delayed {a delayed compressive cubic's lower product oppose
         [near [expr {abs([dict get $figures im3_upper_deg])}] 180.0 2.0]
 } -result {near near}
 
+# The capacitor turns the cubic's current 90 degrees ahead of the memoryless
+# cubic's 180. Taken as phasors, the compression of each fundamental by the
+# cubic, 9/4 a3 A^2 in quadrature with a1 at A = 25.1 mV, turns it by -0.17
+# degrees, which leaves both products at -89.8 degrees.
+test bench-im3-phase-quadrature {a cubic in quadrature gives both products a phase of -90 degrees, not 270} -body {
+    set figures [standin_run twotone100 twotone_cubic_quadrature.spice {im3_lower_deg im3_upper_deg}]
+    list [near [dict get $figures im3_lower_deg] -89.8 0.5] [near [dict get $figures im3_upper_deg] -89.8 0.5]
+} -result {near near}
+
+# The intercepts of twotone_cubic_settling.spice over one period of the tone
+# spacing from start, by a discrete Fourier transform of the stand-in's
+# current. The memory node's voltage follows the ramp of 1 ns and the fall
+# of 2 us. The bins are those of the products and of the fundamentals.
+proc settling_intercepts {start} {
+    set amplitude [expr {sqrt(800 * 10 ** ((-25 - 30) / 10.0)) / 2}]
+    set pi [expr {acos(-1)}]
+    set count 2048
+    set bins {99 100 101 102}
+    foreach bin $bins {
+        set real($bin) 0.0
+        set imaginary($bin) 0.0
+    }
+    for {set index 0} {$index < $count} {incr index} {
+        set time [expr {$start + 1e-6 * $index / $count}]
+        set memory [expr {2e-6 / 1e-9 * (exp(1e-9 / 2e-6) - 1) * exp(-$time / 2e-6)}]
+        set v [expr {$amplitude * (sin(2 * $pi * 100e6 * $time) + sin(2 * $pi * 101e6 * $time))}]
+        set current [expr {0.01 * $v - 0.0211 * (1 + 20 * $memory) * $v ** 3}]
+        foreach bin $bins {
+            set angle [expr {2 * $pi * $bin * $index / $count}]
+            set real($bin) [expr {$real($bin) + $current * cos($angle)}]
+            set imaginary($bin) [expr {$imaginary($bin) - $current * sin($angle)}]
+        }
+    }
+    foreach bin $bins {
+        set magnitude($bin) [expr {hypot($real($bin), $imaginary($bin))}]
+    }
+    list [expr {-25 + 10 * log10($magnitude(100) / $magnitude(99))}] \
+        [expr {-25 + 10 * log10($magnitude(101) / $magnitude(102))}]
+}
+
+# The period from 7 us, the settling time, would give 3.22 dBm rather than
+# 3.84 dBm.
+test bench-iip3-settling {twotone100 takes the products over the second period of the tone spacing after the settling time} -body {
+    set figures [standin_run twotone100 twotone_cubic_settling.spice {iip3_lower_dbm iip3_upper_dbm}]
+    lassign [settling_intercepts 8e-6] lower upper
+    list [near [dict get $figures iip3_lower_dbm] $lower 0.05] [near [dict get $figures iip3_upper_dbm] $upper 0.05]
+} -result {near near}
+
 test bench-output-cm-equal {smallsig gives the common-mode impedance of two equal resistors to VDD as the pair in parallel} -body {
     set impedance [dict get [standin_run smallsig standin_output_cm.spice output_cm_ohm] output_cm_ohm]
     near $impedance 500.0 0.1
