@@ -337,6 +337,59 @@ test bench-floor-zero {a product of zero fails} -body {
     lesfa::bench::compare $coarse $fine
 } -returnCodes error -result {bench: a product of zero cannot be compared}
 
+# The same pair of runs either way round: the lower product moves by 0.1 uV
+# and its smaller value, 1 uV, stands under the change.
+proc smallest_floor {coarse fine} {
+    set figures [lesfa::bench::compare $coarse $fine]
+    list [format %.2f [dict get $figures floor_db]] [dict get $figures smallest_v]
+}
+
+test bench-floor-smallest-coarse {the smallest product is the coarse run's where that one is smaller} -body {
+    smallest_floor {im3_lower_v 1e-6 im3_lower_deg 10 im3_upper_v 2e-6 im3_upper_deg 20} \
+        {im3_lower_v 1.1e-6 im3_lower_deg 10 im3_upper_v 2.01e-6 im3_upper_deg 20}
+} -result {-20.00 1e-6}
+
+test bench-floor-smallest-fine {the smallest product is the fine run's where that one is smaller} -body {
+    smallest_floor {im3_lower_v 1.1e-6 im3_lower_deg 10 im3_upper_v 2.01e-6 im3_upper_deg 20} \
+        {im3_lower_v 1e-6 im3_lower_deg 10 im3_upper_v 2e-6 im3_upper_deg 20}
+} -result {-20.00 1e-6}
+
+# The product that moves most, by 0.2 uV, is not the smallest one, and
+# 0.2 uV under 1 uV is -13.98 dB.
+test bench-floor-smallest-lower {the smallest product is the lower one where the upper one moves most} -body {
+    smallest_floor {im3_lower_v 1e-6 im3_lower_deg 0 im3_upper_v 2e-6 im3_upper_deg 0} \
+        {im3_lower_v 1.01e-6 im3_lower_deg 0 im3_upper_v 2.2e-6 im3_upper_deg 0}
+} -result {-13.98 1e-6}
+
+test bench-floor-smallest-upper {the smallest product is the upper one where the lower one moves most} -body {
+    smallest_floor {im3_lower_v 2e-6 im3_lower_deg 0 im3_upper_v 1e-6 im3_upper_deg 0} \
+        {im3_lower_v 2.2e-6 im3_lower_deg 0 im3_upper_v 1.01e-6 im3_upper_deg 0}
+} -result {-13.98 1e-6}
+
+test bench-floor-zero-fine {a product of zero in the fine run fails} -body {
+    set coarse {im3_lower_v 1e-7 im3_lower_deg 0 im3_upper_v 1e-6 im3_upper_deg 0}
+    set fine {im3_lower_v 0 im3_lower_deg 0 im3_upper_v 1e-6 im3_upper_deg 0}
+    lesfa::bench::compare $coarse $fine
+} -returnCodes error -result {bench: a product of zero cannot be compared}
+
+test bench-floor-zero-upper {an upper product of zero fails} -body {
+    set coarse {im3_lower_v 1e-6 im3_lower_deg 0 im3_upper_v 1e-7 im3_upper_deg 0}
+    set fine {im3_lower_v 1e-6 im3_lower_deg 0 im3_upper_v 0 im3_upper_deg 0}
+    lesfa::bench::compare $coarse $fine
+} -returnCodes error -result {bench: a product of zero cannot be compared}
+
+test bench-tenth-fixed {a tenth that format writes without an exponent stays as it is} -body {
+    lesfa::bench::tenth 1e-3
+} -result 0.0001
+
+test bench-tenth-exponent {a tenth just past the fixed notation loses the leading zero of its exponent} -body {
+    lesfa::bench::tenth 1e-4
+} -result 1e-5
+
+test bench-tenth-two-digits {a tenth with an exponent of two digits keeps both} -body {
+    lesfa::bench::tenth 1e-9
+} -result 1e-10
+
 test bench-farthest-negative {the farthest value is the negative one where it lies farther} -body {
     dict get [lesfa::bench::farthest {{device M1 value 3.4} {device M3 value -5.2}} value] device
 } -result M3
@@ -348,6 +401,11 @@ test bench-farthest-positive {the farthest value is the positive one where it li
 test bench-farthest-order {the pick does not depend on the order of the entries} -body {
     dict get [lesfa::bench::farthest {{device M3 value -5.2} {device M1 value 3.4}} value] device
 } -result M3
+
+test bench-farthest-tie {at equal distance either side the positive value is taken, in either order} -body {
+    list [dict get [lesfa::bench::farthest {{device M1 value -3.4} {device M3 value 3.4}} value] device] \
+        [dict get [lesfa::bench::farthest {{device M3 value 3.4} {device M1 value -3.4}} value] device]
+} -result {M3 M3}
 
 test bench-farthest-empty {no entries fail} -body {
     lesfa::bench::farthest {} value
