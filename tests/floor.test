@@ -111,6 +111,44 @@ test floor-jobs-garbled-tolerance {a deck whose reltol is no number fails} -body
     floor_settings [tolerance_deck floor_garbled_tolerance.sp ".options reltol=1e-6x"]
 } -returnCodes error -match glob -result {bench: *floor_garbled_tolerance.sp sets reltol to '1e-6x', no positive number}
 
+test floor-jobs-zero-tolerance {a deck at reltol 0 fails} -body {
+    floor_settings [tolerance_deck floor_zero_tolerance.sp ".options reltol=0"]
+} -returnCodes error -match glob -result {bench: *floor_zero_tolerance.sp sets reltol to '0', no positive number}
+
+# a copy of floor_settling.sp with its line of settling time and step replaced
+proc settings_deck {name line} {
+    set text [lesfa::read_file [case floor_settling.sp] "no floor_settling.sp"]
+    makeFile [string map [list ".param settle=3u step=20p" $line] $text] $name
+}
+
+test floor-jobs-step-ns {a deck whose step is not in ps fails} -body {
+    floor_settings [settings_deck floor_step_ns.sp ".param settle=3u step=0.02n"]
+} -returnCodes error -match glob -result {bench: *floor_step_ns.sp sets no step in ps or no settling time in us}
+
+test floor-jobs-settle-ns {a deck whose settling time is not in us fails} -body {
+    floor_settings [settings_deck floor_settle_ns.sp ".param settle=3000n step=20p"]
+} -returnCodes error -match glob -result {bench: *floor_settle_ns.sp sets no step in ps or no settling time in us}
+
+test floor-jobs-two-steps {a deck that sets its step twice fails} -body {
+    floor_settings [settings_deck floor_two_steps.sp ".param settle=3u step=20p\n.param step=20p"]
+} -returnCodes error -result {bench: 'step=20p' appears 2 times in the deck, not once}
+
+test floor-jobs-two-settling-times {a deck that sets its settling time twice fails} -body {
+    floor_settings [settings_deck floor_two_settling_times.sp ".param settle=3u step=20p\n.param settle=3u"]
+} -returnCodes error -result {bench: 'settle=3u' appears 2 times in the deck, not once}
+
+test floor-jobs-corner {a corner that the limits file does not hold fails} -body {
+    lesfa::bench::floor_jobs sky130A $::limits [case floor_settling.sp] [case standin_divider.spice] \
+        [file join [temporaryDirectory] floor_jobs] {tt_27 tt_99}
+} -returnCodes error -result {limits: no corner tt_99}
+
+test floor-jobs-corners {each corner gets its coarse, fine and long runs in a folder of its own} -body {
+    lmap job [lesfa::bench::floor_jobs sky130A $::limits [case floor_settling.sp] [case standin_divider.spice] \
+        [file join [temporaryDirectory] floor_jobs] {tt_27 ss_m40}] {
+        file join {*}[lrange [file split [dict get $job folder]] end-1 end]
+    }
+} -result {tt_27/coarse tt_27/fine tt_27/long ss_m40/coarse ss_m40/fine ss_m40/long}
+
 test floor-command-first-worse {bin/lesfa floor fails on the first corner's floor just over the limit, the second corner within} -body {
     floor_command floor_fine_tt.spice
 } -result {1 {tt_27 -29.5 under ss_m40 -33.0 under} fail -29.5 {numerical floor} tt_27 -30}
@@ -142,7 +180,8 @@ test floor-command-deck-missing {bin/lesfa floor -deck fails on a deck that does
     floor_deck [file join [temporaryDirectory] nodeck.sp]
 } -returnCodes ok -match glob -result {1 {lesfa: bench: no deck *nodeck.sp*}}
 
-foreach name {floor_loose.sp floor_mantissa.sp floor_no_tolerance.sp floor_two_tolerances.sp floor_garbled_tolerance.sp} {
+foreach name {floor_loose.sp floor_mantissa.sp floor_no_tolerance.sp floor_two_tolerances.sp floor_garbled_tolerance.sp \
+        floor_zero_tolerance.sp floor_step_ns.sp floor_settle_ns.sp floor_two_steps.sp floor_two_settling_times.sp} {
     removeFile $name
 }
 foreach folder {floor_rows floor_command floor_jobs} {
