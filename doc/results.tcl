@@ -38,7 +38,23 @@ foreach line [lrange $lines 1 end] {
     if {$netlist ne "schematic"} {
         error "results: $row at $where was judged on the $netlist, which these tables do not expect"
     }
+    if {[dict exists $values $row $where]} {
+        error "results: values.csv holds $row at $where twice"
+    }
     dict set values $row $where $value
+}
+
+# one figure of values.csv, which must be there and be a number
+proc figure_of {row where} {
+    global values
+    if {![dict exists $values $row $where]} {
+        error "results: values.csv holds no $row at $where"
+    }
+    set value [dict get $values $row $where]
+    if {![string is double -strict $value]} {
+        error "results: $row at $where in values.csv is '$value', not a number"
+    }
+    return $value
 }
 
 proc table {caption header rows} {
@@ -63,7 +79,7 @@ set rows {}
 foreach name $corners {
     set row [list $name]
     foreach {key format} {gain %.2f iip3_100 %.2f idd %.3f nf %.2f s11 %.2f} {
-        lappend row [format $format [dict get $values $key $name]]
+        lappend row [format $format [figure_of $key $name]]
     }
     lappend rows $row
 }
@@ -81,10 +97,13 @@ append text [table "Binding rows at every corner" \
     {corner "gain (dB)" "IIP3 100 MHz (dBm)" "IDD (mA)" "NF (dB)" "S11 (dB)"} $rows]
 
 # stretch rows
+if {![dict exists $values iip3_250]} {
+    error "results: values.csv holds no iip3_250"
+}
 set rows {}
 foreach name [dict keys [dict get $values iip3_250]] {
-    lappend rows [list $name [format %.2f [dict get $values iip3_250 $name]] \
-        [format %.2f [dict get $values iip3_10 $name]] [format %.2f [dict get $values iip3_gain_cg $name]]]
+    lappend rows [list $name [format %.2f [figure_of iip3_250 $name]] \
+        [format %.2f [figure_of iip3_10 $name]] [format %.2f [figure_of iip3_gain_cg $name]]]
 }
 lappend rows [list limit "at least [lesfa::limits::bound $limits iip3_250 min]" none \
     "at least [lesfa::limits::bound $limits iip3_gain_cg min]"]
@@ -107,12 +126,15 @@ foreach figure $figures {
     set sum [expr {$sum + [dict get $figure iip3_dbm]}]
     incr passed [expr {int([dict get $figure iip3_ok])}]
 }
-set shares [dict get $values iip3_mc]
+set shares {}
+if {[dict exists $values iip3_mc]} {
+    set shares [dict get $values iip3_mc]
+}
 if {[dict size $shares] != 1} {
     error "results: values.csv holds [dict size $shares] figures of iip3_mc, not one"
 }
 set where [lindex [dict keys $shares] 0]
-set share [lindex [dict values $shares] 0]
+set share [figure_of iip3_mc $where]
 if {![regexp {iip3_floor_dbm=([-0-9.]+)} $where -> floor]} {
     error "results: the mismatch row of values.csv names no iip3_floor_dbm: $where"
 }

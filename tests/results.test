@@ -124,6 +124,67 @@ test results-usage {more than a commit, a run folder and an output is refused} -
     results_script 1234abc $runs out.rst more
 } -result {2 {usage: tclsh doc/results.tcl COMMIT ?RUN_FOLDER? ?OUTPUT?}}
 
+test results-no-arguments {a run without the commit is refused} -body {
+    results_script
+} -result {2 {usage: tclsh doc/results.tcl COMMIT ?RUN_FOLDER? ?OUTPUT?}}
+
+# a copy of the fixed run folders whose values.csv has each line that matches
+# a pattern replaced
+proc values_copy {name pattern replacement} {
+    set copy [runs_copy $name]
+    set path [file join $copy values.csv]
+    set text [lesfa::read_file $path "no values.csv in $copy"]
+    if {![regsub -all -line $pattern $text $replacement text]} {
+        error "no line of values.csv matches $pattern"
+    }
+    lesfa::write_file $path $text
+    return $copy
+}
+
+test results-values-header {a values.csv whose header lacks the netlist column fails} -body {
+    results_failure [values_copy values_header {^row,where,value,unit,netlist$} row,where,value,unit]
+} -match glob -result {1 {results: */values.csv has the header 'row,where,value,unit'}}
+
+test results-values-layout {a row of values.csv judged on the layout fails} -body {
+    results_failure [values_copy values_layout {^(gain,tt_27,.*),schematic$} {\1,layout}]
+} -result {1 {results: gain at tt_27 was judged on the layout, which these tables do not expect}}
+
+test results-values-twice {a row of values.csv given twice at a corner fails} -body {
+    results_failure [values_copy values_twice {^gain,tt_27,.*$} "&\n&"]
+} -result {1 {results: values.csv holds gain at tt_27 twice}}
+
+test results-values-missing {a binding row that values.csv lacks at a corner fails} -body {
+    results_failure [values_copy values_missing {^gain,ff_85,.*\n} {}]
+} -result {1 {results: values.csv holds no gain at ff_85}}
+
+test results-values-text {a binding figure that is no number fails} -body {
+    results_failure [values_copy values_text {^gain,tt_27,[^,]*,} {gain,tt_27,high,}]
+} -result {1 {results: gain at tt_27 in values.csv is 'high', not a number}}
+
+test results-values-no-stretch {a values.csv without the rows of IIP3 at 250 MHz fails} -body {
+    results_failure [values_copy values_no_stretch {^iip3_250,.*\n} {}]
+} -result {1 {results: values.csv holds no iip3_250}}
+
+test results-values-stretch-missing {a stretch row that values.csv lacks at a corner of iip3_250 fails} -body {
+    results_failure [values_copy values_stretch_missing {^iip3_gain_cg,ss_85,.*\n} {}]
+} -result {1 {results: values.csv holds no iip3_gain_cg at ss_85}}
+
+test results-values-no-mismatch {a values.csv without the mismatch row fails} -body {
+    results_failure [values_copy values_no_mismatch {^iip3_mc,.*\n} {}]
+} -result {1 {results: values.csv holds 0 figures of iip3_mc, not one}}
+
+test results-values-two-mismatch {a values.csv with two mismatch rows fails} -body {
+    results_failure [values_copy values_two_mismatch {^iip3_mc,"tt_27(.*)$} "&\niip3_mc,\"tt_85\\1"]
+} -result {1 {results: values.csv holds 2 figures of iip3_mc, not one}}
+
+test results-values-no-floor {a mismatch row that names no floor fails} -body {
+    results_failure [values_copy values_no_floor {iip3_floor_dbm=} {floor=}]
+} -result {1 {results: the mismatch row of values.csv names no iip3_floor_dbm: "tt_27 floor=-3.0 vdd=1.35, mean of 3 samples"}}
+
+test results-values-share-text {a mismatch share that is no number fails} -body {
+    results_failure [values_copy values_share_text {^(iip3_mc,"[^"]*"),[^,]*,} {\1,most,}]
+} -result {1 {results: iip3_mc at "tt_27 iip3_floor_dbm=-3.0 vdd=1.35, mean of 3 samples" in values.csv is 'most', not a number}}
+
 test results-no-values {a run folder without values.csv fails} -body {
     set copy [runs_copy no_values]
     file delete [file join $copy values.csv]
