@@ -198,5 +198,88 @@ test guard-attach-corner {a device at the corner where two fingers meet goes to 
         [lmap finger [lesfa::guard::attach_devices [list $upper $lower] $devices] {dict get $finger device x}]
 } -result {{0 10} {10 0}}
 
+# two fingers of 10 by 10 side by side, for the device placement cases
+set pair_of_fingers {{rects {{0 0 10 10}} device ""} {rects {{20 0 30 10}} device ""}}
+
+proc attach {fingers devices} {
+    lmap finger [lesfa::guard::attach_devices $fingers $devices] {dict get $finger device x}
+}
+
+test guard-attach-twice {two device lines inside one finger fail} -body {
+    attach $pair_of_fingers {{x 2 y 2 gate G1 nodes {D1 S1} dummy 0} {x 5 y 5 gate G1 nodes {D1 S1} dummy 0}
+        {x 25 y 5 gate G1 nodes {D1 S1} dummy 0}}
+} -returnCodes error -result {extraction and geometry disagree: 1 devices lie in no finger of their own and 0 fingers have no device}
+
+test guard-attach-outside {a device line outside every finger fails} -body {
+    attach $pair_of_fingers {{x 5 y 5 gate G1 nodes {D1 S1} dummy 0} {x 25 y 5 gate G1 nodes {D1 S1} dummy 0}
+        {x 50 y 5 gate G1 nodes {D1 S1} dummy 0}}
+} -returnCodes error -result {extraction and geometry disagree: 1 devices lie in no finger of their own and 0 fingers have no device}
+
+test guard-attach-missing {a finger without a device line fails} -body {
+    attach $pair_of_fingers {{x 5 y 5 gate G1 nodes {D1 S1} dummy 0}}
+} -returnCodes error -result {extraction and geometry disagree: 0 devices lie in no finger of their own and 1 fingers have no device}
+
+test guard-attach-second-rectangle {a device inside the second rectangle of a finger belongs to that finger} -body {
+    attach [list {rects {{0 0 10 10}} device ""} {rects {{20 0 30 10} {20 10 30 20}} device ""}] \
+        {{x 25 y 15 gate G1 nodes {D1 S1} dummy 0} {x 5 y 5 gate S1 nodes S1 dummy 1}}
+} -result {5 25}
+
+test guard-judge-no-devices {a layout whose fingers have no device lines fails with the disagreement alone} -body {
+    set result [lesfa::guard::judge {ndiff {{0 0 10 100} {15 0 25 100}} nmoslvt {{10 0 15 100}}} {} {} {1 2}]
+    list [dict get $result failures] [dict exists $result fingers]
+} -result {{{extraction and geometry disagree: 0 devices lie in no finger of their own and 1 fingers have no device}} 0}
+
+test guard-fingers {channel pieces that share an edge are one finger, a strip holds the fingers of one diffusion, and diffusion without channel is no strip} -body {
+    set found [lesfa::guard::find_fingers {
+        ndiff {{0 0 10 100} {15 0 30 100} {35 0 45 100} {200 0 210 100} {215 0 225 100}}
+        nmoslvt {{10 0 15 100} {30 0 35 50} {30 50 35 100} {210 0 215 100}}
+        ndiffc {{100 0 110 100}}
+    }]
+    list [lmap finger [dict get $found fingers] {dict get $finger box}] \
+        [lmap finger [dict get $found fingers] {llength [dict get $finger rects]}] [dict get $found strips]
+} -result {{{10 0 15 100} {30 0 35 100} {210 0 215 100}} {1 2 1} {{0 1} 2}}
+
+# an extraction with the given device lines after its tech line
+proc extraction {name args} {
+    makeFile [join [concat [list "tech sky130A"] $args] \n] $name
+}
+
+test guard-read-devices {device lines of the lvt model are read with and without parameters, and other lines are passed over} -body {
+    lesfa::guard::read_ext [extraction guard_devices.ext \
+        {device msubckt sky130_fd_pr__nfet_01v8_lvt 14282 2595 14283 2596 l=30 w=625 "S2" "G2" 60 0 "D2" 625 26250,709 "S2" 625 26250,709} \
+        {device msubckt sky130_fd_pr__pfet_01v8 0 0 1 1 "S2" "G2} \
+        {node "S2" 0 0 14396 2595 ndiff} \
+        {device msubckt sky130_fd_pr__nfet_01v8_lvt 14396 2595 14397 2596 "S2" "S2" 60 0 "S2" 0 0 "S2" 1250 26250,709}]
+} -result {{x 14282 y 2595 gate G2 nodes {D2 S2} dummy 0} {x 14396 y 2595 gate S2 nodes {S2 S2} dummy 1}}
+
+test guard-read-shortest {a device line of 14 words with one diffusion terminal is read} -body {
+    lesfa::guard::read_ext [extraction guard_shortest.ext \
+        {device msubckt sky130_fd_pr__nfet_01v8_lvt 1 2 3 4 "S1" "G1" 60 0 "D1" 625 0}]
+} -result {{x 1 y 2 gate G1 nodes D1 dummy 0}}
+
+test guard-read-missing {a missing extraction fails} -body {
+    lesfa::guard::read_ext [file join [temporaryDirectory] guard_nowhere.ext]
+} -returnCodes error -match glob -result {Magic wrote no extraction */guard_nowhere.ext}
+
+foreach {name line} {
+    unbalanced {device msubckt sky130_fd_pr__nfet_01v8_lvt 1 2 3 4 l=30 w=625 "S1" "G1 60 0 "D1" 625 0 "S1" 625 0}
+    thirteen {device msubckt sky130_fd_pr__nfet_01v8_lvt 1 2 3 4 "S1" "G1" 60 0 "D1" 625}
+    word_x {device msubckt sky130_fd_pr__nfet_01v8_lvt a 2 3 4 l=30 w=625 "S1" "G1" 60 0 "D1" 625 0 "S1" 625 0}
+    word_y {device msubckt sky130_fd_pr__nfet_01v8_lvt 1 b 3 4 l=30 w=625 "S1" "G1" 60 0 "D1" 625 0 "S1" 625 0}
+    no_terminal {device msubckt sky130_fd_pr__nfet_01v8_lvt 1 2 3 4 l=30 w=625 m=1 "S1" "G1" 60 0}
+    part_terminal {device msubckt sky130_fd_pr__nfet_01v8_lvt 1 2 3 4 l=30 w=625 "S1" "G1" 60 0 "D1" 625 0 "S1"}
+} description {
+    {a device line with an open quote fails}
+    {a device line of 13 words fails}
+    {a device line with a word for its x fails}
+    {a device line with a word for its y fails}
+    {a device line with a gate and no diffusion terminal fails}
+    {a device line whose last terminal lacks its length and attributes fails}
+} {
+    test guard-read-[string map {_ -} $name] $description -body {
+        lesfa::guard::read_ext [extraction guard_$name.ext $line]
+    } -returnCodes error -match glob -result "*/guard_$name.ext line 2 cannot be read: [string map {\\ \\\\ * \\* ? \\? [ \\[ ] \\]} $line]"
+}
+
 file delete -force {*}[glob -nocomplain -directory [temporaryDirectory] guard_*] [file join [temporaryDirectory] guard_clean.tcl]
 cleanupTests
