@@ -249,4 +249,98 @@ test wiring-wrong-gate {a finger whose gate is on no gate net fails} -body {
     lesfa::wiring::finger {name X1 nodes {D1__t0 VDD__t1 S1__t2 S1__t3}}
 } -returnCodes error -result {wiring: X1 has its gate on VDD, which is no device's gate net}
 
+# a layout whose only property is the given lesfa_pockets value
+proc pockets_layout {name values {section properties}} {
+    makeFile [join [list magic "tech sky130A" "<< $section >>" "string lesfa_pockets $values" "<< end >>"] \n] $name
+}
+
+# a netlist of lesfa_pair_array that holds the given lines, the first of them on line 2
+proc netlist {name args} {
+    makeFile [join [concat [list ".subckt lesfa_pair_array D1 G1 S1"] $args [list .ends .end]] \n] $name
+}
+
+test wiring-pockets-read {pocket boxes are read with their device and number} -body {
+    lesfa::wiring::read_pockets [pockets_layout wiring_pockets.mag {M1 1 0 0 10 10 M2 1 20 0 30.5 10 M1 2 40 0 50 10}]
+} -result {{device M1 pocket 1 box {0 0 10 10}} {device M2 pocket 1 box {20 0 30.5 10}} {device M1 pocket 2 box {40 0 50 10}}}
+
+foreach {name values description} {
+    zero {M1 0 0 0 10 10} {a pocket numbered 0 fails}
+    twice {M1 1 0 0 10 10 M1 1 20 0 30 10} {a device and pocket named twice fail}
+    word {M1 one 0 0 10 10} {a pocket number that is a word fails}
+    fraction {M1 1.0 0 0 10 10} {a pocket number that is not a whole number fails}
+    flat-x {M1 1 10 0 10 10} {a pocket box of no width fails}
+    flat-y {M1 1 0 10 10 10} {a pocket box of no height fails}
+    short {M1 1 0 0 10} {a pocket entry of five words fails}
+} {
+    test wiring-pockets-$name $description -body {
+        lesfa::wiring::read_pockets [pockets_layout wiring_pockets_$name.mag $values]
+    } -returnCodes error -match glob -result "wiring: */wiring_pockets_$name.mag has a lesfa_pockets property that cannot be read: $values"
+}
+
+test wiring-pockets-empty {an empty lesfa_pockets property fails} -body {
+    lesfa::wiring::read_pockets [pockets_layout wiring_pockets_empty.mag ""]
+} -returnCodes error -match glob -result {wiring: */wiring_pockets_empty.mag has a lesfa_pockets property that cannot be read: }
+
+test wiring-pockets-labels {a lesfa_pockets line outside the properties section is not read} -body {
+    lesfa::wiring::read_pockets [pockets_layout wiring_pockets_labels.mag {M1 1 0 0 10 10} labels]
+} -returnCodes error -match glob -result {wiring: */wiring_pockets_labels.mag has no lesfa_pockets property}
+
+test wiring-pocket-edges {a finger centre on any edge of its pocket box lies in that pocket} -body {
+    set pockets {{device M1 pocket 2 box {0 0 10 10}}}
+    lmap {x y} {0 5 10 5 5 0 5 10} {lesfa::wiring::locate X0 M1 $x $y $pockets}
+} -result {2 2 2 2}
+
+test wiring-netlist-read {resistors, capacitors and devices are read, with a bare .ends} -body {
+    set path [makeFile [join {
+        {* comment}
+        {.subckt lesfa_pair_array D1 G1 S1}
+        {}
+        {Rw0 D1 D1__n0 0.001}
+        {Cw0 D1__n0 VSS 1e-15}
+        {X0 D1__n0 G1 S1 VSS sky130_fd_pr__nfet_01v8_lvt}
+        {+ w=3.125 l=0.15}
+        .ends
+        .end
+    } \n] wiring_netlist_read.spice]
+    lesfa::wiring::read_netlist $path lesfa_pair_array
+} -result {devices {{name X0 nodes {D1__n0 G1 S1 VSS}}} nets {D1 {{D1 D1__n0 0.001}}}}
+
+foreach {name line description} {
+    zero {Rw0 D1 D1__n0 0} {a resistor of 0 ohm fails}
+    negative {Rw0 D1 D1__n0 -1} {a resistor of -1 ohm fails}
+    five {Rw0 D1 D1__n0 1 tc1=0} {a resistor line of five words fails}
+} {
+    test wiring-resistor-$name $description -body {
+        lesfa::wiring::read_netlist [netlist wiring_resistor_$name.spice $line] lesfa_pair_array
+    } -returnCodes error -match glob -result "wiring: */wiring_resistor_$name.spice line 2 is a resistor that cannot be read: $line"
+}
+
+foreach {name line description} {
+    other-model {X0 D1 G1 S1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15} {a device of another model fails}
+    loose-word {X0 D1 G1 S1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 lvt} {a device line with a word that is no parameter fails}
+    short-device {X0 D1 G1 S1 sky130_fd_pr__nfet_01v8_lvt} {a device line of five words fails}
+    capacitor {Cw0 D1 VSS 1e-15 m=1} {a capacitor line of five words fails}
+    ends {.ends lesfa_amp} {an .ends line that names another cell fails}
+} {
+    test wiring-netlist-$name $description -body {
+        lesfa::wiring::read_netlist [netlist wiring_netlist_$name.spice $line] lesfa_pair_array
+    } -returnCodes error -match glob -result "wiring: */wiring_netlist_$name.spice line 2 cannot be read: $line"
+}
+
+test wiring-netlist-leading-plus {a continuation line with nothing before it fails} -body {
+    lesfa::wiring::read_netlist [makeFile [join {{+ w=1} {.subckt lesfa_pair_array D1} .ends .end} \n] \
+        wiring_netlist_plus.spice] lesfa_pair_array
+} -returnCodes error -match glob -result {wiring: */wiring_netlist_plus.spice line 1 cannot be read: + w=1}
+
+test wiring-netlist-after {a line after .ends other than .end fails} -body {
+    lesfa::wiring::read_netlist [makeFile [join {{.subckt lesfa_pair_array D1} .ends {.subckt lesfa_pair_array D1}} \n] \
+        wiring_netlist_after.spice] lesfa_pair_array
+} -returnCodes error -match glob -result {wiring: */wiring_netlist_after.spice line 3 cannot be read: .subckt lesfa_pair_array D1}
+
+test wiring-netlist-end-words {an .end line with more words fails} -body {
+    lesfa::wiring::read_netlist [makeFile [join {{.subckt lesfa_pair_array D1} .ends {.end lesfa_pair_array}} \n] \
+        wiring_netlist_end.spice] lesfa_pair_array
+} -returnCodes error -match glob -result {wiring: */wiring_netlist_end.spice line 3 cannot be read: .end lesfa_pair_array}
+
+file delete -force {*}[glob -nocomplain -directory [temporaryDirectory] wiring_*]
 cleanupTests
