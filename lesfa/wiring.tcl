@@ -69,7 +69,8 @@ proc lesfa::wiring::read_netlist {path cell} {
             switch -glob -- $first {
                 r* {
                     lassign $words name one two ohm
-                    if {[llength $words] != 4 || ![string is double -strict $ohm] || $ohm <= 0} {
+                    # inf and nan pass string is double, and are refused with the comparison
+                    if {[llength $words] != 4 || ![string is double -strict $ohm] || !($ohm > 0 && $ohm < Inf)} {
                         error "wiring: $path line $number is a resistor that cannot be read: $line"
                     }
                     if {[net $one] ne [net $two]} {
@@ -175,7 +176,7 @@ proc lesfa::wiring::read_pockets {path} {
     set seen [dict create]
     foreach {device pocket x1 y1 x2 y2} $words {
         foreach value [list $x1 $y1 $x2 $y2] {
-            if {![string is double -strict $value]} {
+            if {![string is double -strict $value] || !(abs($value) < Inf)} {
                 error $garbled
             }
         }

@@ -270,6 +270,7 @@ foreach {name values description} {
     fraction {M1 1.0 0 0 10 10} {a pocket number that is not a whole number fails}
     flat-x {M1 1 10 0 10 10} {a pocket box of no width fails}
     flat-y {M1 1 0 10 10 10} {a pocket box of no height fails}
+    infinite {M1 1 0 0 Inf 10} {a pocket box with an infinite corner fails}
     short {M1 1 0 0 10} {a pocket entry of five words fails}
 } {
     test wiring-pockets-$name $description -body {
@@ -308,12 +309,19 @@ test wiring-netlist-read {resistors, capacitors and devices are read, with a bar
 foreach {name line description} {
     zero {Rw0 D1 D1__n0 0} {a resistor of 0 ohm fails}
     negative {Rw0 D1 D1__n0 -1} {a resistor of -1 ohm fails}
+    infinite {Rw0 D1 D1__n0 inf} {a resistor of inf ohm fails}
+    overflow {Rw0 D1 D1__n0 1e400} {a resistor whose value overflows to inf fails}
+    nan {Rw0 D1 D1__n0 nan} {a resistor of nan ohm fails}
     five {Rw0 D1 D1__n0 1 tc1=0} {a resistor line of five words fails}
 } {
     test wiring-resistor-$name $description -body {
         lesfa::wiring::read_netlist [netlist wiring_resistor_$name.spice $line] lesfa_pair_array
     } -returnCodes error -match glob -result "wiring: */wiring_resistor_$name.spice line 2 is a resistor that cannot be read: $line"
 }
+
+test wiring-resistor-parallel-infinite {a resistor of inf ohm beside one of 1 ohm fails rather than reading as open} -body {
+    lesfa::wiring::read_netlist [netlist wiring_resistor_parallel.spice {Rw0 D1 D1__n0 1} {Rw1 D1 D1__n0 inf}] lesfa_pair_array
+} -returnCodes error -match glob -result {wiring: */wiring_resistor_parallel.spice line 3 is a resistor that cannot be read: Rw1 D1 D1__n0 inf}
 
 foreach {name line description} {
     other-model {X0 D1 G1 S1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15} {a device of another model fails}
