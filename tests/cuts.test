@@ -38,17 +38,31 @@ test cuts-floating {a cut that does not land on both metals fails} -body {
     count_cuts [file join $cases cuts_floating.gds] cuts_floating
 } -match glob -result {1 {{count_cuts: error: a via1 cut at * does not land on both metals}}}
 
+# the exit status and the error lines of a run that fails before it counts
+proc refusal {args} {
+    lassign [run_program [python] layout/count_cuts.py {*}$args] status output
+    list $status [lsearch -all -inline [split $output \n] {count_cuts: error: *}]
+}
+
 test cuts-missing {a missing GDS fails} -body {
-    lindex [count_cuts [file join $cases none.gds] cuts_two] 0
-} -result 1
+    refusal [file join $cases none.gds] cuts_two
+} -match glob -result {1 {{count_cuts: error: cannot read */none.gds: *}}}
 
 test cuts-garbled {a file that is not GDS fails} -body {
-    lindex [count_cuts [case sizing_garbled.tcl] cuts_two] 0
-} -result 1
+    refusal [case sizing_garbled.tcl] cuts_two
+} -match glob -result {1 {{count_cuts: error: cannot read */sizing_garbled.tcl: *}}}
 
 test cuts-no-cell {a GDS without the named cell fails} -body {
-    count_cuts [file join $cases cuts_two.gds] lesfa_pair_array
-} -result {1 {}}
+    refusal [file join $cases cuts_two.gds] lesfa_pair_array
+} -match glob -result {1 {{count_cuts: error: */cuts_two.gds holds no cell lesfa_pair_array}}}
+
+test cuts-no-via {a cell without a via fails} -body {
+    refusal [file join $cases cuts_none.gds] cuts_none
+} -match glob -result {1 {{count_cuts: error: cuts_none in */cuts_none.gds holds no via}}}
+
+test cuts-usage {a run without the cell's name fails with its usage} -body {
+    refusal [file join $cases cuts_two.gds]
+} -result {1 {{count_cuts: error: usage: count_cuts.py GDS CELL}}}
 
 test cuts-array {every via of the tiled array holds at least two cuts} -body {
     set folder [file join [temporaryDirectory] cuts_array]

@@ -10,6 +10,7 @@ LAYOUTS = {
     "cuts_three_two": [3, 2],
     "cuts_two_three": [2, 3],
     "cuts_floating": [2, 2],
+    "cuts_none": [],
 }
 
 
