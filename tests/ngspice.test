@@ -40,6 +40,13 @@ proc included {text pattern} {
     return $names
 }
 
+# what reading a log of the given text returns or fails with, its path as LOG
+proc log_message {name text expect} {
+    set log [makeFile $text $name]
+    catch {lesfa::ngspice::read_log $log $expect} message
+    string map [list $log LOG] $message
+}
+
 proc missing_includes {text} {
     set missing {}
     foreach {line path} [regexp -all -inline -line {^\.include (.*)$} $text] {
@@ -138,6 +145,49 @@ test ngspice-nan-log {a value of nan fails} -body {
     lesfa::ngspice::read_log [case ngspice_nan.log] gm_ac
 } -returnCodes error -match glob -result {ngspice: *ngspice_nan.log: line 4 cannot be parsed: gm_ac = nan}
 
+foreach value {inf -inf Inf} {
+    test ngspice-value-$value "a value of $value fails" -body {
+        log_message value_$value.log "\nCircuit: value that is not a number\n\ngm_ac = $value" gm_ac
+    } -result "ngspice: LOG: line 4 cannot be parsed: gm_ac = $value"
+}
+
+test ngspice-value-words {a value followed by words that are not a measure's tail fails} -body {
+    log_message value_words.log "\nCircuit: value with a unit\n\ngm_ac = 1.0e-03 siemens" gm_ac
+} -result {ngspice: LOG: line 4 cannot be parsed: gm_ac = 1.0e-03 siemens}
+
+test ngspice-value-empty {a name with no value fails} -body {
+    log_message value_empty.log "\nCircuit: value left out\n\ngm_ac = " gm_ac
+} -result {ngspice: LOG: line 4 cannot be parsed: gm_ac =}
+
+test ngspice-measure-tails {the values of measures that print an at, a from and to, or a targ and trig tail are read} -body {
+    set values [lesfa::ngspice::read_log [case ngspice_measures.log] {delay vmax vavg vb}]
+    lmap name {delay vmax vavg vb} {format %.4e [dict get $values $name]}
+} -result {7.3543e-10 9.9576e-01 3.0075e-01 9.6855e-01}
+
+test ngspice-unasked-values {lines of names not asked for are passed over} -body {
+    dict keys [lesfa::ngspice::read_log [case ngspice_measures.log] vb]
+} -result vb
+
+test ngspice-error-named-value {a value whose name begins with error is read and not taken for a failure} -body {
+    log_message error_named.log "\nCircuit: error as a name\n\nerror_db = -9.3" error_db
+} -result {error_db -9.3}
+
+# ngspice 45 prints both lines below for a failed measure, the second with a
+# dot for a .meas card and without one for meas in a control block.
+foreach {name line} {
+    error {Error: measure  corner  when(WHEN) : out of interval}
+    card { .meas tran corner when v(b)=5 failed!}
+    control { meas ac corner when vdb(b)=-3.000000e+02 failed!}
+} {
+    test ngspice-measure-$name "a log whose only failed measure line is '[string trim $line]' names the measure" -body {
+        log_message measure_$name.log "\nCircuit: failed measure\n\ngain = 2.000000e+00\n$line" gain
+    } -result {ngspice: LOG: measure corner failed}
+}
+
+test ngspice-measure-first {a failed measure is named even after an earlier failure line} -body {
+    log_message measure_first.log "\nCircuit: failed measure\nTRAN:  Timestep too small\nError: measure  corner  when(WHEN) : out of interval\n" {}
+} -result {ngspice: LOG: measure corner failed}
+
 test ngspice-missing-log {a missing log fails} -body {
     lesfa::ngspice::read_log [case no_such_run.log] gm_ac
 } -returnCodes error -match glob -result {ngspice: no log *no_such_run.log}
@@ -154,7 +204,9 @@ test ngspice-timestep {a log that ends in a timestep too small fails and names i
 # so that an alternative dropped from the pattern fails its own test.
 foreach {name line} {
     error {Error on line 3 of the deck}
+    indented-error {  Error on line 3 of the deck}
     fatal {Fatal in the device setup}
+    indented-fatal {  Fatal in the device setup}
     error-colon {xres: error: the instance has no model}
     aborted {tran simulation(s) aborted}
     interrupted {Simulation interrupted due to error!}
@@ -168,12 +220,13 @@ foreach {name line} {
     analyses {doAnalyses: iteration limit reached}
     not-valid {vdd2 is not a valid parameter}
     undefined-parameter {undefined parameter vdd2}
+    indented-undefined-parameter {  undefined parameter vdd2}
 } {
     test ngspice-failure-$name "a log with the line '$line' after its values fails" -body {
         set log [makeFile "\nCircuit: failure case\n\ngain = 2.000000e+00\n$line" failure_$name.log]
         catch {lesfa::ngspice::read_log $log gain} message
         string map [list $log LOG] $message
-    } -result "ngspice: LOG: the run failed: $line"
+    } -result "ngspice: LOG: the run failed: [string trim $line]"
 }
 
 test ngspice-no-binary {a PATH without ngspice fails} -setup {
