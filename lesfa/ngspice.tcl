@@ -255,13 +255,15 @@ proc lesfa::ngspice::read_log {log expect {code 0}} {
 }
 
 # A table written by wrdata with wr_vecnames and wr_singlescale set: a row of
-# names, then rows of numbers. Each name must match its glob pattern.
+# names, then rows of numbers. Each name must match its glob pattern. Lines
+# are split at white space rather than read as Tcl lists, so that a stray
+# brace or quote fails as an unparsed line.
 proc lesfa::ngspice::read_table {path columns} {
     set lines [split [string trimright [lesfa::read_file $path "ngspice: no table $path"] \n] \n]
     if {[llength $lines] < 2} {
         error "ngspice: $path holds no rows"
     }
-    set names [lindex $lines 0]
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
     if {[llength $names] != [llength $columns]} {
         error "ngspice: $path has columns '$names', not [llength $columns] columns"
     }
@@ -274,15 +276,16 @@ proc lesfa::ngspice::read_table {path columns} {
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
-        if {[llength $line] != [llength $columns]} {
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != [llength $columns]} {
             error "ngspice: $path line $number cannot be parsed: $line"
         }
-        foreach value $line {
+        foreach value $values {
             if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
                 error "ngspice: $path line $number cannot be parsed: $line"
             }
         }
-        lappend rows $line
+        lappend rows $values
     }
     return $rows
 }

@@ -47,6 +47,13 @@ proc log_message {name text expect} {
     string map [list $log LOG] $message
 }
 
+# the same for a table
+proc table_message {name text columns} {
+    set path [makeFile $text $name]
+    catch {lesfa::ngspice::read_table $path $columns} message
+    string map [list $path FILE] $message
+}
+
 proc missing_includes {text} {
     set missing {}
     foreach {line path} [regexp -all -inline -line {^\.include (.*)$} $text] {
@@ -245,6 +252,34 @@ test ngspice-garbled-table {a table row that is not all numbers fails} -body {
 test ngspice-table-names {a table whose column is not the one asked for fails} -body {
     lesfa::ngspice::read_table [case table_garbled.txt] [list v-sweep {*\[id\]}]
 } -returnCodes error -match glob -result {ngspice: *table_garbled.txt has a column 'y' where '*' belongs}
+
+test ngspice-table {the rows of numbers of a table are read} -body {
+    table_message table.txt " v-sweep           out\n 0.0000000000e+00  1.0e-03\n 1.0000000000e-01  2.0e-03\n" {v-sweep out}
+} -result {{0.0000000000e+00 1.0e-03} {1.0000000000e-01 2.0e-03}}
+
+test ngspice-table-names-only {a table holding only its row of names fails} -body {
+    table_message table_names_only.txt " v-sweep           out\n" {v-sweep out}
+} -result {ngspice: FILE holds no rows}
+
+test ngspice-table-empty {an empty table fails} -body {
+    table_message table_empty.txt "" {v-sweep out}
+} -result {ngspice: FILE holds no rows}
+
+test ngspice-table-missing {a missing table fails} -body {
+    lesfa::ngspice::read_table [case no_such_table.txt] {v-sweep out}
+} -returnCodes error -result "ngspice: no table [case no_such_table.txt]"
+
+foreach {name names} {more {v-sweep out spare} fewer v-sweep} {
+    test ngspice-table-$name-columns "a table with $name columns than asked for fails" -body {
+        table_message table_$name.txt " $names\n 0.0 1.0\n" {v-sweep out}
+    } -result "ngspice: FILE has columns '$names', not 2 columns"
+}
+
+foreach {name row} {short {0.0} long {0.0 1.0 2.0} nan {0.0 nan} inf {0.0 inf} brace "0.0 \{"} {
+    test ngspice-table-row-$name "a table row '$row' fails with its line" -body {
+        table_message table_row_$name.txt " v-sweep out\n 0.0 1.0\n$row\n" {v-sweep out}
+    } -result "ngspice: FILE line 3 cannot be parsed: $row"
+}
 
 test ngspice-greatest-both-orders {the greatest is picked whichever comes first} -body {
     list [dict get [lesfa::ngspice::extreme greatest {{v 1.0} {v 2.0}} v] v] \
