@@ -54,6 +54,17 @@ proc table_message {name text columns} {
     string map [list $path FILE] $message
 }
 
+# the same for a limits file, read for its corners or for one bound
+proc limits_message {name text args} {
+    set path [makeFile $text $name]
+    if {[llength $args]} {
+        catch {lesfa::limits::bound $path {*}$args} message
+    } else {
+        catch {lesfa::limits::corners $path} message
+    }
+    string map [list $path FILE] $message
+}
+
 proc missing_includes {text} {
     set missing {}
     foreach {line path} [regexp -all -inline -line {^\.include (.*)$} $text] {
@@ -362,6 +373,61 @@ test limits-missing {a missing limits file fails} -body {
 test limits-bound {the gain row's least bound is read} -body {
     lesfa::limits::bound [file join $::root signoff lesfa_amp.limits.toml] gain min
 } -result 6.0
+
+test limits-no-corner {a limits file with no corner fails} -body {
+    limits_message no_corner.toml "kind = \"analog\"\n\n\[\[spec\]\]\nname = \"gain\"\nmin = 6.0\n"
+} -result {limits: FILE holds no corner}
+
+test limits-corner-keys {a corner without res and cap reads both as typ, and its other keys are kept} -body {
+    limits_message corner_keys.toml "\[\[corner\]\]\nname = \"tt_27\" # typical\nprocess = \"tt\"\nvdd = 1.5 # supply\ntemp = 27\nspare = false\nlist = \[\"a\", \"b\"\] # kept as text\n"
+} -result {{name tt_27 process tt vdd 1.5 temp 27 spare false list {["a", "b"]} res typ cap typ}}
+
+test limits-table-ends-corner {a table header ends the corner before it} -body {
+    limits_message table_ends_corner.toml "\[\[corner\]\]\nname = \"tt_27\"\nprocess = \"tt\"\nvdd = 1.5\ntemp = 27\n\[notes\]\nres = \"mid\"\n"
+} -result {{name tt_27 process tt vdd 1.5 temp 27 res typ cap typ}}
+
+foreach {name value} {word high points 1.2.3 sign 1.5- unquoted tt} {
+    test limits-value-$name "a value '$value' that is neither a string, a number nor a boolean fails" -body {
+        limits_message value_$name.toml "\[\[corner\]\]\nname = \"tt_27\"\nvdd = $value\n"
+    } -result "limits: FILE line 3 is not understood: vdd = $value"
+}
+
+foreach {name res cap} {res mid mid cap high mid} {
+    test limits-unknown-$name "a corner whose $name is mid fails and names $name" -body {
+        corner_message unknown_$name.toml [dict replace [tt_corner] res "\"$res\"" cap "\"$cap\""]
+    } -result "limits: corner tt_27 has $name 'mid', not one of typ low high"
+}
+
+test limits-mixed-passives-cap {a corner that moves cap without res fails} -body {
+    corner_message mixed_cap.toml [dict replace [tt_corner] cap {"low"}]
+} -result {limits: corner tt_27 moves only one of res and cap, and the kit moves them together}
+
+test limits-no-such-corner {a corner that the limits file does not hold fails} -body {
+    lesfa::limits::corner [limits_corners] xx_27
+} -returnCodes error -result {limits: no corner xx_27}
+
+# a limits file with one corner and the given text after it
+proc spec_text {text} {
+    return "\[\[corner\]\]\nname = \"gain\"\nprocess = \"tt\"\nvdd = 1.5\ntemp = 27\nmin = 1.0\n\n$text"
+}
+
+test limits-bound-passes-over {a spec row with no name and a corner of the row's name are passed over} -body {
+    limits_message bound_passes_over.toml [spec_text "\[\[spec\]\]\nmin = 2.0\n\n\[\[spec\]\]\nname = \"gain\"\nmin = 6.0\n"] gain min
+} -result 6.0
+
+foreach {name value} {word {"high"}} {
+    test limits-bound-$name "a spec row whose min is $value fails" -body {
+        limits_message bound_$name.toml [spec_text "\[\[spec\]\]\nname = \"gain\"\nmin = $value\n"] gain min
+    } -result {limits: row gain of FILE has no numeric min}
+}
+
+test limits-bound-no-key {a spec row without the bound asked for fails} -body {
+    limits_message bound_no_key.toml [spec_text "\[\[spec\]\]\nname = \"gain\"\nmin = 6.0\n"] gain max
+} -result {limits: row gain of FILE has no numeric max}
+
+test limits-bound-no-row {a spec row that the limits file does not hold fails} -body {
+    limits_message bound_no_row.toml [spec_text "\[\[spec\]\]\nname = \"nf\"\nmax = 10.0\n"] gain min
+} -result {limits: FILE has no row gain}
 
 file delete -force [file join [temporaryDirectory] ngspice]
 cleanupTests
