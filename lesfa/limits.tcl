@@ -42,6 +42,12 @@ proc lesfa::limits::blocks {path} {
     lappend blocks $kind $current
 }
 
+# A decimal number. Tcl's own test of a double also takes inf, nan and hex,
+# which a quoted value of the file could carry into a deck or a bound.
+proc lesfa::limits::number {value} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value
+}
+
 # corners of a limits file
 proc lesfa::limits::corners {path} {
     set corners {}
@@ -66,7 +72,7 @@ proc lesfa::limits::finish_corner {path corner} {
         }
     }
     foreach key {vdd temp} {
-        if {![string is double -strict [dict get $corner $key]]} {
+        if {![number [dict get $corner $key]]} {
             error "limits: the corner at $path line $line has a $key that is not a number"
         }
     }
@@ -100,7 +106,7 @@ proc lesfa::limits::corner {corners name} {
 proc lesfa::limits::bound {path row key} {
     foreach {kind block} [blocks $path] {
         if {$kind eq "spec" && [dict exists $block name] && [dict get $block name] eq $row} {
-            if {![dict exists $block $key] || ![string is double -strict [dict get $block $key]]} {
+            if {![dict exists $block $key] || ![number [dict get $block $key]]} {
                 error "limits: row $row of $path has no numeric $key"
             }
             return [dict get $block $key]

@@ -392,6 +392,12 @@ foreach {name value} {word high points 1.2.3 sign 1.5- unquoted tt} {
     } -result "limits: FILE line 3 is not understood: vdd = $value"
 }
 
+foreach {key value} {vdd inf temp nan vdd 0x1} {
+    test limits-text-$key-$value "a corner whose $key is the string $value fails and names $key" -body {
+        corner_message text_${key}_$value.toml [dict replace [tt_corner] $key "\"$value\""]
+    } -result "limits: the corner at FILE line 1 has a $key that is not a number"
+}
+
 foreach {name res cap} {res mid mid cap high mid} {
     test limits-unknown-$name "a corner whose $name is mid fails and names $name" -body {
         corner_message unknown_$name.toml [dict replace [tt_corner] res "\"$res\"" cap "\"$cap\""]
@@ -415,7 +421,7 @@ test limits-bound-passes-over {a spec row with no name and a corner of the row's
     limits_message bound_passes_over.toml [spec_text "\[\[spec\]\]\nmin = 2.0\n\n\[\[spec\]\]\nname = \"gain\"\nmin = 6.0\n"] gain min
 } -result 6.0
 
-foreach {name value} {word {"high"}} {
+foreach {name value} {word {"high"} inf {"inf"} nan {"nan"} hex {"0x6"}} {
     test limits-bound-$name "a spec row whose min is $value fails" -body {
         limits_message bound_$name.toml [spec_text "\[\[spec\]\]\nname = \"gain\"\nmin = $value\n"] gain min
     } -result {limits: row gain of FILE has no numeric min}
