@@ -18,9 +18,9 @@ proc lesfa::limits::blocks {path} {
         if {$text eq "" || [string index $text 0] eq "#"} {
             continue
         }
-        if {[regexp {^\[\[?([a-z_]+)\]\]?$} $text -> name]} {
+        if {[regexp {^(?:\[([a-z_]+)\]|\[\[([a-z_]+)\]\])$} $text -> table array]} {
             lappend blocks $kind $current
-            set kind $name
+            set kind $table$array
             set current [dict create line $number]
             continue
         }

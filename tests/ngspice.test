@@ -386,6 +386,12 @@ test limits-table-ends-corner {a table header ends the corner before it} -body {
     limits_message table_ends_corner.toml "\[\[corner\]\]\nname = \"tt_27\"\nprocess = \"tt\"\nvdd = 1.5\ntemp = 27\n\[notes\]\nres = \"mid\"\n"
 } -result {{name tt_27 process tt vdd 1.5 temp 27 res typ cap typ}}
 
+foreach {name header} {open {[[corner]} close {[corner]]}} {
+    test limits-header-$name "a header '$header' with unmatched brackets fails" -body {
+        limits_message header_$name.toml "$header\nname = \"tt_27\"\nprocess = \"tt\"\nvdd = 1.5\ntemp = 27\n"
+    } -result "limits: FILE line 1 is not understood: $header"
+}
+
 foreach {name value} {word high points 1.2.3 sign 1.5- unquoted tt} {
     test limits-value-$name "a value '$value' that is neither a string, a number nor a boolean fails" -body {
         limits_message value_$name.toml "\[\[corner\]\]\nname = \"tt_27\"\nvdd = $value\n"
