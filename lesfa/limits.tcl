@@ -51,9 +51,15 @@ proc lesfa::limits::number {value} {
 # corners of a limits file
 proc lesfa::limits::corners {path} {
     set corners {}
+    set names {}
     foreach {kind block} [blocks $path] {
         if {$kind eq "corner"} {
-            lappend corners [finish_corner $path $block]
+            set corner [finish_corner $path $block]
+            if {[dict get $corner name] in $names} {
+                error "limits: $path holds two corners named [dict get $corner name]"
+            }
+            lappend names [dict get $corner name]
+            lappend corners $corner
         }
     }
     if {[llength $corners] == 0} {

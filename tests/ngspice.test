@@ -414,6 +414,11 @@ test limits-mixed-passives-cap {a corner that moves cap without res fails} -body
     corner_message mixed_cap.toml [dict replace [tt_corner] cap {"low"}]
 } -result {limits: corner tt_27 moves only one of res and cap, and the kit moves them together}
 
+test limits-twice {a limits file that holds two corners of one name fails} -body {
+    set corner "\[\[corner\]\]\nname = \"tt_27\"\nprocess = \"tt\"\nvdd = 1.5\ntemp = 27\n"
+    limits_message twice.toml "$corner\n$corner"
+} -result {limits: FILE holds two corners named tt_27}
+
 test limits-no-such-corner {a corner that the limits file does not hold fails} -body {
     lesfa::limits::corner [limits_corners] xx_27
 } -returnCodes error -result {limits: no corner xx_27}
