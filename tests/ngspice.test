@@ -256,6 +256,22 @@ test ngspice-no-binary {a PATH without ngspice fails} -setup {
     set ::env(PATH) $saved
 } -returnCodes error -result {ngspice: no ngspice on the PATH}
 
+test ngspice-section {a section is read from its own header, past a twin listed first, with its nested section and its includes made whole} -body {
+    lesfa::ngspice::section [case ngspice_sections.lib] tt
+} -result [list {.param mismatch_factor=0} ".include [case ngspice_models.spice]" {.param nested=1}]
+
+test ngspice-section-no-end {a section without its .endl fails} -body {
+    lesfa::ngspice::section [case ngspice_sections.lib] open
+} -returnCodes error -result "ngspice: section open of [case ngspice_sections.lib] has no .endl"
+
+test ngspice-section-missing {a section that the library does not hold fails} -body {
+    lesfa::ngspice::section [case ngspice_sections.lib] ff
+} -returnCodes error -result "ngspice: [case ngspice_sections.lib] has no section ff"
+
+test ngspice-section-no-library {a missing library fails} -body {
+    lesfa::ngspice::section [case no_such.lib] tt
+} -returnCodes error -result "ngspice: no library [case no_such.lib]"
+
 test ngspice-garbled-table {a table row that is not all numbers fails} -body {
     lesfa::ngspice::read_table [case table_garbled.txt] {v-sweep y}
 } -returnCodes error -match glob -result {ngspice: *table_garbled.txt line 3 cannot be parsed: *}

@@ -1,0 +1,3 @@
+.lib base
+.param nested=1
+.endl base
