@@ -195,6 +195,7 @@ test ngspice-error-named-value {a value whose name begins with error is read and
 foreach {name line} {
     error {Error: measure  corner  when(WHEN) : out of interval}
     card { .meas tran corner when v(b)=5 failed!}
+    card-spelled-out { .measure tran corner when v(b)=5 failed!}
     control { meas ac corner when vdb(b)=-3.000000e+02 failed!}
 } {
     test ngspice-measure-$name "a log whose only failed measure line is '[string trim $line]' names the measure" -body {
