@@ -8,7 +8,7 @@ namespace eval lesfa::ngspice {
     }
     # A line of the log that makes its results worthless. Failed measures are
     # told apart first, so that the message can name the measure.
-    variable failure {^\s*(error|fatal)\y|error:|simulation\(s\) aborted|interrupted due to error|Timestep too small|no simulations run|could not find a valid modelname|can't find model|unknown subckt|Unable to open|cannot open|fatal error|doAnalyses:|is not a valid|^\s*undefined parameter}
+    variable failure {^\s*(error|fatal)\y|error:|simulation\(s\) aborted|interrupted due to error|Timestep too small|no simulations run|could not find a valid modelname|can't find model|unknown subckt|Unable to open|cannot open|fatal error|doAnalyses:|is not a valid|^\s*undefined parameter|no such command available}
     variable failed_measure {^\s*(?:Error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)}
 }
 

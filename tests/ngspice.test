@@ -240,6 +240,7 @@ foreach {name line} {
     not-valid {vdd2 is not a valid parameter}
     undefined-parameter {undefined parameter vdd2}
     indented-undefined-parameter {  undefined parameter vdd2}
+    no-such-command {measure: no such command available in ngspice}
 } {
     test ngspice-failure-$name "a log with the line '$line' after its values fails" -body {
         set log [makeFile "\nCircuit: failure case\n\ngain = 2.000000e+00\n$line" failure_$name.log]
