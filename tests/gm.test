@@ -24,6 +24,13 @@ proc resistor_units {deck} {
     list $count $pairs
 }
 
+# the bias point and the deck of one path at tt_27
+proc tt_deck {sizing path} {
+    set corner [lesfa::limits::corner [lesfa::limits::corners $::limits] tt_27]
+    set point [lesfa::gm::bias $::tables tt_27 $sizing $path]
+    list $point [lesfa::gm::deck sky130A $corner $sizing $point $path [file join $::root cells]]
+}
+
 test gm-common-source-hand {eq. (1) for 10 mS and 20 ohm gives 10/1.2 mS} -body {
     format %.4f [expr {1e3 * [lesfa::gm::common_source 10e-3 20.0]}]
 } -result 8.3333
@@ -65,15 +72,80 @@ test gm-deck-common-gate {the common-gate deck holds the sizing's R3 units in pa
     list {*}[resistor_units $deck] [dict get $sizing r3_units]
 } -result {9 {{s in}} 9}
 
-test gm-acceptance {eq. (1) lies within 15% of .ac at tt 27 C, ss -40 C and ff 85 C} -body {
+test gm-deck-common-gate-units {the common-gate deck holds the sizing's M4 units} -body {
+    set sizing [design_sizing]
+    lassign [tt_deck $sizing cg] point deck
+    list [regexp -all -line {^xm4_u\d+ d g s lesfa_lvt_unit$} $deck] [regexp -all -line {^xm1_u} $deck] \
+        [lesfa::sizing::units $sizing M4]
+} -result {6 0 6}
+
+test gm-deck-frequency {both decks run .ac at the one frequency of 100 MHz} -body {
+    set found {}
+    foreach path {cs cg} {
+        lassign [tt_deck [design_sizing] $path] point deck
+        if {![regexp -line {^ac lin (\S+) (\S+) (\S+)$} $deck -> points start stop]} {
+            error "no .ac line in the $path deck"
+        }
+        lappend found [format "%d %.6g %.6g" $points $start $stop]
+    }
+    set found
+} -result {{1 1e+08 1e+08} {1 1e+08 1e+08}}
+
+test gm-deck-bias-common-source {the common-source deck drives the gate at vgs over the source with the signal, holds the drain at the summing node and sinks ICS} -body {
+    lassign [tt_deck [design_sizing] cs] point deck
+    regexp -line {^vgate g 0 dc (\S+) ac 1$} $deck -> gate
+    list [expr {abs($gate - [dict get $point vgs] - [dict get $point source]) < 1e-9}] \
+        [regexp -all -line {^vdrain d 0 0.49$} $deck] [regexp -all -line {^isink sink 0 0.0003$} $deck] \
+        [regexp -all -line {^chold sink 0 1$} $deck] [regexp -all -line {ac 1$} $deck]
+} -result {1 1 1 1 1}
+
+test gm-deck-bias-common-gate {the common-gate deck holds the gate at vgs over the input common mode and brings the signal in through R3} -body {
+    lassign [tt_deck [design_sizing] cg] point deck
+    regexp -line {^vgate g 0 (\S+)$} $deck -> gate
+    list [expr {abs($gate - [dict get $point vgs] - 0.24) < 1e-9}] \
+        [regexp -all -line {^vdrain d 0 0.49$} $deck] [regexp -all -line {^isink s 0 0.00075$} $deck] \
+        [regexp -all -line {^cblock in source 1$} $deck] [regexp -all -line {^vsignal source 0 dc 0 ac 1$} $deck] \
+        [regexp -all -line {ac 1$} $deck]
+} -result {1 1 1 1 1 1}
+
+test gm-bias-common-source {the common-source path of M1 carries ICS, and its source sits at ICS times the unit over the R1 units} -body {
+    set point [lesfa::gm::bias $tables tt_27 [design_sizing] cs]
+    set unit [lesfa::tables::unit_ohm $tables tt_27]
+    list [dict get $point device] [dict get $point current] [dict get $point resistor_units] [dict get $point drain] \
+        [format %.6f [expr {[dict get $point resistance] * 29 / $unit}]] \
+        [format %.6f [expr {[dict get $point source] * 29 / (0.3e-3 * $unit)}]]
+} -result {M1 0.0003 29 0.49 1.000000 1.000000}
+
+test gm-bias-common-gate {the common-gate path of M4 carries ICG behind the unit over the R3 units, with its source at the input common mode} -body {
+    set point [lesfa::gm::bias $tables tt_27 [design_sizing] cg]
+    set unit [lesfa::tables::unit_ohm $tables tt_27]
+    list [dict get $point device] [dict get $point current] [dict get $point resistor_units] [dict get $point drain] \
+        [format %.6f [expr {[dict get $point resistance] * 9 / $unit}]] [dict get $point source]
+} -result {M4 0.00075 9 0.49 1.000000 0.24}
+
+test gm-bias-drain-source {each path's gm and gate-source voltage are read from the tables at the summing node less its source} -body {
+    set sizing [design_sizing]
+    set ratios {}
+    foreach path {cs cg} {
+        set point [lesfa::gm::bias $tables ss_m40 $sizing $path]
+        set current [dict get $point current]
+        set row [lesfa::tables::lookup $tables ss_m40 0.15 [expr {0.49 - [dict get $point source]}] \
+            id_per_w [expr {$current / 75e-6}] {vgs_v gm_per_id}]
+        lappend ratios [format %.9f [expr {[dict get $point gm] / ([dict get $row gm_per_id] * $current)}]] \
+            [format %.9f [expr {[dict get $point vgs] / [dict get $row vgs_v]}]]
+    }
+    set ratios
+} -result {1.000000000 1.000000000 1.000000000 1.000000000}
+
+test gm-acceptance {eq. (1) lies within 15% of .ac on both paths at tt 27 C, ss -40 C and ff 85 C} -body {
     set rows [lesfa::gm::compare sky130A $limits $tables [design_sizing] [file join $root cells] \
         [file join [temporaryDirectory] gm]]
     puts -nonewline [lesfa::gm::table $rows]
     set verdict [lesfa::gm::judge $rows]
     puts [format "eq. (1) worst error %+.1f%% at %s %s" [dict get $verdict worst error_percent] \
         [dict get $verdict worst corner] [dict get $verdict worst path]]
-    list [llength $rows] [dict get $verdict verdict]
-} -result {6 pass}
+    list [lmap row $rows {list [dict get $row corner] [dict get $row path]}] [dict get $verdict verdict]
+} -result {{{tt_27 cs} {tt_27 cg} {ss_m40 cs} {ss_m40 cg} {ff_85 cs} {ff_85 cg}} pass}
 
 test gm-limit-at {an error of exactly 15% passes} -body {
     dict get [lesfa::gm::judge [list [row tt_27 cs 15.0]]] verdict

@@ -64,6 +64,35 @@ sizing: FILE has no rcm_units
 sizing: FILE has no input_cm_v
 sizing: FILE has no summing_node_v}
 
+test sizing-zero-numbers {a size, current or level of 0 or of a word fails and names the key} -body {
+    set messages {}
+    foreach key {length_um finger_width_um ics_ma icg_ma ibias_ua resistor_width_um resistor_length_um input_cm_v summing_node_v} {
+        foreach value {0 high} {
+            set path [sizing_file zero_$key.tcl [dict replace [plan_sizing] $key $value]]
+            catch {lesfa::sizing::load $path} message
+            lappend messages [string map [list $path FILE] $message]
+        }
+    }
+    join $messages \n
+} -result {sizing: length_um in FILE must be a positive number, not '0'
+sizing: length_um in FILE must be a positive number, not 'high'
+sizing: finger_width_um in FILE must be a positive number, not '0'
+sizing: finger_width_um in FILE must be a positive number, not 'high'
+sizing: ics_ma in FILE must be a positive number, not '0'
+sizing: ics_ma in FILE must be a positive number, not 'high'
+sizing: icg_ma in FILE must be a positive number, not '0'
+sizing: icg_ma in FILE must be a positive number, not 'high'
+sizing: ibias_ua in FILE must be a positive number, not '0'
+sizing: ibias_ua in FILE must be a positive number, not 'high'
+sizing: resistor_width_um in FILE must be a positive number, not '0'
+sizing: resistor_width_um in FILE must be a positive number, not 'high'
+sizing: resistor_length_um in FILE must be a positive number, not '0'
+sizing: resistor_length_um in FILE must be a positive number, not 'high'
+sizing: input_cm_v in FILE must be a positive number, not '0'
+sizing: input_cm_v in FILE must be a positive number, not 'high'
+sizing: summing_node_v in FILE must be a positive number, not '0'
+sizing: summing_node_v in FILE must be a positive number, not 'high'}
+
 test sizing-zero-counts {a count of 0, one below the least, fails and names the key} -body {
     set messages {}
     foreach {key value} {unit_fingers 0 r1_units 0 r3_units 0 rcm_units 0 search_r1_units {12 0}} {
