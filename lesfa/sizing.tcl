@@ -67,7 +67,7 @@ proc lesfa::sizing::check {sizing path} {
     }
     foreach key {length_um finger_width_um ics_ma icg_ma ibias_ua resistor_width_um resistor_length_um input_cm_v summing_node_v} {
         set value [dict get $sizing $key]
-        if {![string is double -strict $value] || $value <= 0} {
+        if {![positive_number $value]} {
             error "sizing: $key in $path must be a positive number, not '$value'"
         }
     }
@@ -77,7 +77,7 @@ proc lesfa::sizing::check {sizing path} {
     foreach key {search_ics_ma null_centre_units} {
         if {[dict exists $sizing $key]} {
             foreach value [dict get $sizing $key] {
-                if {![string is double -strict $value] || $value <= 0} {
+                if {![positive_number $value]} {
                     error "sizing: $key in $path must hold positive numbers, not '$value'"
                 }
             }
@@ -89,7 +89,7 @@ proc lesfa::sizing::check {sizing path} {
                 error "sizing: search_scan in $path must hold points of ICS and two products, not '$point'"
             }
             foreach value $point {
-                if {![string is double -strict $value] || $value <= 0} {
+                if {![positive_number $value]} {
                     error "sizing: search_scan in $path must hold positive numbers, not '$value'"
                 }
             }
@@ -97,7 +97,7 @@ proc lesfa::sizing::check {sizing path} {
     }
     if {[dict exists $sizing search_crossing_ma]} {
         set value [dict get $sizing search_crossing_ma]
-        if {![string is double -strict $value] || $value <= 0} {
+        if {![positive_number $value]} {
             error "sizing: search_crossing_ma in $path must be a positive number, not '$value'"
         }
     }
@@ -141,6 +141,12 @@ proc lesfa::sizing::check_keys {pairs where noun known} {
         }
         lappend seen $key
     }
+}
+
+# Tcl reads inf and nan as doubles. A comparison with nan is always false,
+# and the bound under Inf refuses inf and an overflow such as 1e400.
+proc lesfa::sizing::positive_number {value} {
+    expr {[string is double -strict $value] && $value > 0 && $value < Inf}
 }
 
 proc lesfa::sizing::positive_count {path key value} {

@@ -93,6 +93,28 @@ sizing: input_cm_v in FILE must be a positive number, not 'high'
 sizing: summing_node_v in FILE must be a positive number, not '0'
 sizing: summing_node_v in FILE must be a positive number, not 'high'}
 
+test sizing-infinite-numbers {a number of inf, nan or 1e400 fails and names the key} -body {
+    set messages {}
+    foreach {key value} {input_cm_v inf length_um nan ics_ma 1e400 search_ics_ma {0.3 inf} null_centre_units nan
+                         search_scan {{0.750 nan 0.5271}} search_crossing_ma inf} {
+        set path [sizing_file infinite_$key.tcl [dict replace [plan_sizing] $key $value]]
+        catch {lesfa::sizing::load $path} message
+        lappend messages [string map [list $path FILE] $message]
+    }
+    join $messages \n
+} -result {sizing: input_cm_v in FILE must be a positive number, not 'inf'
+sizing: length_um in FILE must be a positive number, not 'nan'
+sizing: ics_ma in FILE must be a positive number, not '1e400'
+sizing: search_ics_ma in FILE must hold positive numbers, not 'inf'
+sizing: null_centre_units in FILE must hold positive numbers, not 'nan'
+sizing: search_scan in FILE must hold positive numbers, not 'nan'
+sizing: search_crossing_ma in FILE must be a positive number, not 'inf'}
+
+test sizing-least-level {an input common mode of 1 mV, just over 0, is read} -body {
+    set path [sizing_file least_level.tcl [dict replace [plan_sizing] input_cm_v 0.001]]
+    dict get [lesfa::sizing::load $path] input_cm_v
+} -result 0.001
+
 test sizing-zero-counts {a count of 0, one below the least, fails and names the key} -body {
     set messages {}
     foreach {key value} {unit_fingers 0 r1_units 0 r3_units 0 rcm_units 0 search_r1_units {12 0}} {
