@@ -7,6 +7,22 @@ proc row {corner path error} {
     dict create corner $corner path $path predicted 0.0 simulated 0.0 error_percent $error
 }
 
+# the six rows of eq. (1), each with an error of 0 but those given as corner,
+# path and error
+proc rows {args} {
+    set rows {}
+    foreach corner {tt_27 ss_m40 ff_85} {
+        foreach path {cs cg} {
+            lappend rows [row $corner $path 0.0]
+        }
+    }
+    foreach {corner path error} $args {
+        set index [lsearch -exact {{tt_27 cs} {tt_27 cg} {ss_m40 cs} {ss_m40 cg} {ff_85 cs} {ff_85 cg}} [list $corner $path]]
+        lset rows $index [row $corner $path $error]
+    }
+    return $rows
+}
+
 # resistor units of a deck and the node pairs that they join
 proc resistor_units {deck} {
     set count 0
@@ -54,6 +70,25 @@ test gm-error-zero {a path that simulates no Gm fails} -body {
 test gm-error-garbled {a simulated Gm that is not a number fails} -body {
     lesfa::gm::error_percent 10e-3 10mS
 } -returnCodes error -result {gm: a simulated Gm of '10mS' S cannot be compared}
+
+test gm-error-negative {a simulated Gm of -10 mS fails} -body {
+    lesfa::gm::error_percent 10e-3 -10e-3
+} -returnCodes error -result {gm: a simulated Gm of '-10e-3' S cannot be compared}
+
+test gm-error-least {a simulated Gm of 1 nS, just over 0, is compared} -body {
+    format %.1f [lesfa::gm::error_percent 2e-9 1e-9]
+} -result 100.0
+
+test gm-compare-unknown-corner {a comparison at a corner that the limits do not list fails before any run} -body {
+    lesfa::gm::compare sky130A $limits $tables [design_sizing] [file join $root cells] \
+        [file join [temporaryDirectory] gm_unknown] {tt_27 ss_m50}
+} -returnCodes error -result {limits: no corner ss_m50}
+
+test gm-compare-wrong-kit {a comparison with a kit that is not there fails before any run} -body {
+    lesfa::gm::compare nokit $limits $tables [design_sizing] [file join $root cells] \
+        [file join [temporaryDirectory] gm_nokit]
+} -returnCodes error -result "ngspice: no kit nokit under $env(PDK_ROOT):\
+    [file join $env(PDK_ROOT) nokit libs.tech combined sky130.lib.spice] is missing"
 
 test gm-deck-common-source {the common-source deck holds the sizing's M1 units and its R1 units in parallel from source to sink} -body {
     set sizing [design_sizing]
@@ -148,44 +183,44 @@ test gm-acceptance {eq. (1) lies within 15% of .ac on both paths at tt 27 C, ss 
 } -result {{{tt_27 cs} {tt_27 cg} {ss_m40 cs} {ss_m40 cg} {ff_85 cs} {ff_85 cg}} pass}
 
 test gm-limit-at {an error of exactly 15% passes} -body {
-    dict get [lesfa::gm::judge [list [row tt_27 cs 15.0]]] verdict
+    dict get [lesfa::gm::judge [rows tt_27 cs 15.0]] verdict
 } -result pass
 
 test gm-limit-at-negative {an error of exactly -15% passes} -body {
-    dict get [lesfa::gm::judge [list [row tt_27 cg -15.0]]] verdict
+    dict get [lesfa::gm::judge [rows tt_27 cg -15.0]] verdict
 } -result pass
 
 test gm-limit-just-over {an error of 15.001% fails} -body {
-    dict get [lesfa::gm::judge [list [row tt_27 cs 15.001]]] verdict
+    dict get [lesfa::gm::judge [rows tt_27 cs 15.001]] verdict
 } -result fail
 
 test gm-limit-just-over-negative {an error of -15.001% fails} -body {
-    dict get [lesfa::gm::judge [list [row tt_27 cg -15.001]]] verdict
+    dict get [lesfa::gm::judge [rows tt_27 cg -15.001]] verdict
 } -result fail
 
 test gm-limit-under {an error of 14.9% passes} -body {
-    dict get [lesfa::gm::judge [list [row tt_27 cs 14.9]]] verdict
+    dict get [lesfa::gm::judge [rows tt_27 cs 14.9]] verdict
 } -result pass
 
 test gm-limit-over {an error of 15.1% fails} -body {
-    dict get [lesfa::gm::judge [list [row tt_27 cs 15.1]]] verdict
+    dict get [lesfa::gm::judge [rows tt_27 cs 15.1]] verdict
 } -result fail
 
 test gm-limit-under-negative {an error of -14.9% passes} -body {
-    dict get [lesfa::gm::judge [list [row tt_27 cg -14.9]]] verdict
+    dict get [lesfa::gm::judge [rows tt_27 cg -14.9]] verdict
 } -result pass
 
 test gm-limit-over-negative {an error of -15.1% fails} -body {
-    dict get [lesfa::gm::judge [list [row tt_27 cg -15.1]]] verdict
+    dict get [lesfa::gm::judge [rows tt_27 cg -15.1]] verdict
 } -result fail
 
 test gm-worst-first {the larger error decides when it comes first} -body {
-    set verdict [lesfa::gm::judge [list [row ss_m40 cg -15.1] [row tt_27 cs 2.0]]]
+    set verdict [lesfa::gm::judge [lreverse [rows tt_27 cs 2.0 ss_m40 cg -15.1]]]
     list [dict get $verdict verdict] [dict get $verdict worst corner]
 } -result {fail ss_m40}
 
 test gm-worst-last {the larger error decides when it comes last} -body {
-    set verdict [lesfa::gm::judge [list [row tt_27 cs 2.0] [row ss_m40 cg -15.1]]]
+    set verdict [lesfa::gm::judge [rows tt_27 cs 2.0 ss_m40 cg -15.1]]
     list [dict get $verdict verdict] [dict get $verdict worst corner]
 } -result {fail ss_m40}
 
@@ -194,8 +229,25 @@ test gm-no-rows {a comparison with no rows fails} -body {
 } -returnCodes error -result {gm: no rows to judge}
 
 test gm-garbled-row {an error that is not a number fails} -body {
-    lesfa::gm::judge [list [row tt_27 cs nan%]]
+    lesfa::gm::judge [rows tt_27 cs nan%]
 } -returnCodes error -result {gm: the error of tt_27 cs is not a number: nan%}
+
+test gm-row-without-key {a row without its corner, path or error fails and names the key} -body {
+    set messages {}
+    foreach key {corner path error_percent} {
+        catch {lesfa::gm::judge [lreplace [rows] 2 2 [dict remove [row ss_m40 cs 1.0] $key]]} message
+        lappend messages $message
+    }
+    join $messages \n
+} -result {gm: a row without corner: path cs predicted 0.0 simulated 0.0 error_percent 1.0
+gm: a row without path: corner ss_m40 predicted 0.0 simulated 0.0 error_percent 1.0
+gm: a row without error_percent: corner ss_m40 path cs predicted 0.0 simulated 0.0}
+
+test gm-limit-given {a limit of 10% given to the judge passes 10% and fails 10.001% on either sign} -body {
+    lmap error {10.0 -10.0 10.001 -10.001} {
+        dict get [lesfa::gm::judge [rows ss_m40 cs $error] 10] verdict
+    }
+} -result {pass pass fail fail}
 
 test gm-unknown-path {a path that the stage does not have fails} -body {
     lesfa::gm::bias $tables tt_27 [design_sizing] cascode
