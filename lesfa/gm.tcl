@@ -122,36 +122,65 @@ proc lesfa::gm::compare {kit limits tables sizing cells out {names {}}} {
     return $compared
 }
 
+# Tcl reads inf and nan as doubles, and a comparison with nan is always false.
+proc lesfa::gm::finite {value} {
+    expr {[string is double -strict $value] && $value > -Inf && $value < Inf}
+}
+
 # The error of the prediction in percent of the simulation. A simulated Gm
 # that is not positive means a path that did not conduct, and fails.
 proc lesfa::gm::error_percent {predicted simulated} {
-    if {![string is double -strict $simulated] || $simulated <= 0} {
+    if {![finite $predicted]} {
+        error "gm: a predicted Gm of '$predicted' S cannot be compared"
+    }
+    if {![finite $simulated] || $simulated <= 0} {
         error "gm: a simulated Gm of '$simulated' S cannot be compared"
     }
     expr {100.0 * ($predicted - $simulated) / $simulated}
 }
 
-# The row with the largest error decides. A comparison with no rows fails.
+# The row with the largest error decides. The rows must hold each path at
+# each corner of eq. (1) once, so that a comparison that left one out fails.
 proc lesfa::gm::judge {rows {limit ""}} {
     variable limit_percent
+    variable corners
     if {$limit eq ""} {
         set limit $limit_percent
+    }
+    if {![finite $limit] || $limit <= 0} {
+        error "gm: the limit must be a positive number of percent, not '$limit'"
     }
     if {[llength $rows] == 0} {
         error "gm: no rows to judge"
     }
     set sized {}
+    set seen {}
     foreach row $rows {
         foreach key {corner path error_percent} {
             if {![dict exists $row $key]} {
                 error "gm: a row without $key: $row"
             }
         }
+        set case [list [dict get $row corner] [dict get $row path]]
+        if {[lindex $case 0] ni $corners || [lindex $case 1] ni {cs cg}} {
+            error "gm: a row of [join $case] is outside the paths cs and cg at $corners"
+        }
+        if {$case in $seen} {
+            error "gm: two rows of [join $case]"
+        }
+        lappend seen $case
         set error [dict get $row error_percent]
-        if {![string is double -strict $error]} {
-            error "gm: the error of [dict get $row corner] [dict get $row path] is not a number: $error"
+        if {![finite $error]} {
+            error "gm: the error of [join $case] is not a number: $error"
         }
         lappend sized [dict replace $row size [expr {abs($error)}]]
+    }
+    foreach corner $corners {
+        foreach path {cs cg} {
+            if {[list $corner $path] ni $seen} {
+                error "gm: no row of $corner $path to judge"
+            }
+        }
     }
     set worst [lesfa::ngspice::extreme greatest $sized size]
     set verdict [expr {[dict get $worst size] <= $limit ? "pass" : "fail"}]

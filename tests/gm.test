@@ -79,6 +79,27 @@ test gm-error-least {a simulated Gm of 1 nS, just over 0, is compared} -body {
     format %.1f [lesfa::gm::error_percent 2e-9 1e-9]
 } -result 100.0
 
+test gm-error-infinite {a simulated Gm of inf or nan fails} -body {
+    set messages {}
+    foreach value {inf nan} {
+        catch {lesfa::gm::error_percent 10e-3 $value} message
+        lappend messages $message
+    }
+    join $messages \n
+} -result {gm: a simulated Gm of 'inf' S cannot be compared
+gm: a simulated Gm of 'nan' S cannot be compared}
+
+test gm-error-predicted-garbled {a predicted Gm that is a word, inf or nan fails} -body {
+    set messages {}
+    foreach value {high inf nan} {
+        catch {lesfa::gm::error_percent $value 10e-3} message
+        lappend messages $message
+    }
+    join $messages \n
+} -result {gm: a predicted Gm of 'high' S cannot be compared
+gm: a predicted Gm of 'inf' S cannot be compared
+gm: a predicted Gm of 'nan' S cannot be compared}
+
 test gm-compare-unknown-corner {a comparison at a corner that the limits do not list fails before any run} -body {
     lesfa::gm::compare sky130A $limits $tables [design_sizing] [file join $root cells] \
         [file join [temporaryDirectory] gm_unknown] {tt_27 ss_m50}
@@ -232,6 +253,17 @@ test gm-garbled-row {an error that is not a number fails} -body {
     lesfa::gm::judge [rows tt_27 cs nan%]
 } -returnCodes error -result {gm: the error of tt_27 cs is not a number: nan%}
 
+test gm-infinite-row {an error of inf, -inf or nan fails as not a number} -body {
+    set messages {}
+    foreach value {inf -inf nan} {
+        catch {lesfa::gm::judge [rows ff_85 cg $value]} message
+        lappend messages $message
+    }
+    join $messages \n
+} -result {gm: the error of ff_85 cg is not a number: inf
+gm: the error of ff_85 cg is not a number: -inf
+gm: the error of ff_85 cg is not a number: nan}
+
 test gm-row-without-key {a row without its corner, path or error fails and names the key} -body {
     set messages {}
     foreach key {corner path error_percent} {
@@ -243,11 +275,52 @@ test gm-row-without-key {a row without its corner, path or error fails and names
 gm: a row without path: corner ss_m40 predicted 0.0 simulated 0.0 error_percent 1.0
 gm: a row without error_percent: corner ss_m40 path cs predicted 0.0 simulated 0.0}
 
+test gm-row-left-out {rows that leave out any one path at any one corner fail and name it} -body {
+    set messages {}
+    foreach index {0 1 2 3 4 5} {
+        catch {lesfa::gm::judge [lreplace [rows] $index $index]} message
+        lappend messages $message
+    }
+    join $messages \n
+} -result {gm: no row of tt_27 cs to judge
+gm: no row of tt_27 cg to judge
+gm: no row of ss_m40 cs to judge
+gm: no row of ss_m40 cg to judge
+gm: no row of ff_85 cs to judge
+gm: no row of ff_85 cg to judge}
+
+test gm-row-twice {a path given twice at one corner fails, even with the other rows all there} -body {
+    lesfa::gm::judge [linsert [rows] end [row ff_85 cs 1.0]]
+} -returnCodes error -result {gm: two rows of ff_85 cs}
+
+test gm-row-other-corner {a row at a corner or on a path that eq. (1) is not judged at fails} -body {
+    set messages {}
+    foreach {corner path} {ss_85 cs ss_m40 cascode} {
+        catch {lesfa::gm::judge [lreplace [rows] 2 2 [row $corner $path 1.0]]} message
+        lappend messages $message
+    }
+    join $messages \n
+} -result {gm: a row of ss_85 cs is outside the paths cs and cg at tt_27 ss_m40 ff_85
+gm: a row of ss_m40 cascode is outside the paths cs and cg at tt_27 ss_m40 ff_85}
+
 test gm-limit-given {a limit of 10% given to the judge passes 10% and fails 10.001% on either sign} -body {
     lmap error {10.0 -10.0 10.001 -10.001} {
         dict get [lesfa::gm::judge [rows ss_m40 cs $error] 10] verdict
     }
 } -result {pass pass fail fail}
+
+test gm-limit-garbled {a limit that is a word, 0, negative, inf or nan fails} -body {
+    set messages {}
+    foreach limit {wide 0 -15 inf nan} {
+        catch {lesfa::gm::judge [rows] $limit} message
+        lappend messages $message
+    }
+    join $messages \n
+} -result {gm: the limit must be a positive number of percent, not 'wide'
+gm: the limit must be a positive number of percent, not '0'
+gm: the limit must be a positive number of percent, not '-15'
+gm: the limit must be a positive number of percent, not 'inf'
+gm: the limit must be a positive number of percent, not 'nan'}
 
 test gm-unknown-path {a path that the stage does not have fails} -body {
     lesfa::gm::bias $tables tt_27 [design_sizing] cascode
