@@ -13,19 +13,19 @@ test sizing-cascode-budget {the plan's sizing keeps W5 and W6 at least W1 + W4} 
 
 test sizing-missing-file {a missing sizing file fails} -body {
     lesfa::sizing::load [case no_such_sizing.tcl]
-} -returnCodes error -match glob -result {sizing: no file *}
+} -returnCodes error -result "sizing: no file [case no_such_sizing.tcl]"
 
 test sizing-garbled {a sizing file that is not valid Tcl fails} -body {
     lesfa::sizing::load [case sizing_garbled.tcl]
-} -returnCodes error -match glob -result {sizing: * cannot be read: *}
+} -returnCodes error -result "sizing: [case sizing_garbled.tcl] cannot be read: missing close-brace"
 
 test sizing-unsafe {a sizing file that runs a command outside the safe interpreter fails} -body {
     lesfa::sizing::load [case sizing_unsafe.tcl]
-} -returnCodes error -match glob -result {sizing: * cannot be read: *}
+} -returnCodes error -result "sizing: [case sizing_unsafe.tcl] cannot be read: invalid command name \"exec\""
 
 test sizing-endless {a sizing file that loops forever is refused} -body {
     lesfa::sizing::load [case sizing_endless.tcl]
-} -returnCodes error -match glob -result {sizing: * cannot be read: invalid command name "while"}
+} -returnCodes error -result "sizing: [case sizing_endless.tcl] cannot be read: invalid command name \"while\""
 
 test sizing-command-limit {a file of as many commands as the reader's limit is read} -body {
     set fillers [string repeat "set filler 0\n" [expr {$lesfa::sizing::command_limit - 1}]]
@@ -37,7 +37,7 @@ test sizing-past-command-limit {a file of one command more than the reader's lim
     set fillers [string repeat "set filler 0\n" $lesfa::sizing::command_limit]
     set path [makeFile "$fillers[list set sizing [plan_sizing]]" past_limit.tcl]
     lesfa::sizing::load $path
-} -returnCodes error -match glob -result {sizing: * runs more than 5000 commands, the reader's limit}
+} -returnCodes error -result "sizing: [file join [temporaryDirectory] past_limit.tcl] runs more than 5000 commands, the reader's limit"
 
 test sizing-missing-keys {a sizing without any one of the keys it needs fails and names the key} -body {
     set messages {}
@@ -237,9 +237,36 @@ test sizing-repeated-device {a device given twice fails and is named} -body {
     lesfa::sizing::load [case sizing_repeated_device.tcl]
 } -returnCodes error -result "sizing: devices in [case sizing_repeated_device.tcl] gives the device M4 twice"
 
+test sizing-unparsed {a sizing or a devices table that is not a list fails} -body {
+    set messages {}
+    set sizing [plan_sizing]
+    set path [makeFile "set sizing {status \"starting}" unparsed_sizing.tcl]
+    catch {lesfa::sizing::load $path} message
+    lappend messages [string map [list $path FILE] $message]
+    dict set sizing devices "M1 \"{pockets 2 units_per_pocket 3}"
+    set path [sizing_file unparsed_devices.tcl $sizing]
+    catch {lesfa::sizing::load $path} message
+    lappend messages [string map [list $path FILE] $message]
+    join $messages \n
+} -result {sizing: FILE is not a list of keys and values
+sizing: devices in FILE is not a list of keys and values}
+
+test sizing-missing-device-key {a device without its pockets or its units a pocket fails and names both} -body {
+    set messages {}
+    foreach key {pockets units_per_pocket} {
+        set sizing [plan_sizing]
+        dict set sizing devices M2 [dict remove [dict get $sizing devices M2] $key]
+        set path [sizing_file no_m2_$key.tcl $sizing]
+        catch {lesfa::sizing::load $path} message
+        lappend messages [string map [list $path FILE] $message]
+    }
+    join $messages \n
+} -result {sizing: M2 in FILE has no pockets
+sizing: M2 in FILE has no units_per_pocket}
+
 test sizing-unset {a file that does not set sizing fails} -body {
     lesfa::sizing::load [case sizing_unset.tcl]
-} -returnCodes error -match glob -result {sizing: * does not set the variable sizing}
+} -returnCodes error -result "sizing: [case sizing_unset.tcl] does not set the variable sizing"
 
 test sizing-missing-device {a sizing without M6 fails and names the device} -body {
     set sizing [plan_sizing]
@@ -306,6 +333,24 @@ test sizing-zero-search-numbers {a current or null centre of 0 in the optional l
     join $messages \n
 } -result {sizing: search_ics_ma in FILE must hold positive numbers, not '0'
 sizing: null_centre_units in FILE must hold positive numbers, not '0'}
+
+test sizing-text-search-numbers {a word in the optional lists of currents, counts or null centres fails and names the key} -body {
+    set messages {}
+    foreach {key value} {search_ics_ma {0.75 high} search_r1_units {12 many} null_centre_units centre} {
+        set path [sizing_file text_$key.tcl [dict replace [plan_sizing] $key $value]]
+        catch {lesfa::sizing::load $path} message
+        lappend messages [string map [list $path FILE] $message]
+    }
+    join $messages \n
+} -result {sizing: search_ics_ma in FILE must hold positive numbers, not 'high'
+sizing: search_r1_units in FILE must be a whole number of at least 1, not 'many'
+sizing: null_centre_units in FILE must hold positive numbers, not 'centre'}
+
+test sizing-text-count {a count that is a word fails and names the key} -body {
+    set path [sizing_file text_count.tcl [dict replace [plan_sizing] rcm_units five]]
+    catch {lesfa::sizing::load $path} message
+    string map [list $path FILE] $message
+} -result {sizing: rcm_units in FILE must be a whole number of at least 1, not 'five'}
 
 test sizing-one-pocket {one pocket, the least count, is read} -body {
     set sizing [plan_sizing]
