@@ -37,6 +37,11 @@ proc lesfa::limits::blocks {path} {
         } else {
             error "limits: $path line $number is not understood: $text"
         }
+        # The block's own line number is kept under the key line, so a key of
+        # that name is refused along with any key given twice.
+        if {[dict exists $current $key]} {
+            error "limits: $path line $number sets $key a second time"
+        }
         dict set current $key $value
     }
     lappend blocks $kind $current

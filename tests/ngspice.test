@@ -376,6 +376,14 @@ test limits-garbled {a line that is not a key and value fails} -body {
     lesfa::limits::corners [makeFile "\[\[corner\]\]\nname = \"tt_27\"\nprocess tt\n" garbled_limits.toml]
 } -returnCodes error -match glob -result {limits: * line 3 is not understood: process tt}
 
+test limits-key-twice {a key given twice in one block fails and names its line} -body {
+    lesfa::limits::corners [makeFile "\[\[corner\]\]\nname = \"tt_27\"\nprocess = \"tt\"\nvdd = 1.8\nvdd = 1.6\ntemp = 27\n" twice_key_limits.toml]
+} -returnCodes error -match glob -result {limits: * line 5 sets vdd a second time}
+
+test limits-key-line {a key named line, which the reader keeps for itself, fails} -body {
+    lesfa::limits::corners [makeFile "\[\[corner\]\]\nline = 9\nname = \"tt_27\"\nprocess = \"tt\"\nvdd = 1.8\ntemp = 27\n" line_key_limits.toml]
+} -returnCodes error -match glob -result {limits: * line 2 sets line a second time}
+
 test limits-unknown-process {a corner of an unknown process fails} -body {
     lesfa::limits::corners [makeFile "\[\[corner\]\]\nname = \"xx\"\nprocess = \"nokit\"\nvdd = 1.5\ntemp = 27\n" unknown_process.toml]
 } -returnCodes error -result {limits: corner xx has process 'nokit', not one of tt ss ff sf fs}
