@@ -326,8 +326,8 @@ test gm-unknown-path {a path that the stage does not have fails} -body {
     lesfa::gm::bias $tables tt_27 [design_sizing] cascode
 } -returnCodes error -result {gm: unknown path 'cascode' (known: cs cg)}
 
-test gm-command-wrong-kit {bin/lesfa tables with a kit that is not there fails} -body {
-    exec tclsh bin/lesfa tables -kit nokit -out [file join [temporaryDirectory] nokit_tables]
+test gm-command-wrong-kit {bin/lesfa gm with a kit that is not there fails before any run} -body {
+    exec tclsh bin/lesfa gm -kit nokit
 } -returnCodes error -match glob -result {lesfa: ngspice: no kit nokit under *}
 
 test gm-command {bin/lesfa gm on the committed design passes and names its worst row} -body {

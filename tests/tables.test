@@ -136,4 +136,8 @@ test tables-rows-counted {a sweep file with a row missing fails} -body {
 foreach name {direct_op res_unit garbled_resistor short_sweep.txt} {
     file delete -force [file join [temporaryDirectory] $name]
 }
+test tables-command-wrong-kit {bin/lesfa tables with a kit that is not there fails} -body {
+    exec tclsh bin/lesfa tables -kit nokit -out [file join [temporaryDirectory] nokit_tables]
+} -returnCodes error -match glob -result {lesfa: ngspice: no kit nokit under *}
+
 cleanupTests
