@@ -419,6 +419,30 @@ test first-point-good {the first cut's own point keeps every budget} -body {
     point_budgets 0.35 35
 } -result {}
 
+# A stand-in of the tables at tt_27 and ss_85, alike but for the resistor
+# unit of 300 and 350 ohm. Every device has a Vdsat of 0.1 V, gm/ID of 10 and
+# gds/ID of 1, and its VGS is 0.4 V + VDS / 10 + ID/W / (1000 A/m).
+set standin [case first_tables]
+
+proc standin_targets {args} {
+    set targets [lesfa::first::targets $::targets_path]
+    dict set targets headroom_corners {tt_27 1.5 ss_85 1.5}
+    dict merge $targets $args
+}
+
+# 1 mA in each path, whose drains stand at 0.49, 0.25 and 1.01 V
+proc standin_design {} {
+    dict create length_um 0.15 summing 0.49 input_cm 0.24 ics 1e-3 icg 1e-3 width_um 10 cascode_width_um 20
+}
+
+# At 100 A/m each VGS is 0.5 V + VDS / 10, from which the drains are read back.
+test first-core-bias-drains {the core bias looks up M1 at the summing node, M4 at the summing node less the input common mode and M5 at VDD less the summing node} -body {
+    set bias [lesfa::first::core_bias $standin [standin_design] {name tt_27 vdd 1.5}]
+    list [format %.3f [expr {10 * ([dict get $bias vgs_cs] - 0.5)}]] \
+        [format %.3f [expr {10 * ([dict get $bias gate_cg] - [dict get $bias input_cm] - 0.5)}]] \
+        [format %.3f [expr {10 * ([dict get $bias gate_cascode] - 0.49 - 0.5)}]] [dict get $bias unit_ohm]
+} -result {0.490 0.250 1.010 300}
+
 foreach folder {first zin first_sizing.tcl scan_run scan_record scan_record.json scan_broken.json} {
     file delete -force [file join [temporaryDirectory] $folder]
 }
