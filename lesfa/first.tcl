@@ -217,10 +217,7 @@ proc lesfa::first::cut {kit targets_path limits tables cells out {runner lesfa::
 
     # degeneration and common-mode units
     set r3_units [expr {max(1, int(round([lesfa::tables::unit_ohm $tables tt_27] / [dict get $targets r3_ohm])))}]
-    set largest 0.0
-    foreach name $names {
-        set largest [expr {max($largest, [lesfa::tables::unit_ohm $tables $name])}]
-    }
+    set largest [largest_unit $tables $names]
     set rcm_units [expr {int(floor(2.0 * [dict get $targets common_mode_ohm] / $largest))}]
     if {$rcm_units < 1} {
         error "first cut: one resistor unit of $largest ohm already holds the common-mode impedance over [dict get $targets common_mode_ohm] ohm"
@@ -310,15 +307,9 @@ proc lesfa::first::cut {kit targets_path limits tables cells out {runner lesfa::
     set crossing [crossing [dict get $scan points]]
     set ics_grid [ics_axis [dict get $crossing ics_ma] [dict get $targets search_points ics] \
         [dict get $targets mirror_unit_ua]]
-    dict set design r1_drop [r1_drop $ics_grid $r1_grid $largest]
 
     # headroom
-    set room [dict create]
-    foreach {name vdd} [dict get $targets headroom_corners] {
-        set here [headroom $tables $targets $design $name $vdd]
-        dict set room "$name $vdd" $here
-        check_headroom $targets $name $vdd $here
-    }
+    set room [room $tables $targets $design $names $ics_grid $r1_grid]
     set over 0
     foreach value $ics_grid {
         if {2e-3 * $value + 2 * [dict get $design icg] + $bias > $budget + 1e-12} {
@@ -332,6 +323,31 @@ proc lesfa::first::cut {kit targets_path limits tables cells out {runner lesfa::
         summing [list [dict get $design summing_low] [dict get $design summing_high]] \
         refused $refused scan $scan \
         match [list $zin_low $zin_high]
+}
+
+proc lesfa::first::largest_unit {tables names} {
+    if {[llength $names] == 0} {
+        error "first cut: no corner to take the largest resistor unit from"
+    }
+    set largest 0.0
+    foreach name $names {
+        set largest [expr {max($largest, [lesfa::tables::unit_ohm $tables $name])}]
+    }
+    return $largest
+}
+
+# The headroom at every headroom corner with the R1 drop at its largest over
+# the search grid, in the highest unit value of any corner, which the width
+# loop left out. Returns each corner's headroom.
+proc lesfa::first::room {tables targets design names ics_grid r1_grid} {
+    dict set design r1_drop [r1_drop $ics_grid $r1_grid [largest_unit $tables $names]]
+    set room [dict create]
+    foreach {name vdd} [dict get $targets headroom_corners] {
+        set here [headroom $tables $targets $design $name $vdd]
+        dict set room "$name $vdd" $here
+        check_headroom $targets $name $vdd $here
+    }
+    return $room
 }
 
 # The scan's keys of a sizing: its points, the crossing of the products and

@@ -443,6 +443,33 @@ test first-core-bias-drains {the core bias looks up M1 at the summing node, M4 a
         [format %.3f [expr {10 * ([dict get $bias gate_cascode] - 0.49 - 0.5)}]] [dict get $bias unit_ohm]
 } -result {0.490 0.250 1.010 300}
 
+proc standin_room {ics_grid {names {tt_27 ss_85}}} {
+    lesfa::first::room $::standin [standin_targets] [standin_design] $names $ics_grid {3 1}
+}
+
+# M1 keeps 0.49 V less the R1 drop and 0.1 V of Vdsat, so the drop may reach
+# 340 mV: 0.97 mA through one unit of 350 ohm keeps it and 0.98 mA breaks it,
+# where 300 ohm would keep both.
+test first-room-largest-unit {the R1 drop of the greatest ICS through the fewest units of the largest resistor unit breaks M1 just past 50 mV, in either order of the corners} -body {
+    set kept [standin_room {0.97 0.5}]
+    list [format %.1f [expr {1e3 * [dict get $kept {ss_85 1.5} M1]}]] [dict keys $kept] \
+        [catch {standin_room {0.5 0.98}} first] $first \
+        [catch {standin_room {0.98 0.5} {ss_85 tt_27}} second] $second
+} -result {50.5 {{tt_27 1.5} {ss_85 1.5}} 1 {first cut: the headroom budget is broken: M1 at tt_27 and 1.50 V keeps 47 mV over Vdsat, under 50 mV} 1 {first cut: the headroom budget is broken: M1 at tt_27 and 1.50 V keeps 47 mV over Vdsat, under 50 mV}}
+
+test first-room-negative {an R1 drop that leaves M1's drain under its Vdsat is refused with the negative headroom} -body {
+    standin_room {1.2}
+} -returnCodes error -result {first cut: the headroom budget is broken: M1 at tt_27 and 1.50 V keeps -30 mV over Vdsat, under 50 mV}
+
+test first-room-outside {an R1 drop that takes M1's drain below the tables fails} -body {
+    standin_room {2.0}
+} -returnCodes error -match glob -result {tables: outside the table: drain voltage -0.21* V lies beyond 0.05 to 1.5}
+
+test first-room-no-corner {the largest resistor unit of no corner fails, and so does a corner the tables lack} -body {
+    list [catch {lesfa::first::largest_unit $standin {}} first] $first \
+        [catch {lesfa::first::largest_unit $standin {tt_27 ff_27}} second] [string map [list $standin/ {}] $second]
+} -result {1 {first cut: no corner to take the largest resistor unit from} 1 {tables: res_high_po.tbl has no corner ff_27}}
+
 foreach folder {first zin first_sizing.tcl scan_run scan_record scan_record.json scan_broken.json} {
     file delete -force [file join [temporaryDirectory] $folder]
 }
