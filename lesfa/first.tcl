@@ -229,49 +229,9 @@ proc lesfa::first::cut {kit targets_path limits tables cells out {runner lesfa::
     # width from the input match
     lassign [match_band $targets $s11_max] zin_low zin_high
     set unit_width [expr {[dict get $unit fingers] * [dict get $unit width_um]}]
-    set chosen 0
-    set refused {}
-    for {set units 1} {$units <= [dict get $targets largest_units]} {incr units} {
-        set width [expr {[dict get $targets pockets] * $units * $unit_width}]
-        dict set design units_per_pocket $units
-        dict set design width_um $width
-        dict set design cascode_width_um [expr {2 * $width}]
-        # a width too small for its current lies outside the table and does not fit
-        set fits 1
-        set worst ""
-        if {[catch {
-            set design [dict merge $design [levels $tables $targets $design]]
-            set excursions {}
-            foreach name $names {
-                set zin [dict get [figures $tables $targets $design $name] zin]
-                lappend excursions [dict create name $name zin $zin \
-                    outside [expr {max($zin_low - $zin, $zin - $zin_high)}]]
-            }
-            set farthest [lesfa::ngspice::extreme greatest $excursions outside]
-            if {[dict get $farthest outside] > 0} {
-                set fits 0
-                set worst [format "the input match budget is broken: Zin of %.1f ohm at %s, outside %.1f to %.1f ohm" \
-                    [dict get $farthest zin] [dict get $farthest name] $zin_low $zin_high]
-            }
-        } message options]} {
-            if {[string match "*outside the table*" $message]} {
-                set worst "its bias lies outside the table"
-            } elseif {[string match "first cut: the headroom budget is broken: *" $message]} {
-                set worst [string range $message [string length "first cut: "] end]
-            } else {
-                return -options $options $message
-            }
-            set fits 0
-        }
-        if {$fits} {
-            set chosen $units
-            break
-        }
-        lappend refused [format "at %.1f um, %s" $width $worst]
-    }
-    if {!$chosen} {
-        error "first cut: no width up to [dict get $targets largest_units] units a pocket meets the budgets: [lindex $refused end]"
-    }
+    set fitted [width $tables $targets $design $names [list $zin_low $zin_high] $unit_width]
+    set design [dict get $fitted design]
+    set refused [dict get $fitted refused]
 
     # R1 count of the null
     set sizing [sizing $design $resistor $unit $targets {} {} {}]
@@ -323,6 +283,52 @@ proc lesfa::first::cut {kit targets_path limits tables cells out {runner lesfa::
         summing [list [dict get $design summing_low] [dict get $design summing_high]] \
         refused $refused scan $scan \
         match [list $zin_low $zin_high]
+}
+
+# The least width, in units a pocket, whose levels keep the headroom budget
+# and whose Zin stays within the match band at every corner. Returns the
+# design at that width and the reason each narrower width was refused.
+proc lesfa::first::width {tables targets design names band unit_width} {
+    lassign $band zin_low zin_high
+    set refused {}
+    for {set units 1} {$units <= [dict get $targets largest_units]} {incr units} {
+        set width [expr {[dict get $targets pockets] * $units * $unit_width}]
+        dict set design units_per_pocket $units
+        dict set design width_um $width
+        dict set design cascode_width_um [expr {2 * $width}]
+        # a width too small for its current lies outside the table and does not fit
+        set fits 1
+        set worst ""
+        if {[catch {
+            set design [dict merge $design [levels $tables $targets $design]]
+            set excursions {}
+            foreach name $names {
+                set zin [dict get [figures $tables $targets $design $name] zin]
+                lappend excursions [dict create name $name zin $zin \
+                    outside [expr {max($zin_low - $zin, $zin - $zin_high)}]]
+            }
+            set farthest [lesfa::ngspice::extreme greatest $excursions outside]
+            if {[dict get $farthest outside] > 0} {
+                set fits 0
+                set worst [format "the input match budget is broken: Zin of %.1f ohm at %s, outside %.1f to %.1f ohm" \
+                    [dict get $farthest zin] [dict get $farthest name] $zin_low $zin_high]
+            }
+        } message options]} {
+            if {[string match "*outside the table*" $message]} {
+                set worst "its bias lies outside the table"
+            } elseif {[string match "first cut: the headroom budget is broken: *" $message]} {
+                set worst [string range $message [string length "first cut: "] end]
+            } else {
+                return -options $options $message
+            }
+            set fits 0
+        }
+        if {$fits} {
+            return [dict create design $design refused $refused]
+        }
+        lappend refused [format "at %.1f um, %s" $width $worst]
+    }
+    error "first cut: no width up to [dict get $targets largest_units] units a pocket meets the budgets: [lindex $refused end]"
 }
 
 proc lesfa::first::largest_unit {tables names} {

@@ -470,6 +470,45 @@ test first-room-no-corner {the largest resistor unit of no corner fails, and so 
         [catch {lesfa::first::largest_unit $standin {tt_27 ff_27}} second] [string map [list $standin/ {}] $second]
 } -result {1 {first cut: no corner to take the largest resistor unit from} 1 {tables: res_high_po.tbl has no corner ff_27}}
 
+proc standin_width {band args} {
+    lesfa::first::width $::standin [standin_targets {*}$args] \
+        {length_um 0.15 ics 1e-3 icg 1e-3 r3_units 10 rcm_units 4 r1_units 16 r1_drop 0.0} {tt_27 ss_85} $band 0.25
+}
+
+# Units of 0.25 um in two pockets at 1 mA: 0.5 and 1.0 um lie outside the
+# tables, 1.5 um leaves the cascode gate too little room, and 2.0 um fits.
+test first-width-refusals {the narrowest width that fits is taken after widths outside the tables and widths that break the headroom budget} -body {
+    set fitted [standin_width {25 150}]
+    set design [dict get $fitted design]
+    list [dict get $design units_per_pocket] [dict get $design width_um] [dict get $design cascode_width_um] \
+        [dict get $design input_cm] [dict get $design summing] {*}[dict get $fitted refused]
+} -result {4 2.0 4.0 0.15 0.32 {at 0.5 um, its bias lies outside the table} {at 1.0 um, its bias lies outside the table} {at 1.5 um, the headroom budget is broken: the summing node needs 0.300 V for M1 and M4 but M5 and the cascode gate allow 0.156 V}}
+
+test first-width-none {no width up to the largest count is refused with the last width's reason} -body {
+    standin_width {25 150} largest_units 3
+} -returnCodes error -result {first cut: no width up to 3 units a pocket meets the budgets: at 1.5 um, the headroom budget is broken: the summing node needs 0.300 V for M1 and M4 but M5 and the cascode gate allow 0.156 V}
+
+# Zin is R3 + 1 / (11 mS), 120.909 ohm at tt_27 and 125.909 ohm at ss_85.
+test first-width-match-edges {Zin just inside the band fits and just outside it is refused at either edge, naming the farther corner} -body {
+    set results {}
+    foreach band {{25 125.91} {120.9 150}} {
+        lappend results [dict get [standin_width $band] design units_per_pocket]
+    }
+    foreach band {{25 125.9} {120.91 150}} {
+        catch {standin_width $band largest_units 4} message
+        lappend results $message
+    }
+    join $results \n
+} -result {4
+4
+first cut: no width up to 4 units a pocket meets the budgets: at 2.0 um, the input match budget is broken: Zin of 125.9 ohm at ss_85, outside 25.0 to 125.9 ohm
+first cut: no width up to 4 units a pocket meets the budgets: at 2.0 um, the input match budget is broken: Zin of 120.9 ohm at tt_27, outside 120.9 to 150.0 ohm}
+
+test first-width-other-error {an error other than the tables' range or the headroom budget is not taken for a refused width} -body {
+    lesfa::first::width $standin [standin_targets] \
+        {length_um 0.15 ics 1e-3 icg 1e-3 r3_units 10 rcm_units 4 r1_units 16 r1_drop 0.0} {tt_27 ff_27} {25 150} 0.25
+} -returnCodes error -match glob -result {tables: *first_tables/res_high_po.tbl has no corner ff_27}
+
 foreach folder {first zin first_sizing.tcl scan_run scan_record scan_record.json scan_broken.json} {
     file delete -force [file join [temporaryDirectory] $folder]
 }
