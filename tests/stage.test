@@ -192,6 +192,75 @@ test stage-operating-names {the operating point names every device and the four 
         [regexp -line {^let ratio_m1 = @m\.xdut\.xm1\.msky130_fd_pr__nfet_01v8_lvt\[id\] / 5e-05$} $text]
 } -result {26 4 1}
 
+# Each device's printed headroom with the given Vds and Vdsat in place of the
+# kit's figures, as ngspice would compute it.
+proc operating_headroom {vds vdsat} {
+    set text [lesfa::stage::operating [design_sizing] sizing.tcl]
+    set values {}
+    foreach {line name expression} [regexp -all -inline -line {^let headroom_(\w+)_mv = (.*)$} $text] {
+        if {$name eq "least"} {
+            continue
+        }
+        set expression [regsub -all {@m\.xdut\.\S+?\[vdsat\]} $expression $vdsat]
+        set expression [regsub -all {@m\.xdut\.\S+?\[vds\]} $expression $vds]
+        lappend values [format %.0f [expr $expression]]
+    }
+    lsort -unique $values
+}
+
+# ngspice gives a device whose drain stands under its source a negative Vds,
+# and a pfet's Vds and Vdsat with either sign.
+test stage-operating-magnitudes {every device's headroom is the magnitude of Vds less that of Vdsat, whatever their signs} -body {
+    list [operating_headroom 0.3 0.1] [operating_headroom -0.3 0.1] [operating_headroom -0.3 -0.1] [operating_headroom 0.3 -0.1]
+} -result {200 200 200 200}
+
+# 0.30 and 0.75 mA over 50 uA
+test stage-operating-ratios {M1 and M2 are judged against ICS over IBIAS and M3 and M4 against ICG over IBIAS} -body {
+    set text [lesfa::stage::operating [design_sizing] sizing.tcl]
+    set planned {}
+    foreach {line index ratio} [regexp -all -inline -line {^let ratio_error_m(\d)_pct = 100 \* \(ratio_m\d / (\S+) - 1\)$} $text] {
+        lappend planned M$index [format %.2f $ratio]
+    }
+    set planned
+} -result {M1 6.00 M2 6.00 M3 15.00 M4 15.00}
+
+# M1's 24 fingers over a replica of 2 give a ratio of 12: 29 units are 2.42
+# replica units, 30 are 2.5, 35 are 2.92, 6 are 0.5 and 5 are 0.42.
+test stage-r1-replica-rounded {R1's replica has the count of R1 over the replica ratio, rounded, and never less than one unit} -body {
+    lmap count {29 30 35 6 5} {
+        dict get [lesfa::stage::facts [dict replace [design_sizing] r1_units $count]] r1_replica_units
+    }
+} -result {2 3 3 1 1}
+
+# 50 uA in 24ths is 2.083 uA a finger.
+test stage-branch-rounded {a branch has its current over one PMOS finger, rounded, and never less than one finger} -body {
+    set sizing [design_sizing]
+    lmap current {0.00302 0.00323 0.1 0.00105 0.00103} {
+        lesfa::stage::branch $sizing $current 2 2
+    }
+} -result {1 2 48 1 1}
+
+test stage-cascode-replica-least {the common-gate replica's cascode keeps one finger where ICG is far under ICS} -body {
+    dict get [lesfa::stage::facts [dict replace [design_sizing] ics_ma 1.000 icg_ma 0.050]] cg_cascode_fingers
+} -result 1
+
+# 1 um is 983.78 ohm with the head, 0.098378 V at 0.1 mA.
+test stage-level-at-limit {a level resistor just over 1 um is kept and one just under is refused} -body {
+    list [lesfa::stage::level_length 0.0984 0.1] [catch {lesfa::stage::level_length 0.0983 0.1} message] $message
+} -result {1.00 1 {stage: a level of 0.0983 V at 0.1 mA needs a resistor shorter than 1 um}}
+
+test stage-level-facts {the input and summing levels follow input_cm_v and summing_node_v with their offsets} -body {
+    set facts [lesfa::stage::facts [design_sizing]]
+    set finger [expr {0.05 / 24}]
+    list [expr {[dict get $facts input_level_um] eq [lesfa::stage::level_length 0.255 [expr {15 * $finger}]]}] \
+        [expr {[dict get $facts summing_level_um] eq [lesfa::stage::level_length 0.45 [expr {11 * $finger}]]}]
+} -result {1 1}
+
+test stage-ideal-sinks {a study copy draws ICG from the common-gate sources through ideal sources in place of the sinks} -body {
+    set cards [cards [stage_text sinks ideal]]
+    list [dict get $cards ib3] [dict get $cards ib4] [dict exists $cards xmb3] [dict exists [cards [stage_text]] ib3]
+} -result {{S3 VSS 0.750m} {S4 VSS 0.750m} 0 0}
+
 # smallsig at tt_27 with the given cells in place of the stage and the
 # operating-point prints that the code writes now, since build/ may hold
 # those of an earlier commit
