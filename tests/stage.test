@@ -261,6 +261,20 @@ test stage-ideal-sinks {a study copy draws ICG from the common-gate sources thro
     list [dict get $cards ib3] [dict get $cards ib4] [dict exists $cards xmb3] [dict exists [cards [stage_text]] ib3]
 } -result {{S3 VSS 0.750m} {S4 VSS 0.750m} 0 0}
 
+test stage-options-refused {an unknown option, an odd list of options and an option of an unknown value fail} -body {
+    set messages {}
+    foreach options {{probe 1} {probes} {common_gate remove} {sinks Ideal} {probes yes} {rcm 2}} {
+        catch {stage_text {*}$options} message
+        lappend messages $message
+    }
+    join $messages \n
+} -result {stage: the netlist has no option probe, only name, common_gate, probes, rcm, sinks, coupling
+stage: the netlist options are no list of names and values: probes
+stage: the netlist's common_gate is remove, not kept or removed
+stage: the netlist's sinks is Ideal, not kit or ideal
+stage: the netlist's probes is yes, not 0 or 1
+stage: the netlist's rcm is 2, not 0 or 1}
+
 # smallsig at tt_27 with the given cells in place of the stage and the
 # operating-point prints that the code writes now, since build/ may hold
 # those of an earlier commit
