@@ -470,9 +470,9 @@ test first-room-no-corner {the largest resistor unit of no corner fails, and so 
         [catch {lesfa::first::largest_unit $standin {tt_27 ff_27}} second] [string map [list $standin/ {}] $second]
 } -result {1 {first cut: no corner to take the largest resistor unit from} 1 {tables: res_high_po.tbl has no corner ff_27}}
 
-proc standin_width {band args} {
+proc standin_width {band {names {tt_27 ss_85}} args} {
     lesfa::first::width $::standin [standin_targets {*}$args] \
-        {length_um 0.15 ics 1e-3 icg 1e-3 r3_units 10 rcm_units 4 r1_units 16 r1_drop 0.0} {tt_27 ss_85} $band 0.25
+        {length_um 0.15 ics 1e-3 icg 1e-3 r3_units 10 rcm_units 4 r1_units 16 r1_drop 0.0} $names $band 0.25
 }
 
 # Units of 0.25 um in two pockets at 1 mA: 0.5 and 1.0 um lie outside the
@@ -485,29 +485,41 @@ test first-width-refusals {the narrowest width that fits is taken after widths o
 } -result {4 2.0 4.0 0.15 0.32 {at 0.5 um, its bias lies outside the table} {at 1.0 um, its bias lies outside the table} {at 1.5 um, the headroom budget is broken: the summing node needs 0.300 V for M1 and M4 but M5 and the cascode gate allow 0.156 V}}
 
 test first-width-none {no width up to the largest count is refused with the last width's reason} -body {
-    standin_width {25 150} largest_units 3
+    standin_width {25 150} {tt_27 ss_85} largest_units 3
 } -returnCodes error -result {first cut: no width up to 3 units a pocket meets the budgets: at 1.5 um, the headroom budget is broken: the summing node needs 0.300 V for M1 and M4 but M5 and the cascode gate allow 0.156 V}
 
 # Zin is R3 + 1 / (11 mS), 120.909 ohm at tt_27 and 125.909 ohm at ss_85.
-test first-width-match-edges {Zin just inside the band fits and just outside it is refused at either edge, naming the farther corner} -body {
+test first-width-match-edges {Zin just inside the band fits and just outside it is refused at either edge, naming the farther corner in either order of the corners} -body {
     set results {}
     foreach band {{25 125.91} {120.9 150}} {
         lappend results [dict get [standin_width $band] design units_per_pocket]
     }
     foreach band {{25 125.9} {120.91 150}} {
-        catch {standin_width $band largest_units 4} message
-        lappend results $message
+        foreach names {{tt_27 ss_85} {ss_85 tt_27}} {
+            catch {standin_width $band $names largest_units 4} message
+            lappend results $message
+        }
     }
     join $results \n
 } -result {4
 4
 first cut: no width up to 4 units a pocket meets the budgets: at 2.0 um, the input match budget is broken: Zin of 125.9 ohm at ss_85, outside 25.0 to 125.9 ohm
+first cut: no width up to 4 units a pocket meets the budgets: at 2.0 um, the input match budget is broken: Zin of 125.9 ohm at ss_85, outside 25.0 to 125.9 ohm
+first cut: no width up to 4 units a pocket meets the budgets: at 2.0 um, the input match budget is broken: Zin of 120.9 ohm at tt_27, outside 120.9 to 150.0 ohm
 first cut: no width up to 4 units a pocket meets the budgets: at 2.0 um, the input match budget is broken: Zin of 120.9 ohm at tt_27, outside 120.9 to 150.0 ohm}
 
 test first-width-other-error {an error other than the tables' range or the headroom budget is not taken for a refused width} -body {
     lesfa::first::width $standin [standin_targets] \
         {length_um 0.15 ics 1e-3 icg 1e-3 r3_units 10 rcm_units 4 r1_units 16 r1_drop 0.0} {tt_27 ff_27} {25 150} 0.25
 } -returnCodes error -match glob -result {tables: *first_tables/res_high_po.tbl has no corner ff_27}
+
+# A stand-in of the tt_27 table whose VGS is 3.0 V - 2 VDS + ID/W / (1000 A/m),
+# so that the cascode gate falls 2 V for each volt that the summing node
+# rises. The summing node then swings between 0.36 and 0.42 V.
+test first-levels-unsettled {levels that still move after six passes are refused} -body {
+    lesfa::first::levels [case first_tables_swinging] [standin_targets headroom_corners {tt_27 1.5}] \
+        {length_um 0.15 ics 1e-3 icg 1e-3 width_um 10 cascode_width_um 20 r1_drop 0.0}
+} -returnCodes error -result {first cut: the input common mode and the summing node did not settle in six passes}
 
 foreach folder {first zin first_sizing.tcl scan_run scan_record scan_record.json scan_broken.json} {
     file delete -force [file join [temporaryDirectory] $folder]
