@@ -275,6 +275,34 @@ stage: the netlist's sinks is Ideal, not kit or ideal
 stage: the netlist's probes is yes, not 0 or 1
 stage: the netlist's rcm is 2, not 0 or 1}
 
+test stage-group-one {a group of one device is a plain call and a group of more carries m and mult} -body {
+    list [lesfa::stage::group xm3r 1 "AY VBCG SR SR" nfet L=0.15] [lesfa::stage::group xm5cg 2 "VBCG VC AY AY" nfet L=0.15]
+} -result {{xm3r AY VBCG SR SR nfet L=0.15
+} {xm5cg VBCG VC AY AY nfet L=0.15 m=2 mult=2
+}}
+
+test stage-chain-one {a chain of one unit runs straight between its ends, and one of three through two inner nodes} -body {
+    list [lesfa::stage::chain rcmp OUTP VDD 1 "VSS res"] [lesfa::stage::chain rcmp OUTP VDD 3 "VSS res"]
+} -result {{xrcmp_u1 OUTP VDD VSS res
+} {xrcmp_u1 OUTP rcmp_1 VSS res
+xrcmp_u2 rcmp_1 rcmp_2 VSS res
+xrcmp_u3 rcmp_2 VDD VSS res
+}}
+
+# one corner's row of budgets with the given tightest headroom and farthest error
+proc budget_row {headroom error} {
+    dict create corner ss_85 tightest [dict create device M5 value $headroom] farthest [dict create device M2 value $error]
+}
+
+test stage-breaches-headroom {a headroom under the budget, negative or positive, breaks it, and one at or over it does not} -body {
+    lesfa::stage::breaches [list [budget_row -12.0 0.0] [budget_row 49.9 0.0] [budget_row 50.0 0.0] [budget_row 50.1 0.0]] 50 5
+} -result {{M5 keeps -12.0 mV over Vdsat at ss_85, under 50 mV} {M5 keeps 49.9 mV over Vdsat at ss_85, under 50 mV}}
+
+test stage-breaches-error {a current just beyond its ratio either way breaks the mirror budget, and one at or within it does not} -body {
+    lesfa::stage::breaches [list [budget_row 60.0 5.01] [budget_row 60.0 -5.01] [budget_row 60.0 5.0] \
+        [budget_row 60.0 -5.0] [budget_row 60.0 4.99]] 50 5
+} -result {{M2 stands +5.01% off its ratio to IBIAS at ss_85, beyond 5%} {M2 stands -5.01% off its ratio to IBIAS at ss_85, beyond 5%}}
+
 # smallsig at tt_27 with the given cells in place of the stage and the
 # operating-point prints that the code writes now, since build/ may hold
 # those of an earlier commit
