@@ -162,26 +162,7 @@ proc lesfa::stage::netlist {sizing source args} {
     variable nfet
     variable pfet
     variable bias
-    set defaults {name lesfa_amp common_gate kept probes 0 rcm 1 sinks kit coupling {}}
-    if {[llength $args] % 2} {
-        error "stage: the netlist options are no list of names and values: $args"
-    }
-    foreach {key value} $args {
-        if {![dict exists $defaults $key]} {
-            error "stage: the netlist has no option $key, only [join [dict keys $defaults] {, }]"
-        }
-    }
-    set options [dict merge $defaults $args]
-    foreach {key allowed} {common_gate {kept removed} sinks {kit ideal}} {
-        if {[dict get $options $key] ni $allowed} {
-            error "stage: the netlist's $key is [dict get $options $key], not [join $allowed { or }]"
-        }
-    }
-    foreach key {probes rcm} {
-        if {[dict get $options $key] ni {0 1}} {
-            error "stage: the netlist's $key is [dict get $options $key], not 0 or 1"
-        }
-    }
+    set options [dict merge {name lesfa_amp common_gate kept probes 0 rcm 1 sinks kit coupling {}} $args]
     set coupling [coupling [dict get $options coupling]]
     set facts [facts $sizing]
     set lvt "L=[dict get $sizing length_um] W=[dict get $sizing finger_width_um]"

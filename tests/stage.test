@@ -261,20 +261,6 @@ test stage-ideal-sinks {a study copy draws ICG from the common-gate sources thro
     list [dict get $cards ib3] [dict get $cards ib4] [dict exists $cards xmb3] [dict exists [cards [stage_text]] ib3]
 } -result {{S3 VSS 0.750m} {S4 VSS 0.750m} 0 0}
 
-test stage-options-refused {an unknown option, an odd list of options and an option of an unknown value fail} -body {
-    set messages {}
-    foreach options {{probe 1} {probes} {common_gate remove} {sinks Ideal} {probes yes} {rcm 2}} {
-        catch {stage_text {*}$options} message
-        lappend messages $message
-    }
-    join $messages \n
-} -result {stage: the netlist has no option probe, only name, common_gate, probes, rcm, sinks, coupling
-stage: the netlist options are no list of names and values: probes
-stage: the netlist's common_gate is remove, not kept or removed
-stage: the netlist's sinks is Ideal, not kit or ideal
-stage: the netlist's probes is yes, not 0 or 1
-stage: the netlist's rcm is 2, not 0 or 1}
-
 test stage-group-one {a group of one device is a plain call and a group of more carries m and mult} -body {
     list [lesfa::stage::group xm3r 1 "AY VBCG SR SR" nfet L=0.15] [lesfa::stage::group xm5cg 2 "VBCG VC AY AY" nfet L=0.15]
 } -result {{xm3r AY VBCG SR SR nfet L=0.15
