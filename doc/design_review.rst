@@ -712,3 +712,131 @@ Signoff run of the completed search
      - Test budgets-search-point, and the committed records, which refuse 72
        of the grid's 150 points (doc/method.rst, section Before the run
        budgets).
+
+Probe of the repaired readers and benches
+-----------------------------------------
+
+After the repairs of the third review, 51 small changes were applied one at a
+time to a copy of commit 6d5c55b in the ngspice runner, the limits reader,
+the eq. (1) judge, the first cut, the stage writer, the floor, the two-tone
+block, the guard check, the route table, the sizing reader, the results
+script and the via counter. The row keeps the plan's number.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Change
+     - Test or run
+   * - 37
+     - 21 of the 51 changes were caught, three of them only by accident. 4
+       were equivalent and 3 unreachable on the committed design, and 23
+       passed every suite that was run. The 23 are refusals of bad input,
+       the rows and deck that the eq. (1) judge was given, the ratio keys of
+       M2 and M3, the floor's fine run, and the phase wrap and stop time of
+       the two-tone block.
+     - high
+     - A test for each of the 23 and for the two weak catches, named in the
+       table below. Each procedure that the changes touch was read branch by
+       branch, and each refusal or branch that no test reached got a case
+       with its exact message. Reading them found refusals missing, which
+       were added with their cases. The limits reader now refuses inf, nan
+       and hex numbers, a header with unmatched brackets, two corners of
+       one name and a key given twice. The log reader fails on a control
+       command that ngspice does not know, and the table reader gives its
+       own message for a row with a brace. The sizing reader refuses inf
+       and nan. The eq. (1) judge needs each path at tt 27 C, ss -40 C and
+       ff 85 C exactly once, and refuses a limit that is not a positive
+       number. The route table refuses a resistor or pocket corner that is
+       not finite, and the results script refuses a figure given twice,
+       missing or not a number.
+     - Each change was applied once to a copy of the repaired tree, and each
+       fails the tests that the table names.
+
+.. list-table:: Changes of the probe of the readers and benches, and the tests that fail on them
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Change
+     - Failing tests
+   * - the log reader taking ``gm_ac = inf``
+     - ngspice-value-inf, ngspice-value--inf, ngspice-value-Inf
+   * - the table reader taking a table of only its names
+     - ngspice-table-names-only
+   * - an indented error line not seen as a failure
+     - ngspice-failure-indented-error, ngspice-failure-indented-fatal
+   * - a corner with res and cap of mid taken
+     - limits-unknown-res, limits-unknown-cap
+   * - a spec row whose least bound is a word taken as a bound
+     - limits-bound-word, limits-bound-inf, limits-bound-nan,
+       limits-bound-hex
+   * - a limits file with no corner taken
+     - limits-no-corner
+   * - the eq. (1) corners with ss 85 C in place of ss -40 C
+     - gm-acceptance, gm-row-other-corner and 14 more cases of the judge
+   * - the Gm deck run at 10 MHz
+     - gm-deck-frequency
+   * - the common-source path's source not ICS times the unit over R1
+     - gm-bias-common-source
+   * - M1's room taken with the unit of tt 27 C in place of the largest
+     - first-room-largest-unit, first-room-negative, first-room-outside
+   * - the first cut's final headroom check removed
+     - first-room-largest-unit, first-room-negative
+   * - the stage's headroom without abs()
+     - stage-operating-magnitudes
+   * - the ratio keys of M2 and M3 swapped
+     - stage-operating-ratios
+   * - the floor's smallest product taken from the coarse run only
+     - bench-floor-smallest-fine
+   * - a zero product refused in the coarse run only
+     - bench-floor-zero-fine, bench-floor-zero-upper
+   * - the upper product's phase wrapped into 0 to 360 degrees
+     - bench-im3-phase-quadrature
+   * - the two-tone stop time one period of the spacing after settling
+     - bench-iip3-settling
+   * - a second device line inside one finger of the guard check
+     - guard-attach-twice
+   * - pocket 0 taken by the route table
+     - wiring-pockets-zero
+   * - a device and pocket named twice taken by the route table
+     - wiring-pockets-twice
+   * - a resistor of 0 ohm taken by the route table
+     - wiring-resistor-zero
+   * - a values.csv row judged on the layout taken by the results script
+     - results-values-layout
+   * - input_cm_v at 0 or as a word taken by the sizing reader
+     - sizing-zero-numbers
+   * - the R1 replica count truncated, at 35 units
+     - stage-r1-replica-rounded
+   * - the core bias with M4's Vds at the summing node
+     - first-core-bias-drains
+
+Of the seven changes that no test could catch, four are equivalent.
+
+- The failed measure pattern has two alternatives, and ngspice prints two
+  lines for each failed measure, so either alternative alone names it. The
+  cases ngspice-measure-error, ngspice-measure-card and
+  ngspice-measure-control now give one line each.
+- The section reader's header without its end anchor still finds the
+  plain section, since the kit's combined library lists tt, sf, ff, ss and
+  fs before their _mm twins. ngspice-section now reads a small library that
+  lists tt_mm first, and fails without the anchor.
+- The via counter's two cut-count semantics, merged or not, differ only
+  where two cuts touch or overlap, which the kit's fixed cut size and
+  spacing rules forbid and DRC would refuse. Both pass cuts.test.
+
+Three are unreachable on the committed design.
+
+- The trig and to words of a measure's tail follow targ and from in every
+  ngspice 45 line, and the design has no trig and targ measure.
+  ngspice-measure-tails reaches the at, from and targ tails from a log
+  fixture, and dropping trig or to still passes it.
+- The width loop's count limit is never met on the committed targets,
+  which find a width long before the largest count. first-width-none
+  reaches the refusal directly with targets that fit no width.
+- The route table's finger centre exactly on a pocket edge cannot occur on
+  the drawn array, where the nearest centre lies 1.578 um inside its
+  pocket. wiring-pocket-edges calls the locator directly on each edge.
