@@ -836,7 +836,8 @@ Three are unreachable on the committed design.
   fixture, and dropping trig or to still passes it.
 - The width loop's count limit is never met on the committed targets,
   which find a width long before the largest count. first-width-none
-  reaches the refusal directly with targets that fit no width.
+  reaches the refusal directly, on stand-in tables whose three counts all
+  break the headroom budget.
 - The route table's finger centre exactly on a pocket edge cannot occur on
   the drawn array, where the nearest centre lies 1.578 um inside its
   pocket. wiring-pocket-edges calls the locator directly on each edge.
