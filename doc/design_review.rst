@@ -834,10 +834,9 @@ Three are unreachable on the committed design.
   ngspice 45 line, and the design has no trig and targ measure.
   ngspice-measure-tails reaches the at, from and targ tails from a log
   fixture, and dropping trig or to still passes it.
-- The width loop's count limit is never met on the committed targets,
-  which find a width long before the largest count. first-width-none
-  reaches the refusal directly, on stand-in tables whose three counts all
-  break the headroom budget.
+- The first cut's count of grid points over the supply budget is 0 on the
+  committed targets under either comparison, since the grid's top point of
+  0.600 mA draws 3.0 mA against the 3.3 mA budget.
 - The route table's finger centre exactly on a pocket edge cannot occur on
   the drawn array, where the nearest centre lies 1.578 um inside its
   pocket. wiring-pocket-edges calls the locator directly on each edge.
