@@ -42,28 +42,28 @@ which passes only the four variables that the project reads, so that nothing of 
 
 ## Run times
 
-The times below were measured on commit ddf7bbd in a fresh clone, started as the env -i command above with an empty home folder, on a machine with 8 cores and with the run held to two of them by `taskset -c 0,1` while the other cores ran other work. The signoff run simulates every bench on the stage's schematic at every corner of the limits file, 40 mismatch samples included. The run ended with 595 passed and 0 failed.
+The times below were measured on commit db3d785 in a fresh clone, started as the env -i command above with an empty home folder, on a machine with 8 cores and with the run held to two of them by `taskset -c 0,1` while the other cores ran other work. The signoff run simulates every bench on the stage's schematic at every corner of the limits file, 40 mismatch samples included. The run ended with 782 passed and 0 failed.
 
 | Command | Wall time |
 |---|---|
-| `bash .ci/run` | 37 min 56 s |
-| `make`, as `.ci/run` printed it | 34 min 14 s |
-| `make test`, the rest of the run, tables included | 3 min 42 s |
+| `bash .ci/run` | 38 min 55 s |
+| `make`, as `.ci/run` printed it | 34 min 13 s |
+| `make test`, the rest of the run, tables included | 4 min 42 s |
 
 `tests/all.tcl` prints the time of each suite after its totals. In the same run they were these.
 
 | Suite | Time | Suite | Time |
 |---|---|---|---|
-| benches.test | 20.8 s | null.test | 3.9 s |
-| budgets.test | 5.1 s | results.test | 1.5 s |
-| command.test | 0.3 s | search.test | 2.7 s |
-| cuts.test | 2.9 s | segment.test | 2.0 s |
-| first.test | 62.6 s | sizer.test | 7.1 s |
-| floor.test | 28.3 s | sizing.test | 0.2 s |
-| gm.test | 2.9 s | stage.test | 0.9 s |
-| guard.test | 7.0 s | stage_search.test | 45.1 s |
-| layout.test | 9.9 s | tables.test | 5.3 s |
+| benches.test | 26.2 s | null.test | 5.8 s |
+| budgets.test | 7.0 s | results.test | 3.4 s |
+| command.test | 0.4 s | search.test | 3.1 s |
+| cuts.test | 4.1 s | segment.test | 2.7 s |
+| first.test | 75.0 s | sizer.test | 11.5 s |
+| floor.test | 29.6 s | sizing.test | 0.2 s |
+| gm.test | 5.5 s | stage.test | 1.5 s |
+| guard.test | 9.2 s | stage_search.test | 58.8 s |
+| layout.test | 12.8 s | tables.test | 6.7 s |
 | netlist.test | 0.2 s | wiring.test | 0.2 s |
-| ngspice.test | 0.2 s | | |
+| ngspice.test | 0.3 s | | |
 
 first.test spends most of its time in the first cut's null runs, and stage_search.test in its two twotone100 runs of the stage. The first signoff run on an extracted stage will take far longer, and its time will be added here when it exists.
