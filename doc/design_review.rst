@@ -835,8 +835,9 @@ Three are unreachable on the committed design.
   ngspice-measure-tails reaches the at, from and targ tails from a log
   fixture, and dropping trig or to still passes it.
 - The first cut's count of grid points over the supply budget is 0 on the
-  committed targets under either comparison, since the grid's top point of
-  0.600 mA draws 3.0 mA against the 3.3 mA budget.
+  committed targets under either comparison. By hand from
+  designs/lesfa_amp/targets.tcl and the first cut, the grid's top point of
+  0.600 mA draws 3.0 mA against the targets' 3.3 mA.
 - The route table's finger centre exactly on a pocket edge cannot occur on
-  the drawn array, where the nearest centre lies 1.578 um inside its
-  pocket. wiring-pocket-edges calls the locator directly on each edge.
+  the drawn array, where every finger centre lies inside its pocket by
+  more than a micrometre. wiring-pocket-edges calls the locator directly on each edge.
