@@ -732,11 +732,12 @@ the RB x CC of 44 um, falls short at 6 us.
 Results
 -------
 
-doc/results.rst holds every row of the limits file at every corner on the
+doc/results.rst holds every row of the limits file at its corners on the
 schematic, the operating point of smallsig and the mismatch samples, written
 from the signoff run of commit 0f5c418 on the searched sizing, ICS of 0.30 mA
 and 29 units of R1. Every binding row is met on the schematic at every
-corner. The IIP3 at 100 MHz lies between +9.10 dBm at ff -40 C and
+corner, apart from the mismatch row, which is run at tt 27 C alone. The IIP3
+at 100 MHz lies between +9.10 dBm at ff -40 C and
 +13.25 dBm at tt 85 C, and is +11.74 dBm at tt 27 C. The worst corner stands
 4.95 dB over the +4.15 dBm of the first cut in the signoff run of commit
 dd22732. All 40 mismatch samples at tt 27 C and 1.35 V reach -3 dBm, the

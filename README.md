@@ -42,7 +42,7 @@ which passes only the four variables that the project reads, so that nothing of 
 
 ## Run times
 
-The times below were measured on commit db3d785 in a fresh clone, started as the env -i command above with an empty home folder, on a machine with 8 cores and with the run held to two of them by `taskset -c 0,1` while the other cores ran other work. The signoff run simulates every bench on the stage's schematic at every corner of the limits file, 40 mismatch samples included. The run ended with 782 passed and 0 failed.
+The times below were measured on commit db3d785 in a fresh clone, started as the env -i command above with an empty home folder, on a machine with 8 cores and with the run held to two of them by `taskset -c 0,1` while the other cores ran other work. The signoff run simulates each row's bench on the stage's schematic at the corners that the limits file gives the row, 40 mismatch samples included. The run ended with 782 passed and 0 failed.
 
 | Command | Wall time |
 |---|---|
